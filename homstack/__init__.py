@@ -1,0 +1,1 @@
+"""Homstack power amplifier measurements."""

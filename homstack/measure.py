@@ -1,0 +1,180 @@
+"""Product measurements."""
+
+import math
+import os
+
+import numpy as np
+
+PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
+GROUND = ("0", "gnd")
+
+
+def _vector(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty 1-D array")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds non-finite values")
+    return array
+
+
+def phasor(t, v, freq, t_end, periods, points_per_period=64):
+    t = _vector(t, "t")
+    v = _vector(v, "v")
+    if t.size != v.size:
+        raise ValueError("t and v differ in length")
+    if not (freq > 0 and periods >= 1 and points_per_period >= 64):
+        raise ValueError("freq, periods or points_per_period out of range")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("t is not sorted")
+    periods = int(periods)
+    t_start = t_end - periods / freq
+    if t_start < t[0] or t_end > t[-1]:
+        raise ValueError("window lies outside the time points")
+    # resample whole periods on a uniform grid, end point excluded
+    count = periods * int(points_per_period)
+    grid = t_start + np.arange(count) * (t_end - t_start) / count
+    samples = np.interp(grid, t, v)
+    # project onto the tone; peak amplitude, phase against absolute time
+    return 2.0 / count * np.sum(samples * np.exp(-2j * np.pi * freq * grid))
+
+
+def power_dbm(amplitude, r=50.0):
+    if r <= 0:
+        raise ValueError("r must be positive")
+    power = np.abs(amplitude) ** 2 / (2.0 * r)
+    with np.errstate(divide="ignore"):
+        return 10.0 * np.log10(power / 1e-3)
+
+
+def p1db(pin_dbm, pout_dbm, compression=1.0):
+    pin = _vector(pin_dbm, "pin_dbm")
+    pout = _vector(pout_dbm, "pout_dbm")
+    if pin.size != pout.size or pin.size < 2:
+        raise ValueError("need at least two steps of equal length")
+    if np.any(np.diff(pin) <= 0):
+        raise ValueError("pin_dbm is not strictly increasing")
+    if compression <= 0:
+        raise ValueError("compression must be positive")
+    gain = pout - pin
+    target = gain[0] - compression
+    for step in range(1, gain.size):
+        if gain[step] <= target:
+            # interpolate in dB between this step and the previous one
+            fraction = (gain[step - 1] - target) / (gain[step - 1] - gain[step])
+            pin_at = pin[step - 1] + fraction * (pin[step] - pin[step - 1])
+            return float(pin_at), float(pin_at + target)
+    raise ValueError("compression point not reached")
+
+
+def pae_pct(pout_w, pin_w, pdc_w):
+    pdc = np.asarray(pdc_w, dtype=float)
+    if np.any(~(pdc > 0)):
+        raise ValueError("dc power must be positive")
+    return 100.0 * (np.asarray(pout_w, dtype=float) - np.asarray(pin_w, dtype=float)) / pdc
+
+
+def interp_at(x, y, x0):
+    x = _vector(x, "x")
+    y = _vector(y, "y")
+    if x.size != y.size:
+        raise ValueError("x and y differ in length")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("x is not strictly increasing")
+    if not (x[0] <= x0 <= x[-1]):
+        raise ValueError("x0 lies outside x")
+    return float(np.interp(x0, x, y))
+
+
+def ampm_deg(phase_deg, pin_dbm, pin_at):
+    phase = _vector(phase_deg, "phase_deg")
+    # unwrap before reading between steps
+    unwrapped = np.rad2deg(np.unwrap(np.deg2rad(phase)))
+    return abs(interp_at(pin_dbm, unwrapped, pin_at) - unwrapped[0])
+
+
+def vmax(traces, devices):
+    lengths = {np.asarray(trace).shape for trace in traces.values()}
+    if len(lengths) > 1:
+        raise ValueError("traces differ in length")
+    if not devices or not lengths:
+        raise ValueError("no devices or no traces")
+    zeros = np.zeros(lengths.pop())
+
+    def node(name):
+        if name.lower() in GROUND:
+            return zeros
+        if name not in traces:
+            raise KeyError(name)
+        return np.asarray(traces[name], dtype=float)
+
+    best = (-1.0, None, None)
+    for name, *terminals in devices:
+        nodes = dict(zip("dgsb", terminals))
+        for first, second in PAIRS:
+            # take the worst sample of this terminal pair
+            value = float(np.max(np.abs(node(nodes[first]) - node(nodes[second]))))
+            if value > best[0]:
+                best = (value, name, first + second)
+    return best
+
+
+def sparam_figures(touchstone_path, f0=3.5e9, band=(3.3e9, 3.8e9), span=(0.1e9, 12e9)):
+    import skrf
+
+    if not os.path.isfile(touchstone_path):
+        raise FileNotFoundError(touchstone_path)
+    try:
+        network = skrf.Network(str(touchstone_path))
+    except Exception as error:
+        raise ValueError(f"unreadable touchstone file: {error}") from error
+    if network.nports != 2:
+        raise ValueError("need a two-port")
+    f = network.f
+    s11, s12 = network.s[:, 0, 0], network.s[:, 0, 1]
+    s21, s22 = network.s[:, 1, 0], network.s[:, 1, 1]
+    if not (f[0] <= f0 <= f[-1]):
+        raise ValueError("f0 lies outside the data")
+    in_band = (f >= band[0]) & (f <= band[1])
+    in_span = (f >= span[0]) & (f <= span[1])
+    if not np.any(in_band) or not np.any(in_span):
+        raise ValueError("no points in band or span")
+    with np.errstate(divide="ignore"):
+        s21_db = 20.0 * np.log10(np.abs(s21))
+        s11_db = 20.0 * np.log10(np.abs(s11))
+    # Rollett stability factor and determinant
+    delta = np.abs(s11 * s22 - s12 * s21)
+    with np.errstate(divide="ignore"):
+        k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta ** 2) / (2 * np.abs(s12 * s21))
+    return {
+        "s21_db": float(np.interp(f0, f, s21_db)),
+        "s11_max_db": float(np.max(s11_db[in_band])),
+        "k_min": float(np.min(k[in_span])),
+        "delta_max": float(np.max(delta[in_span])),
+    }
+
+
+def read_wrdata(path, names):
+    if not os.path.isfile(path):
+        raise FileNotFoundError(path)
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no data")
+    header = [name.lower() for name in lines[0]]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unparsed line") from None
+        if len(row) != len(header) or not all(math.isfinite(x) for x in row):
+            raise ValueError(f"{path}:{number}: unparsed line")
+        rows.append(row)
+    table = np.array(rows)
+    result = {}
+    for name in names:
+        if name.lower() not in header:
+            raise KeyError(f"{path}: no column {name}")
+        result[name] = table[:, header.index(name.lower())]
+    return result

@@ -1,0 +1,172 @@
+"""Measurement tests."""
+
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from homstack import measure
+
+F0 = 3.5e9
+
+
+def uneven_cosine(amplitude, phase, periods=20):
+    # jitter the time points as ngspice would
+    rng = np.random.default_rng(1)
+    step = 1 / F0 / 200
+    t = np.cumsum(step * rng.uniform(0.3, 1.7, int(periods * 200)))
+    t = np.concatenate(([0.0], t))
+    return t, amplitude * np.cos(2 * np.pi * F0 * t + phase)
+
+
+def test_phasor_amplitude_and_phase():
+    t, v = uneven_cosine(0.7, 0.6)
+    value = measure.phasor(t, v, F0, t[-1] * 0.95, 10)
+    assert abs(abs(value) - 0.7) < 1e-3
+    assert abs(cmath.phase(value) - 0.6) < 1e-2
+
+
+def test_phasor_sine_lags_quarter_period():
+    t = np.linspace(0, 10 / F0, 5001)
+    value = measure.phasor(t, np.sin(2 * np.pi * F0 * t), F0, t[-1], 5)
+    assert abs(cmath.phase(value) + math.pi / 2) < 1e-3
+
+
+@pytest.mark.parametrize("t_end, periods", [(2e-9, 10), (10e-9, 2)])
+def test_phasor_window_outside_raises(t_end, periods):
+    t, v = uneven_cosine(0.7, 0.0)
+    with pytest.raises(ValueError):
+        measure.phasor(t, v, F0, t_end, periods)
+
+
+@pytest.mark.parametrize("t, v", [([], []), ([0, 1], [0]), ([0, 1, 2], [0, np.nan, 0])])
+def test_phasor_bad_arrays_raise(t, v):
+    with pytest.raises(ValueError):
+        measure.phasor(t, v, 1.0, 1.0, 1)
+
+
+def test_power_dbm():
+    # 10 dBm in 50 ohm is 1 V peak
+    assert abs(measure.power_dbm(1.0) - 10.0) < 1e-9
+    assert abs(measure.power_dbm(math.sqrt(2)) - 13.0103) < 1e-3
+
+
+def test_p1db_plain_compression():
+    pin = np.arange(-10.0, 11.0, 1.0)
+    gain = 20.0 - np.clip(pin - 0.0, 0, None) * 0.5
+    pin_at, pout_at = measure.p1db(pin, pin + gain)
+    assert abs(pin_at - 2.0) < 1e-9
+    assert abs(pout_at - 21.0) < 1e-9
+
+
+def test_p1db_after_expansion():
+    pin = np.array([-10.0, -5.0, 0.0, 5.0, 10.0])
+    gain = np.array([20.0, 20.5, 20.0, 19.5, 18.0])
+    pin_at, pout_at = measure.p1db(pin, pin + gain)
+    # 19.0 lies between 19.5 at 5 dBm and 18.0 at 10 dBm
+    assert abs(pin_at - (5.0 + 5.0 / 3.0)) < 1e-9
+    assert abs(pout_at - (pin_at + 19.0)) < 1e-9
+
+
+@pytest.mark.parametrize("pin, pout", [
+    ([0.0, 1.0, 2.0], [20.0, 21.0, 22.0]),
+    ([1.0, 0.0, 2.0], [20.0, 19.0, 18.0]),
+    ([0.0], [20.0]),
+    ([0.0, 1.0, 2.0], [20.0, np.nan, 18.0]),
+])
+def test_p1db_bad_inputs_raise(pin, pout):
+    with pytest.raises(ValueError):
+        measure.p1db(pin, pout)
+
+
+def test_pae():
+    assert abs(measure.pae_pct(0.1, 0.01, 0.3) - 30.0) < 1e-9
+    with pytest.raises(ValueError):
+        measure.pae_pct(0.1, 0.01, 0.0)
+
+
+def test_interp_at_and_ampm():
+    assert measure.interp_at([0, 2], [1, 5], 1.5) == 4.0
+    with pytest.raises(ValueError):
+        measure.interp_at([0, 2], [1, 5], 3.0)
+    # phase wraps from 179 to -179 while it really moves +2 degrees a step
+    phase = [175.0, 177.0, 179.0, -179.0, -177.0]
+    assert abs(measure.ampm_deg(phase, [0, 1, 2, 3, 4], 3.5) - 7.0) < 1e-9
+
+
+DEVICES = [("m1", "d1", "g1", "0", "0"), ("m2", "d2", "g2", "s2", "gnd")]
+
+
+def traces():
+    ramp = np.linspace(0, 1, 5)
+    return {"d1": 2.0 * ramp, "g1": 1.0 * ramp, "d2": 3.5 * ramp, "g2": -0.2 * ramp, "s2": 0.5 * ramp}
+
+
+@pytest.mark.parametrize("devices", [DEVICES, DEVICES[::-1]])
+def test_vmax_picks_worst(devices):
+    value, device, pair = measure.vmax(traces(), devices)
+    assert (value, device, pair) == (pytest.approx(3.7), "m2", "dg")
+
+
+def test_vmax_missing_node_raises():
+    with pytest.raises(KeyError):
+        measure.vmax(traces(), [("m3", "d3", "g1", "0", "0")])
+
+
+def write_s2p(path, rows):
+    lines = ["# Hz S RI R 50"]
+    for f, s11, s21, s12, s22 in rows:
+        parts = [f"{f:.6g}"] + [f"{x.real:.9g} {x.imag:.9g}" for x in (s11, s21, s12, s22)]
+        lines.append(" ".join(parts))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_sparam_attenuator(tmp_path):
+    rows = [(f, 0.0, 0.5, 0.5, 0.0) for f in np.linspace(1e9, 6e9, 11)]
+    path = write_s2p(tmp_path / "pad.s2p", rows)
+    figures = measure.sparam_figures(path)
+    assert figures["s21_db"] == pytest.approx(20 * math.log10(0.5))
+    assert figures["k_min"] == pytest.approx(2.125)
+    assert figures["delta_max"] == pytest.approx(0.25)
+
+
+def test_sparam_band_edges_inclusive(tmp_path):
+    rows = [(3.0e9, 0.9, 2, 0.01, 0.1), (3.3e9, 0.3, 2, 0.01, 0.1),
+            (3.5e9, 0.1, 2, 0.01, 0.1), (3.8e9, 0.2, 2, 0.01, 0.1), (4.0e9, 0.8, 2, 0.01, 0.1)]
+    path = write_s2p(tmp_path / "amp.s2p", rows)
+    figures = measure.sparam_figures(path)
+    assert figures["s11_max_db"] == pytest.approx(20 * math.log10(0.3))
+    assert figures["s21_db"] == pytest.approx(20 * math.log10(2))
+
+
+def test_sparam_missing_or_out_of_band(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        measure.sparam_figures(tmp_path / "none.s2p")
+    rows = [(f, 0.0, 0.5, 0.5, 0.0) for f in (1e9, 2e9, 3e9)]
+    path = write_s2p(tmp_path / "low.s2p", rows)
+    with pytest.raises(ValueError):
+        measure.sparam_figures(path, f0=2e9)
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "run.data"
+    path.write_text(" time  v(out)  V(in)\n 0.0 1.0 2.0\n 1e-12 1.5 -2.0\n")
+    data = measure.read_wrdata(path, ["time", "v(in)", "V(OUT)"])
+    assert list(data["v(in)"]) == [2.0, -2.0]
+    assert list(data["V(OUT)"]) == [1.0, 1.5]
+    with pytest.raises(KeyError):
+        measure.read_wrdata(path, ["v(gate)"])
+    with pytest.raises(FileNotFoundError):
+        measure.read_wrdata(tmp_path / "none.data", ["time"])
+    path.write_text(" time v(out)\n 0.0 1.0\n 1e-12 x\n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path, ["time"])
+
+
+def test_sparam_garbled_raises(tmp_path):
+    path = tmp_path / "bad.s2p"
+    path.write_text("# Hz S RI R 50\n1e9 0 0 zero 0 0.5 0 0 0\n")
+    with pytest.raises(ValueError):
+        measure.sparam_figures(path)
