@@ -1,15 +1,15 @@
 * tone
 .include ../circuits/pa.sp
-.param pav=-25 freq=3.5e9
+.param pav=-25 freq=3.5e9 ton=85n
 .param vsrc={2*sqrt(2*50*1e-3*10**(pav/10))}
 
-* supplies ramp in 100 ns
-vvdd vdd 0 pwl(0 0 100n {vdd})
-vvdrv vdrv 0 pwl(0 0 100n {vdrv})
-iiref vdrv iref pwl(0 0 100n 100u)
+* supplies and reference ramp in 20 ns; dc values set the operating point
+vvdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
+vvdrv vdrv 0 dc {vdrv} pwl(0 0 20n {vdrv})
+iiref 0 iref dc 100u pwl(0 0 20n 100u)
 
-* 50 ohm source and pad
-vsig src 0 sin(0 {vsrc} {freq} 150n)
+* 50 ohm source and pad, quiet until ton
+vsig src 0 dc 0 sin(0 {vsrc} {freq} {ton})
 rsrc src pin 50
 lpadi pin rfin 70p
 cpadi rfin 0 125f
@@ -23,12 +23,17 @@ rload pout 0 50
 
 .control
 set num_threads=1
-tran 2p 170n 150n
-meas tran vo_pk max v(pout) from=165n to=170n
-meas tran vo_min min v(pout) from=165n to=170n
-let vout = (vo_pk - vo_min)/2
-let pout_dbm = 10*log10(vout^2/2/50/1e-3)
-let gain_db = pout_dbm - (-25)
-print gain_db
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* operating point for the settling check
+op
+wrdata tone_op.data v(xpa.in) v(xpa.g) v(xpa.d) v(xpa.out) v(xpa.xstack.n1) v(xpa.xstack.n2) v(xpa.xstack.n3) v(xpa.xstack.g2) v(xpa.xstack.g3) v(xpa.xstack.g4) v(xpa.vbs) v(xpa.vg2) v(xpa.vg3) v(xpa.vg4) v(xpa.vbd) v(xpa.vcas)
+
+* power-up, quiet window 75-85 ns, tone from 85 ns
+save pout xpa.in xpa.g xpa.d xpa.out xpa.xstack.n1 xpa.xstack.n2 xpa.xstack.n3 xpa.xstack.g2 xpa.xstack.g3 xpa.xstack.g4 xpa.vbs xpa.vg2 xpa.vg3 xpa.vg4 xpa.vbd xpa.vcas
+tran 5p 118n 0 5p
+wrdata tone.data v(pout) v(xpa.in) v(xpa.g) v(xpa.d) v(xpa.out) v(xpa.xstack.n1) v(xpa.xstack.n2) v(xpa.xstack.n3) v(xpa.xstack.g2) v(xpa.xstack.g3) v(xpa.xstack.g4) v(xpa.vbs) v(xpa.vg2) v(xpa.vg3) v(xpa.vg4) v(xpa.vbd) v(xpa.vcas)
 .endc
 .end

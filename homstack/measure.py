@@ -86,11 +86,59 @@ def interp_at(x, y, x0):
     return float(np.interp(x0, x, y))
 
 
+def wrap_deg(angle):
+    return (float(angle) + 180.0) % 360.0 - 180.0
+
+
 def ampm_deg(phase_deg, pin_dbm, pin_at):
     phase = _vector(phase_deg, "phase_deg")
     # unwrap before reading between steps
     unwrapped = np.rad2deg(np.unwrap(np.deg2rad(phase)))
-    return abs(interp_at(pin_dbm, unwrapped, pin_at) - unwrapped[0])
+    return abs(wrap_deg(interp_at(pin_dbm, unwrapped, pin_at) - unwrapped[0]))
+
+
+def p1db_error_db(model_dbm, transistors_dbm):
+    values = _vector([model_dbm, transistors_dbm], "p1db")
+    return float(abs(values[0] - values[1]))
+
+
+def drift_db(earlier, later):
+    earlier, later = abs(complex(earlier)), abs(complex(later))
+    if not (earlier > 0 and later > 0):
+        raise ValueError("drift needs two non-zero amplitudes")
+    return float(abs(20.0 * np.log10(later / earlier)))
+
+
+def residual_dbm(t, v, t_start, t_stop, r=50.0):
+    """RMS of what is left of v between t_start and t_stop once a quadratic trend is removed,
+    as power into r."""
+    t = _vector(t, "t")
+    v = _vector(v, "v")
+    if t.size != v.size:
+        raise ValueError("t and v differ in length")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("t is not sorted")
+    if not (t[0] <= t_start < t_stop <= t[-1]):
+        raise ValueError("window lies outside the time points")
+    # uniform grid, so that dense time points carry no more weight
+    grid = np.linspace(t_start, t_stop, 4096)
+    samples = np.interp(grid, t, v)
+    x = (grid - t_start) / (t_stop - t_start)
+    rest = samples - np.polyval(np.polyfit(x, samples, 2), x)
+    power = np.mean(rest ** 2) / r
+    with np.errstate(divide="ignore"):
+        return float(10.0 * np.log10(power / 1e-3))
+
+
+def quiet(t, v, t_start, t_stop, floor_dbm=-50.0, numeric_dbm=-100.0, growth_db=1.0):
+    """Residual of the later half of a window, and whether it is quiet: below floor_dbm, and no
+    more than growth_db above the earlier half unless both lie under the numeric floor."""
+    middle = 0.5 * (t_start + t_stop)
+    earlier = residual_dbm(t, v, t_start, middle)
+    later = residual_dbm(t, v, middle, t_stop)
+    growing = later > earlier + growth_db and later > numeric_dbm
+    level = max(earlier, later)
+    return level, bool(level < floor_dbm and not growing)
 
 
 def vmax(traces, devices):

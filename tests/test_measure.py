@@ -95,6 +95,41 @@ def test_interp_at_and_ampm():
     assert abs(measure.ampm_deg(phase, [0, 1, 2, 3, 4], 3.5) - 7.0) < 1e-9
 
 
+@pytest.mark.parametrize("phase", [[10.0, 0.0, -10.0, -20.0], [10.0, 20.0, 30.0, 40.0]])
+def test_ampm_is_a_magnitude(phase):
+    assert measure.ampm_deg(phase, [0, 1, 2, 3], 3.0) == pytest.approx(30.0)
+    assert measure.ampm_deg(phase, [0, 1, 2, 3], 1.5) == pytest.approx(15.0)
+
+
+def test_ampm_wraps_the_change():
+    # 300 degrees of change is 60 degrees the other way
+    assert measure.ampm_deg([0.0, 100.0, 200.0, 300.0], [0, 1, 2, 3], 3.0) == pytest.approx(60.0)
+
+
+def test_ampm_garbled_raises():
+    with pytest.raises(ValueError):
+        measure.ampm_deg([0.0, np.nan], [0, 1], 0.5)
+    with pytest.raises(ValueError):
+        measure.ampm_deg([0.0, 5.0], [0, 1], 2.0)
+
+
+@pytest.mark.parametrize("model, transistors", [(13.2, 15.0), (15.0, 13.2)])
+def test_p1db_error_both_signs(model, transistors):
+    assert measure.p1db_error_db(model, transistors) == pytest.approx(1.8)
+
+
+def test_p1db_error_missing_raises():
+    with pytest.raises(ValueError):
+        measure.p1db_error_db(float("nan"), 15.0)
+
+
+@pytest.mark.parametrize("earlier, later", [(1.0, 1.01), (1.01, 1.0)])
+def test_drift_db(earlier, later):
+    assert measure.drift_db(earlier, later) == pytest.approx(20 * math.log10(1.01))
+    with pytest.raises(ValueError):
+        measure.drift_db(0.0, later)
+
+
 DEVICES = [("m1", "d1", "g1", "0", "0"), ("m2", "d2", "g2", "s2", "gnd")]
 
 
@@ -170,3 +205,40 @@ def test_sparam_garbled_raises(tmp_path):
     path.write_text("# Hz S RI R 50\n1e9 0 0 zero 0 0.5 0 0 0\n")
     with pytest.raises(ValueError):
         measure.sparam_figures(path)
+
+
+def record(envelope, level=0.01, freq=2.5e9, stop=10e-9):
+    t = np.linspace(0.0, stop, 20001)
+    # a slow settling ramp that the residual must ignore
+    ramp = 0.3 + 0.02 * (t / stop) - 0.01 * (t / stop) ** 2
+    return t, ramp + level * envelope(t) * np.sin(2 * np.pi * freq * t)
+
+
+def test_residual_known_tone():
+    # 10 mV peak is 1 uW in 50 ohm: -30 dBm
+    t, v = record(lambda t: np.ones_like(t))
+    assert measure.residual_dbm(t, v, 0.0, 10e-9) == pytest.approx(-30.0, abs=0.1)
+    t, v = record(lambda t: np.ones_like(t), level=0.02)
+    assert measure.residual_dbm(t, v, 0.0, 10e-9) == pytest.approx(-30.0 + 6.02, abs=0.1)
+
+
+def test_quiet_decaying_and_growing():
+    t, v = record(lambda t: np.exp(-t / 1e-9), level=1e-3)
+    level, ok = measure.quiet(t, v, 0.0, 10e-9)
+    assert ok and level < -50
+    t, v = record(lambda t: np.exp((t - 10e-9) / 2e-9), level=1e-4)
+    level, ok = measure.quiet(t, v, 0.0, 10e-9)
+    assert level < -50 and not ok
+    t, v = record(lambda t: np.ones_like(t))
+    assert measure.quiet(t, v, 0.0, 10e-9) == (pytest.approx(-30.0, abs=0.2), False)
+
+
+def test_quiet_missing_or_garbled_raises():
+    with pytest.raises(ValueError):
+        measure.quiet([], [], 0.0, 1e-9)
+    t, v = record(lambda t: np.ones_like(t))
+    with pytest.raises(ValueError):
+        measure.quiet(t, v, 5e-9, 20e-9)
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.quiet(t, v, 0.0, 10e-9)
