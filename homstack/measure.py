@@ -167,6 +167,54 @@ def vmax(traces, devices):
     return best
 
 
+def _window(t, v, t_end, periods, freq):
+    t = _vector(t, "t")
+    v = _vector(v, "v")
+    if t.size != v.size:
+        raise ValueError("t and v differ in length")
+    if not (freq > 0 and periods >= 1) or t_end - periods / freq < t[0] or t_end > t[-1]:
+        raise ValueError("window lies outside the time points")
+    return t, v
+
+
+def window_mean(t, v, t_end, periods, freq):
+    t, v = _window(t, v, t_end, periods, freq)
+    # average over whole periods on a uniform grid, as the phasor samples them
+    count = int(periods) * 64
+    grid = t_end - periods / freq + np.arange(count) * (periods / freq) / count
+    return float(np.mean(np.interp(grid, t, v)))
+
+
+def window_min(t, v, t_end, periods, freq):
+    t, v = _window(t, v, t_end, periods, freq)
+    inside = (t >= t_end - periods / freq) & (t <= t_end)
+    return float(np.min(v[inside]))
+
+
+def steps(t, pav, freq, periods):
+    """(level, t_start, t_end) of every plateau of the available power, t_end on a whole period."""
+    t = _vector(t, "t")
+    level = np.round(_vector(pav, "pav"), 3)
+    if t.size != level.size:
+        raise ValueError("t and pav differ in length")
+    change = np.flatnonzero(np.diff(level) != 0) + 1
+    starts = np.concatenate(([0], change))
+    ends = np.concatenate((change - 1, [t.size - 1]))
+    found = []
+    for first, last in zip(starts, ends):
+        # the few points on a level's edge are no step
+        if t[last] - t[first] < 1.0 / freq:
+            continue
+        # wrdata keeps 8 digits, so a whole period may end a hair past the last point
+        t_end = min(np.floor(t[last] * freq + 1e-3) / freq, t[last])
+        if round((t_end - t[first]) * freq) < periods:
+            raise ValueError(f"step at {level[first]} dBm is shorter than {periods} periods")
+        found.append((float(level[first]), float(t[first]), float(t_end)))
+    if len(found) < 2:
+        raise ValueError("fewer than two power steps")
+    return found
+
+
 def sparam_figures(touchstone_path, f0=3.5e9, band=(3.3e9, 3.8e9), span=(0.1e9, 12e9)):
     import skrf
 

@@ -242,3 +242,45 @@ def test_quiet_missing_or_garbled_raises():
     v[100] = np.nan
     with pytest.raises(ValueError):
         measure.quiet(t, v, 0.0, 10e-9)
+
+
+def stepped(levels, periods=40, points=100):
+    # plateaus of available power, each a whole number of periods, with a 5 ps edge
+    t, pav = [], []
+    for index, level in enumerate(levels):
+        start = index * periods / F0
+        grid = start + np.arange(periods * points + 1) / (F0 * points)
+        # each level starts 5 ps after the last one's end
+        t.extend(grid[1:] + 5e-12 if index else grid)
+        pav.extend([level] * (grid.size - 1 if index else grid.size))
+    return np.array(t), np.array(pav)
+
+
+def test_steps_found_on_whole_periods():
+    t, pav = stepped([-25.0, -19.0, -15.0])
+    found = measure.steps(t, pav, F0, 40)
+    assert [level for level, _, _ in found] == [-25.0, -19.0, -15.0]
+    for index, (_, start, end) in enumerate(found):
+        assert end == pytest.approx((index + 1) * 40 / F0, abs=1e-15)
+
+
+def test_steps_too_short_or_garbled_raise():
+    t, pav = stepped([-25.0, -19.0], periods=20)
+    with pytest.raises(ValueError):
+        measure.steps(t, pav, F0, 40)
+    t, pav = stepped([-25.0])
+    with pytest.raises(ValueError):
+        measure.steps(t, pav, F0, 40)
+    with pytest.raises(ValueError):
+        measure.steps(t, pav[:-1], F0, 40)
+
+
+def test_window_mean_and_min():
+    t = np.linspace(0, 20 / F0, 20001)
+    v = 0.25 + np.cos(2 * np.pi * F0 * t)
+    assert measure.window_mean(t, v, t[-1], 10, F0) == pytest.approx(0.25, abs=1e-6)
+    assert measure.window_min(t, v, t[-1], 10, F0) == pytest.approx(-0.75, abs=1e-4)
+    with pytest.raises(ValueError):
+        measure.window_mean(t, v, t[-1], 30, F0)
+    with pytest.raises(ValueError):
+        measure.window_min(t, v[:-1], t[-1], 10, F0)

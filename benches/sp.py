@@ -1,0 +1,70 @@
+"""sp figures"""
+
+import os
+import sys
+
+import numpy as np
+
+from homstack import measure
+
+F0 = 3.5e9
+SPAN = (0.1e9, 12e9)
+BAND = (3.2e9, 3.9e9)
+STEP_MAX = 10e6
+AC_AGREEMENT_DB = 0.05
+
+
+def coverage(path):
+    import skrf
+
+    network = skrf.Network(path)
+    f = network.f
+    if f[0] > SPAN[0] * (1 + 1e-9) or f[-1] < SPAN[1] * (1 - 1e-9):
+        raise ValueError(f"{path}: covers {f[0] / 1e9:.3f}-{f[-1] / 1e9:.3f} GHz only")
+    near_band = (f >= BAND[0] - STEP_MAX) & (f <= BAND[1] + STEP_MAX)
+    if np.count_nonzero(near_band) < 2 or np.max(np.diff(f[near_band])) > STEP_MAX * (1 + 1e-6):
+        raise ValueError(f"{path}: steps over {STEP_MAX / 1e6:.0f} MHz in the band")
+    return network
+
+
+def worst_frequencies(network):
+    # where K and |delta| take their worst values, for the log
+    s = network.s
+    delta = np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
+    with np.errstate(divide="ignore"):
+        k = (1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 + delta ** 2) / (
+            2 * np.abs(s[:, 0, 1] * s[:, 1, 0]))
+    f = network.f
+    inside = (f >= SPAN[0]) & (f <= SPAN[1])
+    return f[inside][np.argmin(k[inside])], f[inside][np.argmax(delta[inside])]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, "sp.s2p")
+
+    # figures from the Touchstone file
+    figures = measure.sparam_figures(path, f0=F0)
+    network = coverage(path)
+    f_k, f_delta = worst_frequencies(network)
+
+    # S21 from the ac analysis of the same netlist
+    ac = measure.read_wrdata(os.path.join(folder, "sp_ac.data"), ["frequency", "s21re", "s21im"])
+    s21 = measure.interp_at(ac["frequency"], ac["s21re"], F0) + 1j * measure.interp_at(
+        ac["frequency"], ac["s21im"], F0)
+    s21_ac_db = float(20.0 * np.log10(abs(s21)))
+    if abs(s21_ac_db - figures["s21_db"]) > AC_AGREEMENT_DB:
+        raise ValueError(f"S21 {figures['s21_db']:.3f} dB from .sp against {s21_ac_db:.3f} dB from .ac")
+
+    print(f"k_min at {f_k / 1e9:.3f} GHz, delta_max at {f_delta / 1e9:.3f} GHz")
+    print(f"s21_ac_db = {s21_ac_db:.4f}")
+    for name in ("s21_db", "s11_max_db", "k_min", "delta_max"):
+        print(f"{name} = {figures[name]:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, KeyError) as error:
+        print(f"sp: {error}", file=sys.stderr)
+        sys.exit(1)
