@@ -50,12 +50,7 @@ def main():
     operating = measure.read_wrdata(os.path.join(folder, "pcomp_op.data"), columns)
     data = measure.read_wrdata(os.path.join(folder, "pcomp.data"),
                                ["time", "v(pav)", "v(pout)", "i(vvdd)", "i(vvdrv)"] + columns)
-    if np.any(np.diff(data["time"]) < 0):
-        raise ValueError("time points are not sorted")
-
-    # drop points that 8 digits cannot tell apart
-    distinct = np.concatenate(([True], np.diff(data["time"]) > 0))
-    data = {name: values[distinct] for name, values in data.items()}
+    data = measure.distinct_times(data)
     t = data["time"]
     traces = {node: data[f"v({node})"] for node in NODES}
     lines = []

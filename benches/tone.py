@@ -1,10 +1,7 @@
 """tone figures"""
 
-import math
 import os
 import sys
-
-import numpy as np
 
 from homstack import measure
 
@@ -21,7 +18,8 @@ NODES = ["v(xpa.in)", "v(xpa.g)", "v(xpa.d)", "v(xpa.out)", "v(xpa.xstack.n1)", 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     operating = measure.read_wrdata(os.path.join(folder, "tone_op.data"), NODES)
-    data = measure.read_wrdata(os.path.join(folder, "tone.data"), ["time", "v(pout)"] + NODES)
+    data = measure.distinct_times(
+        measure.read_wrdata(os.path.join(folder, "tone.data"), ["time", "v(pout)"] + NODES))
     t = data["time"]
 
     # bias at the end of power-up against the operating point
@@ -29,7 +27,7 @@ def main():
     worst = (-1.0, None)
     for node in NODES:
         op_value = float(operating[node][0])
-        settled = measure.interp_at(t, data[node], SETTLED) if np.all(np.diff(t) > 0) else math.nan
+        settled = measure.interp_at(t, data[node], SETTLED)
         print(f"{node:20s} {op_value:9.4f} {settled:9.4f}")
         worst = max(worst, (abs(settled - op_value) * 1e3, node))
     print(f"settle_mv = {worst[0]:.3f}")

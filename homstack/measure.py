@@ -250,6 +250,15 @@ def sparam_figures(touchstone_path, f0=3.5e9, band=(3.3e9, 3.8e9), span=(0.1e9, 
     }
 
 
+def distinct_times(data, scale="time"):
+    """Drop the points whose time equals the one before, as wrdata's fixed digits can print them."""
+    t = _vector(data[scale], scale)
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time points are not sorted")
+    keep = np.concatenate(([True], np.diff(t) > 0))
+    return {name: np.asarray(values)[keep] for name, values in data.items()}
+
+
 def read_wrdata(path, names):
     if not os.path.isfile(path):
         raise FileNotFoundError(path)

@@ -284,3 +284,14 @@ def test_window_mean_and_min():
         measure.window_mean(t, v, t[-1], 30, F0)
     with pytest.raises(ValueError):
         measure.window_min(t, v[:-1], t[-1], 10, F0)
+
+
+def test_distinct_times():
+    data = {"time": np.array([0.0, 1.0, 1.0, 2.0]), "v": np.array([5.0, 6.0, 7.0, 8.0])}
+    kept = measure.distinct_times(data)
+    assert list(kept["time"]) == [0.0, 1.0, 2.0]
+    assert list(kept["v"]) == [5.0, 6.0, 8.0]
+    with pytest.raises(ValueError):
+        measure.distinct_times({"time": np.array([0.0, 2.0, 1.0]), "v": np.zeros(3)})
+    with pytest.raises(KeyError):
+        measure.distinct_times({"v": np.zeros(3)})
