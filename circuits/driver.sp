@@ -1,13 +1,17 @@
 * driver
 .subckt driver g d vcas gnd
-* common source at gm/ID near 4.5 and 8 mA
-xm1 x g gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=20 ad=9.0 as=9.9 pd=32 ps=35
-cx x gnd 10f
+* common source, 9 mA at 95 uA/um: gm/ID 4.6 at tt
+xm1 x g gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=90 nf=30 ad=13.5 as=14.9 pd=48 ps=52
+* 30 fF of route between the two devices
+* With 10 fF the power-up transient stalled at 1e-16 s steps.
+cx x gnd 30f
 
 * cascode in its own p-well over its own deep n-well
+* Well areas in um2 (the kit scales by 1u).
 * The drain reaches vdrv plus the swing, so the body sits at the source.
-xm2 d vcas x x sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=20 ad=9.0 as=9.9 pd=32 ps=35
-xdpw x d sky130_fd_pr__model__parasitic__diode_pw2dn area=120e-12 perim=50e-6
-xdps gnd d sky130_fd_pr__model__parasitic__diode_ps2dn area=200e-12 perim=60e-6
-xcvcas vcas gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Wider than the common source: its lower Vgs leaves the common source 0.75 V.
+xm2 d vcas x x sky130_fd_pr__nfet_01v8 l=0.15 w=144 nf=48 ad=21.6 as=23.8 pd=76 ps=84
+xdpw x d sky130_fd_pr__model__parasitic__diode_pw2dn area=260 perim=66
+xdps gnd d sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=100
+xcvcas vcas gnd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends driver

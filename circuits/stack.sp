@@ -1,8 +1,9 @@
 * stack
 .subckt stack in out vbs vg2 vg3 vg4 gnd
-* four equal devices, 600 um each: 50 uA/um at 30 mA keeps Vgs near 0.92 V
-* so that vg4 stays below vdd, and the knee near 0.25 V at twice that current
-* body to source in its own p-well, deep n-well to drain
+* four equal devices, 600 um in 150 fingers
+* Biased at 14 uA/um (8.4 mA), near the gm3 null of the gm/ID sweep, so the gain
+* expands slightly before it compresses; 1.5 dB lower gain than at 18 uA/um.
+* body to source in its own p-well, deep n-well to drain (areas in um2)
 xm1 n1 in gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=600 nf=150 ad=87 as=88 pd=44 ps=46
 xdpw1 gnd n1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1320 perim=244
 xdps1 gnd n1 sky130_fd_pr__model__parasitic__diode_ps2dn area=2600 perim=300
@@ -19,20 +20,29 @@ xm4 out g4 n3 n3 sky130_fd_pr__nfet_01v8 l=0.15 w=600 nf=150 ad=87 as=88 pd=44 p
 xdpw4 n3 out sky130_fd_pr__model__parasitic__diode_pw2dn area=1320 perim=244
 xdps4 gnd out sky130_fd_pr__model__parasitic__diode_ps2dn area=2600 perim=300
 
-* gate feeds, large enough to leave C2..C4 the termination
-xrg1 vbs in gnd sky130_fd_pr__res_high_po w=0.35 l=20
-xrg2 vg2 g2 gnd sky130_fd_pr__res_high_po w=0.35 l=20
-xrg3 vg3 g3 gnd sky130_fd_pr__res_high_po w=0.35 l=20
-xrg4 vg4 g4 gnd sky130_fd_pr__res_high_po w=0.35 l=20
+* gate feeds, 1 kilohm: far above the gate capacitors at 3.5 GHz, and settled within 5 ns
+xrg1 vbs in gnd sky130_fd_pr__res_high_po w=0.69 l=1
+xrg2 vg2 g2 gnd sky130_fd_pr__res_high_po w=0.69 l=1
+xrg3 vg3 g3 gnd sky130_fd_pr__res_high_po w=0.69 l=1
+xrg4 vg4 g4 gnd sky130_fd_pr__res_high_po w=0.69 l=1
 
-* gate capacitors for equal in-phase swings, smallest at the top
-xc2 g2 gnd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xc3 g3 gnd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xc4 g4 gnd sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* gate capacitors, sized from the Vds amplitudes at P1dB drive
+* At tt they divide within 4 percent. A larger one holds its source stiller and moves
+* swing to the device above it.
+xc2 g2 gnd sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xc3 g3 gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xc4 g4 gnd sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * estimated wire loads
 cw1 n1 gnd 20f
 cw2 n2 gnd 20f
 cw3 n3 gnd 20f
 cwo out gnd 50f
+
+* neutralizing capacitors, gate to drain
+* The p-well to deep n-well junction across each device gave the output a negative
+* resistance from 0.3 to 9 GHz; about 55 fF from each upper gate to its drain cancels it.
+xcf2 g2 n2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcf3 g3 n3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcf4 g4 out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends stack
