@@ -1,0 +1,86 @@
+"""stress figures"""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+from homstack import measure, netlist
+
+STACK = ("xstack.xm1", "xstack.xm2", "xstack.xm3", "xstack.xm4")
+WINDOW_PERIODS = 20
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def deck_params(path, names):
+    # numeric .param values of the deck as signoff ran it
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            if not line.lower().startswith(".param"):
+                continue
+            for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+(?:meg|[fpnumkg])?)(?=\s|$)", line, re.I):
+                match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", value, re.I)
+                found[name.lower()] = float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{path}: no .param {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    deck = os.path.join(folder, "run.sp")
+    freq, tstep, pstart, pstep = deck_params(deck, ["freq", "tstep", "pstart", "pstep"])
+
+    # refuse a transient that started without a converged operating point
+    with open(os.path.join(folder, "run.log")) as handle:
+        if "transient op" in handle.read().lower():
+            raise ValueError("the operating point did not converge")
+
+    devices = [device for device in netlist.mos_devices(deck) if device[0] in STACK]
+    if len(devices) != len(STACK):
+        raise ValueError("stack devices not found in run.sp")
+    nodes = sorted({node for device in devices for node in device[1:] if node not in measure.GROUND})
+    data = measure.read_wrdata(os.path.join(folder, "stress.data"), ["time", "pout"] + nodes)
+    t = data["time"]
+    steps = int(round(t[-1] / tstep))
+    if steps < 2 or abs(steps * tstep - t[-1]) > 1e-12:
+        raise ValueError("the run does not end on a whole step")
+
+    # output phasor at the end of each step, and the window before it
+    pin, pout, drift = [], [], []
+    for step in range(steps):
+        end = min((step + 1) * tstep, t[-1])
+        later = measure.phasor(t, data["pout"], freq, end, WINDOW_PERIODS)
+        earlier = measure.phasor(t, data["pout"], freq, end - WINDOW_PERIODS / freq, WINDOW_PERIODS)
+        pin.append(pstart + step * pstep)
+        pout.append(float(measure.power_dbm(abs(later))))
+        drift.append(measure.drift_db(earlier, later))
+    for step in range(steps):
+        print(f"step {step:2d}: pin {pin[step]:6.2f} dBm, pout {pout[step]:6.2f} dBm, "
+              f"gain {pout[step] - pin[step]:6.2f} dB, drift {drift[step]:.3f} dB")
+
+    # steps up to the first at or past 3 dB compression
+    gain = np.array(pout) - np.array(pin)
+    past = np.flatnonzero(gain <= gain[0] - 3.0)
+    if past.size == 0:
+        raise ValueError("3 dB compression not reached")
+    _, p3db_out = measure.p1db(pin, pout, compression=3.0)
+    last = int(past[0])
+    inside = t <= (last + 1) * tstep
+    traces = {node: data[node][inside] for node in nodes}
+    value, device, pair = measure.vmax(traces, devices)
+
+    print(f"3 dB compression at {p3db_out:.2f} dBm out, step {last}")
+    print(f"vmax_v = {value:.4f}")
+    print(f"vmax at {device} {pair}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, ValueError, OSError) as error:
+        print(f"stress: {error}", file=sys.stderr)
+        sys.exit(1)

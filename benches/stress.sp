@@ -1,0 +1,42 @@
+* stress
+.include ../circuits/coil.sp
+.include ../circuits/interstage.sp
+.include ../circuits/stack.sp
+.include ../circuits/outnet.sp
+.include ../circuits/bias.sp
+
+* steps of 42 periods, each starting at a zero crossing of the tone
+.param freq=3.5e9 tstep=12n nstep=16 pstart=-10 pstep=1.5
+.param vstart={2*sqrt(2*50*1e-3*10**(pstart/10))}
+
+vvdd vdd 0 dc {vdd}
+vvdrv vdrv 0 dc {vdrv}
+iiref 0 iref dc 100u
+
+* stepped tone from 50 ohm, dc block into the interstage
+bsig src 0 v={vstart*pow(10, pstep*floor(time/tstep)/20)*sin(2*pi*freq*time)}
+rsrc src pin 50
+xcblk pin d sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+xinterstage d in vdrv 0 interstage
+xstack in out vbs vg2 vg3 vg4 0 stack
+xoutnet out rfout vdd 0 outnet
+xbias iref vbd vbs vg2 vg3 vg4 vcas vdd vdrv 0 bias
+
+* pad and 50 ohm load
+cpado rfout 0 125f
+lpado rfout pout 70p
+rload pout 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* stepped tone from the operating point
+save pout in out xstack.n1 xstack.n2 xstack.n3 xstack.g2 xstack.g3 xstack.g4 vbs vg2 vg3 vg4
+tran 5p 192n 0 5p
+wrdata stress.data pout in out xstack.n1 xstack.n2 xstack.n3 xstack.g2 xstack.g3 xstack.g4 vbs vg2 vg3 vg4
+.endc
+.end
