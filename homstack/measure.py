@@ -250,6 +250,20 @@ def sparam_figures(touchstone_path, f0=3.5e9, band=(3.3e9, 3.8e9), span=(0.1e9, 
     }
 
 
+def time_average(t, y, start, stop):
+    """Time-weighted mean of y over [start, stop], the window's ends interpolated."""
+    t = _vector(t, "t")
+    y = _vector(y, "y")
+    if t.size != y.size:
+        raise ValueError("t and y differ in length")
+    if np.any(np.diff(t) < 0) or not (t[0] <= start < stop <= t[-1]):
+        raise ValueError("window lies outside the time points")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
 def distinct_times(data, scale="time"):
     """Drop the points whose time equals the one before, as wrdata's fixed digits can print them."""
     t = _vector(data[scale], scale)

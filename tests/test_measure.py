@@ -295,3 +295,16 @@ def test_distinct_times():
         measure.distinct_times({"time": np.array([0.0, 2.0, 1.0]), "v": np.zeros(3)})
     with pytest.raises(KeyError):
         measure.distinct_times({"v": np.zeros(3)})
+
+
+def test_time_average_uneven_points():
+    # a ramp from 0 to 2 over [0, 2] averages 1 whatever the spacing
+    t = np.array([0.0, 0.1, 0.15, 1.7, 2.0])
+    assert measure.time_average(t, t, 0.0, 2.0) == pytest.approx(1.0)
+    assert measure.time_average(t, t, 0.5, 1.5) == pytest.approx(1.0)
+    step = np.array([0.0, 0.0, 4.0, 4.0])
+    assert measure.time_average(np.array([0.0, 1.0, 1.0, 3.0]), step, 0.0, 3.0) == pytest.approx(8.0 / 3.0)
+    with pytest.raises(ValueError):
+        measure.time_average(t, t, 1.0, 3.0)
+    with pytest.raises(ValueError):
+        measure.time_average(t, t[:-1], 0.0, 1.0)
