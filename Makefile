@@ -15,7 +15,7 @@ install:
 # the whole amplifier at one corner, every bench
 tt: install
 	@for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim signoff/homstack.toml $$bench --corner $(CORNER) || exit 1; \
+	  $(SIGNOFF) sim signoff/homstack.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 
 unit: install

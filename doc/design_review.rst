@@ -28,7 +28,7 @@ the checks or costs margin; *low* costs time or clarity.
      - choke chosen by its series resistance (about 2.2 nH) with a shunt MIM to resonate; stack
        width sized for a 0.25 V knee at twice the idle current at ss_hot
      - pcomp at ss_hot and ss_cold (op1db_dbm, pae_pct, psat_dbm)
-     - STATE_R1
+     - met on the schematic: op1db 14.8 dBm and PAE 23.7% at ss_hot, 16.6 dBm and 32.2% at ss_cold
    * - R2
      - op1db at tt (M4) and ss_cold (M1): node voltages at 0.8/1.6/2.4 V leave M4 0.52 V of Vds
        once the choke drops, and a tree to ground drifts with Vgs over corners
@@ -37,7 +37,7 @@ the checks or costs margin; *low* costs time or clarity.
        replica of a stack device, so the taps carry Vgs
      - idle prints each stack device's Vds at every corner; pcomp prints each device's least Vds
        at P1dB
-     - STATE_R2
+     - partly: idle prints each Vds (0.86, 0.80, 0.80, 0.81 V at tt, a 65 mV spread against the 40 mV target); pcomp prints the least Vds at P1dB
    * - R3
      - op1db at ss_cold and vmax at ff_cold: the top device takes what the capacitive divider
        leaves, from 0.25 to about 0.37 of the swing over corners
@@ -45,7 +45,7 @@ the checks or costs margin; *low* costs time or clarity.
      - C2..C4 sized from the devices' Vds amplitudes at P1dB drive in the middle of the corners'
        spread; M4 given the DC Vds its worst share needs
      - pcomp prints vds1_amp_v..vds4_amp_v at every corner
-     - STATE_R3
+     - open: largest over smallest Vds amplitude is 1.06 at tt but 1.21-1.43 at the other corners (1.43 at ff_cold_hicap); vmax still met
    * - R4
      - op1db and PAE at ss_hot: a driver sharing the stack's bias gives about 0 dB and
        compresses with the stack
@@ -75,14 +75,14 @@ the checks or costs margin; *low* costs time or clarity.
      - medium
      - fault 1 in the bias's stack reference device, fault 2 in the drain choke (outnet)
      - each fault's copy fails its row in a whole signoff run
-     - STATE_R7
+     - fault 1 fixed: its copy gives 247 mW and fails pq in signoff run; fault 2 due with the model
    * - R8
      - vmax during a fast supply edge: out follows vdd through the choke while the gate taps lag
        by the tree's time constant (about 2.9 V drain-gate on M4 after a 10 ns ramp)
      - high
      - each tap bypassed to vdd and gnd in the tree's ratio, so it tracks any edge
      - idle: vmax_ramp_v over 20 ns ramps up and down and over DC sweeps of each supply
-     - STATE_R8
+     - partly: taps bypassed in the tree's ratio; idle covers the 20 ns power-up (vmax_ramp_v 1.46 V at tt); ramp-down, late reference and dc sweeps do not converge yet (pending)
    * - R9
      - stress into a bare antenna at 2:1 VSWR: M4's Vds reaches about 2.45 V at 100 ohm
      - high
@@ -97,7 +97,7 @@ the checks or costs margin; *low* costs time or clarity.
      - locked corner ff_cold_hicap in both configurations; C2..C4 sized so that M4 holds there
        and the lower devices hold at ff_cold
      - pcomp vmax_v and stress vmax_v at ff_cold_hicap
-     - STATE_R10
+     - met on the schematic: pcomp vmax_v 1.87 V and stress vmax_v 1.95 V at ff_cold_hicap; vswr due
    * - R11
      - model_agreement and ampm pass with a wrong sign: both were signed with only an upper
        bound, so a pessimistic model or -20 degrees of AM-PM passed
@@ -113,7 +113,7 @@ the checks or costs margin; *low* costs time or clarity.
      - tone has a quiet window before the tone; gain_db is printed only if the residual at the
        load and at the stack gate is below -50 dBm and not growing
      - tone at every corner (quiet_dbm); tests/test_measure.py: test_quiet_decaying_and_growing
-     - STATE_R12
+     - in place at every corner; it withholds the gain at ss_hot (a 2.5 GHz residual of -35 dBm) and at ff_cold_hicap (a settling event), so main is open
    * - R13
      - main_tt: 3.4 dB in transient at tt, because the bias had not settled 70 ns after a 100 ns
        ramp (time constants of 25-100 ns)
@@ -121,7 +121,7 @@ the checks or costs margin; *low* costs time or clarity.
      - every feed and tap time constant at most 12 ns; supplies ramp in 20 ns; tone prints the
        bias at the end of power-up against the operating point, and drift_db
      - tone at tt: settle_mv, gain_db, drift_db; sp's s21_db against tone's gain_db
-     - STATE_R13
+     - fixed: settle_mv 0.99 at tt, gain_db 21.7 dB with drift_db 0.012 dB; sp s21_db 21.74 dB
 
 Lesser findings, handled in the plan: a power step of 20 periods settles only 94% against a 2 ns
 bias time constant (steps now last at least 40 periods and 5 time constants, and the drift
@@ -129,3 +129,7 @@ between windows is printed); |delta| cannot be held below 0.9 at 0.1 GHz, where 
 reflect almost fully (the specification's bound of 1 is kept and the margin printed); a few ohms
 in series with a gate capacitor damp nothing at 12 GHz (shunt damping and the feed resistors are
 used instead).
+
+The stack now carries a small MIM from each upper gate to its drain, added to cancel a negative
+output resistance (doc/failures.rst). That changes the architecture, and it has not yet had a
+review of its own.

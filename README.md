@@ -30,7 +30,46 @@ each device sees a quarter of it, so the stack drives a bare 50 ohm port with no
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice with
+the kit's models by `signoff run signoff/homstack.toml` and `signoff run signoff/stack.toml` at
+the five locked corners. The worst corner is the one nearest its limit.
+
+| row | limit | tt | worst corner | bench | state |
+|---|---|---|---|---|---|
+| main_tt: tone gain at 3.5 GHz, -25 dBm | >= 15 dB | 21.7 dB | tt only | tone | met |
+| main: tone gain at every corner | >= 15 dB | 21.7 dB | no value at ss_hot and ff_cold_hicap | tone | open: the quiet window fails there |
+| s21 at 3.5 GHz | >= 15 dB | 21.7 dB | 18.6 dB (ss_hot) | sp | met |
+| op1db | >= 13 dBm | 16.2 dBm | 14.8 dBm (ss_hot) | pcomp | met |
+| pae at P1dB, both supplies | >= 15% | 28.9% | 23.7% (ss_hot) | pcomp | met |
+| vmax, any MOS terminal pair up to 3 dB compression | <= 1.98 V | 1.71 V | 1.87 V (ff_cold_hicap, M4) | pcomp | met |
+| s11, 3.3-3.8 GHz | <= -8 dB | -17.1 dB | -12.4 dB (ss_hot) | sp | met |
+| Rollett K, 0.1-12 GHz | > 1 | 271 | 119 (ss_hot) | sp | met |
+| determinant magnitude, 0.1-12 GHz | < 1 | 0.979 | 0.980 (ff_cold, at 0.1 GHz) | sp | met |
+| pq, quiescent power | <= 180 mW | 52.2 mW | tt only | idle | met |
+| pq_mismatch, 16 samples at tt | <= 180 mW | 49.3-52.6 mW in 15 samples | sample 4 stalls | idle | open |
+| stack_vmax, stack alone to 3 dB compression | <= 1.98 V | 1.82 V | 1.95 V (ff_cold_hicap) | stress | met on the schematic; layout not drawn |
+| ampm at P1dB (stretch) | <= 8 deg | 23.4 deg | 28.1 deg (ss_cold) | pcomp | missed, gates nothing |
+| model_agreement, model_op1db, aclr | | | | model | not built |
+
+Unjudged figures at tt (pcomp): small-signal gain 21.7 dB, Psat 17.5 dBm, Vds amplitudes at P1dB
+of 0.54, 0.53, 0.54 and 0.51 V for M1-M4, deep n-well at most 5.4 V. The stack carries 8.4 mA
+(14 uA/um) and the driver 9 mA at tt.
+
+Each bench's CPU time at tt, measured with `time` on `signoff sim ... --corner tt` on one core:
+
+| bench | simulated | CPU |
+|---|---|---|
+| tone | 118 ns at 5 ps, power-up from zero | 126 s |
+| sp | op, .sp 0.1-12 GHz in 5 MHz steps, .ac | 1.5 s |
+| pcomp | 194 ns at 5 ps, 17 steps | 32 s |
+| idle | 126 ns at 50 ps, power-up from zero | 7 s |
+| stress | 192 ns at 5 ps, 16 steps | 19 s |
+
+A whole `signoff run signoff/homstack.toml` runs the corners in parallel and took about
+4 minutes of wall time on 8 cores, less the 2-minute stop of mismatch sample 4.
+
+What is not yet met or built is listed, with its reason, in signoff/pending; doc/failures.rst
+records each design failure and doc/design_review.rst the review findings and their state.
 
 ## Running it
 
