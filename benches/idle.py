@@ -2,11 +2,10 @@
 
 import math
 import os
-import sys
 
 import numpy as np
 
-from homstack import measure, netlist
+from homstack import measure, netlist, post
 
 WINDOW_NS = 10
 SETTLE_NS = 60
@@ -75,8 +74,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (KeyError, ValueError, OSError) as error:
-        print(f"idle: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.run(main, "idle")

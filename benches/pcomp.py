@@ -1,11 +1,10 @@
 """pcomp figures"""
 
 import os
-import sys
 
 import numpy as np
 
-from homstack import measure, netlist
+from homstack import measure, netlist, post
 
 FREQ = 3.5e9
 STEP_PERIODS = 40
@@ -127,8 +126,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, ValueError, KeyError) as error:
-        print(f"pcomp: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.run(main, "pcomp")

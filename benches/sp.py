@@ -1,11 +1,10 @@
 """sp figures"""
 
 import os
-import sys
 
 import numpy as np
 
-from homstack import measure
+from homstack import measure, post
 
 F0 = 3.5e9
 SPAN = (0.1e9, 12e9)
@@ -63,8 +62,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, ValueError, KeyError) as error:
-        print(f"sp: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.run(main, "sp")

@@ -2,11 +2,10 @@
 
 import os
 import re
-import sys
 
 import numpy as np
 
-from homstack import measure, netlist
+from homstack import measure, netlist, post
 
 STACK = ("xstack.xm1", "xstack.xm2", "xstack.xm3", "xstack.xm4")
 WINDOW_PERIODS = 20
@@ -79,8 +78,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (KeyError, ValueError, OSError) as error:
-        print(f"stress: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.run(main, "stress")

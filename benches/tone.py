@@ -1,9 +1,8 @@
 """tone figures"""
 
 import os
-import sys
 
-from homstack import measure
+from homstack import measure, post
 
 FREQ = 3.5e9
 PAV_DBM = -25.0
@@ -57,8 +56,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, ValueError, KeyError) as error:
-        print(f"tone: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.run(main, "tone")
