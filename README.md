@@ -65,8 +65,9 @@ Each bench's CPU time at tt, measured with `time` on `signoff sim ... --corner t
 | idle | 126 ns at 50 ps, power-up from zero | 7 s |
 | stress | 192 ns at 5 ps, 16 steps | 19 s |
 
-A whole `signoff run signoff/homstack.toml` runs the corners in parallel and took about
-4 minutes of wall time on 8 cores, less the 2-minute stop of mismatch sample 4.
+signoff runs the corners and samples in parallel. The whole of `.ci/run` on a clean clone took
+6.5 minutes of wall time on 8 cores (21 minutes of CPU), 2 minutes of which is the time limit
+that stops mismatch sample 4 of idle.
 
 What is not yet met or built is listed, with its reason, in signoff/pending; doc/failures.rst
 records each design failure and doc/design_review.rst the review findings and their state.
