@@ -73,6 +73,25 @@ and idle start their power-up with uic, from every node at zero, which is the tr
 supplies off. A 30 fF route estimate on the driver's inner node and a 20 x 20 um cascode gate MIM
 removed a similar stall at tt.
 
+Ringing at ss_hot from the kit's well junction model
+---------------------------------------------------
+
+The tone bench's quiet window at ss_hot showed -35 dBm at the load near 2.5 GHz, sustained from
+40 to 85 ns with no input, while K stayed above 100 at the ports. AC impedance probes at d, in,
+n1-n3 and out from the ss_hot operating point have positive real parts from 0.1 to 10 GHz, and
+a kick from the operating point decays within 4-8 ns with gear integration or with the pw2dn
+series resistance set to zero in a scratch copy of the model. The kit's pw2dn carries
+rs = 900e-12, divided by the area in um2 (picoohms); where its series-resistance terminal sits
+at a non-zero voltage (the driver cascode's source x, the stack's n1-n3), the trapezoidal
+transient cuts its step to about 1e-19 s and keeps the 3.5 GHz tanks ringing. The driver's
+junction, which bridged x and d, was the main trigger. Fix: the driver cascode's deep n-well
+is fed from its drain through 5.2 kilohm (25 times the well's 0.22 pF reactance at 3.5 GHz,
+settled in 1.2 ns), so the junction no longer bridges x and d. The tone at ss_hot now prints
+gain (quiet -52.7 dBm), at a cost of about 0.75 dB of gain at tt. Not fixed: the stack's own
+pw2dn junctions still throw short bursts (one near 77 ns at ss_hot, a 10 mV one near 83 ns at
+ff_cold_hicap, where the quiet check still fails). Tying the driver's well to vcas instead
+stopped the power-up with "timestep too small".
+
 Ramp-down, a late reference and the dc supply sweeps do not converge
 --------------------------------------------------------------------
 
