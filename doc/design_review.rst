@@ -28,7 +28,7 @@ the checks or costs margin; *low* costs time or clarity.
      - choke chosen by its series resistance (about 2.2 nH) with a shunt MIM to resonate; stack
        width sized for a 0.25 V knee at twice the idle current at ss_hot
      - pcomp at ss_hot and ss_cold (op1db_dbm, pae_pct, psat_dbm)
-     - met on the schematic: op1db 14.8 dBm and PAE 23.7% at ss_hot, 16.6 dBm and 32.2% at ss_cold
+     - met at ss_hot and ss_cold on the schematic: op1db 14.4 dBm and PAE 22.6% at ss_hot, 16.3 dBm and 31.3% at ss_cold; op1db is open at ff_cold (10.4 dBm, an early gain droop, doc/failures.rst)
    * - R2
      - op1db at tt (M4) and ss_cold (M1): node voltages at 0.8/1.6/2.4 V leave M4 0.52 V of Vds
        once the choke drops, and a tree to ground drifts with Vgs over corners
@@ -37,7 +37,7 @@ the checks or costs margin; *low* costs time or clarity.
        replica of a stack device, so the taps carry Vgs
      - idle prints each stack device's Vds at every corner; pcomp prints each device's least Vds
        at P1dB
-     - partly: idle prints each Vds (0.86, 0.80, 0.80, 0.81 V at tt, a 65 mV spread against the 40 mV target); pcomp prints the least Vds at P1dB
+     - partly: idle prints each Vds (0.86, 0.80, 0.80, 0.81 V at tt, a 64 mV spread against the 40 mV target); pcomp prints the least Vds at P1dB
    * - R3
      - op1db at ss_cold and vmax at ff_cold: the top device takes what the capacitive divider
        leaves, from 0.25 to about 0.37 of the swing over corners
@@ -45,7 +45,7 @@ the checks or costs margin; *low* costs time or clarity.
      - C2..C4 sized from the devices' Vds amplitudes at P1dB drive in the middle of the corners'
        spread; M4 given the DC Vds its worst share needs
      - pcomp prints vds1_amp_v..vds4_amp_v at every corner
-     - open: largest over smallest Vds amplitude is 1.06 at tt but 1.21-1.43 at the other corners (1.43 at ff_cold_hicap); vmax still met
+     - open: largest over smallest Vds amplitude is 1.05 at tt but up to 1.4 at ff_cold_hicap; vmax still met (1.88 V)
    * - R4
      - op1db and PAE at ss_hot: a driver sharing the stack's bias gives about 0 dB and
        compresses with the stack
@@ -75,7 +75,7 @@ the checks or costs margin; *low* costs time or clarity.
      - medium
      - fault 1 in the bias's stack reference device, fault 2 in the drain choke (outnet)
      - each fault's copy fails its row in a whole signoff run
-     - fault 1 fixed: its copy gives 247 mW and fails pq in signoff run; fault 2 due with the model
+     - fault 1 fixed: its copy gives about 250 mW and fails pq in signoff run; fault 2 due with the model
    * - R8
      - vmax during a fast supply edge: out follows vdd through the choke while the gate taps lag
        by the tree's time constant (about 2.9 V drain-gate on M4 after a 10 ns ramp)
@@ -97,7 +97,7 @@ the checks or costs margin; *low* costs time or clarity.
      - locked corner ff_cold_hicap in both configurations; C2..C4 sized so that M4 holds there
        and the lower devices hold at ff_cold
      - pcomp vmax_v and stress vmax_v at ff_cold_hicap
-     - met on the schematic: pcomp vmax_v 1.87 V and stress vmax_v 1.95 V at ff_cold_hicap; vswr due
+     - met on the schematic: pcomp vmax_v 1.88 V and stress vmax_v 1.95 V at ff_cold_hicap; vswr due
    * - R11
      - model_agreement and ampm pass with a wrong sign: both were signed with only an upper
        bound, so a pessimistic model or -20 degrees of AM-PM passed
@@ -113,7 +113,7 @@ the checks or costs margin; *low* costs time or clarity.
      - tone has a quiet window before the tone; gain_db is printed only if the residual at the
        load and at the stack gate is below -50 dBm and not growing
      - tone at every corner (quiet_dbm); tests/test_measure.py: test_quiet_decaying_and_growing
-     - in place at every corner; it withholds the gain at ss_hot (a 2.5 GHz residual of -35 dBm) and at ff_cold_hicap (a settling event), so main is open
+     - in place at every corner. It withheld the gain at ss_hot, where a 2.5 GHz ringing of -35 dBm was traced to the kit's pw2dn model in the trapezoidal transient and removed by feeding the driver's deep n-well through a resistor; it still withholds it at ff_cold_hicap (-48.3 dBm), so main is open
    * - R13
      - main_tt: 3.4 dB in transient at tt, because the bias had not settled 70 ns after a 100 ns
        ramp (time constants of 25-100 ns)
@@ -121,7 +121,7 @@ the checks or costs margin; *low* costs time or clarity.
      - every feed and tap time constant at most 12 ns; supplies ramp in 20 ns; tone prints the
        bias at the end of power-up against the operating point, and drift_db
      - tone at tt: settle_mv, gain_db, drift_db; sp's s21_db against tone's gain_db
-     - fixed: settle_mv 0.99 at tt, gain_db 21.7 dB with drift_db 0.012 dB; sp s21_db 21.74 dB
+     - fixed: settle_mv 5.1 at tt, gain_db 20.95 dB with drift_db 0.026 dB; sp s21_db 21.14 dB
 
 Lesser findings, handled in the plan: a power step of 20 periods settles only 94% against a 2 ns
 bias time constant (steps now last at least 40 periods and 5 time constants, and the drift
@@ -130,6 +130,7 @@ reflect almost fully (the specification's bound of 1 is kept and the margin prin
 in series with a gate capacitor damp nothing at 12 GHz (shunt damping and the feed resistors are
 used instead).
 
-The stack now carries a small MIM from each upper gate to its drain, added to cancel a negative
-output resistance (doc/failures.rst). That changes the architecture, and it has not yet had a
-review of its own.
+Two changes to the architecture have not yet had a review of their own: a small MIM from each
+upper stack gate to its drain, added to cancel a negative output resistance, and the driver
+cascode's deep n-well fed from its drain through 5.2 kilohm instead of tied to it
+(doc/failures.rst gives the cause of each).

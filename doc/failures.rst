@@ -92,6 +92,21 @@ pw2dn junctions still throw short bursts (one near 77 ns at ss_hot, a 10 mV one 
 ff_cold_hicap, where the quiet check still fails). Tying the driver's well to vcas instead
 stopped the power-up with "timestep too small".
 
+Early gain droop at ff_cold
+---------------------------
+
+Not fixed. At ff_cold the gain falls 1.06 dB between -25 and -12 dBm of input and then stays
+flat until real compression near -5 dBm, so op1db lands at 10.4 dBm and PAE at 12%. A per-step
+split of the gain puts 0.78 dB of it in M1's large-signal transconductance, 0.13 dB in the
+current that reaches M4 and 0.19 dB in the driver. M1 copies the bias's stack reference 17% high
+at ff_cold, because its drain sits at 0.93 V against the reference diode's 0.76 V (DIBL at
+L = 0.15 um), so it idles at 16.2 uA/um, on the gm3 null of nfet_01v8 at ff and -40 C
+(16.1 uA/um). Lowering the stack's density by widening the reference (76 to 96 um against 72)
+flattens the droop (0.83 to 0.16 dB, op1db 14.8-17.8 dBm at ff_cold) but at ss_hot it either
+brings back the ringing before the tone or keeps the sweep from reaching 3 dB compression. The
+fix needs a reference that copies M1's drain voltage (a replica of M2 above the diode), which is
+not built.
+
 Ramp-down, a late reference and the dc supply sweeps do not converge
 --------------------------------------------------------------------
 

@@ -36,38 +36,39 @@ the five locked corners. The worst corner is the one nearest its limit.
 
 | row | limit | tt | worst corner | bench | state |
 |---|---|---|---|---|---|
-| main_tt: tone gain at 3.5 GHz, -25 dBm | >= 15 dB | 21.7 dB | tt only | tone | met |
-| main: tone gain at every corner | >= 15 dB | 21.7 dB | no value at ss_hot and ff_cold_hicap | tone | open: the quiet window fails there |
-| s21 at 3.5 GHz | >= 15 dB | 21.7 dB | 18.6 dB (ss_hot) | sp | met |
-| op1db | >= 13 dBm | 16.2 dBm | 14.8 dBm (ss_hot) | pcomp | met |
-| pae at P1dB, both supplies | >= 15% | 28.9% | 23.7% (ss_hot) | pcomp | met |
-| vmax, any MOS terminal pair up to 3 dB compression | <= 1.98 V | 1.71 V | 1.87 V (ff_cold_hicap, M4) | pcomp | met |
-| s11, 3.3-3.8 GHz | <= -8 dB | -17.1 dB | -12.4 dB (ss_hot) | sp | met |
-| Rollett K, 0.1-12 GHz | > 1 | 271 | 119 (ss_hot) | sp | met |
+| main_tt: tone gain at 3.5 GHz, -25 dBm | >= 15 dB | 21.0 dB | tt only | tone | met |
+| main: tone gain at every corner | >= 15 dB | 21.0 dB | 18.1 dB (ss_hot); no value at ff_cold_hicap | tone | open: the quiet window fails at ff_cold_hicap |
+| s21 at 3.5 GHz | >= 15 dB | 21.1 dB | 17.8 dB (ss_hot) | sp | met |
+| op1db | >= 13 dBm | 16.1 dBm | 10.4 dBm (ff_cold) | pcomp | open: early gain droop at ff_cold |
+| pae at P1dB, both supplies | >= 15% | 28.4% | 12.1% (ff_cold) | pcomp | open: as op1db |
+| vmax, any MOS terminal pair up to 3 dB compression | <= 1.98 V | 1.66 V | 1.88 V (ff_cold_hicap) | pcomp | met |
+| s11, 3.3-3.8 GHz | <= -8 dB | -17.2 dB | -12.5 dB (ss_hot) | sp | met |
+| Rollett K, 0.1-12 GHz | > 1 | 303 | 155 (ss_cold) | sp | met |
 | determinant magnitude, 0.1-12 GHz | < 1 | 0.979 | 0.980 (ff_cold, at 0.1 GHz) | sp | met |
-| pq, quiescent power | <= 180 mW | 52.2 mW | tt only | idle | met |
-| pq_mismatch, 16 samples at tt | <= 180 mW | 49.3-52.6 mW in 15 samples | sample 4 stalls | idle | open |
+| pq, quiescent power | <= 180 mW | 50.3 mW | tt only | idle | met |
+| pq_mismatch, 16 samples at tt | <= 180 mW | 49.7-53.0 mW | tt only | idle | met |
 | stack_vmax, stack alone to 3 dB compression | <= 1.98 V | 1.82 V | 1.95 V (ff_cold_hicap) | stress | met on the schematic; layout not drawn |
-| ampm at P1dB (stretch) | <= 8 deg | 23.4 deg | 28.1 deg (ss_cold) | pcomp | missed, gates nothing |
+| ampm at P1dB (stretch) | <= 8 deg | 22.5 deg | 27.5 deg (ss_cold) | pcomp | missed, gates nothing |
 | model_agreement, model_op1db, aclr | | | | model | not built |
 
-Unjudged figures at tt (pcomp): small-signal gain 21.7 dB, Psat 17.5 dBm, Vds amplitudes at P1dB
-of 0.54, 0.53, 0.54 and 0.51 V for M1-M4, deep n-well at most 5.4 V. The stack carries 8.4 mA
-(14 uA/um) and the driver 9 mA at tt.
+Unjudged figures at tt (pcomp): small-signal gain 21.0 dB, Psat 17.3 dBm, Vds amplitudes at P1dB
+of 0.53, 0.52, 0.53 and 0.51 V for M1-M4, deep n-well at most 5.3 V. The stack carries 8.4 mA
+(14 uA/um) and the driver 9 mA at tt. tone's gain at tt (20.95 dB) lies 0.19 dB from sp's S21
+(21.14 dB), and every bias node is within 5.1 mV of its operating point 60 ns after the supplies
+are up (settle_mv).
 
 Each bench's CPU time at tt, measured with `time` on `signoff sim ... --corner tt` on one core:
 
 | bench | simulated | CPU |
 |---|---|---|
-| tone | 118 ns at 5 ps, power-up from zero | 126 s |
+| tone | 118 ns at 5 ps, power-up from zero | 20 s (ss_hot: 142 s) |
 | sp | op, .sp 0.1-12 GHz in 5 MHz steps, .ac | 1.5 s |
-| pcomp | 194 ns at 5 ps, 17 steps | 32 s |
+| pcomp | 194 ns at 5 ps, 17 steps | 28 s |
 | idle | 126 ns at 50 ps, power-up from zero | 7 s |
 | stress | 192 ns at 5 ps, 16 steps | 19 s |
 
 signoff runs the corners and samples in parallel. The whole of `.ci/run` on a clean clone took
-6.5 minutes of wall time on 8 cores (21 minutes of CPU), 2 minutes of which is the time limit
-that stops mismatch sample 4 of idle.
+2.4 minutes of wall time on 8 cores (10 minutes of CPU).
 
 What is not yet met or built is listed, with its reason, in signoff/pending; doc/failures.rst
 records each design failure and doc/design_review.rst the review findings and their state.
