@@ -16,10 +16,6 @@ BIAS = ("xpa.in", "xpa.g", "xpa.d", "xpa.out", "xpa.xstack.n1", "xpa.xstack.n2",
 SUPPLIES = ("time", "vdd", "vdrv", "vvdd#branch", "vvdrv#branch")
 
 
-def nodes_of(devices):
-    return sorted({node for device in devices for node in device[1:] if node.lower() not in measure.GROUND})
-
-
 def window(t, vdd):
     # the last whole nanoseconds with the supply at its top
     top = vdd.max()
@@ -35,7 +31,7 @@ def window(t, vdd):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     devices = netlist.mos_devices(os.path.join(folder, "run.sp"))
-    names = nodes_of(devices)
+    names = netlist.terminal_nodes(devices)
     stack = {device[0]: device for device in devices if device[0] in STACK}
     if len(stack) != len(STACK):
         raise ValueError("stack devices not found in run.sp")

@@ -41,7 +41,7 @@ def main():
     devices = [device for device in netlist.mos_devices(deck) if device[0] in STACK]
     if len(devices) != len(STACK):
         raise ValueError("stack devices not found in run.sp")
-    nodes = sorted({node for device in devices for node in device[1:] if node not in measure.GROUND})
+    nodes = netlist.terminal_nodes(devices)
     data = measure.read_wrdata(os.path.join(folder, "stress.data"), ["time", "pout"] + nodes)
     t = data["time"]
     steps = int(round(t[-1] / tstep))

@@ -117,3 +117,8 @@ def mos_devices(path):
     if not devices:
         raise ValueError(f"{path}: no MOS device")
     return devices
+
+
+def terminal_nodes(devices):
+    """The nets that the devices' terminals reach, ground left out, sorted."""
+    return sorted({node for device in devices for node in device[1:] if node not in ("0", "gnd")})

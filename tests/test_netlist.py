@@ -38,3 +38,8 @@ def test_garbled_deck_raises(tmp_path, text):
     deck.write_text(text)
     with pytest.raises(ValueError):
         netlist.mos_devices(deck)
+
+
+def test_terminal_nodes():
+    devices = netlist.mos_devices(CASES / "nested.sp")
+    assert netlist.terminal_nodes(devices) == ["a", "b", "vdd", "xtop.mid"]
