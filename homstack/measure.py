@@ -18,15 +18,20 @@ def _vector(values, name):
     return array
 
 
-def phasor(t, v, freq, t_end, periods, points_per_period=64):
+def _trace(t, v, name="v"):
     t = _vector(t, "t")
-    v = _vector(v, "v")
+    v = _vector(v, name)
     if t.size != v.size:
-        raise ValueError("t and v differ in length")
-    if not (freq > 0 and periods >= 1 and points_per_period >= 64):
-        raise ValueError("freq, periods or points_per_period out of range")
+        raise ValueError(f"t and {name} differ in length")
     if np.any(np.diff(t) < 0):
         raise ValueError("t is not sorted")
+    return t, v
+
+
+def phasor(t, v, freq, t_end, periods, points_per_period=64):
+    t, v = _trace(t, v)
+    if not (freq > 0 and periods >= 1 and points_per_period >= 64):
+        raise ValueError("freq, periods or points_per_period out of range")
     periods = int(periods)
     t_start = t_end - periods / freq
     if t_start < t[0] or t_end > t[-1]:
@@ -112,12 +117,7 @@ def drift_db(earlier, later):
 def residual_dbm(t, v, t_start, t_stop, r=50.0):
     """RMS of what is left of v between t_start and t_stop once a quadratic trend is removed,
     as power into r."""
-    t = _vector(t, "t")
-    v = _vector(v, "v")
-    if t.size != v.size:
-        raise ValueError("t and v differ in length")
-    if np.any(np.diff(t) < 0):
-        raise ValueError("t is not sorted")
+    t, v = _trace(t, v)
     if not (t[0] <= t_start < t_stop <= t[-1]):
         raise ValueError("window lies outside the time points")
     # uniform grid, so that dense time points carry no more weight
@@ -252,11 +252,8 @@ def sparam_figures(touchstone_path, f0=3.5e9, band=(3.3e9, 3.8e9), span=(0.1e9, 
 
 def time_average(t, y, start, stop):
     """Time-weighted mean of y over [start, stop], the window's ends interpolated."""
-    t = _vector(t, "t")
-    y = _vector(y, "y")
-    if t.size != y.size:
-        raise ValueError("t and y differ in length")
-    if np.any(np.diff(t) < 0) or not (t[0] <= start < stop <= t[-1]):
+    t, y = _trace(t, y, "y")
+    if not (t[0] <= start < stop <= t[-1]):
         raise ValueError("window lies outside the time points")
     inside = (t > start) & (t < stop)
     grid = np.concatenate(([start], t[inside], [stop]))

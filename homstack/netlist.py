@@ -72,6 +72,14 @@ def _parse(path):
     return subckts, top
 
 
+def _inner(outer, prefix):
+    # ngspice names an inner net instance.net; node 0 is global
+    def mapping(node):
+        return "0" if node == "0" else outer.get(node, prefix + node)
+
+    return mapping
+
+
 def _flatten(instances, subckts, prefix, mapping, devices, depth):
     if depth > 20:
         raise ValueError("subcircuits nest too deeply")
@@ -79,7 +87,7 @@ def _flatten(instances, subckts, prefix, mapping, devices, depth):
         name = prefix + words[0]
         fields = [word for word in words[1:] if "=" not in word]
         if words[0][0] == "m":
-            nodes, model = fields[:4], fields[4] if len(fields) > 4 else ""
+            nodes = fields[:4]
             if len(nodes) < 4:
                 raise ValueError(f"{name}: a MOS needs four nodes")
             devices.append((name, *[mapping(node) for node in nodes]))
@@ -96,11 +104,7 @@ def _flatten(instances, subckts, prefix, mapping, devices, depth):
             if len(ports) != len(nodes):
                 raise ValueError(f"{name}: {len(nodes)} nodes for {len(ports)} ports of {model}")
             outer = {port: mapping(node) for port, node in zip(ports, nodes)}
-            # ngspice names an inner net instance.net
-            inner = (lambda table, base: lambda node: "0" if node == "0" else table.get(node, base + node))(
-                outer, name + "."
-            )
-            _flatten(body, subckts, name + ".", inner, devices, depth + 1)
+            _flatten(body, subckts, name + ".", _inner(outer, name + "."), devices, depth + 1)
         elif not KIT.match(model):
             raise ValueError(f"{name}: unknown subcircuit {model}")
 
