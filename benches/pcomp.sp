@@ -1,7 +1,7 @@
 * pcomp
 .include ../circuits/pa.sp
 .param freq=3.5e9 nper=40 tstep={nper/freq} tedge=5p
-.csparam tstop={17*tstep}
+.csparam tstop={19*tstep}
 
 * supplies and reference
 vvdd vdd 0 dc {vdd}
@@ -9,17 +9,16 @@ vvdrv vdrv 0 dc {vdrv}
 iiref 0 iref dc 100u
 
 * available power in dBm, one level a step of nper periods
+* The first level, the reference of every compression figure, lasts three steps.
 * Each level changes at a zero crossing of the tone, so the source never jumps.
 vpav pav 0 dc -25 pwl(
-+ 0 -25 {1*tstep} -25 {1*tstep+tedge} -19
-+ {2*tstep} -19 {2*tstep+tedge} -15 {3*tstep} -15 {3*tstep+tedge} -12
-+ {4*tstep} -12 {4*tstep+tedge} -10 {5*tstep} -10 {5*tstep+tedge} -9
-+ {6*tstep} -9 {6*tstep+tedge} -8 {7*tstep} -8 {7*tstep+tedge} -7
-+ {8*tstep} -7 {8*tstep+tedge} -6 {9*tstep} -6 {9*tstep+tedge} -5
-+ {10*tstep} -5 {10*tstep+tedge} -4 {11*tstep} -4 {11*tstep+tedge} -3
-+ {12*tstep} -3 {12*tstep+tedge} -2 {13*tstep} -2 {13*tstep+tedge} -1
-+ {14*tstep} -1 {14*tstep+tedge} 0 {15*tstep} 0 {15*tstep+tedge} 1
-+ {16*tstep} 1 {16*tstep+tedge} 2 {17*tstep} 2)
++ 0 -25 {3*tstep} -25 {3*tstep+tedge} -19
++ {4*tstep} -19 {4*tstep+tedge} -15 {5*tstep} -15 {5*tstep+tedge} -12 {6*tstep} -12 {6*tstep+tedge} -10
++ {7*tstep} -10 {7*tstep+tedge} -9 {8*tstep} -9 {8*tstep+tedge} -8 {9*tstep} -8 {9*tstep+tedge} -7
++ {10*tstep} -7 {10*tstep+tedge} -6 {11*tstep} -6 {11*tstep+tedge} -5 {12*tstep} -5 {12*tstep+tedge} -4
++ {13*tstep} -4 {13*tstep+tedge} -3 {14*tstep} -3 {14*tstep+tedge} -2 {15*tstep} -2 {15*tstep+tedge} -1
++ {16*tstep} -1 {16*tstep+tedge} 0 {17*tstep} 0 {17*tstep+tedge} 1 {18*tstep} 1 {18*tstep+tedge} 2
++ {19*tstep} 2)
 
 * open-circuit tone of the 50 ohm source: twice the matched amplitude
 bsig src 0 v = 2*sqrt(2*50*1e-3*pwr(10, v(pav)/10))*sin(2*pi*freq*time)

@@ -14,8 +14,8 @@ xm2 d vcas x x sky130_fd_pr__nfet_01v8 l=0.15 w=144 nf=48 ad=21.6 as=23.8 pd=76 
 * deep n-well fed from the drain through 5.2 kilohm: 25 times its 0.22 pF at 3.5 GHz, settled in 1.2 ns
 * Tied straight to the drain, the well junction bridged x and d, and its near-zero kit
 * series resistance kept a 2.5-3.6 GHz ringing alive in the trapezoidal transient at ss_hot.
-xdpw x dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=260 perim=66
-xdps gnd dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=100
+xdpw x dnw junction_pw2dn area=260 perim=66
+xdps gnd dnw junction_ps2dn area=600 perim=100
 xrdnw d dnw gnd sky130_fd_pr__res_high_po w=0.69 l=10
 xcvcas vcas gnd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends driver

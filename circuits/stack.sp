@@ -5,20 +5,20 @@
 * expands slightly before it compresses; 1.5 dB lower gain than at 18 uA/um.
 * body to source in its own p-well, deep n-well to drain (areas in um2)
 xm1 n1 in gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=600 nf=150 ad=87 as=88 pd=44 ps=46
-xdpw1 gnd n1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1320 perim=244
-xdps1 gnd n1 sky130_fd_pr__model__parasitic__diode_ps2dn area=2600 perim=300
+xdpw1 gnd n1 junction_pw2dn area=1320 perim=244
+xdps1 gnd n1 junction_ps2dn area=2600 perim=300
 
 xm2 n2 g2 n1 n1 sky130_fd_pr__nfet_01v8 l=0.15 w=600 nf=150 ad=87 as=88 pd=44 ps=46
-xdpw2 n1 n2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1320 perim=244
-xdps2 gnd n2 sky130_fd_pr__model__parasitic__diode_ps2dn area=2600 perim=300
+xdpw2 n1 n2 junction_pw2dn area=1320 perim=244
+xdps2 gnd n2 junction_ps2dn area=2600 perim=300
 
 xm3 n3 g3 n2 n2 sky130_fd_pr__nfet_01v8 l=0.15 w=600 nf=150 ad=87 as=88 pd=44 ps=46
-xdpw3 n2 n3 sky130_fd_pr__model__parasitic__diode_pw2dn area=1320 perim=244
-xdps3 gnd n3 sky130_fd_pr__model__parasitic__diode_ps2dn area=2600 perim=300
+xdpw3 n2 n3 junction_pw2dn area=1320 perim=244
+xdps3 gnd n3 junction_ps2dn area=2600 perim=300
 
 xm4 out g4 n3 n3 sky130_fd_pr__nfet_01v8 l=0.15 w=600 nf=150 ad=87 as=88 pd=44 ps=46
-xdpw4 n3 out sky130_fd_pr__model__parasitic__diode_pw2dn area=1320 perim=244
-xdps4 gnd out sky130_fd_pr__model__parasitic__diode_ps2dn area=2600 perim=300
+xdpw4 n3 out junction_pw2dn area=1320 perim=244
+xdps4 gnd out junction_ps2dn area=2600 perim=300
 
 * gate feeds, 1 kilohm: far above the gate capacitors at 3.5 GHz, and settled within 5 ns
 xrg1 vbs in gnd sky130_fd_pr__res_high_po w=0.69 l=1
