@@ -11,8 +11,7 @@ STEP_PERIODS = 40
 WINDOW = 12
 OP_TOLERANCE = 1e-3
 
-STACK = [("xpa.xstack.n1", "0"), ("xpa.xstack.n2", "xpa.xstack.n1"),
-         ("xpa.xstack.n3", "xpa.xstack.n2"), ("xpa.out", "xpa.xstack.n3")]
+CHAIN = ["0", "xpa.xstack.n1", "xpa.xstack.n2", "xpa.xstack.n3", "xpa.out"]
 WELLS = ["xpa.xstack.n1", "xpa.xstack.n2", "xpa.xstack.n3", "xpa.out", "xpa.xdriver.dnw"]
 NODES = ["vdd", "vdrv", "iref", "xpa.g", "xpa.d", "xpa.vcas", "xpa.xdriver.x", "xpa.in",
          "xpa.xstack.n1", "xpa.xstack.n2", "xpa.xstack.n3", "xpa.out", "xpa.xstack.g2",
@@ -30,7 +29,7 @@ def measure_step(t, data, traces, pin, t_end):
            "pdc": supply}
 
     # stack drain-source swing and least value
-    for index, (drain, source) in enumerate(STACK, start=1):
+    for index, (source, drain) in enumerate(zip(CHAIN, CHAIN[1:]), start=1):
         vds = traces[drain] - (traces[source] if source != "0" else 0.0)
         row[f"amp{index}"] = abs(measure.phasor(t, vds, FREQ, t_end, WINDOW))
         row[f"min{index}"] = measure.window_min(t, vds, t_end, WINDOW, FREQ)
@@ -45,6 +44,13 @@ def measure_step(t, data, traces, pin, t_end):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    deck = os.path.join(folder, "run.sp")
+
+    # every probed net in the deck, and a stack device between each pair of the chain
+    netlist.require_nets(deck, NODES + CHAIN + ["pav", "pout"])
+    devices = netlist.mos_devices(deck)
+    netlist.stack_devices(devices, CHAIN)
+
     columns = [f"v({node})" for node in NODES]
     operating = measure.read_wrdata(os.path.join(folder, "pcomp_op.data"), columns)
     data = measure.read_wrdata(os.path.join(folder, "pcomp.data"),
@@ -91,7 +97,6 @@ def main():
     past3 = np.flatnonzero(gain <= gain[0] - 3.0)
     if past3.size:
         until = t <= table[past3[0]]["t_end"]
-        devices = netlist.mos_devices(os.path.join(folder, "run.sp"))
         value, device, pair = measure.vmax({node: trace[until] for node, trace in traces.items()},
                                            devices)
         lines.append(f"vmax over {len(devices)} MOS at {device} {pair}, "

@@ -2,7 +2,7 @@
 
 import os
 
-from homstack import measure, post
+from homstack import measure, netlist, post
 
 FREQ = 3.5e9
 PAV_DBM = -25.0
@@ -16,6 +16,7 @@ NODES = ["v(xpa.in)", "v(xpa.g)", "v(xpa.d)", "v(xpa.out)", "v(xpa.xstack.n1)", 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    netlist.require_nets(os.path.join(folder, "run.sp"), [node[2:-1] for node in NODES] + ["pout"])
     operating = measure.read_wrdata(os.path.join(folder, "tone_op.data"), NODES)
     data = measure.distinct_times(
         measure.read_wrdata(os.path.join(folder, "tone.data"), ["time", "v(pout)"] + NODES))

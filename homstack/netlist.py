@@ -3,8 +3,12 @@
 import os
 import re
 
+GROUND = ("0", "gnd")
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_")
 KIT = re.compile(r"^sky130_fd_pr__")
+# element letters and how many nets each names; x and m are read apart
+ELEMENTS = "xmrclvibdfheg"
+NETS = {"e": 4, "g": 4}
 
 
 def _logical_lines(path, seen):
@@ -65,7 +69,7 @@ def _parse(path):
                 raise ValueError(".ends without .subckt")
             subckts[current[0]] = (current[1], current[2])
             current = None
-        elif words[0][0] in "xm":
+        elif words[0][0] in ELEMENTS:
             (top if current is None else current[2]).append(words)
     if current is not None:
         raise ValueError(f".subckt {current[0]} has no .ends")
@@ -80,17 +84,22 @@ def _inner(outer, prefix):
     return mapping
 
 
-def _flatten(instances, subckts, prefix, mapping, devices, depth):
+def _flatten(instances, subckts, prefix, mapping, found, depth):
     if depth > 20:
         raise ValueError("subcircuits nest too deeply")
     for words in instances:
         name = prefix + words[0]
         fields = [word for word in words[1:] if "=" not in word]
-        if words[0][0] == "m":
+        letter = words[0][0]
+        if letter not in "xm":
+            found["nets"].update(mapping(node) for node in fields[:NETS.get(letter, 2)])
+            continue
+        if letter == "m":
             nodes = fields[:4]
             if len(nodes) < 4:
                 raise ValueError(f"{name}: a MOS needs four nodes")
-            devices.append((name, *[mapping(node) for node in nodes]))
+            found["devices"].append((name, *[mapping(node) for node in nodes]))
+            found["nets"].update(mapping(node) for node in nodes)
             continue
         if len(fields) < 2:
             raise ValueError(f"{name}: no subcircuit named")
@@ -98,29 +107,59 @@ def _flatten(instances, subckts, prefix, mapping, devices, depth):
         if MOS.match(model):
             if len(nodes) != 4:
                 raise ValueError(f"{name}: a MOS needs four nodes")
-            devices.append((name, *[mapping(node) for node in nodes]))
+            found["devices"].append((name, *[mapping(node) for node in nodes]))
+            found["nets"].update(mapping(node) for node in nodes)
         elif model in subckts:
             ports, body = subckts[model]
             if len(ports) != len(nodes):
                 raise ValueError(f"{name}: {len(nodes)} nodes for {len(ports)} ports of {model}")
             outer = {port: mapping(node) for port, node in zip(ports, nodes)}
-            _flatten(body, subckts, name + ".", _inner(outer, name + "."), devices, depth + 1)
-        elif not KIT.match(model):
+            _flatten(body, subckts, name + ".", _inner(outer, name + "."), found, depth + 1)
+        elif KIT.match(model):
+            found["nets"].update(mapping(node) for node in nodes)
+        else:
             raise ValueError(f"{name}: unknown subcircuit {model}")
 
 
-def mos_devices(path):
-    """Every MOS of a deck as (instance, drain, gate, source, bulk), nets as ngspice names them."""
+def _read(path):
     subckts, top = _parse(path)
 
     def at_top(node):
         return "0" if node in ("0", "gnd") else node
 
-    devices = []
-    _flatten(top, subckts, "", at_top, devices, 0)
+    found = {"devices": [], "nets": set()}
+    _flatten(top, subckts, "", at_top, found, 0)
+    return found
+
+
+def mos_devices(path):
+    """Every MOS of a deck as (instance, drain, gate, source, bulk), nets as ngspice names them."""
+    devices = _read(path)["devices"]
     if not devices:
         raise ValueError(f"{path}: no MOS device")
     return devices
+
+
+def require_nets(path, nets):
+    """Fail, naming them, if any of the nets that a post probes is not in the deck."""
+    present = _read(path)["nets"]
+    missing = [net for net in nets if net.lower() not in present and net.lower() not in GROUND]
+    if missing:
+        raise ValueError(f"{path}: no net {', '.join(missing)}")
+
+
+def stack_devices(devices, chain):
+    """The MOS between each pair of neighbouring nets of chain, from the bottom up, however the
+    extraction numbered or split them: a list of finger groups, one a stack device."""
+    groups = []
+    for source, drain in zip(chain, chain[1:]):
+        fingers = [device for device in devices if {device[1], device[3]} == {drain, source}]
+        if not fingers:
+            raise ValueError(f"no MOS between {source} and {drain}")
+        if len({(device[2], device[4]) for device in fingers}) != 1:
+            raise ValueError(f"the MOS between {source} and {drain} differ in gate or bulk")
+        groups.append(fingers)
+    return groups
 
 
 def terminal_nodes(devices):

@@ -43,3 +43,37 @@ def test_garbled_deck_raises(tmp_path, text):
 def test_terminal_nodes():
     devices = netlist.mos_devices(CASES / "nested.sp")
     assert netlist.terminal_nodes(devices) == ["a", "b", "vdd", "xtop.mid"]
+
+
+CHAIN = ["0", "n1", "n2", "n3", "out"]
+
+
+def test_stack_found_by_nets_in_renumbered_fingers():
+    devices = netlist.mos_devices(CASES / "renumbered.sp")
+    groups = netlist.stack_devices(devices, CHAIN)
+    names = [sorted(device[0] for device in group) for group in groups]
+    assert names == [["xdut.x0", "xdut.x7"], ["xdut.x1", "xdut.x3"], ["xdut.x2"],
+                     ["xdut.x4", "xdut.x5", "xdut.x6"]]
+    assert {device[2] for device in groups[3]} == {"g4"}
+
+
+def test_stack_order_is_bottom_up():
+    devices = netlist.mos_devices(CASES / "renumbered.sp")
+    top_down = netlist.stack_devices(devices, CHAIN[::-1])
+    assert [device[2] for device in top_down[0]] == ["g4"] * 3
+
+
+def test_stack_missing_link_or_mixed_gates_raise(tmp_path):
+    devices = netlist.mos_devices(CASES / "renumbered.sp")
+    with pytest.raises(ValueError, match="no MOS between n3 and nosuch"):
+        netlist.stack_devices(devices, ["0", "n1", "n2", "n3", "nosuch"])
+    mixed = devices + [("x9", "n2", "g9", "n1", "n1")]
+    with pytest.raises(ValueError, match="differ in gate or bulk"):
+        netlist.stack_devices(mixed, CHAIN)
+
+
+def test_probed_nets_must_exist():
+    deck = CASES / "renumbered.sp"
+    netlist.require_nets(deck, ["n1", "N3", "out", "vdd", "vbs", "0"])
+    with pytest.raises(ValueError, match="xdut.n1"):
+        netlist.require_nets(deck, ["n1", "xdut.n1"])
