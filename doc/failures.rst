@@ -78,19 +78,67 @@ Ringing at ss_hot from the kit's well junction model
 
 The tone bench's quiet window at ss_hot showed -35 dBm at the load near 2.5 GHz, sustained from
 40 to 85 ns with no input, while K stayed above 100 at the ports. AC impedance probes at d, in,
-n1-n3 and out from the ss_hot operating point have positive real parts from 0.1 to 10 GHz, and
-a kick from the operating point decays within 4-8 ns with gear integration or with the pw2dn
-series resistance set to zero in a scratch copy of the model. The kit's pw2dn carries
-rs = 900e-12, divided by the area in um2 (picoohms); where its series-resistance terminal sits
-at a non-zero voltage (the driver cascode's source x, the stack's n1-n3), the trapezoidal
-transient cuts its step to about 1e-19 s and keeps the 3.5 GHz tanks ringing. The driver's
-junction, which bridged x and d, was the main trigger. Fix: the driver cascode's deep n-well
-is fed from its drain through 5.2 kilohm (25 times the well's 0.22 pF reactance at 3.5 GHz,
-settled in 1.2 ns), so the junction no longer bridges x and d. The tone at ss_hot now prints
-gain (quiet -52.7 dBm), at a cost of about 0.75 dB of gain at tt. Not fixed: the stack's own
-pw2dn junctions still throw short bursts (one near 77 ns at ss_hot, a 10 mV one near 83 ns at
-ff_cold_hicap, where the quiet check still fails). Tying the driver's well to vcas instead
-stopped the power-up with "timestep too small".
+n1-n3 and out from the ss_hot operating point have positive real parts from 0.1 to 10 GHz, so
+the ringing was not a property of the circuit. The first diagnosis blamed the trapezoidal
+integration and fed the driver cascode's deep n-well from its drain through 5.2 kilohm, which
+gave ss_hot its gain but left bursts at ff_cold_hicap. The cause was found later and is given
+in the next entry: the kit junction's current is quantized. The 5.2 kilohm well feed is kept,
+because it also keeps the well junction from bridging the cascode.
+
+Junction current quantized by the kit's picoohm series resistance
+-----------------------------------------------------------------
+
+The combined models that signoff loads give pw2dn and ps2dn rs = 900e-12 over the area in um2:
+a conductance near 1.5e12 S from each junction to an internal node. The solver then resolves
+the junction's current only in steps of one floating-point step of that node's voltage times
+1.5e12 S, about 0.24 mA. A DC sweep of one 1320 um2 pw2dn returns exactly 2^-12 A at 0.6 V,
+where -29 uA is right. In a transient each quantum lands on a 3.5 GHz node as a 10-30 mV burst,
+with the step cut to 1e-15 s. Gear integration does not cure it (it sustains 26 mV p-p near
+3.5 GHz at tt). This was behind the bursts that withheld the gain at ff_cold_hicap, the ringing
+at ss_hot, the idle runs that stopped, and most of the transient CPU time.
+
+Fix: design/junctions.py reads the kit's combined diode models under $PDK_ROOT at build time
+and writes the same two subcircuits, renamed junction_pw2dn and junction_ps2dn, with rs = 0 and
+every other parameter and its corner dependence as the kit has it, to build/junctions.sp. The
+driver and the stack use them. Figures at tt before (394f308) and after, each from
+``signoff sim ... --corner tt`` on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - before
+     - after
+   * - tone
+     - gain_db, quiet_dbm, settle_mv, drift_db
+     - 20.95 dB, -56.8 dBm, 5.12 mV, 0.026 dB
+     - 21.17 dB, -138.9 dBm, 0.51 mV, 0.0025 dB
+   * - sp
+     - s21_db, s11_max_db, k_min, delta_max
+     - 21.14 dB, -17.21 dB, 302.5, 0.9787
+     - 21.23 dB, -17.21 dB, 300.7, 0.9787
+   * - pcomp
+     - op1db_dbm, pae_pct, vmax_v, ampm_deg, step_drift_db
+     - 16.12 dBm, 28.4%, 1.665 V, 22.5 deg, 0.039 dB
+     - 15.97 dBm, 27.9%, 1.665 V, 21.7 deg, 0.012 dB
+   * - idle
+     - pq_mw, vmax_ramp_v
+     - 50.27 mW, 1.462 V
+     - 50.63 mW, 1.462 V
+   * - stress
+     - vmax_v
+     - 1.825 V
+     - 1.825 V
+   * - CPU at tt
+     - tone, pcomp, idle, stress
+     - 18.4, 25.2, 7.8, 16.9 s
+     - 3.2, 6.3, 1.8, 4.9 s
+
+The pcomp run after the change also has its first step three times as long (19 steps against
+17). S21 and pq moved because the operating point itself carried quantized junction currents.
+With the change, main is met at all five corners (18.0 dB at ss_hot to 27.6 dB at ff_cold_hicap)
+and pae at ff_cold rose from 12.1% to 16.0%.
 
 Early gain droop at ff_cold
 ---------------------------

@@ -73,6 +73,21 @@ signoff runs the corners and samples in parallel. The whole of `.ci/run` on a cl
 What is not yet met or built is listed, with its reason, in signoff/pending; doc/failures.rst
 records each design failure and doc/design_review.rst the review findings and their state.
 
+## Well junctions
+
+The stack's and the driver cascode's p-well to deep n-well (pw2dn) and deep n-well to substrate
+(ps2dn) junctions are simulated with the kit's own models, with one change. The kit's combined
+models give both a series resistance of 900e-12 ohm over the area in um2, a conductance near
+1.5e12 S to an internal node, so the solver can resolve a junction's current only in steps of
+about 0.24 mA. That threw 10-30 mV bursts into every transient, withheld the tone's gain at one
+corner and stopped the supply ramps. `design/junctions.py` therefore reads the kit's two
+subcircuits from `$PDK_ROOT` at build time and writes them, renamed `junction_pw2dn` and
+`junction_ps2dn` and with the series resistance set to zero, to `build/junctions.sp`. Every
+other parameter, and its dependence on the corner, is the kit's. No copy of the kit's text is
+kept in the tree. signoff reads a cell's subcircuits only from its schematic files, so both
+configurations list the generated file beside each schematic. doc/failures.rst gives the
+figures before and after.
+
 ## Running it
 
 You need the SKY130 kit under `$PDK_ROOT`, ngspice, Python 3 with pip, and `signoff`, the
@@ -92,7 +107,7 @@ signoff/pending, with its reason; those rows are not met.
 | circuits/ | one hand-written subcircuit a block: coil, inres, driver, interstage, stack, outnet, bias; pa.sp wires them |
 | benches/ | ngspice decks, each with a Python post script where a figure needs one |
 | homstack/ | measurements (DFT, P1dB, PAE, vmax, S-parameter figures, the quiet check) and netlist flattening |
-| design/ | the gm/ID table of nfet_01v8 and its generator |
+| design/ | the gm/ID table of nfet_01v8 and its generator, and the generator of the well junctions |
 | signoff/ | configurations, locked limits and the pending list |
 | doc/ | the design review table and the design failures |
 | tests/ | tests of the measurement code; cases/ holds inputs written here, faults/ the planted faults |
