@@ -6,7 +6,7 @@ CORNER ?= tt
 BENCHES = tone sp pcomp idle
 JUNCTIONS = build/junctions.sp
 
-.PHONY: all install tt test unit signoff gmid clean
+.PHONY: all install tt test unit signoff gmid clean crossings mismatch vswr
 
 all: tt
 
@@ -34,6 +34,10 @@ test: unit signoff
 
 gmid:
 	$(PYTHON) design/gmid.py
+
+# records outside CI, each written into doc/records.rst
+crossings mismatch vswr: install $(JUNCTIONS)
+	SIGNOFF=$(SIGNOFF) $(PYTHON) records/$@.py
 
 clean:
 	rm -rf build

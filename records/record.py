@@ -1,0 +1,81 @@
+"""Record helpers"""
+
+import datetime
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RECORDS = os.path.join(ROOT, "doc", "records.rst")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def stamp(target):
+    """The make target, the commit and the date of this run."""
+    commit = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True, check=True).stdout.strip()
+    dirty = subprocess.run(["git", "-C", ROOT, "status", "--porcelain",
+                            "circuits", "benches", "design", "homstack", "records", "signoff"],
+                           capture_output=True, text=True, check=True).stdout.strip()
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    state = " with uncommitted changes" if dirty else ""
+    return f"`make {target}` at commit {commit}{state}, {date}"
+
+
+def signoff(*arguments):
+    """Run the sign-off command, echo its output, return its exit code and output."""
+    command = [os.environ.get("SIGNOFF", "signoff"), *arguments]
+    say("$ " + " ".join(command))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    for line in (result.stdout + result.stderr).splitlines():
+        say("  " + line)
+    return result.returncode, result.stdout + result.stderr
+
+
+def figures(path):
+    """Every 'name = number' line of a run's printout, last value kept."""
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            match = FIGURE.match(line)
+            if match:
+                found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def table(header, rows):
+    """An RST grid-free simple table."""
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    for row in rows:
+        lines.append("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def write_section(name, text):
+    """Replace the results between the section's two markers in doc/records.rst."""
+    begin, end = f".. {name} results begin", f".. {name} results end"
+    with open(RECORDS) as handle:
+        document = handle.read()
+    if document.count(begin) != 1 or document.count(end) != 1:
+        raise ValueError(f"{RECORDS}: no single pair of {name} markers")
+    head, rest = document.split(begin)
+    _, tail = rest.split(end)
+    with open(RECORDS, "w") as handle:
+        handle.write(f"{head}{begin}\n\n{text.strip()}\n\n{end}{tail}")
+    say(f"{name}: results written to doc/records.rst")
+
+
+def main_guard(main):
+    try:
+        sys.exit(main())
+    except (OSError, ValueError, KeyError, subprocess.CalledProcessError) as error:
+        print(f"{os.path.basename(sys.argv[0])}: {error}", file=sys.stderr)
+        sys.exit(1)
