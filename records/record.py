@@ -24,7 +24,7 @@ def stamp(target):
                            capture_output=True, text=True, check=True).stdout.strip()
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     state = " with uncommitted changes" if dirty else ""
-    return f"`make {target}` at commit {commit}{state}, {date}"
+    return f"``make {target}`` at commit {commit}{state}, {date}"
 
 
 def signoff(*arguments):
@@ -49,7 +49,7 @@ def figures(path):
 
 
 def table(header, rows):
-    """An RST grid-free simple table."""
+    """An RST simple table."""
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
