@@ -44,7 +44,7 @@ printout; the last column is signoff's verdict on the row over all four crossing
 
 .. crossings results begin
 
-Made by `make crossings` at commit 314f539, 2026-12-22 23:32 UTC, from the schematic netlists; signoff exited with 1.
+Made by ``make crossings`` at commit 646faf4, 2026-12-22 23:41 UTC, from the schematic netlists; signoff exited with 1.
 
 =============  ====================  =========  ============  ==========  ========  =======  =======
 row            figure                limit      ss_rclow_hot  ff_hot_low  tt_cold   tt_hot   signoff
@@ -84,7 +84,7 @@ the output 1 dB compression point.
 
 .. mismatch results begin
 
-Made by `make mismatch` at commit 314f539, 2026-12-22 23:35 UTC, 32 fixed-seed samples a corner, from the schematic netlists.
+Made by ``make mismatch`` at commit 646faf4, 2026-12-22 23:42 UTC, 32 fixed-seed samples a corner, from the schematic netlists.
 
 ======  =============  ==============  ================  ======  ======  =======  =======
 bench   corner         figure          without mismatch  min     max     sigma    samples
@@ -126,7 +126,7 @@ phases. The last is the first drive step at which any pair reaches 1.98 V, so it
 
 .. vswr results begin
 
-Made by `make vswr` at commit 314f539, 2026-12-22 23:34 UTC, from the schematic netlist of the stack; signoff exited with 1. The sweep runs from -10 to 12.5 dBm available drive in 1.5 dB steps.
+Made by ``make vswr`` at commit 646faf4, 2026-12-22 23:42 UTC, from the schematic netlist of the stack; signoff exited with 1. The sweep runs from -10 to 12.5 dBm available drive in 1.5 dB steps.
 
 =============  ===========  ===========  ============================  =====================  =====================
 corner         phase (deg)  load (ohm)   vmax to 3 dB compression (V)  vmax, whole sweep (V)  drive at 1.98 V (dBm)
