@@ -12,7 +12,7 @@ from homstack import measure, netlist, post
 # INNER becomes "xpa" and nothing else here changes.
 STACK_CELL = "xpa.xstack"
 INNER = "xpa.xstack"
-STACK = tuple(f"{STACK_CELL}.xm{number}" for number in range(1, 5))
+CHAIN = ("0", f"{INNER}.n1", f"{INNER}.n2", f"{INNER}.n3", "xpa.out")
 BIAS = ("xpa.in", "xpa.g", "xpa.d", "xpa.out", f"{INNER}.n1", f"{INNER}.n2", f"{INNER}.n3",
         f"{STACK_CELL}.g2", f"{STACK_CELL}.g3", f"{STACK_CELL}.g4", "xpa.vbs", "xpa.vg2", "xpa.vg3",
         "xpa.vg4", "xpa.vbd", "xpa.vcas")
@@ -86,11 +86,11 @@ def worst_pair(traces, devices, scale):
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    devices = netlist.mos_devices(os.path.join(folder, "run.sp"))
+    deck = os.path.join(folder, "run.sp")
+    netlist.require_nets(deck, list(BIAS) + list(SUPPLIES))
+    devices = netlist.mos_devices(deck)
+    netlist.stack_devices(devices, CHAIN)
     names = netlist.terminal_nodes(devices)
-    stack = {device[0]: device for device in devices if device[0] in STACK}
-    if len(stack) != len(STACK):
-        raise ValueError("stack devices not found in run.sp")
     columns = list(dict.fromkeys(list(SUPPLIES) + names + list(BIAS)))
 
     # power-up run: settled window before the ramp-down
@@ -104,8 +104,7 @@ def main():
     before = measure.time_average(t, power, start - WINDOW_NS * 1e-9, start)
     zeros = np.zeros_like(t)
     vds = []
-    for name in STACK:
-        _, drain, _, source, _ = stack[name]
+    for source, drain in zip(CHAIN, CHAIN[1:]):
         vd = zeros if drain in measure.GROUND else tran[drain]
         vs = zeros if source in measure.GROUND else tran[source]
         vds.append(measure.time_average(t, vd - vs, start, stop))
