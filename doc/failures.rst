@@ -155,17 +155,30 @@ brings back the ringing before the tone or keeps the sweep from reaching 3 dB co
 fix needs a reference that copies M1's drain voltage (a replica of M2 above the diode), which is
 not built.
 
-Ramp-down, a late reference and the dc supply sweeps do not converge
---------------------------------------------------------------------
+Ramp-down, a late reference and the dc supply sweeps did not converge
+---------------------------------------------------------------------
 
-Not fixed. When the supplies ramp down, out follows vdd through the choke while n3 is held by
-its capacitance, and M4's p-well to deep n-well junction is forward-biased by about 0.34 V for
-several nanoseconds. The kit's pw2dn and ps2dn models carry rs = 900e-12 (a sub-picoohm series
-resistor with an internal node); once such a junction conducts, Newton iteration fails and the
-step falls to 1e-22 s (idle at tt aborts at 128 ns with "timestep too small" on out). A reference
-arriving 10 ns after the supplies stalls the same way, and the dc sweeps of each supply fail in
-gmin and source stepping at vdd = 0 on the driver's pw2dn diode. Solver options (gear, itl4,
-trtol, abstol, vntol, gmin, rshunt, KLU) did not help. The idle bench therefore covers the
-power-up with the reference ramping with the supplies; the rest stays in signoff/pending. The
-forward bias on ramp-down is a real property of the circuit and needs a fix in the stack
-(a path that holds the sources to their drains as vdd falls), not in the solver.
+When the supplies ramp down, out follows vdd through the choke while n3 is held by its
+capacitance, and M4's p-well to deep n-well junction is forward-biased by about 0.3 V for
+several nanoseconds. With the kit's picoohm series resistance the step then fell to 1e-22 s
+(idle at tt aborted at 128 ns), a reference arriving 10 ns late stalled the same way, and the
+dc sweeps of each supply failed in gmin and source stepping. Solver options (gear, itl4, trtol,
+abstol, vntol, gmin, rshunt, KLU) did not help.
+
+With the series resistance at zero the runs still stopped, at 144.6 ns on the ramp-down and
+128.7 ns with the late reference, on n2. The cause is in ngspice's diode: above fcs times php
+it takes the sidewall depletion charge with the bottom junction's coefficient in place of the
+sidewall's, so the charge steps by a few fC at about 0.27 V forward, and a transient cannot
+pass it. One 1320 um2 pw2dn driven from a 0.6 V ramp through 100 ohm stops at exactly
+0.2674 V, at 27 and -40 C, and so does ps2dn. Setting the sidewall capacitance to zero removes
+the stop; diode level 1 does not.
+
+Fix: design/junctions.py gives each junction subcircuit two diodes. The kit's diode keeps every
+current and the bottom charge, with its sidewall capacitance set to zero. A second, charge-only
+diode carries the sidewall capacitance as a bottom junction, with the sidewall's grading,
+potential and temperature terms, no current and no breakdown. From -3 to 0.25 V at -40 C the
+capacitance equals the kit junction's to six digits, and the split junction passes 0.6 V
+forward at every temperature. tone, sp, pcomp and stress give the same figures at tt as
+before. idle now runs the ramp-down, the late reference and the four dc sweeps at all five
+corners, and vmax_ramp_v is at most 1.888 V (ff_cold_hicap, the bias mirror's PMOS xp2 while
+the reference is late). The stack devices stay at or below 1.19 V in every one of these runs.

@@ -82,8 +82,12 @@ models give both a series resistance of 900e-12 ohm over the area in um2, a cond
 about 0.24 mA. That threw 10-30 mV bursts into every transient, withheld the tone's gain at one
 corner and stopped the supply ramps. `design/junctions.py` therefore reads the kit's two
 subcircuits from `$PDK_ROOT` at build time and writes them, renamed `junction_pw2dn` and
-`junction_ps2dn` and with the series resistance set to zero, to `build/junctions.sp`. Every
-other parameter, and its dependence on the corner, is the kit's. No copy of the kit's text is
+`junction_ps2dn` and with the series resistance set to zero, to `build/junctions.sp`. It also
+moves each junction's sidewall charge into a second, charge-only diode with the sidewall's own
+terms, because ngspice takes the sidewall charge above fcs times php with the bottom's
+coefficient and a transient stops on the step at about 0.27 V forward. Below that voltage the
+capacitance is the kit's to six digits. Every other parameter, and its dependence on the
+corner, is the kit's. No copy of the kit's text is
 kept in the tree. signoff reads a cell's subcircuits only from its schematic files, so both
 configurations list the generated file beside each schematic. doc/failures.rst gives the
 figures before and after.
