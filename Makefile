@@ -5,8 +5,11 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 BENCHES = tone sp pcomp idle
 JUNCTIONS = build/junctions.sp
+GDS = build/gds/stack.gds
+MAGIC = build/extracted/stack.spice
+NETLIST = build/netlist/stack.spice
 
-.PHONY: all install tt test unit signoff gmid clean
+.PHONY: all install tt test unit signoff gds netlist gmid clean
 
 all: tt
 
@@ -17,8 +20,22 @@ install:
 $(JUNCTIONS): design/junctions.py
 	$(PYTHON) design/junctions.py $@
 
+# the stack drawn, and its signed netlist: Magic's C-only extraction less its well terms
+gds: $(GDS)
+netlist: $(NETLIST)
+
+$(GDS): layout/stack.py circuits/stack.sp | install
+	$(PYTHON) layout/stack.py $@
+
+$(MAGIC): $(GDS) circuits/stack.sp $(JUNCTIONS)
+	$(SIGNOFF) extract signoff/stack.toml stack -D signed=
+
+$(NETLIST): $(MAGIC) layout/extract.py
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/extract.py $(MAGIC) build/gds/stack.wells.json circuits/stack.sp $@ --pdk-root $(PDK_ROOT)
+
 # the whole amplifier at one corner, every bench
-tt: install $(JUNCTIONS)
+tt: install $(JUNCTIONS) $(NETLIST)
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/homstack.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
@@ -26,7 +43,7 @@ tt: install $(JUNCTIONS)
 unit: install
 	$(PYTHON) -m pytest -v tests
 
-signoff: $(JUNCTIONS)
+signoff: $(JUNCTIONS) $(NETLIST)
 	$(SIGNOFF) run signoff/homstack.toml
 	$(SIGNOFF) run signoff/stack.toml
 

@@ -11,11 +11,11 @@ STEP_PERIODS = 40
 WINDOW = 12
 OP_TOLERANCE = 1e-3
 
-STACK = [("xpa.xstack.n1", "0"), ("xpa.xstack.n2", "xpa.xstack.n1"),
-         ("xpa.xstack.n3", "xpa.xstack.n2"), ("xpa.out", "xpa.xstack.n3")]
-WELLS = ["xpa.xstack.n1", "xpa.xstack.n2", "xpa.xstack.n3", "xpa.out", "xpa.xdriver.dnw"]
+STACK = [("xpa.n1", "0"), ("xpa.n2", "xpa.n1"),
+         ("xpa.n3", "xpa.n2"), ("xpa.out", "xpa.n3")]
+WELLS = ["xpa.n1", "xpa.n2", "xpa.n3", "xpa.out", "xpa.xdriver.dnw"]
 NODES = ["vdd", "vdrv", "iref", "xpa.g", "xpa.d", "xpa.vcas", "xpa.xdriver.x", "xpa.in",
-         "xpa.xstack.n1", "xpa.xstack.n2", "xpa.xstack.n3", "xpa.out", "xpa.xstack.g2",
+         "xpa.n1", "xpa.n2", "xpa.n3", "xpa.out", "xpa.xstack.g2",
          "xpa.xstack.g3", "xpa.xstack.g4", "xpa.vbs", "xpa.vbd", "xpa.vg2", "xpa.vg3", "xpa.vg4",
          "xpa.xbias.p", "xpa.xbias.rep", "xpa.xdriver.dnw"]
 

@@ -2,6 +2,7 @@
 .include ../circuits/coil.sp
 .include ../circuits/interstage.sp
 .include ../circuits/stack.sp
+.include ../circuits/wells.sp
 .include ../circuits/outnet.sp
 .include ../circuits/bias.sp
 
@@ -19,7 +20,8 @@ rsrc src pin 50
 xcblk pin d sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 xinterstage d in vdrv 0 interstage
-xstack in out vbs vg2 vg3 vg4 0 stack
+xstack in n1 n2 n3 out vbs vg2 vg3 vg4 0 stack
+xwells n1 n2 n3 out 0 wells
 xoutnet out rfout vdd 0 outnet
 xbias iref vbd vbs vg2 vg3 vg4 vcas vdd vdrv 0 bias
 
@@ -35,8 +37,8 @@ set wr_vecnames
 option numdgt=8
 
 * stepped tone from the operating point
-save pout in out xstack.n1 xstack.n2 xstack.n3 xstack.g2 xstack.g3 xstack.g4 vbs vg2 vg3 vg4
+save pout in out n1 n2 n3 xstack.g2 xstack.g3 xstack.g4 vbs vg2 vg3 vg4
 tran 5p 192n 0 5p
-wrdata stress.data pout in out xstack.n1 xstack.n2 xstack.n3 xstack.g2 xstack.g3 xstack.g4 vbs vg2 vg3 vg4
+wrdata stress.data pout in out n1 n2 n3 xstack.g2 xstack.g3 xstack.g4 vbs vg2 vg3 vg4
 .endc
 .end

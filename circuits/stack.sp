@@ -1,24 +1,13 @@
 * stack
-.subckt stack in out vbs vg2 vg3 vg4 gnd
-* four equal devices, 600 um in 150 fingers
+.subckt stack in n1 n2 n3 out vbs vg2 vg3 vg4 gnd
+* four equal devices, 600 um in 150 fingers; junction areas as drawn (layout/stack.py)
 * Biased at 14 uA/um (8.4 mA), near the gm3 null of the gm/ID sweep, so the gain
 * expands slightly before it compresses; 1.5 dB lower gain than at 18 uA/um.
-* body to source in its own p-well, deep n-well to drain (areas in um2)
-xm1 n1 in gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=600 nf=150 ad=87 as=88 pd=44 ps=46
-xdpw1 gnd n1 junction_pw2dn area=1320 perim=244
-xdps1 gnd n1 junction_ps2dn area=2600 perim=300
-
-xm2 n2 g2 n1 n1 sky130_fd_pr__nfet_01v8 l=0.15 w=600 nf=150 ad=87 as=88 pd=44 ps=46
-xdpw2 n1 n2 junction_pw2dn area=1320 perim=244
-xdps2 gnd n2 junction_ps2dn area=2600 perim=300
-
-xm3 n3 g3 n2 n2 sky130_fd_pr__nfet_01v8 l=0.15 w=600 nf=150 ad=87 as=88 pd=44 ps=46
-xdpw3 n2 n3 junction_pw2dn area=1320 perim=244
-xdps3 gnd n3 junction_ps2dn area=2600 perim=300
-
-xm4 out g4 n3 n3 sky130_fd_pr__nfet_01v8 l=0.15 w=600 nf=150 ad=87 as=88 pd=44 ps=46
-xdpw4 n3 out junction_pw2dn area=1320 perim=244
-xdps4 gnd out junction_ps2dn area=2600 perim=300
+* body to source in its own p-well, deep n-well to drain; the well junctions are in wells.sp
+xm1 n1 in gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=600 nf=150 ad=99 as=102.5 pd=649.5 ps=675.2
+xm2 n2 g2 n1 n1 sky130_fd_pr__nfet_01v8 l=0.15 w=600 nf=150 ad=99 as=102.5 pd=649.5 ps=675.2
+xm3 n3 g3 n2 n2 sky130_fd_pr__nfet_01v8 l=0.15 w=600 nf=150 ad=99 as=102.5 pd=649.5 ps=675.2
+xm4 out g4 n3 n3 sky130_fd_pr__nfet_01v8 l=0.15 w=600 nf=150 ad=99 as=102.5 pd=649.5 ps=675.2
 
 * gate feeds, 1 kilohm: far above the gate capacitors at 3.5 GHz, and settled within 5 ns
 xrg1 vbs in gnd sky130_fd_pr__res_high_po w=0.69 l=1
@@ -32,12 +21,6 @@ xrg4 vg4 g4 gnd sky130_fd_pr__res_high_po w=0.69 l=1
 xc2 g2 gnd sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xc3 g3 gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xc4 g4 gnd sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-
-* estimated wire loads
-cw1 n1 gnd 20f
-cw2 n2 gnd 20f
-cw3 n3 gnd 20f
-cwo out gnd 50f
 
 * neutralizing capacitors, gate to drain
 * The p-well to deep n-well junction across each device gave the output a negative
