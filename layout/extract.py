@@ -155,15 +155,19 @@ def main():
     # capacitance of the shapes over it to that p-well, clamped to zero on a net of its
     # own. Each source of M2-M4 is the drain of the device below, so the term shows on
     # n1-n3. The devices are equal, so it is the top device's body net less its drain.
-    top = [(d, b) for d, g, s, b in named.values() if d == args.reference]
-    if len(top) != 1 or top[0][1] == args.ground:
-        raise ValueError(f"{args.reference}: not the drain of one device with a p-well of its own")
-    ref = tuple(sorted((args.reference, args.ground)))
-    body = tuple(sorted((top[0][1], args.ground)))
-    term = (caps[body] - terms[body]) - (caps[ref] - terms[ref])
-    if term > 0:
-        raise ValueError(f"Magic's p-well term comes out positive, {term:.3g} F")
-    pwell = {tuple(sorted((b, args.ground))): term for d, g, s, b in named.values() if b != args.ground}
+    drains = {d for d, g, s, b in named.values()}
+    stacked = {b for d, g, s, b in named.values() if b in drains and b != args.ground}
+    pwell = {}
+    if stacked:
+        top = [(d, b) for d, g, s, b in named.values() if d == args.reference]
+        if len(top) != 1 or top[0][1] not in stacked:
+            raise ValueError(f"{args.reference}: not the drain of a device whose p-well is a drain below")
+        ref = tuple(sorted((args.reference, args.ground)))
+        body = tuple(sorted((top[0][1], args.ground)))
+        term = (caps[body] - terms[body]) - (caps[ref] - terms[ref])
+        if term > 0:
+            raise ValueError(f"Magic's p-well term comes out positive, {term:.3g} F")
+        pwell = {tuple(sorted((b, args.ground))): term for b in stacked}
 
     rows, result = [], {}
     for pair, value in sorted(caps.items()):
@@ -178,8 +182,7 @@ def main():
 
     print(f"{'net pair':<16} {'Magic fF':>9} {'wells fF':>9} {'p-well fF':>10} {'kept fF':>9}")
     for pair, value, well, p, left in rows:
-        if well or p or value > 10e-15:
-            print(f"{pair[0] + ' ' + pair[1]:<16} {value * 1e15:9.2f} {well * 1e15:9.2f} {p * 1e15:10.2f} {left * 1e15:9.2f}")
+        print(f"{pair[0] + ' ' + pair[1]:<16} {value * 1e15:9.2f} {well * 1e15:9.2f} {p * 1e15:10.2f} {left * 1e15:9.2f}")
     total = sum(caps.values())
     kept = sum(result.values())
     print(f"{'all':<16} {total * 1e15:9.2f} {sum(terms.values()) * 1e15:9.2f} "

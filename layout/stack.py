@@ -260,7 +260,6 @@ def stack():
         devices.append(device(top, x0, 0.0, width, fingers, ROWS, gate_top=22.0))
         dnw = devices[-1]["dnwell"]
         x0 = snap(x0 + dnw[2] - dnw[0] + DNW_SPACE + 0.2)
-    pitch = x0 / 4
 
     # chain: each drain to the next source on metal 3
     chain = ["n1", "n2", "n3"]
@@ -328,7 +327,7 @@ def one_device(path):
     ring = dev["ring"]
     top.tap_strip(PSDM, ring[0], ring[1] - 2.0, ring[2], ring[1] - 1.6)
     top.label(M1, "sub", ring[0] + 0.5, ring[1] - 1.945, ring[0] + 1.0, ring[1] - 1.655)
-    return top, {"one": dev["wells"]}
+    return top, {"m1": dev["wells"]}
 
 
 def main():
