@@ -7,7 +7,8 @@ import numpy as np
 
 from homstack import measure, netlist, post
 
-STACK = ("xstack.xm1", "xstack.xm2", "xstack.xm3", "xstack.xm4")
+# each stack device by its drain and source nets
+STACK = (("n1", "0"), ("n2", "n1"), ("n3", "n2"), ("out", "n3"))
 WINDOW_PERIODS = 20
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -38,9 +39,16 @@ def main():
         if "transient op" in handle.read().lower():
             raise ValueError("the operating point did not converge")
 
-    devices = [device for device in netlist.mos_devices(deck) if device[0] in STACK]
-    if len(devices) != len(STACK):
-        raise ValueError("stack devices not found in run.sp")
+    # one device for each drain-source pair; an extraction may give a finger each
+    devices = []
+    found = netlist.mos_devices(deck)
+    for drain, source in STACK:
+        fingers = [device for device in found if {device[1], device[3]} == {drain, source}]
+        if not fingers:
+            raise ValueError(f"no stack device from {drain} to {source} in run.sp")
+        if len({(min(f[1], f[3]), f[2], f[4]) for f in fingers}) != 1:
+            raise ValueError(f"the fingers from {drain} to {source} differ in gate or body")
+        devices.append(fingers[0])
     nodes = netlist.terminal_nodes(devices)
     data = measure.read_wrdata(os.path.join(folder, "stress.data"), ["time", "pout"] + nodes)
     t = data["time"]
