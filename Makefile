@@ -9,7 +9,7 @@ GDS = build/gds/stack.gds
 MAGIC = build/extracted/stack.spice
 NETLIST = build/netlist/stack.spice
 
-.PHONY: all install tt test unit signoff gds netlist gmid clean
+.PHONY: all install tt test unit signoff gds netlist picture gmid clean
 
 all: tt
 
@@ -33,6 +33,10 @@ $(MAGIC): $(GDS) circuits/stack.sp $(JUNCTIONS)
 $(NETLIST): $(MAGIC) layout/extract.py
 	mkdir -p $(dir $@)
 	$(PYTHON) layout/extract.py $(MAGIC) build/gds/stack.wells.json circuits/stack.sp $@ --pdk-root $(PDK_ROOT)
+
+# the layout picture in doc/
+picture: $(GDS)
+	klayout -zz -r layout/picture.py -rd gds=$(GDS) -rd png=doc/stack_layout.png
 
 # the whole amplifier at one corner, every bench
 tt: install $(JUNCTIONS) $(NETLIST)
