@@ -17,7 +17,7 @@ CAPM = (89, 44)
 LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16)}
 
-# cut size, spacing, lower and upper enclosure
+# cut, spacing, enclosures below and above
 CUTS = {M1: (MCON, 0.17, 0.19, 0.0, 0.06), M2: (VIA1, 0.15, 0.17, 0.085, 0.085),
         M3: (VIA2, 0.2, 0.2, 0.085, 0.065), M4: (VIA3, 0.2, 0.2, 0.09, 0.065)}
 METALS = [LI, M1, M2, M3, M4]
@@ -26,7 +26,6 @@ METALS = [LI, M1, M2, M3, M4]
 GATE_PITCH = 0.48      # gate to gate, one contact column between
 ROWS = 3               # fingers of a stack device in three equal rows
 DNW_SPACE = 6.3        # dnwell.3
-MAGIC_WELL_AF = 120.0  # aF/um2, dnwell to substrate and pwell to dnwell (sky130A.tech)
 
 SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", "stack.sp")
 
@@ -46,7 +45,7 @@ class Cell:
         return (x0, y0, x1, y1)
 
     def cuts(self, layer, size, space, x0, y0, x1, y1):
-        # a centred array of square cuts inside a box
+        # centred array of cuts
         pitch = size + space
         nx = max(int((x1 - x0 - size) // pitch + 1e-9) + 1, 0)
         ny = max(int((y1 - y0 - size) // pitch + 1e-9) + 1, 0)
@@ -60,7 +59,7 @@ class Cell:
                 self.rect(layer, x, y, x + size, y + size)
 
     def via(self, lower, upper, x0, y0, x1, y1):
-        # metal on every level from lower to upper, with full cut arrays
+        # via stack, lower to upper metal
         first, last = METALS.index(lower), METALS.index(upper)
         for index in range(first, last + 1):
             self.rect(METALS[index], x0, y0, x1, y1)
@@ -76,7 +75,7 @@ class Cell:
                                   layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
     def tap_strip(self, implant, x0, y0, x1, y1, metal=True):
-        # tap with its implant, contacts, li and metal 1
+        # tap strip up to metal 1
         self.rect(TAP, x0, y0, x1, y1)
         self.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
         horizontal = x1 - x0 > y1 - y0
@@ -119,7 +118,7 @@ def device(top, x0, y0, width, fingers, rows, body_strap=True, gate_top=None):
     licon_y = (0.215, width - 0.215)
     for row in range(rows + 1):
         y = row * pitch
-        # p-well tap strip under each row and over the last, metal 1 is the source bus
+        # p-well tap and source bus
         c.tap_strip(PSDM, -0.5, y - 0.8, span + 0.5, y - 0.45, metal=body_strap)
         c.rect(M1, -1.2, y - 0.77, span + 0.44, y - 0.48)
         if row == rows:
@@ -130,18 +129,18 @@ def device(top, x0, y0, width, fingers, rows, body_strap=True, gate_top=None):
             gx = (k + 0.5) * p
             c.rect(POLY, gx - 0.075, y - 0.13, gx + 0.075, y + width + 0.55)
             c.rect(LICON, gx - 0.085, y + width + 0.29, gx + 0.085, y + width + 0.46)
-        # gate bar over the row, contacted at every gate
+        # gate bar over the row
         c.rect(POLY, 0.5 * p - 0.165, y + width + 0.2, (per_row - 0.5) * p + 0.165, y + width + 0.55)
         c.rect(NPC, 0.5 * p - 0.185, y + width + 0.19, (per_row - 0.5) * p + 0.185, y + width + 0.56)
         c.rect(LI, 0.5 * p - 0.165, y + width + 0.29, (per_row - 0.5) * p + 0.165, y + width + 0.46)
-        # gate bus on metal 2, fed between the drain straps
+        # gate bus on metal 2
         c.rect(M2, -1.2, y + width + 0.2, (per_row - 2) * p + 0.175, y + width + 0.55)
         for j in range(2, per_row - 1, 2):
             x = j * p
             c.rect(MCON, x - 0.085, y + width + 0.29, x + 0.085, y + width + 0.46)
             c.rect(M1, x - 0.175, y + width + 0.2, x + 0.175, y + width + 0.54)
             c.rect(VIA1, x - 0.075, y + width + 0.3, x + 0.075, y + width + 0.45)
-        # drain bus on metal 1 over the gate bar, to the ring at the right
+        # drain bus to the ring
         c.rect(M1, p - 0.115, y + width + 0.68, span + 1.3, y + width + 0.95)
         for j in range(per_row + 1):
             x = j * p
@@ -152,14 +151,14 @@ def device(top, x0, y0, width, fingers, rows, body_strap=True, gate_top=None):
                 c.rect(M1, x - 0.115, y - 0.77, x + 0.115, y + width - 0.2)
             else:
                 c.rect(M1, x - 0.115, y + 0.2, x + 0.115, y + width + 0.95)
-    # source collector at the left, with its exit to metal 3 under the first row
+    # source collector and exit
     c.rect(M1, -1.2, -2.0, -0.7, top_tap - 0.48)
     c.via(M1, M3, -1.2, -2.0, -0.7, -1.2)
-    # gate collector on metal 2 over the source collector, leaving at the top
+    # gate collector, leaving upward
     gate_top = top_tap + 2.2 if gate_top is None else gate_top
     c.rect(M2, -1.2, width + 0.2, -0.7, gate_top)
 
-    # n-well ring around the p-well, tied to the drain on metal 1
+    # n-well ring on the drain
     hole = (-1.55, -2.35, span + 0.8, top_tap - 0.1)
     c.rect(DNWELL, hole[0] - 1.03, hole[1] - 1.03, hole[2] + 1.03, hole[3] + 1.03)
     ring_out = (hole[0] - 1.43, hole[1] - 1.43, hole[2] + 1.43, hole[3] + 1.43)
@@ -175,7 +174,7 @@ def device(top, x0, y0, width, fingers, rows, body_strap=True, gate_top=None):
              (hole[0] - a, hole[3] + a, hole[2] + a, hole[3] + b)]
     for x0s, y0s, x1s, y1s in sides:
         c.tap_strip(NSDM, x0s, y0s, x1s, y1s)
-    # drain exits on the ring's right side, at the bottom and at the top
+    # drain exits, bottom and top
     c.via(M1, M3, hole[2] + 0.2, -2.0, hole[2] + 1.0, -1.2)
     drain_top = (hole[2] + 0.2, top_tap - pitch + width + 0.68, hole[2] + 1.0, top_tap - pitch + width + 1.48)
     c.via(M1, M3, *drain_top)
@@ -254,21 +253,21 @@ def stack():
     width = mos[0]["w"] / fingers
     top = Cell("stack")
 
-    # four equal devices in one orientation, M1 at the left, deep n-wells 6.5 um apart
+    # four equal devices, one orientation
     devices, x0 = [], 0.0
     for k in range(4):
         devices.append(device(top, x0, 0.0, width, fingers, ROWS, gate_top=22.0))
         dnw = devices[-1]["dnwell"]
         x0 = snap(x0 + dnw[2] - dnw[0] + DNW_SPACE + 0.2)
 
-    # chain: each drain to the next source on metal 3
+    # drain to next source
     chain = ["n1", "n2", "n3"]
     for k in range(3):
         d, s = devices[k]["drain"], devices[k + 1]["source"]
         top.label(M3, chain[k], d[0], d[1], s[2], d[3])
     top.label(M3, "out", *devices[3]["drain"])
 
-    # ground: M1's source, a substrate tap under the row and the gate capacitors' plates
+    # ground and substrate tap
     s1 = devices[0]["source"]
     ring = devices[0]["ring"]
     xg = ring[0] - 3.0
@@ -278,7 +277,7 @@ def stack():
     top.tap_strip(PSDM, xg, ring[1] - 2.6, last[2], ring[1] - 2.2)
     top.via(M1, M3, xg, ring[1] - 2.6, xg + 0.8, ring[1] - 2.2)
 
-    # gate feeds above each device, gate capacitors above them
+    # gate feeds and gate routes
     for k, dev in enumerate(devices):
         gx = dev["gate"][0]
         feed = sizes[f"xrg{k + 1}"]
@@ -291,7 +290,7 @@ def stack():
         if k == 0:
             top.label(M4, "in", gx, 21.45, gx + 0.5, 22.0)
             continue
-        # gate to drain capacitor over the device's right side
+        # gate to drain capacitor
         cf = sizes[f"xcf{k + 1}"]
         dt = dev["drain_top"]
         cx = dt[2] - 0.2 - cf["w"]
@@ -300,7 +299,7 @@ def stack():
         top.rect(M4, gx, 21.45, gx + 3.6, 22.0)
         top.rect(M4, gx + 3.0, 21.45, gx + 3.6, 30.5)
         top.rect(M4, gx + 3.0, 23.5, plate[0] + 0.5, 24.1)
-    # gate capacitors to ground on one metal 3 plate, each over its gate's riser
+    # gate capacitors on one plate
     xs, ys = [devices[1]["gate"][0] - 1.0], [30.0]
     for k in (2, 3, 4):
         c = sizes[f"xc{k}"]
@@ -312,13 +311,13 @@ def stack():
     top.rect(M3, xs[0] - 0.2, 28.0, xs[-1] - 1.8, max(ys) + 0.2)
     top.rect(M3, xg, 28.0, xs[0], 29.8)
 
-    # the devices' well figures, for the junction leaf and the extraction
+    # well areas for wells.sp and extract.py
     wells = {f"m{k + 1}": dev["wells"] for k, dev in enumerate(devices)}
     return top, wells
 
 
-def one_device(path):
-    # a small device in its wells, to learn what extraction and lvs make of them
+def one_device():
+    # four-finger device in its wells
     top = Cell("one")
     dev = device(top, 0, 0, 1.0, 4, 1)
     top.label(M3, "s", *dev["source"])
@@ -335,7 +334,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("--one", action="store_true", help="the one-device cell")
     args = parser.parse_args()
-    top, wells = one_device(args.gds) if args.one else stack()
+    top, wells = one_device() if args.one else stack()
     lib = gdstk.Library(unit=1e-6, precision=5e-9)
     lib.add(top.cell)
     os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
