@@ -30,9 +30,9 @@ $(GDS): layout/stack.py circuits/stack.sp | install
 $(MAGIC): $(GDS) circuits/stack.sp $(JUNCTIONS)
 	$(SIGNOFF) extract signoff/stack.toml stack -D signed=
 
-$(NETLIST): $(MAGIC) layout/extract.py
+$(NETLIST): $(MAGIC) layout/extract.py circuits/wells.sp
 	mkdir -p $(dir $@)
-	$(PYTHON) layout/extract.py $(MAGIC) build/gds/stack.wells.json circuits/stack.sp $@ --pdk-root $(PDK_ROOT)
+	$(PYTHON) layout/extract.py $(MAGIC) build/gds/stack.wells.json circuits/stack.sp circuits/wells.sp $@ --pdk-root $(PDK_ROOT)
 
 # the layout picture in doc/
 picture: $(GDS)

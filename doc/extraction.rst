@@ -135,6 +135,27 @@ metal 1 (150 fingers, 4 um each), and the gate's 29 to 33 fF to each of its drai
 source. Magic also gives each MIM's top plate about 69 aF/um2 and 0.22 fF/um more to its
 bottom plate (121 fF on C2, 4.7% of its 2.6 pF); the netlist keeps them.
 
+stack_vmax on the extraction
+----------------------------
+
+stress on the signed netlist against the stack's schematic with the drawn junctions and no
+wire estimates (both with C2..C4 at 36, 16 and 11 um), limit 1.98 V:
+
+=============  ===========  ===========  ==============
+corner         extraction   schematic    device, pair
+=============  ===========  ===========  ==============
+tt             1.671 V      1.733 V      M4 ds
+ss_hot         1.704 V                   M1 gs
+ss_cold        1.814 V                   M4 ds
+ff_cold        1.815 V                   M4 ds
+ff_cold_hicap  2.082 V      2.185 V      M4 ds
+=============  ===========  ===========  ==============
+
+The schematic gave 1.95 V at ff_cold_hicap with the junctions at the planned 1320 and
+2600 um2 and the wire estimates. The drawn wells are smaller, and the division moves toward
+M4. On the extraction, C3 at 14 um and C4 at 9 um give 1.653 (tt), 1.703 (ss_hot), 1.744
+(ss_cold), 1.673 (ff_cold) and 1.790 V (ff_cold_hicap).
+
 Folded fingers
 --------------
 

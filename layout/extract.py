@@ -74,6 +74,28 @@ def schematic_mos(path):
     return found
 
 
+def check_junctions(path, wells):
+    """The junction leaf must carry the drawn areas and perimeters, within 0.1%."""
+    drawn = {}
+    for name, area in wells.items():
+        drawn[f"xdpw{name[1:]}"] = (area["pw2dn_area"], area["pw2dn_perim"])
+        drawn[f"xdps{name[1:]}"] = (area["ps2dn_area"], area["ps2dn_perim"])
+    seen = set()
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or words[0].lower() not in drawn:
+                continue
+            p = {key: float(value) for key, value in params(words).items()}
+            want = drawn[words[0].lower()]
+            for got, value in ((p.get("area", 0.0), want[0]), (p.get("perim", 0.0), want[1])):
+                if abs(got - value) > 1e-3 * value:
+                    raise ValueError(f"{path}: {words[0]} has {got:g}, the layout draws {value:.1f}")
+            seen.add(words[0].lower())
+    if seen != set(drawn):
+        raise ValueError(f"{path}: no {', '.join(sorted(set(drawn) - seen))}")
+
+
 def params(words):
     return dict(re.findall(r"(\w+)=([-+0-9.eE]+)", " ".join(words)))
 
@@ -134,6 +156,7 @@ def main():
     parser.add_argument("magic", help="Magic's C-only extraction with schematic net names")
     parser.add_argument("wells", help="the well areas that layout/stack.py wrote")
     parser.add_argument("schematic")
+    parser.add_argument("junctions", help="the schematic-only leaf of the well junctions")
     parser.add_argument("out")
     parser.add_argument("--pdk-root", required=True)
     parser.add_argument("--ground", default="gnd")
@@ -145,6 +168,7 @@ def main():
     caps_af = tech_well_caps(args.pdk_root)
     with open(args.wells) as handle:
         wells = json.load(handle)
+    check_junctions(args.junctions, wells)
     header, devices, caps = read_netlist(args.magic)
     named = schematic_mos(args.schematic)
     if len(named) != len(wells):
