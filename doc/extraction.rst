@@ -145,9 +145,9 @@ wire estimates (both with C2..C4 at 36, 16 and 11 um), limit 1.98 V:
 corner         extraction   schematic    device, pair
 =============  ===========  ===========  ==============
 tt             1.671 V      1.733 V      M4 ds
-ss_hot         1.704 V                   M1 gs
-ss_cold        1.814 V                   M4 ds
-ff_cold        1.815 V                   M4 ds
+ss_hot         1.704 V      1.715 V      M1 gs
+ss_cold        1.814 V      1.885 V      M4 ds
+ff_cold        1.815 V      1.892 V      M4 ds
 ff_cold_hicap  2.082 V      2.185 V      M4 ds
 =============  ===========  ===========  ==============
 
