@@ -98,9 +98,9 @@ gnd out     85.46     80.48     0           4.98
 n1 n2       169.91    63.56     0           106.35
 n2 n3       169.91    63.56     0           106.35
 n3 out      169.91    63.56     0           106.35
-g2 gnd      120.92    0         0           120.92
-g3 gnd      29.99     0         0           29.99
-g4 gnd      17.98     0         0           17.98
+g2 gnd      122.31    0         0           122.31
+g3 gnd      30.68     0         0           30.68
+g4 gnd      18.33     0         0           18.33
 gnd in      35.04     0         0           35.04
 g2 n1       32.66     0         0           32.66
 g2 n2       28.56     0         0           28.56
@@ -109,7 +109,7 @@ g3 n3       28.56     0         0           28.56
 g4 n3       32.67     0         0           32.67
 g4 out      28.56     0         0           28.56
 in n1       26.02     0         0           26.02
-all         1415.21   576.14    -23.51      862.57
+all         1417.65   576.14    -23.51      865.02
 ==========  ========  ========  ==========  =======
 
 Pairs under 1 fF are left out of the table; the script prints them all. n1 to ground keeps
@@ -125,15 +125,15 @@ n1     275.2 fF          110.2 fF    20 fF to gnd
 n2     278.9 fF          5.0 fF      20 fF to gnd
 n3     278.9 fF          5.0 fF      20 fF to gnd
 out    139.9 fF          5.0 fF      50 fF to gnd
-g2     182.8 fF          120.9 fF
-g3     91.8 fF           30.0 fF
-g4     79.3 fF           18.0 fF
+g2     184.2 fF          122.3 fF
+g3     92.5 fF           30.7 fF
+g4     79.7 fF           18.3 fF
 =====  ================  ==========  ==============
 
 Most of it is the finger straps of each device, 106 fF from drain to source on li and
 metal 1 (150 fingers, 4 um each), and the gate's 29 to 33 fF to each of its drain and
 source. Magic also gives each MIM's top plate about 69 aF/um2 and 0.22 fF/um more to its
-bottom plate (121 fF on C2, 4.7% of its 2.6 pF); the netlist keeps them.
+bottom plate (about 121 fF on C2, 4.7% of its 2.6 pF); the netlist keeps them.
 
 stack_vmax on the extraction
 ----------------------------
@@ -144,17 +144,17 @@ wire estimates (both with C2..C4 at 36, 16 and 11 um), limit 1.98 V:
 =============  ===========  ===========  ==============
 corner         extraction   schematic    device, pair
 =============  ===========  ===========  ==============
-tt             1.671 V      1.733 V      M4 ds
+tt             1.672 V      1.733 V      M4 ds
 ss_hot         1.704 V      1.715 V      M1 gs
-ss_cold        1.814 V      1.885 V      M4 ds
-ff_cold        1.815 V      1.892 V      M4 ds
-ff_cold_hicap  2.082 V      2.185 V      M4 ds
+ss_cold        1.816 V      1.885 V      M4 ds
+ff_cold        1.817 V      1.892 V      M4 ds
+ff_cold_hicap  2.083 V      2.185 V      M4 ds
 =============  ===========  ===========  ==============
 
 The schematic gave 1.95 V at ff_cold_hicap with the junctions at the planned 1320 and
 2600 um2 and the wire estimates. The drawn wells are smaller, and the division moves toward
 M4. On the extraction, C3 at 14 um and C4 at 9 um give 1.653 (tt), 1.703 (ss_hot), 1.744
-(ss_cold), 1.673 (ff_cold) and 1.790 V (ff_cold_hicap).
+(ss_cold), 1.674 (ff_cold) and 1.791 V (ff_cold_hicap).
 
 Folded fingers
 --------------
@@ -167,8 +167,8 @@ Compared once with ``extract.py --per-finger``, stress alone on one core:
 =============  ==================  ==================  ==========================
 corner         folded vmax_v       per finger vmax_v   CPU, folded / per finger
 =============  ==================  ==================  ==========================
-tt             1.6706 V            1.6945 V            8 s / 186 s
-ff_cold_hicap  2.0819 V            2.0509 V            7 s / 185 s
+tt             1.6718 V            1.6957 V            8 s / 175 s
+ff_cold_hicap  2.0832 V            2.0522 V            7 s / 181 s
 =============  ==================  ==================  ==========================
 
 The folded netlist reads 24 mV low at tt and 31 mV high at ff_cold_hicap, both at M4's

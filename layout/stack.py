@@ -272,12 +272,16 @@ def stack():
     ring = devices[0]["ring"]
     xg = ring[0] - 3.0
     top.label(M3, "gnd", xg, s1[1], s1[2], s1[3])
-    top.rect(M3, xg, ring[1] - 2.6, xg + 0.8, 29.8)
+    top.rect(M3, xg, ring[1] - 2.6, xg + 0.8, 21.0)
     last = devices[3]["ring"]
     top.tap_strip(PSDM, xg, ring[1] - 2.6, last[2], ring[1] - 2.2)
     top.via(M1, M3, xg, ring[1] - 2.6, xg + 0.8, ring[1] - 2.2)
 
     # gate feeds and gate routes
+    cf_top = 21.5 + max(sizes[f"xcf{k}"]["l"] for k in (2, 3, 4))
+    plate_y = max(28.0, cf_top + 1.5)
+    cap_y = plate_y + 2.0
+    risers = [dev["gate"][0] + 3.0 for dev in devices]
     for k, dev in enumerate(devices):
         gx = dev["gate"][0]
         feed = sizes[f"xrg{k + 1}"]
@@ -297,19 +301,28 @@ def stack():
         plate = mim(top, cx, 21.5, cf["w"], cf["l"])
         top.rect(M3, dt[0], dt[1], dt[2], 21.5)
         top.rect(M4, gx, 21.45, gx + 3.6, 22.0)
-        top.rect(M4, gx + 3.0, 21.45, gx + 3.6, 30.5)
+        top.rect(M4, gx + 3.0, 21.45, gx + 3.6, plate_y + 0.6)
         top.rect(M4, gx + 3.0, 23.5, plate[0] + 0.5, 24.1)
+
     # gate capacitors on one plate
-    xs, ys = [devices[1]["gate"][0] - 1.0], [30.0]
+    xs, ys = [risers[1] - 4.0], [cap_y]
     for k in (2, 3, 4):
         c = sizes[f"xc{k}"]
-        gx = devices[k - 1]["gate"][0]
-        x = max(xs[-1], gx + 3.6 - c["w"] + 1.0)
-        mim(top, x, 30.0, c["w"], c["l"])
+        riser = risers[k - 1]
+        x = max(xs[-1], riser + 1.6 - c["w"])
+        mim(top, x, cap_y, c["w"], c["l"])
+        # riser over to the middle of its capacitor
+        xc = x + c["w"] / 2
+        left, right = sorted((riser, xc - 0.3))
+        if any(left < other < right + 0.6 for other in risers if other != riser):
+            raise ValueError(f"C{k}'s gate route crosses another gate's riser")
+        top.rect(M4, left, plate_y, right + 0.6, plate_y + 0.6)
+        top.rect(M4, xc - 0.3, plate_y, xc + 0.3, cap_y + 0.5)
         xs.append(x + c["w"] + 2.0)
-        ys.append(30.0 + c["l"])
-    top.rect(M3, xs[0] - 0.2, 28.0, xs[-1] - 1.8, max(ys) + 0.2)
-    top.rect(M3, xg, 28.0, xs[0], 29.8)
+        ys.append(cap_y + c["l"])
+    top.rect(M3, xs[0] - 0.2, plate_y, xs[-1] - 1.8, max(ys) + 0.2)
+    top.rect(M3, xg, plate_y, xs[0], plate_y + 1.8)
+    top.rect(M3, xg, 21.0, xg + 0.8, plate_y + 1.8)
 
     # well areas for wells.sp and extract.py
     wells = {f"m{k + 1}": dev["wells"] for k, dev in enumerate(devices)}
