@@ -8,10 +8,9 @@ import numpy as np
 from homstack import measure, netlist, post
 
 # probe names
-# The stack's inner nets n1-n3 live in the stack cell; once they are stack ports,
-# INNER becomes "xpa" and nothing else here changes.
+# The stack's inner nets n1-n3 are stack ports, so they live at the amplifier's level.
 STACK_CELL = "xpa.xstack"
-INNER = "xpa.xstack"
+INNER = "xpa"
 CHAIN = ("0", f"{INNER}.n1", f"{INNER}.n2", f"{INNER}.n3", "xpa.out")
 BIAS = ("xpa.in", "xpa.g", "xpa.d", "xpa.out", f"{INNER}.n1", f"{INNER}.n2", f"{INNER}.n3",
         f"{STACK_CELL}.g2", f"{STACK_CELL}.g3", f"{STACK_CELL}.g4", "xpa.vbs", "xpa.vg2", "xpa.vg3",
