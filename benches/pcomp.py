@@ -17,7 +17,7 @@ WELLS = ["xpa.xstack.n1", "xpa.xstack.n2", "xpa.xstack.n3", "xpa.out", "xpa.xdri
 NODES = ["vdd", "vdrv", "iref", "xpa.g", "xpa.d", "xpa.vcas", "xpa.xdriver.x", "xpa.in",
          "xpa.xstack.n1", "xpa.xstack.n2", "xpa.xstack.n3", "xpa.out", "xpa.xstack.g2",
          "xpa.xstack.g3", "xpa.xstack.g4", "xpa.vbs", "xpa.vbd", "xpa.vg2", "xpa.vg3", "xpa.vg4",
-         "xpa.xbias.p", "xpa.xbias.rep", "xpa.xdriver.dnw"]
+         "xpa.xbias.p", "xpa.xbias.rep", "xpa.xbias.t", "xpa.xbias.nr", "xpa.xdriver.dnw"]
 
 
 def measure_step(t, data, traces, pin, t_end):

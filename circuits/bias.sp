@@ -3,37 +3,60 @@
 * reference diode, 100 uA from the bench
 xn0 iref iref gnd gnd sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
 
-* 1 mA into the pmos mirror
+* 1.07 mA into the pmos mirror
 * Long devices hold the copies to a few percent across their drain voltages.
 xn1 p iref gnd gnd sky130_fd_pr__nfet_01v8 l=0.5 w=44 nf=22 ad=6.4 as=7.0 pd=29 ps=32
-xp0 p p vdrv vdrv sky130_fd_pr__pfet_01v8 l=0.5 w=60 nf=12 ad=8.7 as=10.2 pd=35 ps=41
-xp1 vbs p vdrv vdrv sky130_fd_pr__pfet_01v8 l=0.5 w=60 nf=12 ad=8.7 as=10.2 pd=35 ps=41
-xp2 vbd p vdrv vdrv sky130_fd_pr__pfet_01v8 l=0.5 w=60 nf=12 ad=8.7 as=10.2 pd=35 ps=41
+* Eight times wider than 1 mA needs: 0.15-0.19 V of saturation voltage keeps xp1
+* saturated under the cascode top, 1.47 V at ss_cold.
+xp0 p p vdrv vdrv sky130_fd_pr__pfet_01v8 l=0.5 w=480 nf=96 ad=70 as=75 pd=280 ps=300
+xp1 t p vdrv vdrv sky130_fd_pr__pfet_01v8 l=0.5 w=480 nf=96 ad=70 as=75 pd=280 ps=300
+* driver copy, 0.95 mA at tt
+xp2 vbd p vdrv vdrv sky130_fd_pr__pfet_01v8 l=0.5 w=440 nf=88 ad=64 as=69 pd=257 ps=275
 
-* stack reference, 1/8.3 of a stack device: 8.4 mA, 14 uA/um near the gm3 null
-xnr vbs vbs gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=72 nf=18 ad=10.4 as=11.6 pd=36 ps=40
+* stack reference, 1/8.3 of a stack device: 8.5 mA, 14 uA/um at tt
+* Its drain sits near M1's drain voltage, so M1 copies it within 4% at every corner;
+* as a diode at its own Vgs it was copied 17% high at ff_cold through DIBL.
+xnr nr vbs gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=72 nf=18 ad=10.4 as=11.6 pd=36 ps=40
 xcvbs vbs gnd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* cascode replica of M2, gated from the vg2 tap: nr settles at vg2 less its Vgs, as n1
+xnc t vg2 nr nr sky130_fd_pr__nfet_01v8 l=0.15 w=72 nf=18 ad=10.4 as=11.6 pd=36 ps=40
+* reference gate from the cascode top through a follower
+* The top cannot drive the gate directly: it sits above nr, and nr above the gate.
+* A low-Vt follower at 1 uA/um shifts it down 0.52-0.63 V.
+xnf vdrv t vbs vbs sky130_fd_pr__nfet_01v8_lvt l=0.15 w=480 nf=96 ad=70 as=75 pd=280 ps=300
+* follower sink, 0.5 mA
+* It alone pulls vbs down after the power-up lifts it: 100 uA took 50 ns.
+xns vbs iref gnd gnd sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=10 ad=2.9 as=3.5 pd=14 ps=16
+* top to gate, 1.8 pF
+* A 10% reference step settles in 4 ns with no overshoot at ss_hot and ff_cold.
+xcc t vbs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* replica and follower in their own p-wells, one deep n-well to vdrv (areas in um2)
+xdpwc nr vdrv junction_pw2dn area=160 perim=60
+xdpwf vbs vdrv junction_pw2dn area=1000 perim=200
+xdps gnd vdrv junction_ps2dn area=1600 perim=220
 
 * driver reference, 1/10 of the driver at its finger width
 xnd vbd vbd gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=3 ad=1.3 as=1.7 pd=4.8 ps=6.4
 xcvbd vbd gnd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * vg2-4 tree from vdd down to a replica of a stack device, so the taps carry Vgs
-* 400 uA keeps every tap under 1.5 kilohm, so tap and gate settle within 12 ns.
-xr4 vdd vg4 gnd sky130_fd_pr__res_high_po w=5.73 l=0.9
-xr3 vg4 vg3 gnd sky130_fd_pr__res_high_po w=1.41 l=7.13
-xr2 vg3 vg2 gnd sky130_fd_pr__res_high_po w=1.41 l=7.13
-xr1 vg2 rep gnd sky130_fd_pr__res_high_po w=1.41 l=7.64
+* 0.8 mA keeps every tap under 0.6 kilohm, so tap and gate settle within 12 ns.
+* M1 gets the largest dc share (1.03 V at tt), since its knee sets op1db at ss_hot;
+* M4 keeps about its Vgs, since its peak sets vmax at ff_cold_hicap.
+xr4 vdd vg4 gnd sky130_fd_pr__res_high_po w=11.46 l=0.9
+xr3 vg4 vg3 gnd sky130_fd_pr__res_high_po w=2.82 l=5.67
+xr2 vg3 vg2 gnd sky130_fd_pr__res_high_po w=2.82 l=6.83
+xr1 vg2 rep gnd sky130_fd_pr__res_high_po w=2.82 l=9.4
 * replica at the stack's finger width, 17 uA/um against the stack's 14
-xnrep rep rep gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=6 ad=3.5 as=4.6 pd=14 ps=18
+xnrep rep rep gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=12 ad=7.0 as=8.1 pd=28 ps=32
 
 * tap bypass to vdd and gnd in the tree's ratio, so a tap follows a supply edge
 xcv4 vg4 vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcg4 vg4 gnd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xcv3 vg3 vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcg3 vg3 gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcv2 vg2 vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcg2 vg2 gnd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcv3 vg3 vdd sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+xcg3 vg3 gnd sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcv2 vg2 vdd sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
+xcg2 vg2 gnd sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
 
 * cascode gate tree from vdrv, 100 uA
 xrc1 vdrv vcas gnd sky130_fd_pr__res_high_po w=0.69 l=1.6

@@ -26,12 +26,13 @@ xrg2 vg2 g2 gnd sky130_fd_pr__res_high_po w=0.69 l=1
 xrg3 vg3 g3 gnd sky130_fd_pr__res_high_po w=0.69 l=1
 xrg4 vg4 g4 gnd sky130_fd_pr__res_high_po w=0.69 l=1
 
-* gate capacitors, sized from the Vds amplitudes at P1dB drive
-* At tt they divide within 4 percent. A larger one holds its source stiller and moves
-* swing to the device above it.
+* gate capacitors, sized from the Vds peaks at ff_cold_hicap
+* M4's share is largest there, so C4 holds the stack alone to 1.82 V; at tt M4 then
+* swings 0.42 V at P1dB against 0.53-0.62 V for M1-M3. A larger one holds its source
+* stiller and moves swing to the device above it.
 xc2 g2 gnd sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xc3 g3 gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xc4 g4 gnd sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc4 g4 gnd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * estimated wire loads
 cw1 n1 gnd 20f
