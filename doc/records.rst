@@ -44,30 +44,24 @@ printout; the last column is signoff's verdict on the row over all four crossing
 
 .. crossings results begin
 
-Made by ``make crossings`` at commit 646faf4, 2026-12-22 23:41 UTC, from the schematic netlists; signoff exited with 1.
+Made by ``make crossings`` at commit 7d1afae with uncommitted changes, 2026-12-23 00:15 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 0.
 
-=============  ====================  =========  ============  ==========  ========  =======  =======
-row            figure                limit      ss_rclow_hot  ff_hot_low  tt_cold   tt_hot   signoff
-=============  ====================  =========  ============  ==========  ========  =======  =======
-main           ``tone.gain_db``      >= 15 dB   14.56         18.318      23.275    19.509   fail
-s21            ``sp.s21_db``         >= 15 dB   14.5141       18.333      23.4121   19.4991  fail
-op1db          ``pcomp.op1db_dbm``   >= 13 dBm  13.6831       14.3054     16.7548   15.4843  pass
-pae            ``pcomp.pae_pct``     >= 15 %    19.4184       22.5481     31.8811   25.3693  pass
-vmax           ``pcomp.vmax_v``      <= 1.98 V  no value      1.5336      1.6913    1.6566   fail
-s11            ``sp.s11_max_db``     <= -8 dB   -19.7201      -19.9532    -17.6708  -16.712  pass
-rollett_k      ``sp.k_min``          >= 1       531.172       687.464     272.653   337.207  pass
-rollett_delta  ``sp.delta_max``      <= 1       0.9809        0.9808      0.9784    0.9789   pass
-pq             ``idle.pq_mw``        <= 180 mW  44.523        48.501      49.012    51.787   pass
-ampm           ``pcomp.ampm_deg``    <= 8 deg   24.7093       19.775      21.3228   22.4102  stretch
-stack_vmax     ``stress.vmax_v``     <= 1.98 V  1.7882        1.7158      1.6894    1.8132   pass
-vmax_ramp      ``idle.vmax_ramp_v``  <= 1.98 V  1.7054        1.7054      1.7977    1.796    pass
-=============  ====================  =========  ============  ==========  ========  =======  =======
-
-What signoff reported for each row that failed:
-
-- main: 14.56 dB (at least 15) at ss_rclow_hot; 4 values from 14.56 to 23.275, 1 outside
-- s21: 14.5141 dB (at least 15) at ss_rclow_hot; 4 values from 14.514 to 23.412, 1 outside
-- vmax: 1 of 4 runs gave no value: at ss_rclow_hot, no line 'vmax_v = number' was printed (only: step_drift_db, gain_db, psat_dbm, op1db_dbm, pae_pct, ampm_deg, vds1_amp_v, vds2_amp_v and 6 more); see build/signoff/crossings/spec/pcomp/ss_rclow_hot/run.log
+=============  ====================  =========  ============  ==========  ========  ========  =======
+row            figure                limit      ss_rclow_hot  ff_hot_low  tt_cold   tt_hot    signoff
+=============  ====================  =========  ============  ==========  ========  ========  =======
+main           ``tone.gain_db``      >= 15 dB   17.153        19.001      23.815    20.372    pass
+s21            ``sp.s21_db``         >= 15 dB   17.1727       19.0415     24.001    20.4004   pass
+op1db          ``pcomp.op1db_dbm``   >= 13 dBm  13.3594       14.2027     16.5396   15.4369   pass
+pae            ``pcomp.pae_pct``     >= 15 %    19.0452       21.4624     29.6775   24.5554   pass
+vmax           ``pcomp.vmax_v``      <= 1.98 V  1.5347        1.5369      1.6618    1.6652    pass
+s11            ``sp.s11_max_db``     <= -8 dB   -19.7379      -19.9631    -17.7391  -16.7647  pass
+rollett_k      ``sp.k_min``          >= 1       371.185       532.763     257.648   319.762   pass
+rollett_delta  ``sp.delta_max``      <= 1       0.9809        0.9808      0.9785    0.9789    pass
+pq             ``idle.pq_mw``        <= 180 mW  49.566        51.102      51.179    53.976    pass
+ampm           ``pcomp.ampm_deg``    <= 8 deg   16.731        16.7747     18.0242   18.3139   stretch
+stack_vmax     ``stress.vmax_v``     <= 1.98 V  1.6114        1.7351      1.7033    1.7985    pass
+vmax_ramp      ``idle.vmax_ramp_v``  <= 1.98 V  1.7697        1.7242      1.8349    1.8067    pass
+=============  ====================  =========  ============  ==========  ========  ========  =======
 
 Not run, since their bench is not built: model_agreement, model_op1db, aclr.
 
@@ -84,25 +78,25 @@ the output 1 dB compression point.
 
 .. mismatch results begin
 
-Made by ``make mismatch`` at commit 646faf4, 2026-12-22 23:42 UTC, 32 fixed-seed samples a corner, from the schematic netlists.
+Made by ``make mismatch`` at commit 7d1afae with uncommitted changes, 2026-12-23 00:15 UTC, 32 fixed-seed samples a corner, with the signed extracted netlist of stack and the schematics of every other block.
 
 ======  =============  ==============  ================  ======  ======  =======  =======
 bench   corner         figure          without mismatch  min     max     sigma    samples
 ======  =============  ==============  ================  ======  ======  =======  =======
-pcomp   ff_cold_hicap  ``vmax_v``      1.8812            1.844   1.888   0.013    32
-pcomp   ff_cold_hicap  ``op1db_dbm``   15.5964           13.37   17.09   0.967    32
-pcomp   ff_cold_hicap  ``vds1_amp_v``  0.3926            0.3206  0.4611  0.0368   32
-pcomp   ff_cold_hicap  ``vds2_amp_v``  0.4583            0.3547  0.5503  0.0525   32
-pcomp   ff_cold_hicap  ``vds3_amp_v``  0.5508            0.4244  0.6495  0.0595   32
-pcomp   ff_cold_hicap  ``vds4_amp_v``  0.5598            0.4325  0.6556  0.0586   32
-pcomp   ff_cold        ``vmax_v``      1.6363            1.614   1.657   0.0103   32
-pcomp   ff_cold        ``op1db_dbm``   12.19             9.872   15.51   1.7      32
-pcomp   ff_cold        ``vds1_amp_v``  0.3232            0.2631  0.4383  0.0516   32
-pcomp   ff_cold        ``vds2_amp_v``  0.367             0.2887  0.5263  0.0715   32
-pcomp   ff_cold        ``vds3_amp_v``  0.3573            0.2694  0.5335  0.0798   32
-pcomp   ff_cold        ``vds4_amp_v``  0.2909            0.2138  0.4456  0.0694   32
-stress  ff_cold_hicap  ``vmax_v``      1.9498            1.901   1.954   0.0204   32
-stress  ff_cold        ``vmax_v``      1.7028            1.699   1.715   0.00367  32
+pcomp   ff_cold_hicap  ``vmax_v``      1.8884            1.886   1.923   0.0129   32
+pcomp   ff_cold_hicap  ``op1db_dbm``   17.3537           16.46   17.95   0.381    32
+pcomp   ff_cold_hicap  ``vds1_amp_v``  0.5418            0.4767  0.5949  0.0316   32
+pcomp   ff_cold_hicap  ``vds2_amp_v``  0.6259            0.5702  0.665   0.0243   32
+pcomp   ff_cold_hicap  ``vds3_amp_v``  0.6558            0.6028  0.694   0.0228   32
+pcomp   ff_cold_hicap  ``vds4_amp_v``  0.6043            0.548   0.6423  0.0248   32
+pcomp   ff_cold        ``vmax_v``      1.6847            1.648   1.697   0.012    32
+pcomp   ff_cold        ``op1db_dbm``   15.9382           14.73   16.87   0.567    32
+pcomp   ff_cold        ``vds1_amp_v``  0.5065            0.4338  0.5786  0.0388   32
+pcomp   ff_cold        ``vds2_amp_v``  0.6037            0.5328  0.6609  0.0339   32
+pcomp   ff_cold        ``vds3_amp_v``  0.5625            0.4964  0.6169  0.0314   32
+pcomp   ff_cold        ``vds4_amp_v``  0.414             0.3567  0.4599  0.0277   32
+stress  ff_cold_hicap  ``vmax_v``      1.9524            1.945   1.961   0.00355  32
+stress  ff_cold        ``vmax_v``      1.7186            1.703   1.865   0.0361   32
 ======  =============  ==============  ================  ======  ======  =======  =======
 
 .. mismatch results end
@@ -126,29 +120,29 @@ phases. The last is the first drive step at which any pair reaches 1.98 V, so it
 
 .. vswr results begin
 
-Made by ``make vswr`` at commit 646faf4, 2026-12-22 23:42 UTC, from the schematic netlist of the stack; signoff exited with 1. The sweep runs from -10 to 12.5 dBm available drive in 1.5 dB steps.
+Made by ``make vswr`` at commit 7d1afae with uncommitted changes, 2026-12-23 00:15 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 1. The sweep runs from -10 to 12.5 dBm available drive in 1.5 dB steps.
 
 =============  ===========  ===========  ============================  =====================  =====================
 corner         phase (deg)  load (ohm)   vmax to 3 dB compression (V)  vmax, whole sweep (V)  drive at 1.98 V (dBm)
 =============  ===========  ===========  ============================  =====================  =====================
-ff_cold        matched      50.0 +0.0j   1.703 (xstack.xm4 ds)         2.169 (xstack.xm1 gs)  12.5 (xstack.xm1 gs)
-ff_cold        0            100.0 +0.0j  2.248 (xstack.xm4 ds)         2.423 (xstack.xm4 ds)  2.0 (xstack.xm4 ds)
-ff_cold        45           69.5 +36.8j  2.578 (xstack.xm4 ds)         2.765 (xstack.xm4 ds)  0.5 (xstack.xm4 ds)
-ff_cold        90           40.0 +30.0j  2.462 (xstack.xm4 ds)         2.541 (xstack.xm4 ds)  3.5 (xstack.xm4 ds)
-ff_cold        135          28.1 +14.9j  1.777 (xstack.xm4 ds)         2.175 (xstack.xm1 gs)  12.5 (xstack.xm1 gs)
-ff_cold        180          25.0 +0.0j   1.749 (xstack.xm1 gs)         2.173 (xstack.xm1 gs)  12.5 (xstack.xm1 gs)
-ff_cold        225          28.1 -14.9j  1.742 (xstack.xm1 gs)         2.165 (xstack.xm1 gs)  12.5 (xstack.xm1 gs)
-ff_cold        270          40.0 -30.0j  1.626 (xstack.xm3 ds)         2.155 (xstack.xm1 gs)  12.5 (xstack.xm1 gs)
-ff_cold        315          69.5 -36.8j  1.897 (xstack.xm4 ds)         2.155 (xstack.xm1 gs)  9.5 (xstack.xm4 ds)
-ff_cold_hicap  matched      50.0 +0.0j   1.950 (xstack.xm4 ds)         2.311 (xstack.xm1 gs)  9.5 (xstack.xm4 ds)
-ff_cold_hicap  0            100.0 +0.0j  2.450 (xstack.xm4 ds)         2.687 (xstack.xm4 ds)  -1.0 (xstack.xm4 ds)
-ff_cold_hicap  45           69.5 +36.8j  2.949 (xstack.xm4 ds)         3.134 (xstack.xm4 ds)  -1.0 (xstack.xm4 ds)
-ff_cold_hicap  90           40.0 +30.0j  2.889 (xstack.xm4 ds)         2.976 (xstack.xm4 ds)  0.5 (xstack.xm4 ds)
-ff_cold_hicap  135          28.1 +14.9j  2.113 (xstack.xm4 ds)         2.318 (xstack.xm1 gs)  6.5 (xstack.xm4 ds)
-ff_cold_hicap  180          25.0 +0.0j   1.849 (xstack.xm1 gs)         2.315 (xstack.xm1 gs)  11.0 (xstack.xm1 gs)
-ff_cold_hicap  225          28.1 -14.9j  1.842 (xstack.xm1 gs)         2.307 (xstack.xm1 gs)  11.0 (xstack.xm1 gs)
-ff_cold_hicap  270          40.0 -30.0j  1.785 (xstack.xm4 ds)         2.292 (xstack.xm1 gs)  11.0 (xstack.xm1 gs)
-ff_cold_hicap  315          69.5 -36.8j  2.055 (xstack.xm4 ds)         2.294 (xstack.xm1 gs)  2.0 (xstack.xm4 ds)
+ff_cold        matched      50.0 +0.0j   1.719 (xstack.xm3 ds)         2.306 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
+ff_cold        0            100.0 +0.0j  2.402 (xstack.xm4 ds)         2.570 (xstack.xm4 ds)  2.0 (xstack.xm4 ds)
+ff_cold        45           69.5 +36.8j  2.879 (xstack.xm4 ds)         3.009 (xstack.xm4 ds)  0.5 (xstack.xm4 ds)
+ff_cold        90           40.0 +30.0j  2.591 (xstack.xm4 ds)         2.734 (xstack.xm4 ds)  3.5 (xstack.xm4 ds)
+ff_cold        135          28.1 +14.9j  1.981 (xstack.xm1 dg)         2.223 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
+ff_cold        180          25.0 +0.0j   1.991 (xstack.xm1 dg)         2.227 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
+ff_cold        225          28.1 -14.9j  1.843 (xstack.xm1 dg)         2.282 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
+ff_cold        270          40.0 -30.0j  1.644 (xstack.xm1 ds)         2.330 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
+ff_cold        315          69.5 -36.8j  1.931 (xstack.xm4 ds)         2.373 (xstack.xm1 dg)  8.0 (xstack.xm4 ds)
+ff_cold_hicap  matched      50.0 +0.0j   1.952 (xstack.xm4 ds)         2.394 (xstack.xm1 dg)  9.5 (xstack.xm4 ds)
+ff_cold_hicap  0            100.0 +0.0j  2.709 (xstack.xm4 ds)         2.870 (xstack.xm4 ds)  -1.0 (xstack.xm4 ds)
+ff_cold_hicap  45           69.5 +36.8j  3.242 (xstack.xm4 ds)         3.446 (xstack.xm4 ds)  -1.0 (xstack.xm4 ds)
+ff_cold_hicap  90           40.0 +30.0j  3.058 (xstack.xm4 ds)         3.218 (xstack.xm4 ds)  0.5 (xstack.xm4 ds)
+ff_cold_hicap  135          28.1 +14.9j  2.238 (xstack.xm4 ds)         2.358 (xstack.xm4 ds)  6.5 (xstack.xm4 ds)
+ff_cold_hicap  180          25.0 +0.0j   2.067 (xstack.xm1 dg)         2.318 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
+ff_cold_hicap  225          28.1 -14.9j  1.901 (xstack.xm1 dg)         2.369 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
+ff_cold_hicap  270          40.0 -30.0j  1.705 (xstack.xm4 ds)         2.413 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
+ff_cold_hicap  315          69.5 -36.8j  2.151 (xstack.xm4 ds)         2.454 (xstack.xm1 dg)  2.0 (xstack.xm4 ds)
 =============  ===========  ===========  ============================  =====================  =====================
 
 .. vswr results end

@@ -1,6 +1,5 @@
 """Crossings record"""
 
-import csv
 import json
 import os
 import tomllib
@@ -63,6 +62,8 @@ def configuration():
              'name = "crossings"', f'kind = "{amplifier_limits["kind"]}"', f'kit = "{amplifier_limits["kit"]}"', ""]
     lines += section("[models]", amplifier_limits["models"])
     lines += section("[library]", amplifier["library"])
+    for cell in amplifier.get("cell", []):
+        lines += section("[[cell]]", cell)
     lines += section("[spice]", amplifier["spice"])
     for corner in CROSSINGS:
         entries = {key: entry for key, entry in corner.items() if key != "vdrv"}
@@ -96,10 +97,6 @@ def main():
     folder = os.path.join(record.ROOT, "build/signoff/crossings")
     with open(os.path.join(folder, "report.json")) as handle:
         items = {item["name"]: item for item in json.load(handle)["checks"]["spec"]["items"]}
-    netlists = set()
-    with open(os.path.join(folder, "spec/values.csv")) as handle:
-        for entry in csv.DictReader(handle):
-            netlists.add(entry["netlist"])
 
     # each run's own printout, one line a row, one column a crossing
     names = [corner["name"] for corner in CROSSINGS]
@@ -114,7 +111,7 @@ def main():
         item = items.get(row["name"], {"status": "not run", "text": ""})
         status = "stretch" if row.get("stretch") else item["status"]
         lines.append([row["name"], f"``{row['figure']}``", limit(row), *cells, status])
-    text = [f"Made by {stamp}, from the {' and '.join(sorted(netlists)) or 'no'} netlists; "
+    text = [f"Made by {stamp}, {record.source(CONFIG)}; "
             f"signoff exited with {code}.", "",
             record.table(["row", "figure", "limit", *names, "signoff"], lines), ""]
     failed = [f"- {name}: {item['text']}" for name, item in items.items() if item["status"] != "pass"]

@@ -1,7 +1,6 @@
 """Mismatch record"""
 
 import os
-import re
 
 import numpy as np
 
@@ -35,11 +34,10 @@ def collect(config, name, bench, corner, wanted):
 
 def main():
     stamp = record.stamp("mismatch")
-    rows, notes, netlists = [], [], set()
+    rows, notes = [], []
     for config, name, bench, wanted in RUNS:
         for corner in CORNERS:
             code, output = record.signoff("sim", config, bench, "--corner", corner, "--samples", str(SAMPLES))
-            netlists.update(re.findall(r"(Schematic|Extracted) of", output))
             found, failed, centre = collect(config, name, bench, corner, wanted)
             if failed:
                 notes.append(f"- {bench} at {corner}: samples {', '.join(map(str, failed))} printed no figure "
@@ -52,8 +50,8 @@ def main():
                     continue
                 rows.append([bench, corner, f"``{figure}``", f"{centre[figure]:g}" if figure in centre else "no value",
                              f"{values.min():.4g}", f"{values.max():.4g}", f"{values.std(ddof=1):.3g}", f"{values.size}"])
-    source = " and ".join(sorted(word.lower() for word in netlists)) or "no"
-    text = [f"Made by {stamp}, {SAMPLES} fixed-seed samples a corner, from the {source} netlists.", "",
+    source = record.source(*sorted({config for config, *_ in RUNS}))
+    text = [f"Made by {stamp}, {SAMPLES} fixed-seed samples a corner, {source}.", "",
             record.table(["bench", "corner", "figure", "without mismatch", "min", "max", "sigma", "samples"], rows)]
     if notes:
         text += ["", "Samples that failed:", ""] + notes

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RECORDS = os.path.join(ROOT, "doc", "records.rst")
@@ -25,6 +26,19 @@ def stamp(target):
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     state = " with uncommitted changes" if dirty else ""
     return f"``make {target}`` at commit {commit}{state}, {date}"
+
+
+def source(*configs):
+    """What the runs simulate: the extracted cells of the configurations, and schematics for the rest."""
+    extracted = set()
+    for path in configs:
+        with open(os.path.join(ROOT, path), "rb") as handle:
+            config = tomllib.load(handle)
+        extracted.update(cell["name"] for cell in config.get("cell", []) if "extracted" in cell)
+    if not extracted:
+        return "from the schematic netlists"
+    return (f"with the signed extracted netlist of {', '.join(sorted(extracted))} and the schematics "
+            f"of every other block")
 
 
 def signoff(*arguments):

@@ -1,7 +1,6 @@
 """VSWR record"""
 
 import cmath
-import csv
 import math
 import os
 import tomllib
@@ -65,7 +64,10 @@ def configuration():
     lines = ["# vswr: the stress deck into a 2:1 load at 8 phases (written by records/vswr.py)",
              'name = "vswr"', 'kind = "models"', f'kit = "{limits["kit"]}"', "",
              "[models]", 'no_liberty = "the stack alone into a mismatched load has no logic function or timing arcs"', ""]
+    lines += ["[vars]"] + [f"{key} = {value(entry)}" for key, entry in stack.get("vars", {}).items()] + [""]
     lines += ["[library]"] + [f"{key} = {value(entry)}" for key, entry in stack["library"].items()] + [""]
+    for cell in stack.get("cell", []):
+        lines += ["[[cell]]"] + [f"{key} = {value(entry)}" for key, entry in cell.items()] + [""]
     lines += ["[spice]"] + [f"{key} = {value(entry)}" for key, entry in stack["spice"].items()] + [""]
     for corner in limits["corner"]:
         if corner["name"] in CORNERS:
@@ -115,8 +117,6 @@ def main():
     stamp = record.stamp("vswr")
     code, _ = record.signoff("run", f"{FOLDER}/vswr.toml", "--only", "spec")
     folder = os.path.join(record.ROOT, "build/signoff/vswr")
-    with open(os.path.join(folder, "spec/values.csv")) as handle:
-        netlists = {entry["netlist"] for entry in csv.DictReader(handle)}
 
     # one line a phase and corner, the matched load first
     rows, tops = [], set()
@@ -135,7 +135,7 @@ def main():
             limit = (f"{found['drive_limit_dbm']:.1f} ({pairs.get('drive_limit', '')})" if "drive_limit_dbm" in found
                      else f"above {found['drive_top_dbm']:.1f}")
             rows.append([corner, label, impedance, compressed, f"{found['vmax_v']:.3f} ({pairs.get('vmax', '')})", limit])
-    text = [f"Made by {stamp}, from the {' and '.join(sorted(netlists)) or 'no'} netlist of the stack; "
+    text = [f"Made by {stamp}, {record.source(FOLDER + '/vswr.toml')}; "
             f"signoff exited with {code}. The sweep runs from -10 to "
             f"{', '.join(f'{top:.1f}' for top in sorted(tops)) or '(none)'} dBm available drive in 1.5 dB steps.", "",
             record.table(["corner", "phase (deg)", "load (ohm)", "vmax to 3 dB compression (V)",

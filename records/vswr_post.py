@@ -2,15 +2,12 @@
 
 import os
 import re
-import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from homstack import measure, netlist, post
 
-from homstack import measure, netlist, post  # noqa: E402
-
-STACK = ("xstack.xm1", "xstack.xm2", "xstack.xm3", "xstack.xm4")
+CHAIN = ("0", "n1", "n2", "n3", "out")
 WINDOW_PERIODS = 20
 LIMIT_V = 1.98
 PARAMS = ("freq", "tstep", "nstep", "pstart", "pstep", "rl", "xl")
@@ -40,9 +37,7 @@ def main():
         if "transient op" in handle.read().lower():
             raise ValueError("the operating point did not converge")
 
-    devices = [device for device in netlist.mos_devices(deck) if device[0] in STACK]
-    if len(devices) != len(STACK):
-        raise ValueError("stack devices not found in run.sp")
+    devices = [device for group in netlist.stack_devices(netlist.mos_devices(deck), CHAIN) for device in group]
     nodes = netlist.terminal_nodes(devices)
     data = measure.read_wrdata(os.path.join(folder, "stress.data"), ["time", "pout"] + nodes)
     t = data["time"]
