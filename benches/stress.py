@@ -1,54 +1,28 @@
 """stress figures"""
 
 import os
-import re
 
 import numpy as np
 
 from homstack import measure, netlist, post
 
-# each stack device by its drain and source nets
-STACK = (("n1", "0"), ("n2", "n1"), ("n3", "n2"), ("out", "n3"))
+# the stack's nets from the bottom up; its devices are found between them
+CHAIN = ("0", "n1", "n2", "n3", "out")
 WINDOW_PERIODS = 20
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def deck_params(path, names):
-    # numeric .param values of the deck as signoff ran it
-    found = {}
-    with open(path) as handle:
-        for line in handle:
-            if not line.lower().startswith(".param"):
-                continue
-            for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+(?:meg|[fpnumkg])?)(?=\s|$)", line, re.I):
-                match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", value, re.I)
-                found[name.lower()] = float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"{path}: no .param {', '.join(missing)}")
-    return [found[name] for name in names]
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     deck = os.path.join(folder, "run.sp")
-    freq, tstep, pstart, pstep = deck_params(deck, ["freq", "tstep", "pstart", "pstep"])
+    freq, tstep, pstart, pstep = netlist.deck_params(deck, ["freq", "tstep", "pstart", "pstep"])
 
     # refuse a transient that started without a converged operating point
     with open(os.path.join(folder, "run.log")) as handle:
         if "transient op" in handle.read().lower():
             raise ValueError("the operating point did not converge")
 
-    # one device for each drain-source pair; an extraction may give a finger each
-    devices = []
-    found = netlist.mos_devices(deck)
-    for drain, source in STACK:
-        fingers = [device for device in found if {device[1], device[3]} == {drain, source}]
-        if not fingers:
-            raise ValueError(f"no stack device from {drain} to {source} in run.sp")
-        if len({(min(f[1], f[3]), f[2], f[4]) for f in fingers}) != 1:
-            raise ValueError(f"the fingers from {drain} to {source} differ in gate or body")
-        devices.append(fingers[0])
+    # one finger of each stack device; an extraction may give a device a finger each
+    devices = [group[0] for group in netlist.stack_devices(netlist.mos_devices(deck), CHAIN)]
     nodes = netlist.terminal_nodes(devices)
     data = measure.read_wrdata(os.path.join(folder, "stress.data"), ["time", "pout"] + nodes)
     t = data["time"]

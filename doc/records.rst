@@ -120,7 +120,7 @@ phases. The last is the first drive step at which any pair reaches 1.98 V, so it
 
 .. vswr results begin
 
-Made by ``make vswr`` at commit 7d1afae with uncommitted changes, 2026-12-23 00:15 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 1. The sweep runs from -10 to 12.5 dBm available drive in 1.5 dB steps.
+Made by ``make vswr`` at commit 7347d5a with uncommitted changes, 2026-12-23 00:18 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 1. The sweep runs from -10 to 12.5 dBm available drive in 1.5 dB steps.
 
 =============  ===========  ===========  ============================  =====================  =====================
 corner         phase (deg)  load (ohm)   vmax to 3 dB compression (V)  vmax, whole sweep (V)  drive at 1.98 V (dBm)

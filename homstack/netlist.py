@@ -4,6 +4,8 @@ import os
 import re
 
 GROUND = ("0", "gnd")
+NUMBER = re.compile(r"(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?(?=\s|$)", re.I)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_")
 KIT = re.compile(r"^sky130_fd_pr__")
 # element letters and how many nets each names; x and m are read apart
@@ -165,3 +167,19 @@ def stack_devices(devices, chain):
 def terminal_nodes(devices):
     """The nets that the devices' terminals reach, ground left out, sorted."""
     return sorted({node for device in devices for node in device[1:] if node not in ("0", "gnd")})
+
+
+def deck_params(path, names):
+    """The numeric .param values of a deck as it was run, in the order of names."""
+    if not os.path.isfile(path):
+        raise FileNotFoundError(path)
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            if line.lower().startswith(".param"):
+                found.update({name.lower(): float(number) * SCALE.get(suffix.lower(), 1.0)
+                              for name, number, suffix in NUMBER.findall(line)})
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise ValueError(f"{path}: no numeric .param {', '.join(missing)}")
+    return [found[name.lower()] for name in names]

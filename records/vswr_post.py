@@ -1,7 +1,6 @@
 """vswr figures"""
 
 import os
-import re
 
 import numpy as np
 
@@ -11,28 +10,12 @@ CHAIN = ("0", "n1", "n2", "n3", "out")
 WINDOW_PERIODS = 20
 LIMIT_V = 1.98
 PARAMS = ("freq", "tstep", "nstep", "pstart", "pstep", "rl", "xl")
-NUMBER = re.compile(r"(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?(?=\s|$)", re.I)
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def deck_params(path):
-    # numeric .param values of the deck as signoff ran it
-    found = {}
-    with open(path) as handle:
-        for line in handle:
-            if line.lower().startswith(".param"):
-                found.update({name.lower(): float(number) * SCALE.get(suffix.lower(), 1.0)
-                              for name, number, suffix in NUMBER.findall(line)})
-    missing = [name for name in PARAMS if name not in found]
-    if missing:
-        raise ValueError(f"{path}: no numeric .param {', '.join(missing)}")
-    return [found[name] for name in PARAMS]
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     deck = os.path.join(folder, "run.sp")
-    freq, tstep, nstep, pstart, pstep, rl, xl = deck_params(deck)
+    freq, tstep, nstep, pstart, pstep, rl, xl = netlist.deck_params(deck, PARAMS)
     with open(os.path.join(folder, "run.log")) as handle:
         if "transient op" in handle.read().lower():
             raise ValueError("the operating point did not converge")

@@ -77,3 +77,20 @@ def test_probed_nets_must_exist():
     netlist.require_nets(deck, ["n1", "N3", "out", "vdd", "vbs", "0"])
     with pytest.raises(ValueError, match="xdut.n1"):
         netlist.require_nets(deck, ["n1", "xdut.n1"])
+
+
+def test_deck_params_known_values(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* deck\n.param freq=3.5e9 tstep=12n nstep=16\n.param pstart=-10 pstep=1.5 big=2meg\n"
+                    ".param tedge={nper/freq}\nr1 a 0 1k\n")
+    assert netlist.deck_params(deck, ["freq", "tstep", "pstart", "pstep", "big", "NSTEP"]) == pytest.approx(
+        [3.5e9, 12e-9, -10.0, 1.5, 2e6, 16.0])
+
+
+def test_deck_params_missing_or_expression_raises(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* deck\n.param tedge={nper/freq}\n")
+    with pytest.raises(ValueError, match="tedge, freq"):
+        netlist.deck_params(deck, ["tedge", "freq"])
+    with pytest.raises(FileNotFoundError):
+        netlist.deck_params(tmp_path / "none.sp", ["freq"])
