@@ -143,17 +143,60 @@ and pae at ff_cold rose from 12.1% to 16.0%.
 Early gain droop at ff_cold
 ---------------------------
 
-Not fixed. At ff_cold the gain falls 1.06 dB between -25 and -12 dBm of input and then stays
-flat until real compression near -5 dBm, so op1db lands at 10.4 dBm and PAE at 12%. A per-step
-split of the gain puts 0.78 dB of it in M1's large-signal transconductance, 0.13 dB in the
-current that reaches M4 and 0.19 dB in the driver. M1 copies the bias's stack reference 17% high
-at ff_cold, because its drain sits at 0.93 V against the reference diode's 0.76 V (DIBL at
-L = 0.15 um), so it idles at 16.2 uA/um, on the gm3 null of nfet_01v8 at ff and -40 C
-(16.1 uA/um). Lowering the stack's density by widening the reference (76 to 96 um against 72)
-flattens the droop (0.83 to 0.16 dB, op1db 14.8-17.8 dBm at ff_cold) but at ss_hot it either
-brings back the ringing before the tone or keeps the sweep from reaching 3 dB compression. The
-fix needs a reference that copies M1's drain voltage (a replica of M2 above the diode), which is
-not built.
+At ff_cold the gain fell 1.06 dB between -25 and -12 dBm of input and then stayed flat until
+real compression near -5 dBm, so op1db landed at 10.4 dBm and PAE at 12% (12.2 dBm and 16% once
+the junctions were mended). A per-step split of the gain put 0.78 dB of it in M1's large-signal
+transconductance, 0.13 dB in the current that reaches M4 and 0.19 dB in the driver. M1 copied
+the bias's stack reference 17% high at ff_cold, because its drain sat at 0.93 V against the
+reference diode's 0.76 V (DIBL at L = 0.15 um), so it idled at 16.2 uA/um, on the gm3 null of
+nfet_01v8 at ff and -40 C. Widening the reference (76 to 96 um against 72) flattened the droop
+but at ss_hot brought back the ringing before the tone or kept the sweep from reaching 3 dB
+compression, and was not kept.
+
+Fix: the reference device's drain is held under a cascode replica of M2, gated from the vg2
+tap, so it sits at vg2 less the replica's Vgs, as n1 does. The plan took the reference gate
+from the top of the cascode, which cannot work: that node would sit at the reference's Vgs
+(0.76 V at ff_cold), under the replica's own source (0.93 V), so the replica would need a
+negative Vds. A low-Vt source follower (480 um at 1 uA/um) therefore shifts the cascode top
+down by 0.52-0.63 V to the reference gate, with a 1.8 pF MIM from the top to the gate, and the
+pmos mirror is eight times wider so that its copy stays saturated under the top (1.47 V at
+ss_cold). M1 now copies the reference within 4% at every corner, and op1db at ff_cold rose to
+16.1 dBm on the schematic (15.9 dBm with the stack extracted).
+
+Attempts on the way, each run at the five corners:
+
+- A 100 uA follower sink let the power-up lift vbs and pulled it down in about 50 ns: at
+  ff_cold_hicap settle_mv was 4.57 and the quiet window -75 dBm. A 0.5 mA sink settles it.
+- The copy into the stack was set once from scratch decks run without signoff's .spiceinit
+  (ngbehavior=hsa), which cut the stack current by 13% (tt gain 19.65 dB). The mirror devices
+  were sized again under signoff.
+- C4 alone (11 to 10 um) brought the stack alone under 1.85 V at ff_cold_hicap on the schematic
+  but left op1db at ss_hot at 14.25 dBm, because M1's knee limits there (least Vds 0.20 V) while
+  M4 has 0.44 V to spare. The vg2-vg4 tree now gives M1 the largest dc share (1.03, 0.77, 0.67
+  and 0.81 V at tt).
+- With that split the tree settled only to 4.57 mV at ss_hot, too close to the 5 mV budget. The
+  tree now carries 0.8 mA instead of 0.4 mA, which halves its time constant.
+
+The junction diodes cannot be in the drawn stack's schematic
+------------------------------------------------------------
+
+lvs refused the pw2dn and ps2dn diodes of the stack's schematic on a four-finger device drawn
+in its wells ("the schematic holds ideal elements, which can't be drawn"): Magic's SKY130 rules
+extract no pw2dn device, and ps2dn only under the photodiode layer. Fix: the eight junctions
+stand in a schematic-only leaf, circuits/wells.sp, beside the stack in pa.sp and the stress
+deck, at the areas and perimeters that layout/stack.py prints, and n1-n3 are stack ports.
+
+stack_vmax over 1.98 V once the stack was drawn
+-----------------------------------------------
+
+The first extraction of the drawn stack gave stack_vmax 2.083 V at ff_cold_hicap (M4 drain to
+source), with C2..C4 at 36, 16 and 11 um. The drawn wells are much smaller than the schematic's
+first estimate (p-well 530 um2 against 1320, deep n-well 671 um2 against 2600), and the finger
+straps add about 106 fF from drain to source on each device, so the division moved toward M4.
+With C4 at 10 um and the vg2-vg4 tree giving M1 the largest dc share, the extracted stack
+reaches 1.952 V there (pcomp vmax 1.888 V). Folding each device's 150 fingers into one instance
+moves stack_vmax by 24-31 mV against the per-finger extraction (doc/extraction.rst) and cuts a
+stress run from about 180 s to 8 s of CPU.
 
 Ramp-down, a late reference and the dc supply sweeps did not converge
 ---------------------------------------------------------------------
