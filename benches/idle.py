@@ -20,7 +20,9 @@ CURRENTS = ("vvdd#branch", "vvdrv#branch")
 
 # runs, each in its own file: transients against time, sweeps against the swept supply
 TRANSIENTS = (("idle_tran.data", "power-up and ramp-down"),
-              ("idle_late.data", "late reference, held through the ramp-down"))
+              ("idle_late.data", "late reference, held through the ramp-down"),
+              ("idle_noref.data", "reference missing for a microsecond"))
+MISSING = "idle_noref.data"
 SWEEPS = (("idle_dc_vdd_0.data", "vdd swept, vdrv at 0", "vdd", "vdrv", "zero"),
           ("idle_dc_vdd_top.data", "vdd swept, vdrv at its top", "vdd", "vdrv", "top"),
           ("idle_dc_vdrv_0.data", "vdrv swept, vdd at 0", "vdrv", "vdd", "zero"),
@@ -120,8 +122,13 @@ def main():
     results = []
     for path, label in TRANSIENTS:
         data = tran if path == TRANSIENTS[0][0] else measure.read_wrdata(
-            os.path.join(folder, path), ["time"] + columns)
+            os.path.join(folder, path), ["time"] + list(CURRENTS) + columns)
         complete_transient(path, data)
+        if path == MISSING:
+            # supply power at the end of the microsecond with no reference
+            start_missing, stop_missing = window(data["time"], data["vdd"])
+            power_missing = -data["vdd"] * data["vvdd#branch"] - data["vdrv"] * data["vvdrv#branch"]
+            missing = measure.time_average(data["time"], power_missing, start_missing, stop_missing)
         value, device, pair, at = worst_pair({node: data[node] for node in names}, devices, data["time"])
         results.append((value, device, pair, f"{label} at {at * 1e9:.2f} ns"))
     for path, label, swept, held, level in SWEEPS:
@@ -134,6 +141,7 @@ def main():
     worst = max(results, key=lambda result: result[0])
 
     print(f"pq_mw = {pq * 1e3:.3f}")
+    print(f"p_noref_mw = {missing * 1e3:.3f}")
     for number, value in enumerate(vds, start=1):
         print(f"vds{number}_v = {value:.4f}")
     print(f"vmax_ramp_v = {worst[0]:.4f}")

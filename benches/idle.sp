@@ -4,7 +4,8 @@
 * run timeline, edges of 20 ns
 * late = 0: supplies and reference up together, settled window, all down together
 * late = 1: the reference arrives 10 ns after the supplies and stays while they go down
-.param late=0 tdown=126n
+* ref = 0: the reference never arrives; the supplies stay up for a microsecond
+.param late=0 ref=1 tdown=126n
 .csparam tstop={tdown+40n}
 .csparam vddtop={vdd} vdrvtop={vdrv}
 * sweep steps by count, short decimals at every corner supply
@@ -15,8 +16,8 @@ vvdd vdd 0 dc {vdd} pwl(0 0 20n {vdd} {tdown} {vdd} {tdown+20n} 0)
 vvdrv vdrv 0 dc {vdrv} pwl(0 0 20n {vdrv} {tdown} {vdrv} {tdown+20n} 0)
 
 * reference with the supplies, or late and held
-iiref 0 iref dc {100u*(1-late)} pwl(0 0 20n {100u*(1-late)} {tdown} {100u*(1-late)} {tdown+20n} 0)
-iirefl 0 iref dc {100u*late} pwl(0 0 30n 0 50n {100u*late})
+iiref 0 iref dc {100u*ref*(1-late)} pwl(0 0 20n {100u*ref*(1-late)} {tdown} {100u*ref*(1-late)} {tdown+20n} 0)
+iirefl 0 iref dc {100u*ref*late} pwl(0 0 30n 0 50n {100u*ref*late})
 
 * 50 ohm source at 0 V and pad
 vsig src 0 dc 0
@@ -70,5 +71,14 @@ reset
 save allv
 tran 50p $&tstop 0 50p uic
 wrdata idle_late.data all
+
+* reference missing, supplies up for a microsecond and down
+alterparam late=0
+alterparam ref=0
+alterparam tdown=1000n
+reset
+save allv vvdd#branch vvdrv#branch
+tran 50p $&tstop 0 50p uic
+wrdata idle_noref.data all
 .endc
 .end

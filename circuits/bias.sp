@@ -14,7 +14,8 @@ xp1 t p vdrv vdrv sky130_fd_pr__pfet_01v8 l=0.5 w=480 nf=96 ad=70 as=75 pd=280 p
 xp2 vbd p vdrv vdrv sky130_fd_pr__pfet_01v8 l=0.5 w=440 nf=88 ad=64 as=69 pd=257 ps=275
 
 * stack reference, 1/8.3 of a stack device: 8.5 mA, 14 uA/um at tt
-* Its drain sits near M1's drain voltage, so M1 copies it within 4% at every corner;
+* Its drain sits near M1's drain voltage, so M1 copies it within 4% at the locked corners
+* (6% at ff, 85 C and 3.465 V, where the cascode replica leaves saturation);
 * as a diode at its own Vgs it was copied 17% high at ff_cold through DIBL.
 xnr nr vbs gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=72 nf=18 ad=10.4 as=11.6 pd=36 ps=40
 xcvbs vbs gnd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -30,6 +31,10 @@ xns vbs iref gnd gnd sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=10 ad=2.9 as=3.5 pd=1
 * top to gate, 1.8 pF
 * A 10% reference step settles in 4 ns with no overshoot at ss_hot and ff_cold.
 xcc t vbs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* top to gate, 100 kilohm, a dc path for vbs while the reference is missing
+* Without it the follower lifts vbs on power-up and leaves it stored there, and the
+* stack idles at 4 to 7 times its current. About 5 uA of the reference flows here.
+xrtv t vbs gnd sky130_fd_pr__res_high_po w=0.69 l=100
 * replica and follower in their own p-wells, one deep n-well to vdrv (areas in um2)
 xdpwc nr vdrv junction_pw2dn area=160 perim=60
 xdpwf vbs vdrv junction_pw2dn area=1000 perim=200

@@ -177,6 +177,22 @@ Attempts on the way, each run at the five corners:
 - With that split the tree settled only to 4.57 mV at ss_hot, too close to the 5 mV budget. The
   tree now carries 0.8 mA instead of 0.4 mA, which halves its time constant.
 
+The stack stays on when the reference is missing
+------------------------------------------------
+
+With the bench reference held at zero, idle drew 228 mW at tt and 364 mW at ff_cold, against
+53 and 57 mW with it. vbs stopped at about 1.05-1.12 V, the stack carried 47-105 mA, and
+nothing moved between 40 and 400 ns. The follower's sink and the pmos copy both come from the
+reference, so without it vbs had no dc path: the follower lifted vbs while the cascode top rose
+with vdrv, then switched off once the replica pulled the top to zero, and vbs stayed stored on
+its capacitors and on M1's gate. Fix: 100 kilohm of res_high_po from the cascode top to vbs.
+Without the reference the stack now falls to the tree's current within about 500 ns (idle's
+p_noref_mw is 2.3-3.9 mW at the five corners); with it pq moves from 52.81 to 52.49 mW at tt,
+because about 5 uA of the reference flows through the resistor. A plain pull-down from vbs to
+ground was not enough: the cascode top then floated negative through the 1.8 pF MIM, and the
+replica's drain to gate reached 2.18 V at ff_cold. idle now runs a microsecond with no
+reference at every corner.
+
 The junction diodes cannot be in the drawn stack's schematic
 ------------------------------------------------------------
 
