@@ -15,13 +15,14 @@ xrg2 vg2 g2 gnd sky130_fd_pr__res_high_po w=0.69 l=1
 xrg3 vg3 g3 gnd sky130_fd_pr__res_high_po w=0.69 l=1
 xrg4 vg4 g4 gnd sky130_fd_pr__res_high_po w=0.69 l=1
 
-* gate capacitors, sized from the Vds peaks at ff_cold_hicap
-* M4's share is largest there, so C4 holds the stack alone to 1.82 V; at tt M4 then
-* swings 0.42 V at P1dB against 0.53-0.62 V for M1-M3. A larger one holds its source
-* stiller and moves swing to the device above it.
+* gate capacitors, sized from the extracted stack's Vds peaks at ff_cold_hicap
+* M4's share is largest there, so C4 holds the stack alone to 1.84 V and C3 keeps M3
+* under it; at tt M4 then swings 0.40 V at P1dB against 0.47-0.58 V for M1-M3. A larger
+* one holds its source stiller and moves swing to the device above it: C4 at 12 um (C3
+* at 16) gives 14.8 dBm op1db at ss_hot, but 2.29 V and K below 1 at ss_hot and ss_cold.
 xc2 g2 gnd sky130_fd_pr__cap_mim_m3_1 w=36 l=36
-xc3 g3 gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xc4 g4 gnd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3 g3 gnd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xc4 g4 gnd sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * neutralizing capacitors, gate to drain
 * The p-well to deep n-well junction across each device gave the output a negative
