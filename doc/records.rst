@@ -44,23 +44,23 @@ printout; the last column is signoff's verdict on the row over all four crossing
 
 .. crossings results begin
 
-Made by ``make crossings`` at commit 7d1afae with uncommitted changes, 2026-12-23 00:15 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 0.
+Made by ``make crossings`` at commit 6d36fca, 2026-12-23 00:28 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 0.
 
 =============  ====================  =========  ============  ==========  ========  ========  =======
 row            figure                limit      ss_rclow_hot  ff_hot_low  tt_cold   tt_hot    signoff
 =============  ====================  =========  ============  ==========  ========  ========  =======
-main           ``tone.gain_db``      >= 15 dB   17.153        19.001      23.815    20.372    pass
-s21            ``sp.s21_db``         >= 15 dB   17.1727       19.0415     24.001    20.4004   pass
-op1db          ``pcomp.op1db_dbm``   >= 13 dBm  13.3594       14.2027     16.5396   15.4369   pass
-pae            ``pcomp.pae_pct``     >= 15 %    19.0452       21.4624     29.6775   24.5554   pass
-vmax           ``pcomp.vmax_v``      <= 1.98 V  1.5347        1.5369      1.6618    1.6652    pass
-s11            ``sp.s11_max_db``     <= -8 dB   -19.7379      -19.9631    -17.7391  -16.7647  pass
-rollett_k      ``sp.k_min``          >= 1       371.185       532.763     257.648   319.762   pass
+main           ``tone.gain_db``      >= 15 dB   17.015        18.888      23.725    20.261    pass
+s21            ``sp.s21_db``         >= 15 dB   17.0334       18.929      23.9142   20.2885   pass
+op1db          ``pcomp.op1db_dbm``   >= 13 dBm  13.0754       13.9188     16.2182   15.1515   pass
+pae            ``pcomp.pae_pct``     >= 15 %    18.0887       20.4489     28.2172   23.4095   pass
+vmax           ``pcomp.vmax_v``      <= 1.98 V  1.5319        1.536       1.6469    1.616     pass
+s11            ``sp.s11_max_db``     <= -8 dB   -19.7377      -19.9627    -17.7414  -16.7661  pass
+rollett_k      ``sp.k_min``          >= 1       438.892       549.455     273.928   348.58    pass
 rollett_delta  ``sp.delta_max``      <= 1       0.9809        0.9808      0.9785    0.9789    pass
 pq             ``idle.pq_mw``        <= 180 mW  49.566        51.102      51.179    53.976    pass
-ampm           ``pcomp.ampm_deg``    <= 8 deg   16.731        16.7747     18.0242   18.3139   stretch
-stack_vmax     ``stress.vmax_v``     <= 1.98 V  1.6114        1.7351      1.7033    1.7985    pass
-vmax_ramp      ``idle.vmax_ramp_v``  <= 1.98 V  1.7697        1.7242      1.8349    1.8067    pass
+ampm           ``pcomp.ampm_deg``    <= 8 deg   16.5216       16.6204     18.0021   18.2492   stretch
+stack_vmax     ``stress.vmax_v``     <= 1.98 V  1.6111        1.7455      1.661     1.81      pass
+vmax_ramp      ``idle.vmax_ramp_v``  <= 1.98 V  1.7698        1.7243      1.8351    1.8067    pass
 =============  ====================  =========  ============  ==========  ========  ========  =======
 
 Not run, since their bench is not built: model_agreement, model_op1db, aclr.
@@ -78,25 +78,25 @@ the output 1 dB compression point.
 
 .. mismatch results begin
 
-Made by ``make mismatch`` at commit 7d1afae with uncommitted changes, 2026-12-23 00:15 UTC, 32 fixed-seed samples a corner, with the signed extracted netlist of stack and the schematics of every other block.
+Made by ``make mismatch`` at commit 6d36fca, 2026-12-23 00:29 UTC, 32 fixed-seed samples a corner, with the signed extracted netlist of stack and the schematics of every other block.
 
 ======  =============  ==============  ================  ======  ======  =======  =======
 bench   corner         figure          without mismatch  min     max     sigma    samples
 ======  =============  ==============  ================  ======  ======  =======  =======
-pcomp   ff_cold_hicap  ``vmax_v``      1.8884            1.886   1.923   0.0129   32
-pcomp   ff_cold_hicap  ``op1db_dbm``   17.3537           16.46   17.95   0.381    32
-pcomp   ff_cold_hicap  ``vds1_amp_v``  0.5418            0.4767  0.5949  0.0316   32
-pcomp   ff_cold_hicap  ``vds2_amp_v``  0.6259            0.5702  0.665   0.0243   32
-pcomp   ff_cold_hicap  ``vds3_amp_v``  0.6558            0.6028  0.694   0.0228   32
-pcomp   ff_cold_hicap  ``vds4_amp_v``  0.6043            0.548   0.6423  0.0248   32
-pcomp   ff_cold        ``vmax_v``      1.6847            1.648   1.697   0.012    32
-pcomp   ff_cold        ``op1db_dbm``   15.9382           14.73   16.87   0.567    32
-pcomp   ff_cold        ``vds1_amp_v``  0.5065            0.4338  0.5786  0.0388   32
-pcomp   ff_cold        ``vds2_amp_v``  0.6037            0.5328  0.6609  0.0339   32
-pcomp   ff_cold        ``vds3_amp_v``  0.5625            0.4964  0.6169  0.0314   32
-pcomp   ff_cold        ``vds4_amp_v``  0.414             0.3567  0.4599  0.0277   32
-stress  ff_cold_hicap  ``vmax_v``      1.9524            1.945   1.961   0.00355  32
-stress  ff_cold        ``vmax_v``      1.7186            1.703   1.865   0.0361   32
+pcomp   ff_cold_hicap  ``vmax_v``      1.7866            1.781   1.814   0.0107   32
+pcomp   ff_cold_hicap  ``op1db_dbm``   17.0828           16.09   17.72   0.406    32
+pcomp   ff_cold_hicap  ``vds1_amp_v``  0.5467            0.4778  0.602   0.0327   32
+pcomp   ff_cold_hicap  ``vds2_amp_v``  0.6536            0.5934  0.6945  0.0255   32
+pcomp   ff_cold_hicap  ``vds3_amp_v``  0.6242            0.5674  0.6637  0.0237   32
+pcomp   ff_cold_hicap  ``vds4_amp_v``  0.5416            0.4851  0.5796  0.0245   32
+pcomp   ff_cold        ``vmax_v``      1.6598            1.627   1.671   0.0124   32
+pcomp   ff_cold        ``op1db_dbm``   15.4906           14.13   16.54   0.618    32
+pcomp   ff_cold        ``vds1_amp_v``  0.504             0.4265  0.5827  0.0409   32
+pcomp   ff_cold        ``vds2_amp_v``  0.6236            0.5456  0.6873  0.0363   32
+pcomp   ff_cold        ``vds3_amp_v``  0.5153            0.443   0.5751  0.0335   32
+pcomp   ff_cold        ``vds4_amp_v``  0.3566            0.3036  0.4007  0.0258   32
+stress  ff_cold_hicap  ``vmax_v``      1.8404            1.835   1.85    0.00332  32
+stress  ff_cold        ``vmax_v``      1.6899            1.676   1.879   0.0461   32
 ======  =============  ==============  ================  ======  ======  =======  =======
 
 .. mismatch results end
