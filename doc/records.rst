@@ -38,29 +38,30 @@ tt_hot        tt       3.3    1.8     85 C    nominal
 Every locked row runs at every crossing, with three exceptions: ``main_tt`` (``main`` holds
 the same figure), ``pq_mismatch`` (mismatch is the next record's) and the model rows, whose
 bench is not built. The specification states ``pq`` at typical only; it is shown everywhere.
-``vmax_ramp`` is the architecture's budget for idle's supply ramps, late reference and dc
-supply sweeps, not a row of the specification. Each value is read from its run's own
+``vmax_ramp`` is the architecture's budget for idle's supply ramps, late and missing
+reference and dc supply sweeps, a row of ``signoff/homstack.toml`` and not of the
+specification. Each value is read from its run's own
 printout; the last column is signoff's verdict on the row over all four crossings.
 
 .. crossings results begin
 
-Made by ``make crossings`` at commit 6d36fca, 2026-12-23 00:28 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 0.
+Made by ``make crossings`` at commit a671ed7 with uncommitted changes, 2026-12-23 00:51 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 0.
 
 =============  ====================  =========  ============  ==========  ========  ========  =======
 row            figure                limit      ss_rclow_hot  ff_hot_low  tt_cold   tt_hot    signoff
 =============  ====================  =========  ============  ==========  ========  ========  =======
-main           ``tone.gain_db``      >= 15 dB   17.015        18.888      23.725    20.261    pass
-s21            ``sp.s21_db``         >= 15 dB   17.0334       18.929      23.9142   20.2885   pass
-op1db          ``pcomp.op1db_dbm``   >= 13 dBm  13.0754       13.9188     16.2182   15.1515   pass
-pae            ``pcomp.pae_pct``     >= 15 %    18.0887       20.4489     28.2172   23.4095   pass
-vmax           ``pcomp.vmax_v``      <= 1.98 V  1.5319        1.536       1.6469    1.616     pass
-s11            ``sp.s11_max_db``     <= -8 dB   -19.7377      -19.9627    -17.7414  -16.7661  pass
-rollett_k      ``sp.k_min``          >= 1       438.892       549.455     273.928   348.58    pass
+main           ``tone.gain_db``      >= 15 dB   16.893        18.804      23.629    20.176    pass
+s21            ``sp.s21_db``         >= 15 dB   16.9099       18.8434     23.8142   20.2011   pass
+op1db          ``pcomp.op1db_dbm``   >= 13 dBm  13.1439       13.9676     16.2924   15.2074   pass
+pae            ``pcomp.pae_pct``     >= 15 %    18.2524       20.5818     28.4738   23.5724   pass
+vmax           ``pcomp.vmax_v``      <= 1.98 V  1.5317        1.5358      1.6465    1.6158    pass
+s11            ``sp.s11_max_db``     <= -8 dB   -19.7375      -19.9625    -17.7407  -16.7657  pass
+rollett_k      ``sp.k_min``          >= 1       446.099       553.955     276.562   351.733   pass
 rollett_delta  ``sp.delta_max``      <= 1       0.9809        0.9808      0.9785    0.9789    pass
-pq             ``idle.pq_mw``        <= 180 mW  49.566        51.102      51.179    53.976    pass
-ampm           ``pcomp.ampm_deg``    <= 8 deg   16.5216       16.6204     18.0021   18.2492   stretch
-stack_vmax     ``stress.vmax_v``     <= 1.98 V  1.6111        1.7455      1.661     1.81      pass
-vmax_ramp      ``idle.vmax_ramp_v``  <= 1.98 V  1.7698        1.7243      1.8351    1.8067    pass
+pq             ``idle.pq_mw``        <= 180 mW  49.215        50.819      50.819    53.692    pass
+ampm           ``pcomp.ampm_deg``    <= 8 deg   16.9373       16.8916     18.2791   18.5359   stretch
+vmax_ramp      ``idle.vmax_ramp_v``  <= 1.98 V  1.7727        1.7269      1.8384    1.8082    pass
+stack_vmax     ``stress.vmax_v``     <= 1.98 V  1.6099        1.7461      1.6599    1.8106    pass
 =============  ====================  =========  ============  ==========  ========  ========  =======
 
 Not run, since their bench is not built: model_agreement, model_op1db, aclr.

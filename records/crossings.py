@@ -14,9 +14,6 @@ CROSSINGS = (
     {"name": "tt_hot", "process": "tt", "vdd": 3.3, "temp": 85, "vdrv": 1.8},
 )
 SOURCES = ("signoff/homstack.toml", "signoff/stack.toml")
-# architecture budget on every supply edge, no row of the specification
-RAMP = {"name": "vmax_ramp", "figure": "idle.vmax_ramp_v", "max": 1.98, "unit": "V",
-        "about": "largest voltage across any MOS terminal pair over supply ramps, a late reference and dc supply sweeps"}
 CONFIG = "build/crossings/crossings.toml"
 
 
@@ -52,7 +49,7 @@ def configuration():
     # rows whose bench exists, each at every crossing and without mismatch samples
     everywhere = {row["figure"] for row in amplifier_limits["spec"] if "corners" not in row and "samples" not in row}
     rows, left = [], []
-    for row in amplifier_limits["spec"] + stack_limits["spec"] + [RAMP]:
+    for row in amplifier_limits["spec"] + amplifier.get("spec", []) + stack_limits["spec"]:
         if row["figure"].split(".")[0] not in names:
             left.append(row)
         elif "samples" not in row and not ("corners" in row and row["figure"] in everywhere):
