@@ -3,10 +3,15 @@ Design review
 
 The plan was reviewed before design work by reading the specification, the architecture and the
 locked limits; a second reading added R10-R12, and the first whole-amplifier transient added R13.
-Every finding below was worked as a concrete case. The table gives the failing case, its
-severity, the fix (or the reason for none), the run or test that covers it, and its state in this
-tree. "Due" means the part that carries the check is not built yet; the row stands in
-signoff/pending until it is.
+A review of the whole amplifier at five corners added R14-R21, and a reading of the plan for the
+drawn stack R22-R26. R27-R30 come from a review of three changes made during design: the stack
+reference held by a cascode replica and a follower, the well junctions in a leaf of their own
+beside the drawn stack with the signed extraction, and the generated junction models. Every
+finding was worked as a concrete case. The table gives the failing case, its severity, the fix
+(or the reason for none), the run or test that covers it, and its state in this tree. "Due"
+means the part that carries the check is not built yet; the row stands in signoff/pending until
+it is. Figures in the state column come from ``signoff run`` on both configurations with the
+stack extracted (the other blocks from their schematics) unless they say otherwise.
 
 Severity: *high* loses a row of the specification at some corner; *medium* hides a failure from
 the checks or costs margin; *low* costs time or clarity.
@@ -28,7 +33,7 @@ the checks or costs margin; *low* costs time or clarity.
      - choke chosen by its series resistance (about 2.2 nH) with a shunt MIM to resonate; stack
        width sized for a 0.25 V knee at twice the idle current at ss_hot
      - pcomp at ss_hot and ss_cold (op1db_dbm, pae_pct, psat_dbm)
-     - met at ss_hot and ss_cold on the schematic: op1db 14.4 dBm and PAE 22.6% at ss_hot, 16.3 dBm and 31.3% at ss_cold; op1db is open at ff_cold (10.4 dBm, an early gain droop, doc/failures.rst)
+     - met with the stack extracted: op1db 13.96 dBm and PAE 21.1% at ss_hot, 15.66 dBm and 27.9% at ss_cold. The 14.5 dBm budget at ss_hot is not met: M1-M3 sit at their knees there while M4 keeps about 0.5 V spare, and only a larger C4 moves swing onto M4, which raises M4's peak at ff_cold_hicap
    * - R2
      - op1db at tt (M4) and ss_cold (M1): node voltages at 0.8/1.6/2.4 V leave M4 0.52 V of Vds
        once the choke drops, and a tree to ground drifts with Vgs over corners
@@ -37,7 +42,7 @@ the checks or costs margin; *low* costs time or clarity.
        replica of a stack device, so the taps carry Vgs
      - idle prints each stack device's Vds at every corner; pcomp prints each device's least Vds
        at P1dB
-     - partly: idle prints each Vds (0.86, 0.80, 0.80, 0.81 V at tt, a 64 mV spread against the 40 mV target); pcomp prints the least Vds at P1dB
+     - changed: the vg2-vg4 tree now gives M1 the largest dc share (1.03, 0.77, 0.67 and 0.81 V at tt), since M1's knee sets op1db at ss_hot and M4's peak sets vmax at ff_cold_hicap; equal shares are no longer the aim. pcomp prints each device's least Vds at P1dB
    * - R3
      - op1db at ss_cold and vmax at ff_cold: the top device takes what the capacitive divider
        leaves, from 0.25 to about 0.37 of the swing over corners
@@ -45,7 +50,7 @@ the checks or costs margin; *low* costs time or clarity.
      - C2..C4 sized from the devices' Vds amplitudes at P1dB drive in the middle of the corners'
        spread; M4 given the DC Vds its worst share needs
      - pcomp prints vds1_amp_v..vds4_amp_v at every corner
-     - open: largest over smallest Vds amplitude is 1.05 at tt but up to 1.4 at ff_cold_hicap; vmax still met (1.88 V)
+     - open: the largest over the smallest Vds amplitude at P1dB is 1.21 at ff_cold_hicap but 1.47 at tt (M4 0.40 V) and 1.74 at ff_cold, against 1.2. The division is set for vmax at ff_cold_hicap (1.786 V) and op1db at ss_hot
    * - R4
      - op1db and PAE at ss_hot: a driver sharing the stack's bias gives about 0 dB and
        compresses with the stack
@@ -68,28 +73,28 @@ the checks or costs margin; *low* costs time or clarity.
        by the pw2dn and ps2dn diodes at the drawn areas; fault 3 moved to the p-well to source
        strap, which LVS sees
      - the extracted netlist lists 8 well diodes; fault 3 fails lvs
-     - due with the layout
+     - fixed: the signed netlist is Magic's C-only extraction less its well terms (layout/extract.py, doc/extraction.rst); the eight junctions stand once, in circuits/wells.sp at the drawn areas; fault 3 (M4's body strap left out) is caught by lvs in signoff run
    * - R7
      - faults 1 and 2 patched the stack's schematic, which is no longer simulated once the
        layout replaces it
      - medium
      - fault 1 in the bias's stack reference device, fault 2 in the drain choke (outnet)
      - each fault's copy fails its row in a whole signoff run
-     - fault 1 fixed: its copy gives about 250 mW and fails pq in signoff run; fault 2 due with the model
+     - fault 1 caught by pq in signoff run with the stack extracted; fault 2 due with the model
    * - R8
      - vmax during a fast supply edge: out follows vdd through the choke while the gate taps lag
        by the tree's time constant (about 2.9 V drain-gate on M4 after a 10 ns ramp)
      - high
      - each tap bypassed to vdd and gnd in the tree's ratio, so it tracks any edge
      - idle: vmax_ramp_v over 20 ns ramps up and down and over DC sweeps of each supply
-     - partly: taps bypassed in the tree's ratio; idle covers the 20 ns power-up (vmax_ramp_v 1.46 V at tt); ramp-down, late reference and dc sweeps do not converge yet (pending)
+     - met: idle runs the 20 ns power-up and ramp-down, a reference 10 ns late, a microsecond with no reference and the dc sweeps of each supply at every corner; vmax_ramp_v is at most 1.894 V (ff_cold, the cascode replica in the bias), judged in signoff run as the project's row vmax_ramp
    * - R9
      - stress into a bare antenna at 2:1 VSWR: M4's Vds reaches about 2.45 V at 100 ohm
      - high
      - ``make vswr`` runs the stress bench at 8 load phases; the datasheet states the VSWR and
        drive that the IP survives
      - the recorded vswr target
-     - due (listed as vswr)
+     - recorded, unmet: ``make vswr`` (doc/records.rst) gives M4's drain to source over 1.98 V at 2:1 from about -1 dBm of available drive at ff_cold_hicap at the inductive phases; the datasheet is not written yet
    * - R10
      - vmax on M4 at fast, cold, 3.465 V with MIM high: larger gate capacitors hold the upper
        sources stiller and give M4 more of the swing, up to 1.97-2.14 V at 3 dB compression
@@ -97,7 +102,7 @@ the checks or costs margin; *low* costs time or clarity.
      - locked corner ff_cold_hicap in both configurations; C2..C4 sized so that M4 holds there
        and the lower devices hold at ff_cold
      - pcomp vmax_v and stress vmax_v at ff_cold_hicap
-     - met on the schematic: pcomp vmax_v 1.88 V and stress vmax_v 1.95 V at ff_cold_hicap; vswr due
+     - met with the stack extracted: pcomp vmax_v 1.786 V and stress vmax_v 1.840 V at ff_cold_hicap; at most 1.850 V over 32 mismatch samples of stress there (make mismatch)
    * - R11
      - model_agreement and ampm pass with a wrong sign: both were signed with only an upper
        bound, so a pessimistic model or -20 degrees of AM-PM passed
@@ -113,7 +118,7 @@ the checks or costs margin; *low* costs time or clarity.
      - tone has a quiet window before the tone; gain_db is printed only if the residual at the
        load and at the stack gate is below -50 dBm and not growing
      - tone at every corner (quiet_dbm); tests/test_measure.py: test_quiet_decaying_and_growing
-     - in place at every corner. It withheld the gain at ss_hot, where a 2.5 GHz ringing of -35 dBm was traced to the kit's pw2dn model in the trapezoidal transient and removed by feeding the driver's deep n-well through a resistor; it still withholds it at ff_cold_hicap (-48.3 dBm), so main is open
+     - in place at every corner: quiet_dbm -127 to -139 dBm with the junctions mended (R14). The planted oscillation that would show it withholding the gain is not built: see R14
    * - R13
      - main_tt: 3.4 dB in transient at tt, because the bias had not settled 70 ns after a 100 ns
        ramp (time constants of 25-100 ns)
@@ -121,16 +126,152 @@ the checks or costs margin; *low* costs time or clarity.
      - every feed and tap time constant at most 12 ns; supplies ramp in 20 ns; tone prints the
        bias at the end of power-up against the operating point, and drift_db
      - tone at tt: settle_mv, gain_db, drift_db; sp's s21_db against tone's gain_db
-     - fixed: settle_mv 5.1 at tt, gain_db 20.95 dB with drift_db 0.026 dB; sp s21_db 21.14 dB
+     - fixed: settle_mv 0.16 at tt (at most 1.14 at ss_hot), gain_db 21.70 dB with drift_db 0.003 dB; sp s21_db 21.79 dB
+
+   * - R14
+     - main at ff_cold_hicap withheld (quiet -48.3 dBm); idle's ramp-down, late reference and dc
+       sweeps stopped; tone at ss_hot cost 142 s
+     - high
+     - the kit's pw2dn and ps2dn with their picoohm series resistance set to zero, generated from
+       the kit at build time (design/junctions.py); the sidewall charge in a charge-only diode of
+       its own, because ngspice's diode steps the sidewall charge near 0.27 V forward. A planted
+       slip that makes the amplifier oscillate shows that the quiet window withholds the gain
+     - tone at every corner (quiet_dbm); idle at every corner; the oscillation fault
+     - fixed for the junctions: quiet_dbm -127 to -139 dBm and main met at all five corners,
+       every idle run converges, tone costs 3 s at tt. The oscillation fault is not built: 266
+       single-part slips in every block were tried and none oscillates (doc/failures.rst);
+       listed in signoff/pending
+   * - R15
+     - op1db 10.4 dBm and PAE 12.1% at ff_cold: M1 copied the reference 17% high through DIBL
+       and idled on the gm3 null
+     - high
+     - the reference device held at M1's drain voltage under a cascode replica of M2 gated from
+       vg2; the plan's gate connection cannot work, so a low-Vt follower drives the reference
+       gate from the cascode top
+     - pcomp at all five corners: op1db_dbm >= 13 (budget 14.5), pae_pct >= 15 (budget 18)
+     - fixed: op1db 13.96-17.18 dBm and PAE 21.1-30.8% at the five corners; the op1db budget is
+       missed at ss_hot only (R1)
+   * - R16
+     - stack_vmax once drawn: 1.95 V at ff_cold_hicap on the schematic, 30 mV under the limit
+     - high
+     - C2..C4 and the dc split re-balanced for <= 1.85 V at ff_cold_hicap, first on the
+       schematic, then on the extraction
+     - stress and pcomp vmax_v at ff_cold_hicap, schematic and extracted
+     - fixed: the first extraction gave 2.083 V (smaller drawn wells, 106 fF of finger straps
+       from drain to source); with C3 15 um and C4 9.5 um stress gives 1.840 V and pcomp
+       1.786 V at ff_cold_hicap on the extraction
+   * - R17
+     - lvs of the drawn stack: Magic extracts no pw2dn, so the schematic's junction diodes have
+       no counterpart
+     - high
+     - the junctions in a schematic-only leaf, circuits/wells.sp, at the drawn areas, with
+       n1-n3 as stack ports labelled on metal
+     - signoff run on signoff/stack.toml: drc and lvs pass
+     - fixed: lvs refused the diodes on one drawn device; drc, lvs and pex pass on the stack
+   * - R18
+     - a bench measures with another tree's code after ``pip install -e .`` in a clone
+     - medium
+     - the project is never installed; every post runs with PYTHONPATH set to the project's
+       root, and pytest puts the root on its path
+     - tests/test_imports.py runs each post's own command against a decoy homstack on the path
+     - fixed
+   * - R19
+     - op1db and PAE at ss_hot referred to an unsettled first step (drift 0.18 dB)
+     - medium
+     - the first step lasts three times as long as the others
+     - pcomp's step_drift_db <= 0.05 dB at every corner
+     - fixed: step_drift_db 0.011-0.024 dB at the five corners
+   * - R20
+     - fault 1's patch claimed that both supplies draw far more
+     - low
+     - the comment says that the stack draws more from vdd and the driver barely moves
+     - read
+     - fixed
+   * - R21
+     - (read and kept) the gate-to-drain MIMs on the upper gates and the driver's well fed
+       through 5.2 kilohm
+     - low
+     - kept; without the MIMs K falls below zero at ss_hot and ss_cold
+     - sp k_min at every corner
+     - kept: k_min 190-323 at the five corners
+   * - R22
+     - every post that probes the stack, once extracted: devices renumbered, n1-n3 moved
+     - high
+     - posts find the stack's devices by their drain and source nets and check that every net
+       they probe exists (homstack/netlist.py)
+     - tests/test_netlist.py on tests/cases/renumbered.sp (per-finger devices, n1-n3 as ports)
+     - fixed for tone, pcomp, idle, stress and the vswr record
+   * - R23
+     - the extracted wells counted twice beside the junction diodes (about 0.31 pF more on each
+       of n1-n3 and out)
+     - high
+     - the signed netlist subtracts Magic's well terms per net and net pair from the drawn areas
+       and stops on a negative capacitor; shown first on one device
+     - signoff run on signoff/stack.toml (pex); the per-net tables in doc/extraction.rst
+     - fixed for the well terms; the p-well term of n1-n3 is an estimate (R29)
+   * - R24
+     - CI time and lvs on the drawn stack: one device a finger (about 610 MOS); MIM arrays
+       against single plates
+     - medium
+     - fingers folded into xm1-xm4; every MIM drawn as one plate
+     - CI time; folded against per-finger in doc/extraction.rst
+     - fixed: stress costs 8 s folded against 180 s per finger and differs by 24-31 mV; the
+       whole of .ci/run takes under a minute of wall time on 8 cores
+   * - R25
+     - fault 2 passes at the ff corners, where the driver has 9-10 dB of room
+     - medium
+     - the patched copy run through pcomp at both ff corners first; a tenth if a quarter is not
+       clearly caught
+     - the whole signoff run: fault 2 fails model_op1db
+     - due with the model
+   * - R26
+     - model_agreement after a droop, and aclr: Rapp times (1 + a A^2) cannot level off
+     - high
+     - y = Rapp(g A (1 + a A^2) / (1 + b A^2)) with Saleh's AM-PM, each sweep up to the OFDM
+       record's highest peak
+     - tests on synthetic droop-then-plateau and expand-then-compress curves
+     - due with the model
+   * - R27
+     - the reference never arrives: the stack idles at 228 mW at tt and 364 mW at ff_cold, with
+       vbs stored at about 1.1 V
+     - high
+     - 100 kilohm from the cascode top to vbs, a dc path that needs no reference
+     - idle at every corner: p_noref_mw after a microsecond with no reference, and its terminal
+       pairs in vmax_ramp_v
+     - fixed: p_noref_mw 2.3-3.9 mW at the five corners; pq 52.49 mW at tt
+   * - R28
+     - at ff, 85 C and 3.465 V the cascode replica leaves saturation (89 mV under its Vdsat) and
+       M1 copies the reference 6% high; xp1 keeps only 85-90 mV at ss, -40 C and 1.71 V
+     - low
+     - re-centre the cascode top, or state the spread
+     - pcomp at that crossing (op1db 15.45 dBm, PAE 23.7%, vmax 1.68 V, read by the review)
+     - stated in bias.sp's comment; not re-centred, since no row moves
+   * - R29
+     - a layout edit on out alone is taken as p-well term and added to n1-n3 (13 mV optimistic
+       on stack_vmax with 30 fF on out)
+     - low
+     - compute each p-well's term from what is drawn over it, and check it against the n3-out
+       estimate
+     - a case in tests/cases with extra capacitance on out only
+     - due
+   * - R30
+     - the signed netlist keeps Magic's metal 4 to metal 3 coupling inside each MIM, which the
+       kit's MIM model already holds: C2..C4 overstated by 4.5-5%
+     - low
+     - subtract Magic's plate coupling inside each MIM from the drawn w and l
+     - extract.py prints the MIM terms; stress and pcomp on the corrected netlist
+     - due
 
 Lesser findings, handled in the plan: a power step of 20 periods settles only 94% against a 2 ns
 bias time constant (steps now last at least 40 periods and 5 time constants, and the drift
-between windows is printed); |delta| cannot be held below 0.9 at 0.1 GHz, where both ports
+between windows is printed); \|delta\| cannot be held below 0.9 at 0.1 GHz, where both ports
 reflect almost fully (the specification's bound of 1 is kept and the margin printed); a few ohms
 in series with a gate capacitor damp nothing at 12 GHz (shunt damping and the feed resistors are
 used instead).
 
-Two changes to the architecture have not yet had a review of their own: a small MIM from each
-upper stack gate to its drain, added to cancel a negative output resistance, and the driver
-cascode's deep n-well fed from its drain through 5.2 kilohm instead of tied to it
-(doc/failures.rst gives the cause of each).
+The review of the three changes found the following sound, by the runs it names: the split
+junction equals the kit's (with rs = 0) in small-signal capacitance from -6 to +0.65 V at three
+corners and in current apart from a 1 pS gmin; the reference loop has 67-78 degrees of phase
+margin at five corners and five crossings; the operating point with the reference present is
+unique from four starting guesses; and every junction of the wells leaf is on the right nets at
+the drawn areas.
