@@ -74,7 +74,7 @@ supplies off. A 30 fF route estimate on the driver's inner node and a 20 x 20 um
 removed a similar stall at tt.
 
 Ringing at ss_hot from the kit's well junction model
----------------------------------------------------
+----------------------------------------------------
 
 The tone bench's quiet window at ss_hot showed -35 dBm at the load near 2.5 GHz, sustained from
 40 to 85 ns with no input, while K stayed above 100 at the ports. AC impedance probes at d, in,
