@@ -210,7 +210,12 @@ source), with C2..C4 at 36, 16 and 11 um. The drawn wells are much smaller than 
 first estimate (p-well 530 um2 against 1320, deep n-well 671 um2 against 2600), and the finger
 straps add about 106 fF from drain to source on each device, so the division moved toward M4.
 With C4 at 10 um and the vg2-vg4 tree giving M1 the largest dc share, the extracted stack
-reaches 1.952 V there (pcomp vmax 1.888 V). Folding each device's 150 fingers into one instance
+reached 1.952 V there (pcomp vmax 1.888 V), 30 mV under the limit. Thirteen combinations of
+C2..C4, of the dc split and of the gate-drain MIMs were then run on the extraction at the five
+corners. C3 at 15 um and C4 at 9.5 um give 1.840 V from stress and 1.786 V from pcomp at
+ff_cold_hicap. The cost is about 0.2 dB of op1db at ss_hot (13.96 dBm), where M1-M3 sit at
+their knees and M4 keeps about 0.5 V spare: every combination that lifted op1db at ss_hot
+towards its 14.5 dBm budget raised M4's peak at ff_cold_hicap over 1.85 V. Folding each device's 150 fingers into one instance
 moves stack_vmax by 24-31 mV against the per-finger extraction (doc/extraction.rst) and cuts a
 stress run from about 180 s to 8 s of CPU.
 
