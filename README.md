@@ -30,48 +30,79 @@ each device sees a quarter of it, so the stack drives a bare 50 ohm port with no
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice with
-the kit's models by `signoff run signoff/homstack.toml` and `signoff run signoff/stack.toml` at
-the five locked corners. The worst corner is the one nearest its limit.
+Every figure below was simulated in ngspice with the kit's models by `signoff run
+signoff/homstack.toml` and `signoff run signoff/stack.toml` at the five locked corners, with the
+stack drawn and extracted (its signed netlist, see Layout) and every other block from its
+schematic. The worst corner is the one nearest its limit.
 
 | row | limit | tt | worst corner | bench | state |
 |---|---|---|---|---|---|
-| main_tt: tone gain at 3.5 GHz, -25 dBm | >= 15 dB | 21.0 dB | tt only | tone | met |
-| main: tone gain at every corner | >= 15 dB | 21.0 dB | 18.1 dB (ss_hot); no value at ff_cold_hicap | tone | open: the quiet window fails at ff_cold_hicap |
-| s21 at 3.5 GHz | >= 15 dB | 21.1 dB | 17.8 dB (ss_hot) | sp | met |
-| op1db | >= 13 dBm | 16.1 dBm | 10.4 dBm (ff_cold) | pcomp | open: early gain droop at ff_cold |
-| pae at P1dB, both supplies | >= 15% | 28.4% | 12.1% (ff_cold) | pcomp | open: as op1db |
-| vmax, any MOS terminal pair up to 3 dB compression | <= 1.98 V | 1.66 V | 1.88 V (ff_cold_hicap) | pcomp | met |
-| s11, 3.3-3.8 GHz | <= -8 dB | -17.2 dB | -12.5 dB (ss_hot) | sp | met |
-| Rollett K, 0.1-12 GHz | > 1 | 303 | 155 (ss_cold) | sp | met |
+| main_tt: tone gain at 3.5 GHz, -25 dBm | >= 15 dB | 21.70 dB | tt only | tone | met |
+| main: tone gain at every corner | >= 15 dB | 21.70 dB | 20.19 dB (ss_hot) | tone | met |
+| s21 at 3.5 GHz | >= 15 dB | 21.79 dB | 20.24 dB (ss_hot) | sp | met |
+| op1db | >= 13 dBm | 15.59 dBm | 13.96 dBm (ss_hot) | pcomp | met |
+| pae at P1dB, both supplies | >= 15% | 25.4% | 21.1% (ss_hot) | pcomp | met |
+| vmax, any MOS terminal pair up to 3 dB compression | <= 1.98 V | 1.620 V | 1.786 V (ff_cold_hicap) | pcomp | met |
+| s11, 3.3-3.8 GHz | <= -8 dB | -17.3 dB | -12.5 dB (ss_hot) | sp | met |
+| Rollett K, 0.1-12 GHz | > 1 | 313 | 190 (ss_cold) | sp | met |
 | determinant magnitude, 0.1-12 GHz | < 1 | 0.979 | 0.980 (ff_cold, at 0.1 GHz) | sp | met |
-| pq, quiescent power | <= 180 mW | 50.3 mW | tt only | idle | met |
-| pq_mismatch, 16 samples at tt | <= 180 mW | 49.7-53.0 mW | tt only | idle | met |
-| stack_vmax, stack alone to 3 dB compression | <= 1.98 V | 1.82 V | 1.95 V (ff_cold_hicap) | stress | met on the schematic; layout not drawn |
-| ampm at P1dB (stretch) | <= 8 deg | 22.5 deg | 27.5 deg (ss_cold) | pcomp | missed, gates nothing |
+| pq, quiescent power | <= 180 mW | 52.5 mW | tt only | idle | met |
+| pq_mismatch, 16 samples at tt | <= 180 mW | 50.5-54.5 mW | tt only | idle | met |
+| stack_vmax, stack alone to 3 dB compression | <= 1.98 V | 1.634 V | 1.840 V (ff_cold_hicap) | stress | met |
+| vmax_ramp (the project's own row), supply ramps, late and missing reference, dc sweeps | <= 1.98 V | 1.819 V | 1.894 V (ff_cold) | idle | met |
+| ampm at P1dB (stretch) | <= 8 deg | 18.2 deg | 19.8 deg (ss_cold) | pcomp | missed, gates nothing |
 | model_agreement, model_op1db, aclr | | | | model | not built |
 
-Unjudged figures at tt (pcomp): small-signal gain 21.0 dB, Psat 17.3 dBm, Vds amplitudes at P1dB
-of 0.53, 0.52, 0.53 and 0.51 V for M1-M4, deep n-well at most 5.3 V. The stack carries 8.4 mA
-(14 uA/um) and the driver 9 mA at tt. tone's gain at tt (20.95 dB) lies 0.19 dB from sp's S21
-(21.14 dB), and every bias node is within 5.1 mV of its operating point 60 ns after the supplies
-are up (settle_mv).
+Unjudged figures at tt: Psat 17.3 dBm, Vds amplitudes at P1dB of 0.59, 0.57, 0.47 and 0.40 V
+for M1-M4, deep n-well at most 5.5 V, pcomp's largest drift between a step's last two windows
+0.014 dB (at most 0.024 dB at the five corners), every bias node within 0.16 mV of its operating
+point 60 ns after the supplies are up (settle_mv, at most 1.14 mV at ss_hot), and the quiet
+window before the tone at -139 dBm (at most -127 dBm). With the reference missing for a
+microsecond the amplifier draws 3.0 mW (p_noref_mw). The stack carries 8.5 mA (14 uA/um) and
+the driver 9.5 mA at tt. The design budgets of 14.5 dBm and 18% are met at every corner but
+ss_hot, where op1db is 13.96 dBm (doc/design_review.rst, R1).
 
-Each bench's CPU time at tt, measured with `time` on `signoff sim ... --corner tt` on one core:
+Each bench's CPU time at tt, measured with `time` on `signoff sim ... --corner tt`:
 
 | bench | simulated | CPU |
 |---|---|---|
-| tone | 118 ns at 5 ps, power-up from zero | 20 s (ss_hot: 142 s) |
-| sp | op, .sp 0.1-12 GHz in 5 MHz steps, .ac | 1.5 s |
-| pcomp | 194 ns at 5 ps, 17 steps | 28 s |
-| idle | 126 ns at 50 ps, power-up from zero | 7 s |
-| stress | 192 ns at 5 ps, 16 steps | 19 s |
+| tone | 118 ns at 5 ps, power-up from zero | 5 s |
+| sp | op, .sp 0.1-12 GHz in 5 MHz steps, .ac | 3 s |
+| pcomp | 217 ns at 5 ps, 19 steps | 9 s |
+| idle | three transients at 50 ps (1.2 us in all) and four dc sweeps | 7 s |
+| stress | 192 ns at 5 ps, 16 steps | 8 s |
 
-signoff runs the corners and samples in parallel. The whole of `.ci/run` on a clean clone took
-2.4 minutes of wall time on 8 cores (10 minutes of CPU).
+signoff runs the corners and samples in parallel. The whole of `.ci/run` on a clean clone takes
+about 40 s of wall time on 8 cores.
+
+Outside CI, `make crossings`, `make mismatch` and `make vswr` run the benches at the corners
+that the specification's ranges allow but the locked corners leave out, over 32 mismatch samples
+at the two fast corners, and with the stack into a 2:1 VSWR load; doc/records.rst holds their
+results with the run that made them. Every row is met at the four crossings. Into a 2:1 VSWR the
+top stack device passes 1.98 V at moderate drive at the inductive phases, so the antenna port
+must not see a 2:1 mismatch at full drive.
 
 What is not yet met or built is listed, with its reason, in signoff/pending; doc/failures.rst
 records each design failure and doc/design_review.rst the review findings and their state.
+
+## Layout
+
+`layout/stack.py` draws the stack with gdstk from the sizes in `circuits/stack.sp`: four equal
+nfet_01v8 of 600 um in 150 fingers, each in its own p-well inside its own deep n-well and n-well
+ring, body strapped to source and ring to drain on metal 1, C2..C4 and the gate-to-drain MIMs
+each as one plate, and the four res_high_po gate feeds. The block is 9,974 um2 and passes
+Magic's and KLayout's DRC, netgen's LVS and the extraction check under signoff.
+
+Magic extracts the wells as plain capacitors and knows no pw2dn device, and lvs refuses junction
+diodes in the schematic, so the eight junctions stand in a schematic-only leaf,
+`circuits/wells.sp`, beside the stack, at the areas and perimeters that the layout script
+prints. `layout/extract.py` makes the signed netlist that every bench simulates
+(`build/netlist/stack.spice`) from Magic's C-only extraction: it subtracts Magic's own well
+capacitances, so that no well is counted twice, and folds each device's fingers into one
+instance. doc/extraction.rst gives the per-net tables, each inner node's capacitance against
+the estimate the schematic carried, and folded against per-finger figures.
+
+![stack layout](doc/stack_layout.png)
 
 ## Well junctions
 
@@ -87,31 +118,35 @@ moves each junction's sidewall charge into a second, charge-only diode with the 
 terms, because ngspice takes the sidewall charge above fcs times php with the bottom's
 coefficient and a transient stops on the step at about 0.27 V forward. Below that voltage the
 capacitance is the kit's to six digits. Every other parameter, and its dependence on the
-corner, is the kit's. No copy of the kit's text is
-kept in the tree. signoff reads a cell's subcircuits only from its schematic files, so both
+corner, is the kit's. No copy of the kit's text is kept in the tree. signoff reads a cell's subcircuits only from its schematic files, so both
 configurations list the generated file beside each schematic. doc/failures.rst gives the
 figures before and after.
 
 ## Running it
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, Python 3 with pip, and `signoff`, the
-sign-off command installed on this machine. Two commands do all set-up:
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, netgen and KLayout, Python 3 with
+pip, and `signoff`, the sign-off command installed on this machine. Two commands do all set-up:
 
     make tt      # the whole amplifier at typical: every bench, its figures printed
     make test    # the measurement tests, then signoff run on each configuration in signoff/
 
 `make test` is what CI runs. The last line of each `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending, with its reason; those rows are not met.
+signoff/pending, with its reason; those rows are not met. Both targets first build the well
+junctions, the stack's GDS and its signed netlist under build/ (`make netlist`). `make picture`
+redraws doc/stack_layout.png from the GDS. The project is never installed: the bench posts and
+the tests import the tree they run in.
 
 ## Layout of the tree
 
 | folder | content |
 |---|---|
-| circuits/ | one hand-written subcircuit a block: coil, inres, driver, interstage, stack, outnet, bias; pa.sp wires them |
+| circuits/ | one hand-written subcircuit a block: coil, inres, driver, interstage, stack, wells, outnet, bias; pa.sp wires them |
 | benches/ | ngspice decks, each with a Python post script where a figure needs one |
-| homstack/ | measurements (DFT, P1dB, PAE, vmax, S-parameter figures, the quiet check) and netlist flattening |
+| homstack/ | measurements (DFT, P1dB, PAE, vmax, S-parameter figures, the quiet check) and netlist reading |
+| layout/ | the stack's gdstk script, the signed netlist from its extraction, the layout picture |
 | design/ | the gm/ID table of nfet_01v8 and its generator, and the generator of the well junctions |
+| records/ | the make targets outside CI (crossings, mismatch, vswr) |
 | signoff/ | configurations, locked limits and the pending list |
-| doc/ | the design review table and the design failures |
-| tests/ | tests of the measurement code; cases/ holds inputs written here, faults/ the planted faults |
+| doc/ | the design review table, the design failures, the extraction and the records outside CI |
+| tests/ | tests of the measurement and netlist code; cases/ holds inputs written here, faults/ the planted faults |
