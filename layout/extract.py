@@ -2,24 +2,56 @@
 
 import argparse
 import json
+import math
+import os
 import re
+import subprocess
 import sys
 
-# Magic's well capacitances, aF/um2 (sky130A.tech, extract section, nominal variant)
+import gdstk
+
 TECH = "/sky130A/libs.tech/magic/sky130A.tech"
+MAGICRC = "/sky130A/libs.tech/magic/sky130A.magicrc"
 MOS = "sky130_fd_pr__nfet_01v8"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# GDS layers (sky130A.lyp)
+DNWELL, NWELL, TAP, PSDM = (64, 18), (64, 20), (65, 44), (94, 20)
+LI, LI_LABEL, MCON, M3, M4, CAPM = (67, 20), (67, 5), (67, 44), (70, 20), (71, 20), (89, 44)
+
+# Magic's fringe share within d of an edge: 0.6366 atan(0.02 c d), c the overlap value in
+# aF/um2 and d in um; matches Magic on lone MIMs with 0.395 and 1.195 um of metal 3 beyond
+# the top plate (fractions 0.373 and 0.706)
+FRINGE_SCALE = 0.02
+FRINGE_SHARE = 0.6366
+
+# largest disagreement allowed between the drawn p-well term and the top device's estimate
+PWELL_CHECK = 1e-15
+
+SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+          "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
-def tech_well_caps(pdk_root):
-    """The three well lines of Magic's nominal capacitance table, in aF/um2."""
+def tech_caps(pdk_root):
+    """Magic's nominal capacitance values used here (aF/um2, aF/um) and its side halo (um)."""
     wanted = {"dnwell_sub": r"defaultareacap\s+dnwell\s+dwell\s+([0-9.]+)",
               "pwell_dnwell": r"defaultoverlap\s+pwell\s+well\s+dnwell\s+dwell\s+([0-9.]+)",
-              "nwell_sub": r"defaultareacap\s+nwell\s+well\s+dnwell\s+dwell\s+([0-9.]+)"}
+              "nwell_sub": r"defaultareacap\s+nwell\s+well\s+dnwell\s+dwell\s+([0-9.]+)",
+              "m4_m3": r"defaultoverlap\s+allm4\s+metal4\s+allm3\s+metal3\s+([0-9.]+)",
+              "m4_m3_fringe": r"defaultsideoverlap\s+allm4\s+metal4\s+allm3\s+metal3\s+([0-9.]+)"}
     found = {}
-    in_nominal = False
+    in_extract = in_nominal = False
     with open(pdk_root + TECH) as handle:
         for line in handle:
             text = line.strip()
+            if text == "extract":
+                in_extract = True
+                continue
+            if not in_extract:
+                continue
+            match = re.match(r"sidehalo\s+([0-9.]+)", text)
+            if match and "halo" not in found:
+                found["halo"] = float(match.group(1))
             if text.startswith("variants"):
                 in_nominal = text == "variants (),(orig),(si)"
                 continue
@@ -29,16 +61,23 @@ def tech_well_caps(pdk_root):
                 match = re.match(pattern, text)
                 if match and key not in found:
                     found[key] = float(match.group(1))
-    missing = [key for key in wanted if key not in found]
+    missing = [key for key in list(wanted) + ["halo"] if key not in found]
     if missing:
         raise ValueError(f"{pdk_root + TECH}: no nominal value for {', '.join(missing)}")
     return found
 
 
+def spice_value(text, path):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[afpnumkgt])?", text.lower())
+    if not match:
+        raise ValueError(f"{path}: {text} is not a value")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
 def read_netlist(path):
     header, devices, caps = None, [], {}
     with open(path) as handle:
-        lines = [line.rstrip("\n") for line in handle]
+        lines = [line.split("$")[0].rstrip() for line in handle]
     joined = []
     for line in lines:
         if line.startswith("+") and joined:
@@ -52,15 +91,25 @@ def read_netlist(path):
         if words[0].lower() == ".subckt":
             header = words
         elif words[0][0] in "Cc":
+            if len(words) < 4:
+                raise ValueError(f"{path}: {line}")
             pair = tuple(sorted(words[1:3]))
             if pair in caps:
                 raise ValueError(f"{path}: two capacitors between {pair}")
-            caps[pair] = float(words[3])
+            caps[pair] = spice_value(words[3], path)
         elif words[0][0] in "Xx":
+            if len(words) < 4:
+                raise ValueError(f"{path}: {line}")
             devices.append(words)
     if header is None:
         raise ValueError(f"{path}: no .subckt")
     return header, devices, caps
+
+
+def model(words):
+    """The model name of a device line: the last word that is not a parameter."""
+    names = [word for word in words[1:] if "=" not in word]
+    return names[-1] if names else ""
 
 
 def schematic_mos(path):
@@ -104,7 +153,7 @@ def fold(devices, named):
     """Fingers grouped by gate and bulk into one instance each, named as in the schematic."""
     groups = {}
     for words in devices:
-        if words[5] != MOS:
+        if model(words) != MOS:
             continue
         d, g, s, b = words[1:5]
         p = {key: float(value) for key, value in params(words[6:]).items()}
@@ -133,92 +182,407 @@ def fold(devices, named):
     return lines
 
 
+def add_term(terms, a, b, value):
+    pair = tuple(sorted((a, b)))
+    terms[pair] = terms.get(pair, 0.0) + value
+
+
 def well_terms(named, wells, caps_af, ground):
     """Magic's well capacitances per net pair, in F, from the drawn areas."""
     terms = {}
-
-    def add(a, b, value):
-        pair = tuple(sorted((a, b)))
-        terms[pair] = terms.get(pair, 0.0) + value * 1e-18
-
     for name, (d, g, s, b) in named.items():
         area = wells[name[1:]]
         # deep n-well and the n-well outside it to the substrate, on the drain
-        add(d, ground, caps_af["dnwell_sub"] * area["dnwell_area"])
-        add(d, ground, caps_af["nwell_sub"] * area["nwell_outside_area"])
+        add_term(terms, d, ground, caps_af["dnwell_sub"] * area["dnwell_area"] * 1e-18)
+        add_term(terms, d, ground, caps_af["nwell_sub"] * area["nwell_outside_area"] * 1e-18)
         # the p-well (body, on the source) to the deep n-well (drain)
-        add(b, d, caps_af["pwell_dnwell"] * area["pw2dn_area"])
+        add_term(terms, b, d, caps_af["pwell_dnwell"] * area["pw2dn_area"] * 1e-18)
     return terms
+
+
+def read_layout(path):
+    """The one top cell of a GDS, flattened, and its polygons by layer."""
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such layout")
+    lib = gdstk.read_gds(path)
+    tops = lib.top_level()
+    if len(tops) != 1:
+        raise ValueError(f"{path}: {len(tops)} top cells")
+    cell = tops[0].flatten()
+    layers = {}
+    for poly in cell.polygons:
+        layers.setdefault((poly.layer, poly.datatype), []).append(poly)
+    return lib, cell, layers
+
+
+# --- the p-well term -------------------------------------------------------------------
+
+def pwell_cut(gds, out):
+    """The layout with each p-well cut from its net, labelled pwell1..N; returns the labels.
+
+    The metal 1 contacts over the p-taps inside each p-well are taken out, so the p-well,
+    its taps and their li form a net of their own, named by a label on that li.
+    """
+    lib, cell, layers = read_layout(gds)
+    wells = gdstk.boolean(layers.get(DNWELL, []), layers.get(NWELL, []), "not")
+    if not wells:
+        raise ValueError(f"{gds}: no p-well inside a deep n-well")
+    taps = gdstk.boolean(gdstk.boolean(layers.get(TAP, []), layers.get(PSDM, []), "and"), wells, "and")
+    cut = [poly for poly in layers.get(MCON, []) if gdstk.boolean(poly, taps, "and")]
+    cell.remove(*cut)
+    labels = []
+    wells.sort(key=lambda poly: tuple(poly.bounding_box()[0]))
+    for index, well in enumerate(wells, 1):
+        spots = gdstk.boolean(gdstk.boolean(layers.get(LI, []), taps, "and"), well, "and")
+        point = None
+        for spot in spots:
+            (x0, y0), (x1, y1) = spot.bounding_box()
+            centre = ((x0 + x1) / 2, (y0 + y1) / 2)
+            if gdstk.inside([centre], [spot])[0]:
+                point = centre
+                break
+        if point is None:
+            raise ValueError(f"{gds}: the p-well at {well.bounding_box()[0]} has no tap with li")
+        name = f"pwell{index}"
+        cell.add(gdstk.Label(name, point, layer=LI_LABEL[0], texttype=LI_LABEL[1]))
+        labels.append(name)
+    if not cut:
+        raise ValueError(f"{gds}: no metal 1 contact over a p-tap in a p-well")
+    cut_lib = gdstk.Library(unit=lib.unit, precision=lib.precision)
+    cut_lib.add(cell)
+    cut_lib.write_gds(out)
+    return cell.name, labels
+
+
+def magic_extract(gds, cell, workdir, pdk_root):
+    """Magic's C-only extraction of one flat GDS cell into workdir/CELL.spice."""
+    os.makedirs(workdir, exist_ok=True)
+    spice = os.path.join(workdir, f"{cell}.spice")
+    if os.path.exists(spice):
+        os.remove(spice)
+    script = os.path.join(workdir, "extract.tcl")
+    with open(script, "w") as handle:
+        handle.write("\n".join([
+            "crashbackups stop",
+            "drc off",
+            f'gds read "{os.path.abspath(gds)}"',
+            f"load {cell}",
+            "select top cell",
+            "extract do local",
+            "extract no resistance",
+            "extract all",
+            "ext2spice lvs",
+            "ext2spice cthresh 0",
+            "ext2spice subcircuit top on",
+            f"ext2spice -o {cell}.spice",
+            "quit -noprompt", ""]))
+    log = os.path.join(workdir, "extract.log")
+    with open(log, "w") as handle:
+        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", pdk_root + MAGICRC, script],
+                              cwd=workdir, stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    if done.returncode != 0 or not os.path.exists(spice):
+        raise ValueError(f"Magic did not extract {gds} (exit {done.returncode}, {log})")
+    return spice
+
+
+def pwell_bodies(devices, cut_devices, labels):
+    """Each cut p-well's net in the signed extraction, from the fingers it holds."""
+    bulk = {}
+    for words in devices:
+        if model(words) == MOS:
+            bulk.setdefault(frozenset((words[1], words[3])), set()).add(words[4])
+    bodies = {}
+    for words in cut_devices:
+        if model(words) != MOS:
+            continue
+        if words[4] not in labels:
+            raise ValueError(f"the cut extraction has {words[0]} on bulk {words[4]}, no cut p-well")
+        found = bulk.get(frozenset((words[1], words[3])))
+        if not found or len(found) != 1:
+            raise ValueError(f"the cut extraction's {words[0]} ({words[1]}, {words[3]}) matches no single device")
+        bodies.setdefault(words[4], set()).update(found)
+    for label in labels:
+        if len(bodies.get(label, ())) != 1:
+            raise ValueError(f"{label}: {len(bodies.get(label, ()))} body nets in the signed extraction")
+    return {label: bodies[label].pop() for label in labels}
+
+
+def pwell_terms(caps, cut_caps, bodies, ground):
+    """Magic's p-well term on each body net, in F.
+
+    Each cut p-well is merged back into its net and the cut extraction's capacitance
+    between the body net and ground is taken from Magic's: the shapes are the same, and
+    what is left is what Magic books on a p-well that is part of a net.
+    """
+    def merged(net):
+        return [net] + [label for label, body in bodies.items() if body == net]
+
+    terms = {}
+    for body in sorted(set(bodies.values()) - {ground}):
+        pair = tuple(sorted((body, ground)))
+        if pair not in caps:
+            raise ValueError(f"{body}: no capacitor to {ground} in Magic's extraction")
+        cut = [cut_caps.get(tuple(sorted((a, b))), 0.0) for a in merged(body) for b in merged(ground)]
+        if not any(tuple(sorted((body, b))) in cut_caps for b in merged(ground)):
+            raise ValueError(f"{body}: no capacitor to {ground} in the cut extraction")
+        terms[pair] = caps[pair] - sum(cut)
+    return terms
+
+
+# --- the MIM plates --------------------------------------------------------------------
+
+def ray_crossings(polygons, axis, line, start, sign):
+    """Distances from start along a ray at a fixed coordinate where it crosses polygon edges."""
+    found = []
+    for poly in polygons:
+        points = poly.points
+        for i in range(len(points)):
+            a, b = points[i], points[(i + 1) % len(points)]
+            # edges across the ray run along the other axis
+            if abs(a[axis] - b[axis]) < 1e-9:
+                continue
+            if abs(a[1 - axis] - b[1 - axis]) > 1e-9:
+                raise ValueError("a polygon that is not Manhattan")
+            low, high = sorted((a[axis], b[axis]))
+            if low <= line < high:
+                distance = (a[1 - axis] - start) * sign
+                if distance > 1e-9:
+                    found.append(distance)
+    return sorted(found)
+
+
+def edge_fringe(edge, outward, m3, m4, caps_af):
+    """Magic's fringe length of one metal 4 edge onto metal 3, in um of full fringe.
+
+    Along each stretch of the edge the fringe reaches out until the first metal 4 (which
+    shields the rest) or the side halo, and counts the share over metal 3 only.
+    """
+    (x0, y0), (x1, y1) = edge
+    axis = 0 if abs(y0 - y1) < 1e-9 else 1        # the edge runs along x (0) or y (1)
+    a, b = sorted((edge[0][axis], edge[1][axis]))
+    fixed = edge[0][1 - axis]
+    halo = caps_af["halo"]
+    mult = FRINGE_SCALE * caps_af["m4_m3"]
+    stops = {a, b}
+    for poly in m3 + m4:
+        for point in poly.points:
+            if a < point[axis] < b:
+                stops.add(point[axis])
+    stops = sorted(stops)
+    total = 0.0
+    for left, right in zip(stops, stops[1:]):
+        line = (left + right) / 2
+        shield = ray_crossings(m4, axis, line, fixed, outward)
+        reach = min([halo] + shield[:1])
+        first = [0.0, 0.0]
+        first[axis], first[1 - axis] = line, fixed + outward * 1e-6
+        inside = gdstk.inside([tuple(first)], m3)[0]
+        near, share = 0.0, 0.0
+        for distance in ray_crossings(m3, axis, line, fixed, outward) + [math.inf]:
+            far = min(distance, reach)
+            if inside and far > near:
+                share += FRINGE_SHARE * (math.atan(mult * far) - math.atan(mult * near))
+            near = far
+            inside = not inside
+            if near >= reach:
+                break
+        total += (right - left) * share
+    return total
+
+
+def mim_geometry(gds, caps_af):
+    """Magic's metal 4 to metal 3 capacitance inside each drawn MIM, in F, by its capm size.
+
+    The top plate (metal 4) lies over the bottom plate (metal 3) with the capm between them,
+    but Magic orders the MIM planes after every metal and books the two metals' overlap, and
+    the fringe of the plate's edges onto the bottom plate, besides the MIM device.
+    """
+    _, _, layers = read_layout(gds)
+    m3 = gdstk.boolean(layers.get(M3, []), [], "or")
+    m4 = gdstk.boolean(layers.get(M4, []), [], "or")
+    found = []
+    for capm in layers.get(CAPM, []):
+        (cx0, cy0), (cx1, cy1) = capm.bounding_box()
+        if abs(capm.area() - (cx1 - cx0) * (cy1 - cy0)) > 1e-6:
+            raise ValueError(f"{gds}: a capm that is not a rectangle at {cx0:.3f}, {cy0:.3f}")
+        box = gdstk.rectangle((cx0, cy0), (cx1, cy1))
+        centre = ((cx0 + cx1) / 2, (cy0 + cy1) / 2)
+        bottom = [poly for poly in m3 if gdstk.inside([centre], [poly])[0]]
+        if len(bottom) != 1:
+            raise ValueError(f"{gds}: the capm at {cx0:.3f}, {cy0:.3f} has no metal 3 plate")
+        overlap = sum(poly.area() for poly in gdstk.boolean(gdstk.boolean(m4, box, "and"), bottom, "and"))
+        if overlap <= 0:
+            raise ValueError(f"{gds}: the capm at {cx0:.3f}, {cy0:.3f} has no metal 4 plate")
+        fringe = 0.0
+        for poly in m4:
+            (px0, py0), (px1, py1) = poly.bounding_box()
+            if px1 <= cx0 or px0 >= cx1 or py1 <= cy0 or py0 >= cy1:
+                continue
+            points = poly.points
+            signed = sum(points[i - 1][0] * points[i][1] - points[i][0] * points[i - 1][1]
+                         for i in range(len(points)))
+            for i in range(len(points)):
+                (ax, ay), (bx, by) = points[i], points[(i + 1) % len(points)]
+                # the outward side of a counter-clockwise outline is on the right
+                if abs(ay - by) < 1e-9:
+                    outward = -1 if (bx > ax) == (signed > 0) else 1
+                    lo, hi = max(min(ax, bx), cx0), min(max(ax, bx), cx1)
+                    if cy0 < ay < cy1 and hi > lo:
+                        fringe += edge_fringe(((lo, ay), (hi, ay)), outward, bottom, m4, caps_af)
+                else:
+                    outward = 1 if (by > ay) == (signed > 0) else -1
+                    lo, hi = max(min(ay, by), cy0), min(max(ay, by), cy1)
+                    if cx0 < ax < cx1 and hi > lo:
+                        fringe += edge_fringe(((ax, lo), (ax, hi)), outward, bottom, m4, caps_af)
+        found.append({"w": cx1 - cx0, "l": cy1 - cy0, "at": (cx0, cy0),
+                      "overlap": caps_af["m4_m3"] * overlap * 1e-18,
+                      "fringe": caps_af["m4_m3_fringe"] * fringe * 1e-18})
+    return found
+
+
+def mim_terms(devices, drawn):
+    """The drawn MIM terms placed on each extracted MIM's net pair, matched by size.
+
+    MIMs of one size must carry the same term within 0.05 fF, since the extraction does not
+    say which drawn plate is which.
+    """
+    rows, terms = [], {}
+    pool = list(drawn)
+    for words in devices:
+        if model(words) != MIM:
+            continue
+        p = {key: float(value) for key, value in params(words).items()}
+        size = sorted((p["w"], p["l"]))
+        same = [mim for mim in pool if abs(sorted((mim["w"], mim["l"]))[0] - size[0]) < 1e-3
+                and abs(sorted((mim["w"], mim["l"]))[1] - size[1]) < 1e-3]
+        if not same:
+            raise ValueError(f"{words[0]}: no drawn MIM of {p['w']:g} x {p['l']:g} um")
+        values = [mim["overlap"] + mim["fringe"] for mim in same]
+        if max(values) - min(values) > 0.05e-15:
+            raise ValueError(f"{words[0]}: MIMs of {p['w']:g} x {p['l']:g} um differ by "
+                             f"{(max(values) - min(values)) * 1e15:.2f} fF; cannot tell which is which")
+        mim = same[0]
+        pool.remove(mim)
+        add_term(terms, words[1], words[2], mim["overlap"] + mim["fringe"])
+        rows.append((words[0], words[1], words[2], p["w"], p["l"], mim["overlap"], mim["fringe"]))
+    if pool:
+        raise ValueError(f"drawn MIMs with no extracted device: {[(m['w'], m['l'], m['at']) for m in pool]}")
+    return terms, rows
+
+
+# --- the signed netlist ----------------------------------------------------------------
+
+def subtract(caps, columns):
+    """Each capacitor less every column's term on its pair; fails on a term with no capacitor."""
+    for name, terms in columns:
+        missing = [pair for pair in terms if pair not in caps]
+        if missing:
+            raise ValueError(f"{name} terms on pairs that Magic has no capacitor for: {missing}")
+    result = {}
+    for pair, value in sorted(caps.items()):
+        left = value - sum(terms.get(pair, 0.0) for _, terms in columns)
+        if left < 0:
+            raise ValueError(f"{pair}: {left:.4g} F left after the {', '.join(n for n, _ in columns)} terms")
+        result[pair] = left
+    return result
+
+
+def print_table(caps, columns, result):
+    names = [name for name, _ in columns]
+    print(f"{'net pair':<16} {'Magic fF':>9} " + " ".join(f"{name + ' fF':>10}" for name in names) + f" {'kept fF':>9}")
+    for pair, value in sorted(caps.items()):
+        cells = " ".join(f"{terms.get(pair, 0.0) * 1e15:10.2f}" for _, terms in columns)
+        print(f"{pair[0] + ' ' + pair[1]:<16} {value * 1e15:9.2f} {cells} {result[pair] * 1e15:9.2f}")
+    cells = " ".join(f"{sum(terms.values()) * 1e15:10.2f}" for _, terms in columns)
+    print(f"{'all':<16} {sum(caps.values()) * 1e15:9.2f} {cells} {sum(result.values()) * 1e15:9.2f}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("magic", help="Magic's C-only extraction with schematic net names")
-    parser.add_argument("wells", help="the well areas that layout/stack.py wrote")
+    parser.add_argument("wells", help="the well areas that layout/stack.py wrote beside the GDS")
     parser.add_argument("schematic")
     parser.add_argument("junctions", help="the schematic-only leaf of the well junctions")
     parser.add_argument("out")
     parser.add_argument("--pdk-root", required=True)
+    parser.add_argument("--gds", help="the drawn layout (default: beside the well areas)")
+    parser.add_argument("--pwell-cut", help="Magic's extraction of the layout with its p-wells cut "
+                        "(default: made from the GDS beside the output)")
     parser.add_argument("--ground", default="gnd")
     parser.add_argument("--reference", default="out",
-                        help="a drain with no p-well of the stack on it, for the p-well term")
+                        help="a drain with no p-well of the stack on it, for the p-well check")
     parser.add_argument("--per-finger", action="store_true", help="keep Magic's fingers")
     args = parser.parse_args()
+    if os.path.exists(args.out):
+        os.remove(args.out)
 
-    caps_af = tech_well_caps(args.pdk_root)
+    caps_af = tech_caps(args.pdk_root)
     with open(args.wells) as handle:
         wells = json.load(handle)
+    gds = args.gds or re.sub(r"\.wells\.json$", ".gds", args.wells)
     check_junctions(args.junctions, wells)
     header, devices, caps = read_netlist(args.magic)
     named = schematic_mos(args.schematic)
     if len(named) != len(wells):
         raise ValueError(f"{len(named)} devices in the schematic, {len(wells)} drawn")
-    terms = well_terms(named, wells, caps_af, args.ground)
+    wterms = well_terms(named, wells, caps_af, args.ground)
 
-    # Magic books an isolated p-well as substrate: the p-well's net carries minus the
-    # capacitance of the shapes over it to that p-well, clamped to zero on a net of its
-    # own. Each source of M2-M4 is the drain of the device below, so the term shows on
-    # n1-n3. The devices are equal, so it is the top device's body net less its drain.
+    # Magic leaves a negative term to ground on a net that holds a p-well; it is measured
+    # by extracting the layout again with every p-well cut from its net
     drains = {d for d, g, s, b in named.values()}
     stacked = {b for d, g, s, b in named.values() if b in drains and b != args.ground}
-    pwell = {}
+    pterms = {}
     if stacked:
+        cut = args.pwell_cut
+        labels = None
+        if cut is None:
+            workdir = os.path.join(os.path.dirname(os.path.abspath(args.out)), "pwell_cut")
+            os.makedirs(workdir, exist_ok=True)
+            cell, labels = pwell_cut(gds, os.path.join(workdir, "cut.gds"))
+            cut = magic_extract(os.path.join(workdir, "cut.gds"), cell, workdir, args.pdk_root)
+        _, cut_devices, cut_caps = read_netlist(cut)
+        if labels is None:
+            labels = sorted({words[4] for words in cut_devices if model(words) == MOS and words[4].startswith("pwell")})
+        bodies = pwell_bodies(devices, cut_devices, labels)
+        pterms = pwell_terms(caps, cut_caps, bodies, args.ground)
+        if set(p for pair in pterms for p in pair if p != args.ground) != stacked:
+            raise ValueError(f"cut p-wells on {sorted(pterms)}, stacked bodies {sorted(stacked)}")
+        # top body less reference drain
         top = [(d, b) for d, g, s, b in named.values() if d == args.reference]
         if len(top) != 1 or top[0][1] not in stacked:
             raise ValueError(f"{args.reference}: not the drain of a device whose p-well is a drain below")
         ref = tuple(sorted((args.reference, args.ground)))
         body = tuple(sorted((top[0][1], args.ground)))
-        term = (caps[body] - terms[body]) - (caps[ref] - terms[ref])
-        if term > 0:
-            raise ValueError(f"Magic's p-well term comes out positive, {term:.3g} F")
-        pwell = {tuple(sorted((b, args.ground))): term for b in stacked}
+        estimate = (caps[body] - wterms.get(body, 0.0)) - (caps[ref] - wterms.get(ref, 0.0))
+        print(f"p-well term: " + ", ".join(f"{b} {pterms[tuple(sorted((b, args.ground)))] * 1e15:.2f} fF"
+                                          for b in sorted(stacked))
+              + f"; {top[0][1]} less {args.reference}: {estimate * 1e15:.2f} fF")
+        if abs(estimate - pterms[body]) > PWELL_CHECK:
+            raise ValueError(f"the p-well term on {top[0][1]}, {pterms[body] * 1e15:.2f} fF, differs from "
+                             f"{top[0][1]} less {args.reference}, {estimate * 1e15:.2f} fF, by more than "
+                             f"{PWELL_CHECK * 1e15:.0f} fF")
 
-    rows, result = [], {}
-    for pair, value in sorted(caps.items()):
-        left = value - terms.get(pair, 0.0) - pwell.get(pair, 0.0)
-        rows.append((pair, value, terms.get(pair, 0.0), pwell.get(pair, 0.0), left))
-        if left < 0:
-            raise ValueError(f"{pair}: {left:.4g} F left after the well terms")
-        result[pair] = left
-    missing = [pair for pair in terms if pair not in caps]
-    if missing:
-        raise ValueError(f"well terms on pairs that Magic has no capacitor for: {missing}")
+    # MIM plates, counted twice by Magic
+    mterms = {}
+    if any(model(words) == MIM for words in devices):
+        mterms, mim_rows = mim_terms(devices, mim_geometry(gds, caps_af))
+        print(f"{'MIM':<8} {'nets':<12} {'w x l um':>10} {'overlap fF':>11} {'fringe fF':>10} {'of Magic fF':>12}")
+        for name, a, b, w, l, overlap, fringe in mim_rows:
+            pair = tuple(sorted((a, b)))
+            print(f"{name:<8} {a + ' ' + b:<12} {f'{w:g} x {l:g}':>10} {overlap * 1e15:11.2f} "
+                  f"{fringe * 1e15:10.2f} {caps.get(pair, 0.0) * 1e15:12.2f}")
 
-    print(f"{'net pair':<16} {'Magic fF':>9} {'wells fF':>9} {'p-well fF':>10} {'kept fF':>9}")
-    for pair, value, well, p, left in rows:
-        print(f"{pair[0] + ' ' + pair[1]:<16} {value * 1e15:9.2f} {well * 1e15:9.2f} {p * 1e15:10.2f} {left * 1e15:9.2f}")
-    total = sum(caps.values())
-    kept = sum(result.values())
-    print(f"{'all':<16} {total * 1e15:9.2f} {sum(terms.values()) * 1e15:9.2f} "
-          f"{sum(pwell.values()) * 1e15:10.2f} {kept * 1e15:9.2f}")
+    columns = [("wells", wterms), ("p-well", pterms), ("MIM", mterms)]
+    result = subtract(caps, columns)
+    print_table(caps, columns, result)
 
-    lines = ["* stack, from Magic's C-only extraction with its well terms taken out (layout/extract.py)",
-             " ".join(header)]
     if args.per_finger:
-        lines += [" ".join(words) for words in devices if words[5] == MOS]
+        device_lines = [" ".join(words) for words in devices if model(words) == MOS]
     else:
-        lines += fold(devices, named)
-    lines += [" ".join(words) for words in devices if words[5] != MOS]
+        device_lines = fold(devices, named)
+    device_lines += [" ".join(words) for words in devices if model(words) != MOS]
+    lines = ["* stack, from Magic's C-only extraction less its well, p-well and MIM plate terms (layout/extract.py)",
+             " ".join(header)] + device_lines
     lines += [f"Cw{index} {a} {b} {value:.6g}" for index, ((a, b), value) in enumerate(sorted(result.items()))]
     lines.append(f".ends {header[1]}")
     with open(args.out, "w") as handle:
