@@ -69,92 +69,196 @@ all         15.02     9.56      5.46
 ==========  ========  ========  =======  ================================================
 
 The source has no capacitor to the substrate: Magic books an isolated p-well as if it were
-substrate. Each shape over the p-well gets its capacitance to that p-well, and the p-well's
-own net gets minus that capacitance to the substrate, which Magic clamps to zero on a net of
-its own (its .ext file gives the source 0 aF). A 16 um2 island of n diffusion over the p-well
-of an empty ring takes 0.14 fF off the p-well's 0.19 fF to the substrate; a 43 um2 one takes
-it to the clamp.
+substrate, and the net that holds the p-well comes out with a negative capacitance to the
+substrate, which Magic clamps to zero on a net of its own (its .ext file gives the source
+0 aF). Shapes of other nets over the p-well couple to it at Magic's overlap values; the
+negative term comes from the shapes of the p-well's own net (the stack's section below).
 
 signoff refuses this correct subtraction on the one-device cell: 5.46 fF kept is under half
-of Magic's 15.02 fF. On the stack the kept share is 61% and the rule passes.
+of Magic's 15.02 fF. On the stack the kept share is 50.07% and the rule passes.
 
 The stack
 ---------
 
 In the stack the source of M2, M3 and M4 is the drain of the device below, so the p-well's
 negative term is summed with a drain and is not clamped: n1-n3 to ground would come out
-2.9 fF under zero after the three well terms. The devices are equal and drawn by one
-function, so ``layout/extract.py`` takes the p-well term as the difference between n3 (M3's
-drain with M4's p-well) and out (M4's drain, no p-well of the stack), -7.84 fF, and takes it
-out of n1-n3 as well. Every capacitor is then positive; the script stops on a negative one.
+2.9 fF under zero after the three well terms.
 
-==========  ========  ========  ==========  =======
-net pair    Magic fF  wells fF  p-well fF   kept fF
-==========  ========  ========  ==========  =======
-gnd n1      246.35    144.04    -7.84       110.15
-gnd n2      77.63     80.48     -7.84       4.98
-gnd n3      77.62     80.48     -7.84       4.98
-gnd out     85.46     80.48     0           4.98
-n1 n2       169.91    63.56     0           106.35
-n2 n3       169.91    63.56     0           106.35
-n3 out      169.91    63.56     0           106.35
-g2 gnd      122.31    0         0           122.31
-g3 gnd      30.68     0         0           30.68
-g4 gnd      18.33     0         0           18.33
-gnd in      35.04     0         0           35.04
-g2 n1       32.66     0         0           32.66
-g2 n2       28.56     0         0           28.56
-g3 n2       32.67     0         0           32.67
-g3 n3       28.56     0         0           28.56
-g4 n3       32.67     0         0           32.67
-g4 out      28.56     0         0           28.56
-in n1       26.02     0         0           26.02
-all         1417.65   576.14    -23.51      865.02
-==========  ========  ========  ==========  =======
+The p-well term is not a product of areas and Magic's overlap values. Extractions of test
+cells with Magic 8.3.629 (a 20 x 20 um ring whose p-well is tied to a metal 3 plate outside
+the wells, so that nothing is clamped) show where it comes from:
 
-Pairs under 1 fF are left out of the table; the script prints them all. n1 to ground keeps
-M1's drain to source wiring, since M1's source is ground.
+- A floating poly, li or metal 1 shape over the p-well couples to it at Magic's overlap
+  values and takes only 0.03 to 0.1 fF off the p-well's net to the substrate, the same for
+  all three layers (the fringe of the net's own tap that the shape now covers). Metal 3 and
+  metal 4 take nothing off.
+- The same shapes tied to the p-well's net leave no negative term.
+- A device in its wells, 20 fingers of 4 um, has 1.04 fF less from its source to the
+  substrate with the p-well on the source than the two nets apart. The term grows with the
+  fingers (0.63 fF for 10) and with their width (0.72, 1.14 and 1.84 fF at 2, 4 and 8 um).
+- An n-diffusion island of 16 um2 tied to the p-well's net takes 0.30 fF off it, a floating
+  one 0.05 fF.
+
+It comes from the shapes of the p-well's own net, its source diffusion, li and metal 1, over
+the p-well, through Magic's fringe accounting. ``layout/extract.py`` therefore measures it
+on the drawn layout: it writes a copy with the metal 1 contacts over every p-tap inside a
+p-well taken out and a label ``pwell1``..``pwell4`` on each p-well's tap (in
+``build/netlist/pwell_cut/``), has Magic extract that copy with capacitance only, merges
+each p-well back into the net of the fingers it holds, and takes the capacitance between
+each body net and ground from Magic's. The shapes are the same in both extractions; only
+the p-well's booking differs. On the stack the terms are -7.72 fF on n1, -7.74 fF on n2
+and -7.74 fF on n3.
+
+The script checks the term on the top device's body against the old estimate, n3 less out
+after the well terms (-7.84 fF; the devices are equal, and out has no p-well of the stack),
+and stops when the two differ by more than 1 fF. A metal 3 drain exit on out drawn 15 um
+longer raises Magic's out to ground from 85.46 to 86.82 fF; the estimate alone would take
+that 1.36 fF off the p-well term of n1-n3 as well (each kept 1.36 fF higher). The measured
+terms stay at -7.72 and -7.74 fF and the check stops the script: "the p-well term on n3,
+-7.74 fF, differs from n3 less out, -9.19 fF, by more than 1 fF". Drawn 5 um longer
+(+0.44 fF) the exit leaves n1-n3 as they were and out keeps 5.42 fF. ``tests/test_extract.py``
+runs both cases on a small stack written in ``tests/cases/extract_*``.
+
+The MIM plates
+--------------
+
+The capm of each cap_mim_m3_1 lies between its metal 3 bottom plate and its metal 4 top
+plate, under all of the top plate, so the two metals have no capacitance of their own apart
+from the MIM. Magic's extract section orders the MIM planes after every metal, so Magic
+books the metal 4 over metal 3 (``defaultoverlap allm4 metal4 allm3 metal3 84.03``) and the
+fringe of the plate's edges onto the bottom plate (``defaultsideoverlap allm4 metal4 allm3
+metal3 70.52``) beside the MIM device. The kit's model is already the whole capacitance
+between the terminals, ca (w + dw)(l + dw) plus cp on the perimeter, so the signed netlist
+counted each plate twice.
+
+``layout/extract.py`` takes out, for each drawn capm, the metal 4 over it and over its
+bottom plate at 84.03 aF/um2, and the fringe of each metal 4 edge inside the capm as Magic
+computes it: over the bottom plate's metal 3 from d1 to d2 beyond the edge, the share
+0.6366 (atan(0.02 x 84.03 x d2) - atan(0.02 x 84.03 x d1)) of 70.52 aF/um, out to the
+first metal 4 or the 8 um side halo. Both values and the halo are read from the kit's
+``sky130A.tech``; 0.6366 atan(0.02 c d) is Magic's own fall-off of the fringe with distance. Against Magic on lone MIMs as ``layout/stack.py`` draws them:
+
+======================================================  =========  ========
+cell                                                    script fF  Magic fF
+======================================================  =========  ========
+10 x 10 um, metal 3 0.2 um beyond the capm              8.77       8.77
+10 x 10 um, metal 3 1.0 um beyond                       9.67       9.67
+10 x 10 um, metal 3 12 um beyond, metal 4 2.39 um off   10.27      10.27
+36 x 36 um, metal 3 0.2 (left, top), 2.0, 30 um beyond  112.91     112.91
+======================================================  =========  ========
+
+The extraction gives no position, so each extracted MIM takes the term of a drawn capm of
+its size; MIMs of one size must carry the same term within 0.05 fF, or the script stops.
+The terms the script prints for the stack (C2..C4 at 36, 16 and 10 um):
+
+=====  ========  =========  ==========  =========  =================
+MIM    nets      w x l um   overlap fF  fringe fF  Magic's pair, fF
+=====  ========  =========  ==========  =========  =================
+C2     g2 gnd    36 x 36    106.57      6.17       122.31
+C3     g3 gnd    16 x 16    20.49       3.91       30.68
+C4     g4 gnd    10 x 10    7.77        2.08       16.27
+CF2    g2 n2     5 x 5      1.80        0.51       28.56
+CF3    g3 n3     5 x 5      1.80        0.51       28.56
+CF4    g4 out    5 x 5      1.80        0.51       28.56
+=====  ========  =========  ==========  =========  =================
+
+What stays on each gate to ground, 9.57, 6.29 and 6.41 fF, is the gate route and the fringe
+of the plate's edges to the substrate beyond the metal 3, which is ground in this stack: with
+the routes taken out of a copy of the stack, Magic gives C2's plate 116.52 fF to ground
+against 112.74 fF of plate terms.
+
+Per-net table
+-------------
+
+Magic's extraction, each term taken out and what the signed netlist keeps, in fF:
+
+==========  ========  ========  ==========  ======  =======  ==========
+net pair    Magic     wells     p-well      MIM     kept     kept before
+==========  ========  ========  ==========  ======  =======  ==========
+gnd n1      246.35    144.04    -7.72       0       110.03   110.15
+gnd n2      77.63     80.48     -7.74       0       4.89     4.98
+gnd n3      77.62     80.48     -7.74       0       4.89     4.98
+gnd out     85.46     80.48     0           0       4.98     4.98
+n1 n2       169.91    63.56     0           0       106.35   106.35
+n2 n3       169.91    63.56     0           0       106.35   106.35
+n3 out      169.91    63.56     0           0       106.35   106.35
+g2 gnd      122.31    0         0           112.74  9.57     122.31
+g3 gnd      30.68     0         0           24.39   6.29     30.68
+g4 gnd      16.27     0         0           9.85    6.41     16.27
+gnd in      35.04     0         0           0       35.04    35.04
+g2 n1       32.66     0         0           0       32.66    32.66
+g2 n2       28.56     0         0           2.30    26.26    28.56
+g3 n2       32.67     0         0           0       32.67    32.67
+g3 n3       28.56     0         0           2.30    26.25    28.56
+g4 n3       32.67     0         0           0       32.67    32.67
+g4 out      28.56     0         0           2.30    26.25    28.56
+in n1       26.02     0         0           0       26.02    26.02
+all         1415.59   576.14    -23.20      153.89  708.76   862.95
+==========  ========  ========  ==========  ======  =======  ==========
+
+"kept before" is the netlist with the p-well term taken as n3 less out on n1-n3 and the MIM
+plates kept. Pairs under 1 fF are left out of the table; the script prints them all. n1 to
+ground keeps M1's drain to source wiring, since M1's source is ground.
 
 Each inner node's capacitance, the sum of every capacitor on it, against the estimate that
 the schematic carried before the layout:
 
-=====  ================  ==========  ==============
-node   signed netlist    of it, gnd  old estimate
-=====  ================  ==========  ==============
-n1     275.2 fF          110.2 fF    20 fF to gnd
-n2     278.9 fF          5.0 fF      20 fF to gnd
-n3     278.9 fF          5.0 fF      20 fF to gnd
-out    139.9 fF          5.0 fF      50 fF to gnd
-g2     184.2 fF          122.3 fF
-g3     92.5 fF           30.7 fF
-g4     79.7 fF           18.3 fF
-=====  ================  ==========  ==============
+=====  ================  ==========  ================  ==============
+node   signed netlist    of it, gnd  before            old estimate
+=====  ================  ==========  ================  ==============
+n1     275.1 fF          110.0 fF    275.2, 110.2 fF   20 fF to gnd
+n2     276.5 fF          4.9 fF      278.9, 5.0 fF     20 fF to gnd
+n3     276.5 fF          4.9 fF      278.9, 5.0 fF     20 fF to gnd
+out    137.6 fF          5.0 fF      139.9, 5.0 fF     50 fF to gnd
+g2     69.1 fF           9.6 fF      184.2, 122.3 fF
+g3     65.8 fF           6.3 fF      92.5, 30.7 fF
+g4     65.5 fF           6.4 fF      77.6, 16.3 fF
+=====  ================  ==========  ================  ==============
 
 Most of it is the finger straps of each device, 106 fF from drain to source on li and
-metal 1 (150 fingers, 4 um each), and the gate's 29 to 33 fF to each of its drain and
-source. Magic also gives each MIM's top plate about 69 aF/um2 and 0.22 fF/um more to its
-bottom plate (about 121 fF on C2, 4.7% of its 2.6 pF); the netlist keeps them.
+metal 1 (150 fingers, 4 um each), and the gate's 26 to 33 fF to each of its drain and
+source.
+
+The signed netlist keeps 708.76 fF of Magic's 1415.59 fF, 50.07%. signoff's pex takes it
+("708.8 fF and 0 resistors of wiring"), 1.0 fF over its half of Magic's capacitance. The
+plate terms grow with C2..C4 and Magic's total grows by as much, while the kept wiring does
+not: C2 at 38 um instead of 36 um adds about 12 fF to both and the kept share falls under
+half.
 
 stack_vmax on the extraction
 ----------------------------
 
-stress on the signed netlist against the stack's schematic with the drawn junctions and no
-wire estimates (both with C2..C4 at 36, 16 and 11 um), limit 1.98 V:
+stress on the signed netlist (C2..C4 at 36, 16 and 10 um), limit 1.98 V, before the two
+changes, with the measured p-well term, and with the MIM plates taken out as well:
 
-=============  ===========  ===========  ==============
-corner         extraction   schematic    device, pair
-=============  ===========  ===========  ==============
-tt             1.672 V      1.733 V      M4 ds
-ss_hot         1.704 V      1.715 V      M1 gs
-ss_cold        1.816 V      1.885 V      M4 ds
-ff_cold        1.817 V      1.892 V      M4 ds
-ff_cold_hicap  2.083 V      2.185 V      M4 ds
-=============  ===========  ===========  ==============
+=============  ===========  ===========  ===========
+corner         before       p-well       MIM plates
+=============  ===========  ===========  ===========
+tt             1.6348 V     1.6348 V     1.6352 V
+ss_hot         1.6951 V     1.6951 V     1.6952 V
+ss_cold        1.7388 V     1.7388 V     1.7391 V
+ff_cold        1.7186 V     1.7187 V     1.7034 V
+ff_cold_hicap  1.9524 V     1.9525 V     1.9157 V
+=============  ===========  ===========  ===========
 
-The schematic gave 1.95 V at ff_cold_hicap with the junctions at the planned 1320 and
-2600 um2 and the wire estimates. The drawn wells are smaller, and the division moves toward
-M4. On the extraction, C3 at 14 um and C4 at 9 um give 1.653 (tt), 1.703 (ss_hot), 1.744
-(ss_cold), 1.674 (ff_cold) and 1.791 V (ff_cold_hicap).
+pcomp on the whole amplifier with the same three netlists:
+
+==============================  ==========  ==========  ==========
+ss_hot, ff_cold_hicap           before      p-well      MIM plates
+==============================  ==========  ==========  ==========
+op1db, ss_hot                   14.169 dBm  14.169 dBm  14.081 dBm
+pae, ss_hot                     21.996 %    21.995 %    21.648 %
+vmax, ss_hot                    1.5875 V    1.5875 V    1.5867 V
+gain, ss_hot                    20.404 dB   20.405 dB   20.344 dB
+op1db, ff_cold_hicap            17.354 dBm  17.354 dBm  17.288 dBm
+pae, ff_cold_hicap              31.739 %    31.739 %    31.382 %
+vmax, ff_cold_hicap             1.8884 V    1.8885 V    1.8537 V
+gain, ff_cold_hicap             27.225 dB   27.225 dB   27.184 dB
+==============================  ==========  ==========  ==========
+
+With the plates counted once C2 is 112 fF smaller in the netlist, about 4% of its
+2.6 pF, and the division moves from M4 toward M1 and M2: at ff_cold_hicap pcomp's Vds
+amplitudes at P1dB go from 0.542, 0.626, 0.656 and 0.604 V to 0.548, 0.632, 0.650 and 0.584 V for M1-M4.
 
 Folded fingers
 --------------
