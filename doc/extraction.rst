@@ -258,7 +258,13 @@ gain, ff_cold_hicap             27.225 dB   27.225 dB   27.184 dB
 
 With the plates counted once C2 is 112 fF smaller in the netlist, about 4% of its
 2.6 pF, and the division moves from M4 toward M1 and M2: at ff_cold_hicap pcomp's Vds
-amplitudes at P1dB go from 0.542, 0.626, 0.656 and 0.604 V to 0.548, 0.632, 0.650 and 0.584 V for M1-M4.
+amplitudes at P1dB go from 0.542, 0.626, 0.656 and 0.604 V to 0.548, 0.632, 0.650 and 0.584 V
+for M1-M4.
+
+With the committed sizes (C2..C4 at 36, 15 and 9.5 um, re-sized on the extraction) the signed
+netlist keeps 708.60 fF of Magic's 1411.75 fF (50.2%), and ``signoff run signoff/stack.toml``
+at commit 115a983 gives stack_vmax 1.6345, 1.6941, 1.7383, 1.7007 and 1.8049 V at tt, ss_hot,
+ss_cold, ff_cold and ff_cold_hicap.
 
 Folded fingers
 --------------
@@ -266,7 +272,8 @@ Folded fingers
 Magic gives one device a finger, 600 in all. The signed netlist folds each device's fingers
 into one instance named xm1-xm4 (nf 150, w 600 um, the fingers' drain and source areas and
 perimeters summed: ad 99, as 102.5 um2, pd 649.5, ps 675.2 um) and keeps every capacitor.
-Compared once with ``extract.py --per-finger``, stress alone on one core:
+Compared once with ``extract.py --per-finger``, stress alone on one core, with C2..C4 at 36, 16
+and 11 um, before the re-size and before the two changes above:
 
 =============  ==================  ==================  ==========================
 corner         folded vmax_v       per finger vmax_v   CPU, folded / per finger
