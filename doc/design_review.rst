@@ -33,7 +33,7 @@ the checks or costs margin; *low* costs time or clarity.
      - choke chosen by its series resistance (about 2.2 nH) with a shunt MIM to resonate; stack
        width sized for a 0.25 V knee at twice the idle current at ss_hot
      - pcomp at ss_hot and ss_cold (op1db_dbm, pae_pct, psat_dbm)
-     - met with the stack extracted: op1db 13.96 dBm and PAE 21.1% at ss_hot, 15.66 dBm and 27.9% at ss_cold. The 14.5 dBm budget at ss_hot is not met: M1-M3 sit at their knees there while M4 keeps about 0.5 V spare, and only a larger C4 moves swing onto M4, which raises M4's peak at ff_cold_hicap
+     - met with the stack extracted: op1db 13.86 dBm and PAE 20.8% at ss_hot, 15.56 dBm and 27.4% at ss_cold. The 14.5 dBm budget at ss_hot is not met: M1-M3 sit at their knees there while M4 keeps about 0.5 V spare, and only a larger C4 moves swing onto M4, which raises M4's peak at ff_cold_hicap
    * - R2
      - op1db at tt (M4) and ss_cold (M1): node voltages at 0.8/1.6/2.4 V leave M4 0.52 V of Vds
        once the choke drops, and a tree to ground drifts with Vgs over corners
@@ -50,7 +50,7 @@ the checks or costs margin; *low* costs time or clarity.
      - C2..C4 sized from the devices' Vds amplitudes at P1dB drive in the middle of the corners'
        spread; M4 given the DC Vds its worst share needs
      - pcomp prints vds1_amp_v..vds4_amp_v at every corner
-     - open: the largest over the smallest Vds amplitude at P1dB is 1.21 at ff_cold_hicap but 1.47 at tt (M4 0.40 V) and 1.74 at ff_cold, against 1.2. The division is set for vmax at ff_cold_hicap (1.786 V) and op1db at ss_hot
+     - open: the largest over the smallest Vds amplitude at P1dB is 1.22 at ss_cold and 1.26 at ff_cold_hicap but 1.55 at tt (M4 0.38 V) and 1.87 at ff_cold, against 1.2. The division is set for vmax at ff_cold_hicap (1.751 V) and op1db at ss_hot
    * - R4
      - op1db and PAE at ss_hot: a driver sharing the stack's bias gives about 0 dB and
        compresses with the stack
@@ -102,7 +102,7 @@ the checks or costs margin; *low* costs time or clarity.
      - locked corner ff_cold_hicap in both configurations; C2..C4 sized so that M4 holds there
        and the lower devices hold at ff_cold
      - pcomp vmax_v and stress vmax_v at ff_cold_hicap
-     - met with the stack extracted: pcomp vmax_v 1.786 V and stress vmax_v 1.840 V at ff_cold_hicap; at most 1.850 V over 32 mismatch samples of stress there (make mismatch)
+     - met with the stack extracted: pcomp vmax_v 1.751 V and stress vmax_v 1.805 V at ff_cold_hicap; 32 mismatch samples of each in doc/records.rst (make mismatch)
    * - R11
      - model_agreement and ampm pass with a wrong sign: both were signed with only an upper
        bound, so a pessimistic model or -20 degrees of AM-PM passed
@@ -126,7 +126,7 @@ the checks or costs margin; *low* costs time or clarity.
      - every feed and tap time constant at most 12 ns; supplies ramp in 20 ns; tone prints the
        bias at the end of power-up against the operating point, and drift_db
      - tone at tt: settle_mv, gain_db, drift_db; sp's s21_db against tone's gain_db
-     - fixed: settle_mv 0.16 at tt (at most 1.14 at ss_hot), gain_db 21.70 dB with drift_db 0.003 dB; sp s21_db 21.79 dB
+     - fixed: settle_mv 0.16 at tt (at most 1.14 at ss_hot), gain_db 21.64 dB; sp s21_db 21.73 dB
 
    * - R14
      - main at ff_cold_hicap withheld (quiet -48.3 dBm); idle's ramp-down, late reference and dc
@@ -149,7 +149,7 @@ the checks or costs margin; *low* costs time or clarity.
        vg2; the plan's gate connection cannot work, so a low-Vt follower drives the reference
        gate from the cascode top
      - pcomp at all five corners: op1db_dbm >= 13 (budget 14.5), pae_pct >= 15 (budget 18)
-     - fixed: op1db 13.96-17.18 dBm and PAE 21.1-30.8% at the five corners; the op1db budget is
+     - fixed: op1db 13.86-17.11 dBm and PAE 20.8-30.4% at the five corners; the op1db budget is
        missed at ss_hot only (R1)
    * - R16
      - stack_vmax once drawn: 1.95 V at ff_cold_hicap on the schematic, 30 mV under the limit
@@ -158,8 +158,8 @@ the checks or costs margin; *low* costs time or clarity.
        schematic, then on the extraction
      - stress and pcomp vmax_v at ff_cold_hicap, schematic and extracted
      - fixed: the first extraction gave 2.083 V (smaller drawn wells, 106 fF of finger straps
-       from drain to source); with C3 15 um and C4 9.5 um stress gives 1.840 V and pcomp
-       1.786 V at ff_cold_hicap on the extraction
+       from drain to source); with C3 15 um and C4 9.5 um stress gives 1.805 V and pcomp
+       1.751 V at ff_cold_hicap on the extraction, with the MIM plates counted once (R30)
    * - R17
      - lvs of the drawn stack: Magic extracts no pw2dn, so the schematic's junction diodes have
        no counterpart
@@ -193,7 +193,7 @@ the checks or costs margin; *low* costs time or clarity.
      - low
      - kept; without the MIMs K falls below zero at ss_hot and ss_cold
      - sp k_min at every corner
-     - kept: k_min 190-323 at the five corners
+     - kept: k_min 195-324 at the five corners
    * - R22
      - every post that probes the stack, once extracted: devices renumbered, n1-n3 moved
      - high
@@ -208,7 +208,8 @@ the checks or costs margin; *low* costs time or clarity.
      - the signed netlist subtracts Magic's well terms per net and net pair from the drawn areas
        and stops on a negative capacitor; shown first on one device
      - signoff run on signoff/stack.toml (pex); the per-net tables in doc/extraction.rst
-     - fixed for the well terms; the p-well term of n1-n3 is an estimate (R29)
+     - fixed: well terms from the drawn areas, the p-well term measured (R29), the MIM plates
+       counted once (R30); pex keeps 708.6 of Magic's 1411.8 fF
    * - R24
      - CI time and lvs on the drawn stack: one device a finger (about 610 MOS); MIM arrays
        against single plates
@@ -247,20 +248,29 @@ the checks or costs margin; *low* costs time or clarity.
      - pcomp at that crossing (op1db 15.45 dBm, PAE 23.7%, vmax 1.68 V, read by the review)
      - stated in bias.sp's comment; not re-centred, since no row moves
    * - R29
-     - a layout edit on out alone is taken as p-well term and added to n1-n3 (13 mV optimistic
+     - a layout edit on out alone was taken as p-well term and added to n1-n3 (13 mV optimistic
        on stack_vmax with 30 fF on out)
      - low
-     - compute each p-well's term from what is drawn over it, and check it against the n3-out
-       estimate
-     - a case in tests/cases with extra capacitance on out only
-     - due
+     - each p-well's term measured: extract.py runs Magic a second time on a copy of the GDS
+       with each p-well's taps cut loose and takes the difference, and stops when it differs
+       from the n3-less-out estimate by more than 1 fF. The finding's model (every shape over
+       the p-well subtracted) does not match Magic, whose term comes from shapes of the p-well's
+       own net through its fringe bookkeeping (doc/extraction.rst)
+     - tests/test_extract.py: test_wiring_on_out_leaves_n1_to_n3,
+       test_estimate_off_by_more_than_a_femtofarad_fails, and garbled or missing inputs
+     - fixed: terms -7.72, -7.74 and -7.74 fF on n1-n3; a 15 um longer drain exit on out now
+       stops make netlist instead of moving n1-n3
    * - R30
-     - the signed netlist keeps Magic's metal 4 to metal 3 coupling inside each MIM, which the
+     - the signed netlist kept Magic's metal 4 to metal 3 coupling inside each MIM, which the
        kit's MIM model already holds: C2..C4 overstated by 4.5-5%
      - low
-     - subtract Magic's plate coupling inside each MIM from the drawn w and l
-     - extract.py prints the MIM terms; stress and pcomp on the corrected netlist
-     - due
+     - extract.py takes out each MIM's metal 4 over its bottom plate and the plate edge's fringe
+       as Magic computes them, from the drawn w and l
+     - tests/test_extract.py: test_mim_terms_as_magic (four lone MIMs within 0.01 fF of Magic);
+       signoff run on signoff/stack.toml (pex)
+     - fixed: 150.2 fF taken out; pex passes with 50.2% of Magic's capacitance kept, close to
+       its half rule, so a larger C2 may need a 'tool:' row; stack_vmax at ff_cold_hicap fell
+       by about 37 mV and op1db at ss_hot by 0.09 dB
 
 Lesser findings, handled in the plan: a power step of 20 periods settles only 94% against a 2 ns
 bias time constant (steps now last at least 40 periods and 5 time constants, and the drift

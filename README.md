@@ -37,30 +37,30 @@ schematic. The worst corner is the one nearest its limit.
 
 | row | limit | tt | worst corner | bench | state |
 |---|---|---|---|---|---|
-| main_tt: tone gain at 3.5 GHz, -25 dBm | >= 15 dB | 21.70 dB | tt only | tone | met |
-| main: tone gain at every corner | >= 15 dB | 21.70 dB | 20.19 dB (ss_hot) | tone | met |
-| s21 at 3.5 GHz | >= 15 dB | 21.79 dB | 20.24 dB (ss_hot) | sp | met |
-| op1db | >= 13 dBm | 15.59 dBm | 13.96 dBm (ss_hot) | pcomp | met |
-| pae at P1dB, both supplies | >= 15% | 25.4% | 21.1% (ss_hot) | pcomp | met |
-| vmax, any MOS terminal pair up to 3 dB compression | <= 1.98 V | 1.620 V | 1.786 V (ff_cold_hicap) | pcomp | met |
+| main_tt: tone gain at 3.5 GHz, -25 dBm | >= 15 dB | 21.64 dB | tt only | tone | met |
+| main: tone gain at every corner | >= 15 dB | 21.64 dB | 20.12 dB (ss_hot) | tone | met |
+| s21 at 3.5 GHz | >= 15 dB | 21.73 dB | 20.17 dB (ss_hot) | sp | met |
+| op1db | >= 13 dBm | 15.47 dBm | 13.86 dBm (ss_hot) | pcomp | met |
+| pae at P1dB, both supplies | >= 15% | 24.9% | 20.8% (ss_hot) | pcomp | met |
+| vmax, any MOS terminal pair up to 3 dB compression | <= 1.98 V | 1.620 V | 1.751 V (ff_cold_hicap) | pcomp | met |
 | s11, 3.3-3.8 GHz | <= -8 dB | -17.3 dB | -12.5 dB (ss_hot) | sp | met |
-| Rollett K, 0.1-12 GHz | > 1 | 313 | 190 (ss_cold) | sp | met |
+| Rollett K, 0.1-12 GHz | > 1 | 319 | 195 (ff_cold_hicap) | sp | met |
 | determinant magnitude, 0.1-12 GHz | < 1 | 0.979 | 0.980 (ff_cold, at 0.1 GHz) | sp | met |
 | pq, quiescent power | <= 180 mW | 52.5 mW | tt only | idle | met |
 | pq_mismatch, 16 samples at tt | <= 180 mW | 50.5-54.5 mW | tt only | idle | met |
-| stack_vmax, stack alone to 3 dB compression | <= 1.98 V | 1.634 V | 1.840 V (ff_cold_hicap) | stress | met |
-| vmax_ramp (the project's own row), supply ramps, late and missing reference, dc sweeps | <= 1.98 V | 1.819 V | 1.894 V (ff_cold) | idle | met |
-| ampm at P1dB (stretch) | <= 8 deg | 18.2 deg | 19.8 deg (ss_cold) | pcomp | missed, gates nothing |
+| stack_vmax, stack alone to 3 dB compression | <= 1.98 V | 1.635 V | 1.805 V (ff_cold_hicap) | stress | met |
+| vmax_ramp (the project's own row), supply ramps, late and missing reference, dc sweeps | <= 1.98 V | 1.821 V | 1.894 V (ff_cold) | idle | met |
+| ampm at P1dB (stretch) | <= 8 deg | 18.3 deg | 19.9 deg (ss_cold) | pcomp | missed, gates nothing |
 | model_agreement, model_op1db, aclr | | | | model | not built |
 
-Unjudged figures at tt: Psat 17.3 dBm, Vds amplitudes at P1dB of 0.59, 0.57, 0.47 and 0.40 V
+Unjudged figures at tt: Psat 17.2 dBm, Vds amplitudes at P1dB of 0.59, 0.58, 0.46 and 0.38 V
 for M1-M4, deep n-well at most 5.5 V, pcomp's largest drift between a step's last two windows
 0.014 dB (at most 0.024 dB at the five corners), every bias node within 0.16 mV of its operating
 point 60 ns after the supplies are up (settle_mv, at most 1.14 mV at ss_hot), and the quiet
 window before the tone at -139 dBm (at most -127 dBm). With the reference missing for a
 microsecond the amplifier draws 3.0 mW (p_noref_mw). The stack carries 8.5 mA (14 uA/um) and
 the driver 9.5 mA at tt. The design budgets of 14.5 dBm and 18% are met at every corner but
-ss_hot, where op1db is 13.96 dBm (doc/design_review.rst, R1).
+ss_hot, where op1db is 13.86 dBm (doc/design_review.rst, R1).
 
 Each bench's CPU time at tt, measured with `time` on `signoff sim ... --corner tt`:
 
