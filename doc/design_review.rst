@@ -94,7 +94,7 @@ the checks or costs margin; *low* costs time or clarity.
      - ``make vswr`` runs the stress bench at 8 load phases; the datasheet states the VSWR and
        drive that the IP survives
      - the recorded vswr target
-     - recorded, unmet: ``make vswr`` (doc/records.rst) gives M4's drain to source over 1.98 V at 2:1 from about -1 dBm of available drive at ff_cold_hicap at the inductive phases; the datasheet is not written yet
+     - recorded, unmet: ``make vswr`` (doc/records.rst) gives M4's drain to source over 1.98 V at 2:1 from 0.5 dBm of available drive at ff_cold_hicap at 0 and 45 degrees (2.96 V at 3 dB compression at 45 degrees); the datasheet is not written yet
    * - R10
      - vmax on M4 at fast, cold, 3.465 V with MIM high: larger gate capacitors hold the upper
        sources stiller and give M4 more of the swing, up to 1.97-2.14 V at 3 dB compression

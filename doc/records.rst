@@ -45,23 +45,23 @@ printout; the last column is signoff's verdict on the row over all four crossing
 
 .. crossings results begin
 
-Made by ``make crossings`` at commit a671ed7 with uncommitted changes, 2026-12-23 00:51 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 0.
+Made by ``make crossings`` at commit 4e461ea, 2026-12-23 01:01 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 0.
 
 =============  ====================  =========  ============  ==========  ========  ========  =======
 row            figure                limit      ss_rclow_hot  ff_hot_low  tt_cold   tt_hot    signoff
 =============  ====================  =========  ============  ==========  ========  ========  =======
-main           ``tone.gain_db``      >= 15 dB   16.893        18.804      23.629    20.176    pass
-s21            ``sp.s21_db``         >= 15 dB   16.9099       18.8434     23.8142   20.2011   pass
-op1db          ``pcomp.op1db_dbm``   >= 13 dBm  13.1439       13.9676     16.2924   15.2074   pass
-pae            ``pcomp.pae_pct``     >= 15 %    18.2524       20.5818     28.4738   23.5724   pass
-vmax           ``pcomp.vmax_v``      <= 1.98 V  1.5317        1.5358      1.6465    1.6158    pass
-s11            ``sp.s11_max_db``     <= -8 dB   -19.7375      -19.9625    -17.7407  -16.7657  pass
-rollett_k      ``sp.k_min``          >= 1       446.099       553.955     276.562   351.733   pass
+main           ``tone.gain_db``      >= 15 dB   16.799        18.727      23.571    20.109    pass
+s21            ``sp.s21_db``         >= 15 dB   16.8151       18.7659     23.7564   20.1329   pass
+op1db          ``pcomp.op1db_dbm``   >= 13 dBm  13.0203       13.8394     16.1738   15.0994   pass
+pae            ``pcomp.pae_pct``     >= 15 %    17.833        20.1251     27.9271   23.1329   pass
+vmax           ``pcomp.vmax_v``      <= 1.98 V  1.5303        1.5356      1.6471    1.6154    pass
+s11            ``sp.s11_max_db``     <= -8 dB   -19.7372      -19.9621    -17.7423  -16.7667  pass
+rollett_k      ``sp.k_min``          >= 1       470.83        558.229     281.019   359.918   pass
 rollett_delta  ``sp.delta_max``      <= 1       0.9809        0.9808      0.9785    0.9789    pass
 pq             ``idle.pq_mw``        <= 180 mW  49.215        50.819      50.819    53.692    pass
-ampm           ``pcomp.ampm_deg``    <= 8 deg   16.9373       16.8916     18.2791   18.5359   stretch
-vmax_ramp      ``idle.vmax_ramp_v``  <= 1.98 V  1.7727        1.7269      1.8384    1.8082    pass
-stack_vmax     ``stress.vmax_v``     <= 1.98 V  1.6099        1.7461      1.6599    1.8106    pass
+ampm           ``pcomp.ampm_deg``    <= 8 deg   16.9864       16.9312     18.3854   18.6259   stretch
+vmax_ramp      ``idle.vmax_ramp_v``  <= 1.98 V  1.7733        1.7276      1.8395    1.8082    pass
+stack_vmax     ``stress.vmax_v``     <= 1.98 V  1.61          1.7539      1.6603    1.8174    pass
 =============  ====================  =========  ============  ==========  ========  ========  =======
 
 Not run, since their bench is not built: model_agreement, model_op1db, aclr.
@@ -79,25 +79,25 @@ the output 1 dB compression point.
 
 .. mismatch results begin
 
-Made by ``make mismatch`` at commit 6d36fca, 2026-12-23 00:29 UTC, 32 fixed-seed samples a corner, with the signed extracted netlist of stack and the schematics of every other block.
+Made by ``make mismatch`` at commit 4e461ea, 2026-12-23 01:01 UTC, 32 fixed-seed samples a corner, with the signed extracted netlist of stack and the schematics of every other block.
 
 ======  =============  ==============  ================  ======  ======  =======  =======
 bench   corner         figure          without mismatch  min     max     sigma    samples
 ======  =============  ==============  ================  ======  ======  =======  =======
-pcomp   ff_cold_hicap  ``vmax_v``      1.7866            1.781   1.814   0.0107   32
-pcomp   ff_cold_hicap  ``op1db_dbm``   17.0828           16.09   17.72   0.406    32
-pcomp   ff_cold_hicap  ``vds1_amp_v``  0.5467            0.4778  0.602   0.0327   32
-pcomp   ff_cold_hicap  ``vds2_amp_v``  0.6536            0.5934  0.6945  0.0255   32
-pcomp   ff_cold_hicap  ``vds3_amp_v``  0.6242            0.5674  0.6637  0.0237   32
-pcomp   ff_cold_hicap  ``vds4_amp_v``  0.5416            0.4851  0.5796  0.0245   32
-pcomp   ff_cold        ``vmax_v``      1.6598            1.627   1.671   0.0124   32
-pcomp   ff_cold        ``op1db_dbm``   15.4906           14.13   16.54   0.618    32
-pcomp   ff_cold        ``vds1_amp_v``  0.504             0.4265  0.5827  0.0409   32
-pcomp   ff_cold        ``vds2_amp_v``  0.6236            0.5456  0.6873  0.0363   32
-pcomp   ff_cold        ``vds3_amp_v``  0.5153            0.443   0.5751  0.0335   32
-pcomp   ff_cold        ``vds4_amp_v``  0.3566            0.3036  0.4007  0.0258   32
-stress  ff_cold_hicap  ``vmax_v``      1.8404            1.835   1.85    0.00332  32
-stress  ff_cold        ``vmax_v``      1.6899            1.676   1.879   0.0461   32
+pcomp   ff_cold_hicap  ``vmax_v``      1.7512            1.742   1.779   0.0114   32
+pcomp   ff_cold_hicap  ``op1db_dbm``   17.1071           16.17   17.71   0.386    32
+pcomp   ff_cold_hicap  ``vds1_amp_v``  0.5608            0.4912  0.6145  0.0317   32
+pcomp   ff_cold_hicap  ``vds2_amp_v``  0.6666            0.6093  0.7062  0.0251   32
+pcomp   ff_cold_hicap  ``vds3_amp_v``  0.6225            0.5702  0.659   0.0223   32
+pcomp   ff_cold_hicap  ``vds4_amp_v``  0.5272            0.4749  0.5622  0.0228   32
+pcomp   ff_cold        ``vmax_v``      1.6709            1.626   1.681   0.014    32
+pcomp   ff_cold        ``op1db_dbm``   15.5599           14.25   16.56   0.601    32
+pcomp   ff_cold        ``vds1_amp_v``  0.5248            0.4441  0.6025  0.0412   32
+pcomp   ff_cold        ``vds2_amp_v``  0.6422            0.5666  0.7036  0.0362   32
+pcomp   ff_cold        ``vds3_amp_v``  0.5121            0.4431  0.5681  0.0324   32
+pcomp   ff_cold        ``vds4_amp_v``  0.3435            0.2932  0.3827  0.0239   32
+stress  ff_cold_hicap  ``vmax_v``      1.8049            1.795   1.812   0.00346  32
+stress  ff_cold        ``vmax_v``      1.7007            1.689   1.883   0.0446   32
 ======  =============  ==============  ================  ======  ======  =======  =======
 
 .. mismatch results end
@@ -121,29 +121,29 @@ phases. The last is the first drive step at which any pair reaches 1.98 V, so it
 
 .. vswr results begin
 
-Made by ``make vswr`` at commit 7347d5a with uncommitted changes, 2026-12-23 00:18 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 1. The sweep runs from -10 to 12.5 dBm available drive in 1.5 dB steps.
+Made by ``make vswr`` at commit 4e461ea, 2026-12-23 01:03 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 1. The sweep runs from -10 to 12.5 dBm available drive in 1.5 dB steps.
 
 =============  ===========  ===========  ============================  =====================  =====================
 corner         phase (deg)  load (ohm)   vmax to 3 dB compression (V)  vmax, whole sweep (V)  drive at 1.98 V (dBm)
 =============  ===========  ===========  ============================  =====================  =====================
-ff_cold        matched      50.0 +0.0j   1.719 (xstack.xm3 ds)         2.306 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
-ff_cold        0            100.0 +0.0j  2.402 (xstack.xm4 ds)         2.570 (xstack.xm4 ds)  2.0 (xstack.xm4 ds)
-ff_cold        45           69.5 +36.8j  2.879 (xstack.xm4 ds)         3.009 (xstack.xm4 ds)  0.5 (xstack.xm4 ds)
-ff_cold        90           40.0 +30.0j  2.591 (xstack.xm4 ds)         2.734 (xstack.xm4 ds)  3.5 (xstack.xm4 ds)
-ff_cold        135          28.1 +14.9j  1.981 (xstack.xm1 dg)         2.223 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
-ff_cold        180          25.0 +0.0j   1.991 (xstack.xm1 dg)         2.227 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
-ff_cold        225          28.1 -14.9j  1.843 (xstack.xm1 dg)         2.282 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
-ff_cold        270          40.0 -30.0j  1.644 (xstack.xm1 ds)         2.330 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
-ff_cold        315          69.5 -36.8j  1.931 (xstack.xm4 ds)         2.373 (xstack.xm1 dg)  8.0 (xstack.xm4 ds)
-ff_cold_hicap  matched      50.0 +0.0j   1.952 (xstack.xm4 ds)         2.394 (xstack.xm1 dg)  9.5 (xstack.xm4 ds)
-ff_cold_hicap  0            100.0 +0.0j  2.709 (xstack.xm4 ds)         2.870 (xstack.xm4 ds)  -1.0 (xstack.xm4 ds)
-ff_cold_hicap  45           69.5 +36.8j  3.242 (xstack.xm4 ds)         3.446 (xstack.xm4 ds)  -1.0 (xstack.xm4 ds)
-ff_cold_hicap  90           40.0 +30.0j  3.058 (xstack.xm4 ds)         3.218 (xstack.xm4 ds)  0.5 (xstack.xm4 ds)
-ff_cold_hicap  135          28.1 +14.9j  2.238 (xstack.xm4 ds)         2.358 (xstack.xm4 ds)  6.5 (xstack.xm4 ds)
-ff_cold_hicap  180          25.0 +0.0j   2.067 (xstack.xm1 dg)         2.318 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
-ff_cold_hicap  225          28.1 -14.9j  1.901 (xstack.xm1 dg)         2.369 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
-ff_cold_hicap  270          40.0 -30.0j  1.705 (xstack.xm4 ds)         2.413 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
-ff_cold_hicap  315          69.5 -36.8j  2.151 (xstack.xm4 ds)         2.454 (xstack.xm1 dg)  2.0 (xstack.xm4 ds)
+ff_cold        matched      50.0 +0.0j   1.701 (xstack.xm1 dg)         2.331 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
+ff_cold        0            100.0 +0.0j  2.189 (xstack.xm4 ds)         2.421 (xstack.xm1 dg)  3.5 (xstack.xm4 ds)
+ff_cold        45           69.5 +36.8j  2.501 (xstack.xm4 ds)         2.688 (xstack.xm4 ds)  2.0 (xstack.xm4 ds)
+ff_cold        90           40.0 +30.0j  2.343 (xstack.xm3 ds)         2.495 (xstack.xm3 ds)  5.0 (xstack.xm4 ds)
+ff_cold        135          28.1 +14.9j  1.793 (xstack.xm1 dg)         2.252 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
+ff_cold        180          25.0 +0.0j   2.012 (xstack.xm1 dg)         2.249 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
+ff_cold        225          28.1 -14.9j  1.863 (xstack.xm1 dg)         2.304 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
+ff_cold        270          40.0 -30.0j  1.667 (xstack.xm1 ds)         2.352 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
+ff_cold        315          69.5 -36.8j  1.781 (xstack.xm4 ds)         2.398 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
+ff_cold_hicap  matched      50.0 +0.0j   1.805 (xstack.xm4 ds)         2.415 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
+ff_cold_hicap  0            100.0 +0.0j  2.522 (xstack.xm4 ds)         2.675 (xstack.xm4 ds)  0.5 (xstack.xm4 ds)
+ff_cold_hicap  45           69.5 +36.8j  2.959 (xstack.xm4 ds)         3.151 (xstack.xm4 ds)  0.5 (xstack.xm4 ds)
+ff_cold_hicap  90           40.0 +30.0j  2.773 (xstack.xm4 ds)         2.906 (xstack.xm4 ds)  2.0 (xstack.xm4 ds)
+ff_cold_hicap  135          28.1 +14.9j  2.048 (xstack.xm4 ds)         2.341 (xstack.xm1 dg)  9.5 (xstack.xm4 ds)
+ff_cold_hicap  180          25.0 +0.0j   2.084 (xstack.xm1 dg)         2.336 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
+ff_cold_hicap  225          28.1 -14.9j  1.727 (xstack.xm1 dg)         2.386 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
+ff_cold_hicap  270          40.0 -30.0j  1.636 (xstack.xm4 ds)         2.432 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
+ff_cold_hicap  315          69.5 -36.8j  2.020 (xstack.xm4 ds)         2.476 (xstack.xm1 dg)  5.0 (xstack.xm4 ds)
 =============  ===========  ===========  ============================  =====================  =====================
 
 .. vswr results end

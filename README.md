@@ -78,9 +78,9 @@ about 40 s of wall time on 8 cores.
 Outside CI, `make crossings`, `make mismatch` and `make vswr` run the benches at the corners
 that the specification's ranges allow but the locked corners leave out, over 32 mismatch samples
 at the two fast corners, and with the stack into a 2:1 VSWR load; doc/records.rst holds their
-results with the run that made them. Every row is met at the four crossings. Into a 2:1 VSWR the
-top stack device passes 1.98 V at moderate drive at the inductive phases, so the antenna port
-must not see a 2:1 mismatch at full drive.
+results with the run that made them. Every row is met at the four crossings, op1db only just: 13.02 dBm at ss with R and C low at 85 C on the low supplies. Into a 2:1 VSWR the
+top stack device passes 1.98 V from 0.5 dBm of available drive at the inductive phases at
+ff_cold_hicap, so the antenna port must not see a 2:1 mismatch at full drive.
 
 What is not yet met or built is listed, with its reason, in signoff/pending; doc/failures.rst
 records each design failure and doc/design_review.rst the review findings and their state.
