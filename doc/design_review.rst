@@ -118,7 +118,7 @@ the checks or costs margin; *low* costs time or clarity.
      - tone has a quiet window before the tone; gain_db is printed only if the residual at the
        load and at the stack gate is below -50 dBm and not growing
      - tone at every corner (quiet_dbm); tests/test_measure.py: test_quiet_decaying_and_growing
-     - in place at every corner: quiet_dbm -127 to -139 dBm with the junctions mended (R14). The planted oscillation that would show it withholding the gain is not built: see R14
+     - in place at every corner: quiet_dbm -127 to -139 dBm with the junctions mended (R14). The planted fault tests/faults/reference_cap_at_drain.patch (the reference loop's 1.8 pF capacitor wired to the reference drain) oscillates at 0.41-0.84 GHz at every corner, 3-5 mV p-p at the load, while the 3.5 GHz gain stays above 15 dB; the quiet window withholds gain_db and the fault fails main in signoff run. K and delta at the ports do not see it
    * - R13
      - main_tt: 3.4 dB in transient at tt, because the bias had not settled 70 ns after a 100 ns
        ramp (time constants of 25-100 ns)
@@ -137,10 +137,11 @@ the checks or costs margin; *low* costs time or clarity.
        its own, because ngspice's diode steps the sidewall charge near 0.27 V forward. A planted
        slip that makes the amplifier oscillate shows that the quiet window withholds the gain
      - tone at every corner (quiet_dbm); idle at every corner; the oscillation fault
+       (signoff run, faults)
      - fixed for the junctions: quiet_dbm -127 to -139 dBm and main met at all five corners,
-       every idle run converges, tone costs 3 s at tt. The oscillation fault is not built: 266
-       single-part slips in every block were tried and none oscillates (doc/failures.rst);
-       listed in signoff/pending
+       every idle run converges, tone costs 5 s at tt. Of about 410 single slips of value and
+       of wiring tried in every block, the only ones that oscillate with the input in place are
+       in the stack reference loop; the planted one is caught by main (R12)
    * - R15
      - op1db 10.4 dBm and PAE 12.1% at ff_cold: M1 copied the reference 17% high through DIBL
        and idled on the gm3 null

@@ -82,6 +82,12 @@ results with the run that made them. Every row is met at the four crossings, op1
 top stack device passes 1.98 V from 0.5 dBm of available drive at the inductive phases at
 ff_cold_hicap, so the antenna port must not see a 2:1 mismatch at full drive.
 
+Planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy: the bias's
+stack reference at a tenth of its width (caught by pq), the reference loop's capacitor wired to
+the reference device's drain, which makes the amplifier oscillate near 0.5 GHz before the tone
+(caught by main, through the quiet window), and M4's body strap left out of the layout (caught
+by lvs). The drain choke at a quarter of its inductance comes with the model.
+
 What is not yet met or built is listed, with its reason, in signoff/pending; doc/failures.rst
 records each design failure and doc/design_review.rst the review findings and their state.
 
