@@ -72,8 +72,8 @@ Each bench's CPU time at tt, measured with `time` on `signoff sim ... --corner t
 | idle | three transients at 50 ps (1.2 us in all) and four dc sweeps | 7 s |
 | stress | 192 ns at 5 ps, 16 steps | 8 s |
 
-signoff runs the corners and samples in parallel. The whole of `.ci/run` on a clean clone takes
-about 40 s of wall time on 8 cores.
+signoff runs the corners and samples in parallel. The whole of `.ci/run` on a clean clone with an empty HOME
+took 58 s of wall time on 8 cores.
 
 Outside CI, `make crossings`, `make mismatch` and `make vswr` run the benches at the corners
 that the specification's ranges allow but the locked corners leave out, over 32 mismatch samples
