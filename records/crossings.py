@@ -17,22 +17,6 @@ SOURCES = ("signoff/homstack.toml", "signoff/stack.toml")
 CONFIG = "build/crossings/crossings.toml"
 
 
-def value(item):
-    if isinstance(item, str):
-        return '"' + item.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(item, bool):
-        return "true" if item else "false"
-    if isinstance(item, list):
-        return "[" + ", ".join(value(entry) for entry in item) + "]"
-    if isinstance(item, dict):
-        return "{" + ", ".join(f"{key} = {value(entry)}" for key, entry in item.items()) + "}"
-    return repr(item)
-
-
-def section(title, entries):
-    return [title] + [f"{key} = {value(entry)}" for key, entry in entries.items()] + [""]
-
-
 def configuration():
     """The crossings configuration: the locked benches and rows, the crossings as corners."""
     loaded = []
@@ -57,19 +41,19 @@ def configuration():
 
     lines = ["# crossings: the locked benches and rows at the crossings (written by records/crossings.py)",
              'name = "crossings"', f'kind = "{amplifier_limits["kind"]}"', f'kit = "{amplifier_limits["kit"]}"', ""]
-    lines += section("[models]", amplifier_limits["models"])
-    lines += section("[library]", amplifier["library"])
+    lines += record.section("[models]", amplifier_limits["models"])
+    lines += record.section("[library]", amplifier["library"])
     for cell in amplifier.get("cell", []):
-        lines += section("[[cell]]", cell)
-    lines += section("[spice]", amplifier["spice"])
+        lines += record.section("[[cell]]", cell)
+    lines += record.section("[spice]", amplifier["spice"])
     for corner in CROSSINGS:
         entries = {key: entry for key, entry in corner.items() if key != "vdrv"}
         entries["params"] = {"vdrv": corner["vdrv"]}
-        lines += section("[[corner]]", entries)
+        lines += record.section("[[corner]]", entries)
     for bench in benches:
-        lines += section("[[bench]]", bench)
+        lines += record.section("[[bench]]", bench)
     for row in rows:
-        lines += section("[[spec]]", row)
+        lines += record.section("[[spec]]", row)
     path = os.path.join(record.ROOT, CONFIG)
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as handle:

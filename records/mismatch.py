@@ -14,7 +14,7 @@ RUNS = (("signoff/homstack.toml", "homstack", "pcomp",
         ("signoff/stack.toml", "stack", "stress", ("vmax_v",)))
 
 
-def collect(config, name, bench, corner, wanted):
+def collect(name, bench, corner, wanted):
     """Each sample's printed figures, and the samples that printed none."""
     folder = os.path.join(record.ROOT, "build/signoff", f"{name}.sim.{bench}", "spec", bench)
     found, failed = {figure: [] for figure in wanted}, []
@@ -38,7 +38,7 @@ def main():
     for config, name, bench, wanted in RUNS:
         for corner in CORNERS:
             code, output = record.signoff("sim", config, bench, "--corner", corner, "--samples", str(SAMPLES))
-            found, failed, centre = collect(config, name, bench, corner, wanted)
+            found, failed, centre = collect(name, bench, corner, wanted)
             if failed:
                 notes.append(f"- {bench} at {corner}: samples {', '.join(map(str, failed))} printed no figure "
                              f"(signoff exited with {code})")

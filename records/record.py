@@ -28,6 +28,24 @@ def stamp(target):
     return f"``make {target}`` at commit {commit}{state}, {date}"
 
 
+def value(item):
+    """A TOML value."""
+    if isinstance(item, str):
+        return '"' + item.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(item, bool):
+        return "true" if item else "false"
+    if isinstance(item, list):
+        return "[" + ", ".join(value(entry) for entry in item) + "]"
+    if isinstance(item, dict):
+        return "{" + ", ".join(f"{key} = {value(entry)}" for key, entry in item.items()) + "}"
+    return repr(item)
+
+
+def section(title, entries):
+    """A TOML table's lines, a blank line after."""
+    return [title] + [f"{key} = {value(entry)}" for key, entry in entries.items()] + [""]
+
+
 def source(*configs):
     """What the runs simulate: the extracted cells of the configurations, and schematics for the rest."""
     extracted = set()

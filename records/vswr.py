@@ -64,14 +64,14 @@ def configuration():
     lines = ["# vswr: the stress deck into a 2:1 load at 8 phases (written by records/vswr.py)",
              'name = "vswr"', 'kind = "models"', f'kit = "{limits["kit"]}"', "",
              "[models]", 'no_liberty = "the stack alone into a mismatched load has no logic function or timing arcs"', ""]
-    lines += ["[vars]"] + [f"{key} = {value(entry)}" for key, entry in stack.get("vars", {}).items()] + [""]
-    lines += ["[library]"] + [f"{key} = {value(entry)}" for key, entry in stack["library"].items()] + [""]
+    lines += record.section("[vars]", stack.get("vars", {}))
+    lines += record.section("[library]", stack["library"])
     for cell in stack.get("cell", []):
-        lines += ["[[cell]]"] + [f"{key} = {value(entry)}" for key, entry in cell.items()] + [""]
-    lines += ["[spice]"] + [f"{key} = {value(entry)}" for key, entry in stack["spice"].items()] + [""]
+        lines += record.section("[[cell]]", cell)
+    lines += record.section("[spice]", stack["spice"])
     for corner in limits["corner"]:
         if corner["name"] in CORNERS:
-            lines += ["[[corner]]"] + [f"{key} = {value(entry)}" for key, entry in corner.items()] + [""]
+            lines += record.section("[[corner]]", corner)
     for phase in (None,) + PHASES:
         name = bench_name(phase)
         with open(os.path.join(record.ROOT, FOLDER, f"{name}.sp"), "w") as handle:
@@ -85,16 +85,6 @@ def configuration():
         raise ValueError(f"{stack['include']}: no corner {', '.join(missing)}")
     with open(os.path.join(record.ROOT, FOLDER, "vswr.toml"), "w") as handle:
         handle.write("\n".join(lines))
-
-
-def value(entry):
-    if isinstance(entry, str):
-        return '"' + entry.replace('"', '\\"') + '"'
-    if isinstance(entry, list):
-        return "[" + ", ".join(value(item) for item in entry) + "]"
-    if isinstance(entry, dict):
-        return "{" + ", ".join(f"{key} = {value(item)}" for key, item in entry.items()) + "}"
-    return repr(entry)
 
 
 def printed(folder, bench, corner):
