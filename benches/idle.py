@@ -88,8 +88,7 @@ def worst_pair(traces, devices, scale):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     deck = os.path.join(folder, "run.sp")
-    netlist.require_nets(deck, list(BIAS) + list(SUPPLIES))
-    devices = netlist.mos_devices(deck)
+    devices = netlist.mos_devices(deck, list(BIAS) + list(SUPPLIES))
     netlist.stack_devices(devices, CHAIN)
     names = netlist.terminal_nodes(devices)
     columns = list(dict.fromkeys(list(SUPPLIES) + names + list(BIAS)))

@@ -47,8 +47,7 @@ def main():
     deck = os.path.join(folder, "run.sp")
 
     # every probed net in the deck, and a stack device between each pair of the chain
-    netlist.require_nets(deck, NODES + CHAIN + ["pav", "pout"])
-    devices = netlist.mos_devices(deck)
+    devices = netlist.mos_devices(deck, NODES + CHAIN + ["pav", "pout"])
     netlist.stack_devices(devices, CHAIN)
 
     columns = [f"v({node})" for node in NODES]

@@ -127,27 +127,32 @@ def _read(path):
     subckts, top = _parse(path)
 
     def at_top(node):
-        return "0" if node in ("0", "gnd") else node
+        return "0" if node in GROUND else node
 
     found = {"devices": [], "nets": set()}
     _flatten(top, subckts, "", at_top, found, 0)
     return found
 
 
-def mos_devices(path):
-    """Every MOS of a deck as (instance, drain, gate, source, bulk), nets as ngspice names them."""
-    devices = _read(path)["devices"]
-    if not devices:
+def _missing(found, path, nets):
+    missing = [net for net in nets if net.lower() not in found["nets"] and net.lower() not in GROUND]
+    if missing:
+        raise ValueError(f"{path}: no net {', '.join(missing)}")
+
+
+def mos_devices(path, probes=()):
+    """Every MOS of a deck as (instance, drain, gate, source, bulk), nets as ngspice names them;
+    fails, naming them, if any of the probed nets is not in the deck."""
+    found = _read(path)
+    _missing(found, path, probes)
+    if not found["devices"]:
         raise ValueError(f"{path}: no MOS device")
-    return devices
+    return found["devices"]
 
 
 def require_nets(path, nets):
     """Fail, naming them, if any of the nets that a post probes is not in the deck."""
-    present = _read(path)["nets"]
-    missing = [net for net in nets if net.lower() not in present and net.lower() not in GROUND]
-    if missing:
-        raise ValueError(f"{path}: no net {', '.join(missing)}")
+    _missing(_read(path), path, nets)
 
 
 def stack_devices(devices, chain):
@@ -166,7 +171,7 @@ def stack_devices(devices, chain):
 
 def terminal_nodes(devices):
     """The nets that the devices' terminals reach, ground left out, sorted."""
-    return sorted({node for device in devices for node in device[1:] if node not in ("0", "gnd")})
+    return sorted({node for device in devices for node in device[1:] if node not in GROUND})
 
 
 def deck_params(path, names):

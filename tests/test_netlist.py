@@ -94,3 +94,10 @@ def test_deck_params_missing_or_expression_raises(tmp_path):
         netlist.deck_params(deck, ["tedge", "freq"])
     with pytest.raises(FileNotFoundError):
         netlist.deck_params(tmp_path / "none.sp", ["freq"])
+
+
+def test_mos_devices_checks_probes():
+    deck = CASES / "renumbered.sp"
+    assert len(netlist.mos_devices(deck, ["n1", "out", "0"])) == 8
+    with pytest.raises(ValueError, match="xdut.n1"):
+        netlist.mos_devices(deck, ["n1", "xdut.n1"])
