@@ -26,26 +26,13 @@ def coverage(path):
     return network
 
 
-def worst_frequencies(network):
-    # where K and |delta| take their worst values, for the log
-    s = network.s
-    delta = np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
-    with np.errstate(divide="ignore"):
-        k = (1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 + delta ** 2) / (
-            2 * np.abs(s[:, 0, 1] * s[:, 1, 0]))
-    f = network.f
-    inside = (f >= SPAN[0]) & (f <= SPAN[1])
-    return f[inside][np.argmin(k[inside])], f[inside][np.argmax(delta[inside])]
-
-
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, "sp.s2p")
 
     # figures from the Touchstone file
     figures = measure.sparam_figures(path, f0=F0)
-    network = coverage(path)
-    f_k, f_delta = worst_frequencies(network)
+    coverage(path)
 
     # S21 from the ac analysis of the same netlist
     ac = measure.read_wrdata(os.path.join(folder, "sp_ac.data"), ["frequency", "s21re", "s21im"])
@@ -55,7 +42,7 @@ def main():
     if abs(s21_ac_db - figures["s21_db"]) > AC_AGREEMENT_DB:
         raise ValueError(f"S21 {figures['s21_db']:.3f} dB from .sp against {s21_ac_db:.3f} dB from .ac")
 
-    print(f"k_min at {f_k / 1e9:.3f} GHz, delta_max at {f_delta / 1e9:.3f} GHz")
+    print(f"k_min at {figures['f_k'] / 1e9:.3f} GHz, delta_max at {figures['f_delta'] / 1e9:.3f} GHz")
     print(f"s21_ac_db = {s21_ac_db:.4f}")
     for name in ("s21_db", "s11_max_db", "k_min", "delta_max"):
         print(f"{name} = {figures[name]:.4f}")

@@ -238,16 +238,25 @@ def sparam_figures(touchstone_path, f0=3.5e9, band=(3.3e9, 3.8e9), span=(0.1e9, 
     with np.errstate(divide="ignore"):
         s21_db = 20.0 * np.log10(np.abs(s21))
         s11_db = 20.0 * np.log10(np.abs(s11))
-    # Rollett stability factor and determinant
-    delta = np.abs(s11 * s22 - s12 * s21)
-    with np.errstate(divide="ignore"):
-        k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta ** 2) / (2 * np.abs(s12 * s21))
+    k, delta = stability(network.s)
     return {
         "s21_db": float(np.interp(f0, f, s21_db)),
         "s11_max_db": float(np.max(s11_db[in_band])),
         "k_min": float(np.min(k[in_span])),
         "delta_max": float(np.max(delta[in_span])),
+        "f_k": float(f[in_span][np.argmin(k[in_span])]),
+        "f_delta": float(f[in_span][np.argmax(delta[in_span])]),
     }
+
+
+def stability(s):
+    """Rollett's K and |delta| at each frequency of a two-port's S array (points, 2, 2)."""
+    s11, s12 = s[:, 0, 0], s[:, 0, 1]
+    s21, s22 = s[:, 1, 0], s[:, 1, 1]
+    delta = np.abs(s11 * s22 - s12 * s21)
+    with np.errstate(divide="ignore"):
+        k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta ** 2) / (2 * np.abs(s12 * s21))
+    return k, delta
 
 
 def time_average(t, y, start, stop):

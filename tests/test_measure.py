@@ -308,3 +308,16 @@ def test_time_average_uneven_points():
         measure.time_average(t, t, 1.0, 3.0)
     with pytest.raises(ValueError):
         measure.time_average(t, t[:-1], 0.0, 1.0)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_sparam_worst_frequencies_either_end(tmp_path, first):
+    # K least and |delta| largest at opposite ends of the span, then swapped
+    plain, worst_k, worst_delta = (0.0, 0.5, 0.5, 0.0), (0.0, 0.5, 0.9, 0.0), (0.8, 0.5, 0.01, 0.8)
+    parts = [worst_k, plain, plain, worst_delta] if first else [worst_delta, plain, plain, worst_k]
+    rows = [(f, *part) for f, part in zip((1e9, 2e9, 3.5e9, 5e9), parts)]
+    figures = measure.sparam_figures(write_s2p(tmp_path / "pad.s2p", rows))
+    assert figures["f_k"] == pytest.approx(1e9 if first else 5e9)
+    assert figures["f_delta"] == pytest.approx(5e9 if first else 1e9)
+    assert figures["k_min"] == pytest.approx((1 + 0.45 ** 2) / (2 * 0.45))
+    assert figures["delta_max"] == pytest.approx(0.64 - 0.005)
