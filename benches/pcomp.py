@@ -122,6 +122,13 @@ def main():
         lines.append("op1db_dbm, pae_pct, ampm_deg and vds not given: "
                      "the sweep never reached 1 dB compression")
 
+    # the step table for the datasheet's curves and the model bench's comparison
+    with open(os.path.join(folder, "pcomp_steps.csv"), "w") as out:
+        out.write("pin_dbm,pout_dbm,gain_db,phase_deg,pdc_w,pae_pct,drift_db\n")
+        for row, step_gain, step_pae in zip(table, gain, pae):
+            out.write(f"{row['pin']:.3f},{row['pout']:.5f},{step_gain:.5f},{row['phase']:.4f},"
+                      f"{row['pdc']:.6e},{step_pae:.4f},{row['drift']:.5f}\n")
+
     # print only once everything is measured
     for line in lines:
         print(line)
