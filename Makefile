@@ -9,7 +9,7 @@ GDS = build/gds/stack.gds
 MAGIC = build/extracted/stack.spice
 NETLIST = build/netlist/stack.spice
 
-.PHONY: all install tt test unit signoff gds netlist picture gmid clean crossings mismatch vswr
+.PHONY: all install tt test unit signoff gds netlist picture gmid clean crossings mismatch vswr datasheet
 
 all: tt
 
@@ -59,6 +59,17 @@ gmid:
 # records outside CI, each written into doc/records.rst
 crossings mismatch vswr: install $(JUNCTIONS) $(NETLIST)
 	SIGNOFF=$(SIGNOFF) $(PYTHON) records/$@.py
+
+# the datasheet's tables and plots in doc/datasheet/, from whole runs of both configurations;
+# each run's printout is kept for its verdict line
+datasheet: install $(JUNCTIONS) $(NETLIST)
+	mkdir -p build/datasheet
+	@for config in homstack stack; do \
+	  $(SIGNOFF) run signoff/$$config.toml > build/datasheet/$$config.log 2>&1; status=$$?; \
+	  cat build/datasheet/$$config.log; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
+	env PYTHONPATH=. $(PYTHON) records/datasheet.py
 
 clean:
 	rm -rf build

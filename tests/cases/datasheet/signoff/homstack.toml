@@ -1,0 +1,8 @@
+include = "signoff/homstack.limits.toml"
+
+[[spec]]
+name = "vmax_ramp"
+figure = "idle.vmax_ramp_v"
+max = 1.98
+unit = "V"
+about = "largest voltage over the supply ramps"
