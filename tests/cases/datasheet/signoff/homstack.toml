@@ -1,4 +1,4 @@
-include = "signoff/homstack.limits.toml"
+include = "signoff/homstack.rows.toml"
 
 [[spec]]
 name = "vmax_ramp"
