@@ -485,10 +485,14 @@ def save(fig, path, title, run, state):
     say(f"datasheet: {relative(path)}")
 
 
+def below(axes, handles, labels):
+    # a legend under the axes, clear of every curve
+    axes.figure.legend(handles, labels, loc="lower center", bbox_to_anchor=(0.5, 0.04), ncol=len(labels),
+                       frameon=False)
+
+
 def corner_legend(axes):
-    # below the axes, clear of every curve
-    axes.figure.legend([Line2D([], [], color=COLOURS[corner]) for corner in CORNERS], CORNERS,
-                       loc="lower center", bbox_to_anchor=(0.5, 0.04), ncol=len(CORNERS), frameon=False)
+    below(axes, [Line2D([], [], color=COLOURS[corner]) for corner in CORNERS], CORNERS)
 
 
 def plot_gain_pae(data, path, run, state):
@@ -558,7 +562,7 @@ def plot_model(data, corner, path, run, state):
     axes.set_title(f"Model against transistors at {corner}{worst}")
     axes.grid(True, alpha=0.3)
     handles = axes.get_legend_handles_labels()[0] + right.get_legend_handles_labels()[0]
-    axes.legend(handles, [handle.get_label() for handle in handles], loc="lower left", frameon=False)
+    below(axes, handles, [handle.get_label() for handle in handles])
     save(fig, path, f"model AM-AM and AM-PM against the transistors at {corner}", run, state)
 
 
@@ -576,7 +580,7 @@ def plot_aclr(data, path, run, state):
     axes.set_ylabel("PSD (dBm/Hz)")
     axes.set_title(f"Model output spectrum at tt, 100 MHz OFDM, ACLR {data['aclr']}")
     axes.grid(True, alpha=0.3)
-    axes.legend(loc="upper right", frameon=False)
+    below(axes, *axes.get_legend_handles_labels())
     save(fig, path, "ACLR spectrum of the model at tt", run, state)
 
 
