@@ -1,0 +1,354 @@
+"""model figures"""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from homstack import measure, model, post
+
+FREQ = 3.5e9
+STEP_PERIODS = 40
+WINDOW = 12
+OP_TOLERANCE = 1e-3
+PIN_LOW = -25.0
+GRID_DB = 0.25
+STACK_TOP_DB = 1.0
+BACKOFF_DB = 6.0
+SEED = 1
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS = ("coil", "inres", "driver", "interstage", "stack", "wells", "outnet", "bias")
+LOG_ERROR = re.compile(r"error|abort|timestep too small|singular matrix|no convergence|not converge", re.I)
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)$")
+
+DRIVER_NODES = ["g", "d", "vcas", "in", "n1", "vbs", "vbd", "vg2", "vg3", "vg4"]
+STACK_NODES = ["in", "n1", "n2", "n3", "out", "vbs", "vg2", "vg3", "vg4"]
+
+
+def write_deck(source, target, header, netlist, replace=None):
+    """Copy a bench deck with the run's header and cells in place of its own includes; the
+    cells' files go, any other include is kept by its absolute path."""
+    with open(os.path.join(ROOT, source)) as handle:
+        lines = handle.read().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise ValueError(f"{source}: no title line")
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() in (".include", ".inc"):
+            path = os.path.normpath(os.path.join(ROOT, os.path.dirname(source), words[1].strip("\"'")))
+            if os.path.splitext(os.path.basename(path))[0] not in CELLS:
+                body.append(f".include {path}")
+            continue
+        body.append(line)
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+    if replace:
+        text = replace(text)
+    os.makedirs(os.path.dirname(target), exist_ok=True)
+    with open(target, "w") as handle:
+        handle.write(text)
+    return target
+
+
+def check_log(path):
+    """Fail on any line of an ngspice or post log that reports an error."""
+    if not os.path.isfile(path):
+        raise FileNotFoundError(path)
+    with open(path, errors="replace") as handle:
+        for number, line in enumerate(handle, start=1):
+            if LOG_ERROR.search(line):
+                raise ValueError(f"{path}:{number}: {line.strip()}")
+
+
+def run(command, folder, log, env=None):
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                env=env or os.environ.copy())
+    if result.returncode != 0:
+        raise ValueError(f"{' '.join(command)} exited {result.returncode}, see {log}")
+    check_log(log)
+
+
+def simulate(deck):
+    folder = os.path.dirname(deck)
+    log = os.path.splitext(deck)[0] + ".log"
+    run(["ngspice", "-b", os.path.basename(deck)], folder, log)
+
+
+def step_levels(text, levels, name="vlvl", count="nstep"):
+    """A deck's stepped source rewritten to levels: the first lasts three steps, each change
+    comes tedge after a step's end, so at a zero crossing of the tone."""
+    levels = [float(level) for level in levels]
+    if len(levels) < 2 or np.any(np.diff(levels) <= 0):
+        raise ValueError("step levels must rise")
+    points = [f"0 {levels[0]:.3f} {{3*tstep}} {levels[0]:.3f}"]
+    for index, level in enumerate(levels[1:], start=3):
+        points.append(f"{{{index}*tstep+tedge}} {level:.3f} {{{index + 1}*tstep}} {level:.3f}")
+    rows = ["+ " + " ".join(points[i:i + 3]) for i in range(0, len(points), 3)]
+    element = "\n".join([f"{name} lvl 0 dc {levels[0]:.3f} pwl("] + rows) + ")"
+    pattern = re.compile(rf"^{name} .*?\)$", re.M | re.S)
+    if len(pattern.findall(text)) != 1:
+        raise ValueError(f"no single element {name} in the deck")
+    text = pattern.sub(lambda _: element, text)
+    total = len(levels) + 2
+    pattern = re.compile(rf"\b{count}=\d+\b")
+    if len(pattern.findall(text)) != 1:
+        raise ValueError(f"no single .param {count} in the deck")
+    return pattern.sub(f"{count}={total}", text)
+
+
+def block_steps(path, level, reference, output, nodes):
+    """Per step of a block's transient: its level, the input and output phasors and the mean of
+    each node over the last window."""
+    names = ["time", level, reference, output] + [f"v({node})" for node in nodes]
+    data = measure.distinct_times(measure.read_wrdata(path, list(dict.fromkeys(names))))
+    t = data["time"]
+    rows = []
+    for value, _, t_end in measure.steps(t, data[level], FREQ, STEP_PERIODS):
+        rows.append({
+            "level": value,
+            "input": measure.phasor(t, data[reference], FREQ, t_end, WINDOW),
+            "output": measure.phasor(t, data[output], FREQ, t_end, WINDOW),
+            "drift": measure.drift_db(measure.phasor(t, data[output], FREQ, t_end - WINDOW / FREQ, WINDOW),
+                                      measure.phasor(t, data[output], FREQ, t_end, WINDOW)),
+            "mean": {node: measure.window_mean(t, data[f"v({node})"], t_end, WINDOW, FREQ)
+                     for node in nodes},
+        })
+    return data, rows
+
+
+def check_start(op_path, data, nodes):
+    """The transient must start from the converged operating point."""
+    operating = measure.read_wrdata(op_path, [f"v({node})" for node in nodes])
+    start = max(abs(float(operating[f"v({node})"][0]) - data[f"v({node})"][0]) for node in nodes)
+    if start > OP_TOLERANCE:
+        raise ValueError(f"{op_path}: the transient starts {start * 1e3:.1f} mV off the operating point")
+    return {node: float(operating[f"v({node})"][0]) for node in nodes}
+
+
+def relative(rows):
+    """Input amplitudes and output phasors relative to the input's phase."""
+    amplitude = np.array([abs(row["input"]) for row in rows])
+    out = np.array([row["output"] * np.conj(row["input"]) / abs(row["input"]) for row in rows])
+    return amplitude, out
+
+
+def noise_density(path, r=model.R0):
+    """Output noise density across the load, in dBm/Hz, from the noise analysis."""
+    data = measure.read_wrdata(path, ["onoise_spectrum"])
+    density = float(data["onoise_spectrum"][0])
+    if not density > 0:
+        raise ValueError(f"{path}: no output noise")
+    return float(10 * np.log10(density ** 2 / r / 1e-3))
+
+
+def poly_noise(path):
+    """Each res_high_po body's share of the output noise; fails if any is missing or zero."""
+    if not os.path.isfile(path):
+        raise FileNotFoundError(path)
+    with open(path) as handle:
+        header = handle.readline().split()
+    names = [name for name in header if re.fullmatch(r"onoise_r\..*\.rbody", name, re.I)]
+    if not names:
+        raise ValueError(f"{path}: no poly resistor among the noise sources")
+    shares = measure.read_wrdata(path, names)
+    silent = [name for name in names if not float(shares[name][0]) > 0]
+    if silent:
+        raise ValueError(f"{path}: poly resistors make no noise: {', '.join(silent)}")
+    return {name: float(shares[name][0]) for name in names}
+
+
+def printed_figure(path, name):
+    """A figure that a post printed into its log."""
+    if not os.path.isfile(path):
+        raise FileNotFoundError(path)
+    values = []
+    with open(path) as handle:
+        for line in handle:
+            match = FIGURE.match(line.strip())
+            if match and match.group(1) == name:
+                values.append(float(match.group(2)))
+    if len(values) != 1 or not np.isfinite(values[0]):
+        raise ValueError(f"{path}: no single finite {name}")
+    return values[0]
+
+
+def read_steps(path):
+    """pcomp's step table: pin, pout and phase."""
+    if not os.path.isfile(path):
+        raise FileNotFoundError(path)
+    with open(path) as handle:
+        header = handle.readline().strip().split(",")
+        rows = [line.strip().split(",") for line in handle if line.strip()]
+    try:
+        columns = [header.index(name) for name in ("pin_dbm", "pout_dbm", "phase_deg")]
+        table = np.array([[float(row[index]) for index in columns] for row in rows])
+    except (ValueError, IndexError):
+        raise ValueError(f"{path}: garbled step table") from None
+    if table.ndim != 2 or len(table) < 2 or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: garbled step table")
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def covered(peak, top, what):
+    """A record's peak must lie within the block's measured sweep."""
+    if not (np.isfinite(peak) and peak <= top):
+        raise ValueError(f"the record's {what} peak {peak:.4g} V lies past the sweep's top {top:.4g} V: "
+                         "the block's sweep must reach the record's highest peak")
+
+
+def stage_text(name, stage):
+    return (f"{name} stage: g {stage.g:.5g} V/V, a {stage.a:.5g} /V2, b {stage.b:.5g} /V2, "
+            f"vsat {stage.vsat:.5g} V, p {stage.p:.4g}, phase {np.degrees(stage.phase):.3f} deg, "
+            f"alpha {stage.alpha:.5g} rad/V2, beta {stage.beta:.5g} /V2")
+
+
+def write_csv(path, header, rows):
+    with open(path, "w") as handle:
+        handle.write(",".join(header) + "\n")
+        for row in rows:
+            handle.write(",".join(f"{value:.6g}" if not isinstance(value, str) else value
+                                  for value in row) + "\n")
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    lines = []
+    figures = []
+
+    # driver block: source power against the stack gate
+    deck = write_deck("benches/model_driver.sp", os.path.join(folder, "model_driver.sp"), header, netlist)
+    simulate(deck)
+    data, driver_rows = block_steps(os.path.join(folder, "model_driver.data"), "v(pav)", "v(src)",
+                                    "v(in)", DRIVER_NODES)
+    driver_op = check_start(os.path.join(folder, "model_driver_op.data"), data, DRIVER_NODES)
+    pav = np.array([row["level"] for row in driver_rows])
+    if pav[0] != PIN_LOW:
+        raise ValueError(f"the driver block starts at {pav[0]} dBm, not {PIN_LOW}")
+    driver_in = model.dbm_to_amplitude(pav)
+    _, driver_out = relative(driver_rows)
+    driver = model.fit_stage(driver_in, driver_out)
+    gate = np.abs(driver_out)
+
+    # stack block: the gate stepped over what the driver reached, and past it
+    levels = list(20 * np.log10(gate)) + [20 * np.log10(gate[-1]) + STACK_TOP_DB]
+    deck = write_deck("benches/model_stack.sp", os.path.join(folder, "model_stack.sp"), header, netlist,
+                      replace=lambda text: step_levels(text, levels))
+    simulate(deck)
+    data, stack_rows = block_steps(os.path.join(folder, "model_stack.data"), "v(lvl)", "v(in)",
+                                   "v(pout)", STACK_NODES)
+    stack_op = check_start(os.path.join(folder, "model_stack_op.data"), data, STACK_NODES)
+    stack_in, stack_out = relative(stack_rows)
+    stack = model.fit_stage(stack_in, stack_out)
+    stages = [driver, stack]
+
+    # each block's own output P1dB: the driver's at the gate, the stack's at the load
+    _, driver_p1db = measure.p1db(pav, model.amplitude_to_dbm(gate))
+    _, stack_p1db = measure.p1db(model.amplitude_to_dbm(stack_in), model.amplitude_to_dbm(np.abs(stack_out)))
+
+    # the cascade from -25 dBm to the top of the driver sweep
+    points = int(round((pav[-1] - PIN_LOW) / GRID_DB)) + 1
+    op1db, ampm, pin_at = model.p1db(stages, PIN_LOW, pav[-1], points)
+    grid = np.linspace(PIN_LOW, pav[-1], points)
+    cascade_pout, cascade_phase = model.compression(stages, grid)
+
+    # the whole amplifier's own stepped transient, in a folder of its own
+    pcomp_folder = os.path.join(folder, "pcomp")
+    write_deck("benches/pcomp.sp", os.path.join(pcomp_folder, "run.sp"), header, netlist)
+    simulate(os.path.join(pcomp_folder, "run.sp"))
+    env = dict(os.environ, SIGNOFF_DIR=pcomp_folder, PYTHONPATH=ROOT)
+    run([sys.executable, os.path.join(ROOT, "benches/pcomp.py")], ROOT,
+        os.path.join(pcomp_folder, "post.log"), env)
+    transistors = printed_figure(os.path.join(pcomp_folder, "post.log"), "op1db_dbm")
+    pin_steps, pout_steps, phase_steps = read_steps(os.path.join(pcomp_folder, "pcomp_steps.csv"))
+    error = measure.p1db_error_db(op1db, transistors)
+
+    # seam: the driver block's gate against the whole amplifier's at the same source power
+    whole = measure.distinct_times(measure.read_wrdata(
+        os.path.join(pcomp_folder, "pcomp.data"), ["time", "v(pav)", "v(xpa.in)"]))
+    lines.append("seam at the stack gate, driver block against the whole amplifier: "
+                 "pin dBm, gate dB, gate phase deg, gate dc mV block / whole")
+    by_level = {row["level"]: row for row in driver_rows}
+    for level, _, t_end in measure.steps(whole["time"], whole["v(pav)"], FREQ, STEP_PERIODS):
+        if level not in by_level:
+            continue
+        row = by_level[level]
+        phasor = measure.phasor(whole["time"], whole["v(xpa.in)"], FREQ, t_end, WINDOW)
+        # the whole amplifier's source is sin(2 pi f t), a phasor at -90 degrees
+        block = row["output"] * np.conj(row["input"]) / abs(row["input"])
+        mean = measure.window_mean(whole["time"], whole["v(xpa.in)"], t_end, WINDOW, FREQ)
+        lines.append(f"  {level:6.1f} {20 * np.log10(abs(block) / abs(phasor)):+7.3f} "
+                     f"{measure.wrap_deg(np.degrees(np.angle(block / (phasor * 1j)))):+7.2f} "
+                     f"{row['mean']['in'] * 1e3:8.2f} / {mean * 1e3:8.2f}")
+
+    # bias nodes at the operating point and under the top step
+    for name, operating, rows in (("driver", driver_op, driver_rows), ("stack", stack_op, stack_rows)):
+        lines.append(f"{name} block bias, operating point / top step mean, mV: " + ", ".join(
+            f"{node} {operating[node] * 1e3:.1f}/{rows[-1]['mean'][node] * 1e3:.1f}" for node in operating))
+    drift = max(row["drift"] for row in driver_rows + stack_rows)
+    lines.append(f"largest step drift in the blocks {drift:.4f} dB")
+
+    # output noise of the whole amplifier, the poly resistors among its sources
+    deck = write_deck("benches/model_noise.sp", os.path.join(folder, "model_noise.sp"), header, netlist)
+    simulate(deck)
+    noise = noise_density(os.path.join(folder, "model_noise.data"))
+    shares = poly_noise(os.path.join(folder, "model_noise_devices.data"))
+    lines.append(f"{len(shares)} poly resistor bodies make noise, the largest "
+                 f"{max(shares.values()) * 1e9:.3f} nV/rtHz at the load")
+
+    # ACLR: OFDM at 6 dB output back-off from the model's P1dB, noise floor added
+    x, fs = model.ofdm(SEED)
+    papr = model.papr_db(x)
+    scale = model.drive_for_output(stages, x, op1db - BACKOFF_DB)
+    peak_in = scale * np.max(np.abs(x))
+    covered(peak_in, driver_in[-1], "input")
+    covered(float(np.max(np.abs(driver(scale * x)))), float(np.max(stack_in)), "stack gate")
+    y = model.add_noise(model.cascade(stages, scale * x), fs, noise, SEED)
+    spectrum = model.aclr(y, fs)
+    lines.append(f"OFDM record: peak input {model.amplitude_to_dbm(peak_in):.2f} dBm available, "
+                 f"average output {op1db - BACKOFF_DB:.2f} dBm, lower {spectrum['lower_dbc']:.2f} dBc, "
+                 f"upper {spectrum['upper_dbc']:.2f} dBc")
+    lines.append(stage_text("driver", driver))
+    lines.append(stage_text("stack", stack))
+    lines.append(f"model input P1dB {pin_at:.3f} dBm")
+
+    figures += [("p1db_err_db", error), ("op1db_dbm", op1db), ("aclr_dbc", spectrum["aclr_dbc"]),
+                ("noise_dbm_hz", noise), ("ampm_deg", ampm), ("transistors_op1db_dbm", transistors),
+                ("papr_db", papr), ("driver_p1db_dbm", driver_p1db), ("stack_p1db_dbm", stack_p1db)]
+
+    # tables for the datasheet
+    # pcomp's phases are against sin(2 pi f t) at the source: make them relative to it
+    phase_steps = np.array([measure.wrap_deg(phase + 90.0) for phase in phase_steps])
+    write_csv(os.path.join(folder, "model_transistors.csv"), ["pin_dbm", "pout_dbm", "gain_db", "phase_deg"],
+              zip(pin_steps, pout_steps, pout_steps - pin_steps, phase_steps))
+    write_csv(os.path.join(folder, "model_cascade.csv"), ["pin_dbm", "pout_dbm", "gain_db", "phase_deg"],
+              zip(grid, cascade_pout, cascade_pout - grid, cascade_phase))
+    rows = []
+    for name, stage, amplitude, out in (("driver", driver, driver_in, driver_out),
+                                        ("stack", stack, stack_in, stack_out)):
+        fitted = stage(amplitude.astype(complex))
+        for value, measured, fit in zip(amplitude, out, fitted):
+            rows.append((name, value, abs(measured), np.degrees(np.angle(measured)), abs(fit),
+                         np.degrees(np.angle(fit))))
+    write_csv(os.path.join(folder, "model_blocks.csv"),
+              ["block", "input_v", "output_v", "phase_deg", "fit_output_v", "fit_phase_deg"], rows)
+    write_csv(os.path.join(folder, "aclr_spectrum.csv"), ["offset_hz", "psd_dbm_hz"],
+              zip(spectrum["f"], spectrum["psd_dbm_hz"]))
+
+    # print only once everything is measured
+    for name, value in figures:
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+    for line in lines:
+        print(line)
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    post.run(main, "model")
