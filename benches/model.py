@@ -249,7 +249,10 @@ def main():
 
     # each block's own output P1dB: the driver's at the gate, the stack's at the load
     _, driver_p1db = measure.p1db(pav, model.amplitude_to_dbm(gate))
-    _, stack_p1db = measure.p1db(model.amplitude_to_dbm(stack_in), model.amplitude_to_dbm(np.abs(stack_out)))
+    stack_drive, stack_p1db = measure.p1db(model.amplitude_to_dbm(stack_in),
+                                           model.amplitude_to_dbm(np.abs(stack_out)))
+    lines.append(f"at the stack gate: the stack's P1dB drive {stack_drive:.2f} dBm, the driver's output "
+                 f"P1dB {driver_p1db:.2f} dBm, {driver_p1db - stack_drive:.2f} dB above it")
 
     # the cascade from -25 dBm to the top of the driver sweep
     points = int(round((pav[-1] - PIN_LOW) / GRID_DB)) + 1
