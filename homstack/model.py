@@ -24,8 +24,8 @@ PHASE_BETAS = (0.0, 1.0, 10.0, 100.0)
 MAX_NFEV = 200
 
 # weight of the reference step and of the steps near the measured P1dB
-REFERENCE_WEIGHT = 10.0
-P1DB_SPAN_DB = 2.0
+REFERENCE_WEIGHT = 30.0
+P1DB_SPAN_DB = 1.5
 
 
 def dbm_to_amplitude(p_dbm, r=R0):

@@ -68,7 +68,8 @@ def test_synthetic_curves_have_their_shapes():
 
 def test_fit_matches_p1db(fitted):
     name, curve, stage = fitted
-    pin_at, reference = measure.p1db(FINE, model.amplitude_to_dbm(np.abs(curve(model.dbm_to_amplitude(FINE)))))
+    output = curve(model.dbm_to_amplitude(FINE))
+    pin_at, reference = measure.p1db(FINE, model.amplitude_to_dbm(np.abs(output)))
     op1db, _, _ = model.p1db([stage], -25.0, 8.0, POINTS)
     print(f"{name}: curve {reference:.3f} dBm, fit {op1db:.3f} dBm")
     assert abs(op1db - reference) < 0.1
@@ -142,8 +143,10 @@ def test_cascade_p1db_by_hand():
 
     # Saleh's phase of the second stage's input, half of u
     a_at, a_ref = u_at / 2.0, u_ref / 2.0
-    expected_ampm = np.rad2deg(0.2 * (a_at ** 2 / (1 + 0.5 * a_at ** 2) - a_ref ** 2 / (1 + 0.5 * a_ref ** 2)))
-    print(f"cascade: {op1db:.4f} dBm at {pin_at:.4f} dBm, by hand {expected_out:.4f} at {expected_pin:.4f}")
+    expected_ampm = np.rad2deg(0.2 * (a_at ** 2 / (1 + 0.5 * a_at ** 2)
+                                      - a_ref ** 2 / (1 + 0.5 * a_ref ** 2)))
+    print(f"cascade: {op1db:.4f} dBm at {pin_at:.4f} dBm, "
+          f"by hand {expected_out:.4f} dBm at {expected_pin:.4f} dBm")
     assert op1db == pytest.approx(expected_out, abs=0.01)
     assert pin_at == pytest.approx(expected_pin, abs=0.01)
     assert ampm == pytest.approx(expected_ampm, abs=0.01)
@@ -197,7 +200,8 @@ def test_aclr_spectrum_is_sorted_and_in_dbm(record):
     f, psd = result["f"], result["psd_dbm_hz"]
     assert np.all(np.diff(f) > 0) and f[0] < -240e6 and f[-1] > 240e6
     # 10 dBm spread evenly over 98.28 MHz
-    assert np.median(psd[np.abs(f) < 40e6]) == pytest.approx(10.0 - 10 * math.log10(98.28e6), abs=0.3)
+    level = np.median(psd[np.abs(f) < 40e6])
+    assert level == pytest.approx(10.0 - 10 * math.log10(98.28e6), abs=0.3)
     assert result["aclr_dbc"] < -50.0
 
 
@@ -258,7 +262,8 @@ def test_drive_for_output():
     x, _ = model.ofdm(3, symbols=2)
     for target in (-5.0, 12.0):
         scale = model.drive_for_output(stages, x, target)
-        assert model.average_dbm(model.cascade(stages, scale * x)) == pytest.approx(target, abs=0.01)
+        output = model.cascade(stages, scale * x)
+        assert model.average_dbm(output) == pytest.approx(target, abs=0.01)
     # the limiter caps the average below vsat's 22 dBm
     with pytest.raises(ValueError):
         model.drive_for_output(stages, x, 23.0)
