@@ -12,7 +12,8 @@ from homstack import measure
 
 R0 = 50.0
 
-# resource blocks at 30 kHz spacing, by channel bandwidth in MHz (TS 38.104, table 5.3.2-1)
+# resource blocks at 30 kHz spacing, by channel bandwidth in MHz (NR base station radio
+# transmission and reception, section 5.3.2: transmission bandwidth configuration)
 RESOURCE_BLOCKS_30KHZ = {5: 11, 10: 24, 15: 38, 20: 51, 25: 65, 30: 78, 40: 106, 50: 133,
                          60: 162, 70: 189, 80: 217, 90: 245, 100: 273}
 
