@@ -86,7 +86,10 @@ def main():
         bench, figure = row["figure"].split(".")
         cells = []
         for name in names:
+            # a deck's figures are in its post's printout, a command bench's in its own
             printed = os.path.join(folder, "spec", bench, name, "post.log")
+            if not os.path.isfile(printed):
+                printed = os.path.join(folder, "spec", bench, name, "command.log")
             found = record.figures(printed) if os.path.isfile(printed) else {}
             cells.append(f"{found[figure]:g}" if figure in found else "no value")
         item = items.get(row["name"], {"status": "not run", "text": ""})
