@@ -10,7 +10,7 @@ once it is drawn). A run that fails is recorded as failed, with what signoff pri
 
 .. code-block:: sh
 
-   make crossings   # 20 runs, about 10 s of wall time on 8 cores
+   make crossings   # 24 runs, about 45 s of wall time on 8 cores
    make mismatch    # 132 runs, about 2 minutes
    make vswr        # 18 runs, about 15 s
 
@@ -35,9 +35,10 @@ tt_cold       tt       3.3    1.8     -40 C   nominal
 tt_hot        tt       3.3    1.8     85 C    nominal
 ============  =======  =====  ======  ======  =======
 
-Every locked row runs at every crossing, with three exceptions: ``main_tt`` (``main`` holds
-the same figure), ``pq_mismatch`` (mismatch is the next record's) and the model rows, whose
-bench is not built. The specification states ``pq`` at typical only; it is shown everywhere.
+Every locked row runs at every crossing, with two exceptions: ``main_tt`` (``main`` holds
+the same figure) and ``pq_mismatch`` (mismatch is the next record's). The model rows run the
+model bench, which fits the blocks and simulates the whole amplifier at each crossing. The
+specification states ``pq`` at typical only; it is shown everywhere.
 ``vmax_ramp`` is the architecture's budget for idle's supply ramps, late and missing
 reference and dc supply sweeps, a row of ``signoff/homstack.toml`` and not of the
 specification. Each value is read from its run's own
@@ -45,26 +46,27 @@ printout; the last column is signoff's verdict on the row over all four crossing
 
 .. crossings results begin
 
-Made by ``make crossings`` at commit 4e461ea, 2026-12-23 01:01 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 0.
+Made by ``make crossings`` at commit e83250c, 2026-12-23 01:35 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 0.
 
-=============  ====================  =========  ============  ==========  ========  ========  =======
-row            figure                limit      ss_rclow_hot  ff_hot_low  tt_cold   tt_hot    signoff
-=============  ====================  =========  ============  ==========  ========  ========  =======
-main           ``tone.gain_db``      >= 15 dB   16.799        18.727      23.571    20.109    pass
-s21            ``sp.s21_db``         >= 15 dB   16.8151       18.7659     23.7564   20.1329   pass
-op1db          ``pcomp.op1db_dbm``   >= 13 dBm  13.0203       13.8394     16.1738   15.0994   pass
-pae            ``pcomp.pae_pct``     >= 15 %    17.833        20.1251     27.9271   23.1329   pass
-vmax           ``pcomp.vmax_v``      <= 1.98 V  1.5303        1.5356      1.6471    1.6154    pass
-s11            ``sp.s11_max_db``     <= -8 dB   -19.7372      -19.9621    -17.7423  -16.7667  pass
-rollett_k      ``sp.k_min``          >= 1       470.83        558.229     281.019   359.918   pass
-rollett_delta  ``sp.delta_max``      <= 1       0.9809        0.9808      0.9785    0.9789    pass
-pq             ``idle.pq_mw``        <= 180 mW  49.215        50.819      50.819    53.692    pass
-ampm           ``pcomp.ampm_deg``    <= 8 deg   16.9864       16.9312     18.3854   18.6259   stretch
-vmax_ramp      ``idle.vmax_ramp_v``  <= 1.98 V  1.7733        1.7276      1.8395    1.8082    pass
-stack_vmax     ``stress.vmax_v``     <= 1.98 V  1.61          1.7539      1.6603    1.8174    pass
-=============  ====================  =========  ============  ==========  ========  ========  =======
-
-Not run, since their bench is not built: model_agreement, model_op1db, aclr.
+===============  =====================  ==========  ============  ==========  ========  ========  =======
+row              figure                 limit       ss_rclow_hot  ff_hot_low  tt_cold   tt_hot    signoff
+===============  =====================  ==========  ============  ==========  ========  ========  =======
+main             ``tone.gain_db``       >= 15 dB    16.799        18.727      23.571    20.109    pass
+s21              ``sp.s21_db``          >= 15 dB    16.8151       18.7659     23.7564   20.1329   pass
+op1db            ``pcomp.op1db_dbm``    >= 13 dBm   13.0203       13.8394     16.1738   15.0994   pass
+pae              ``pcomp.pae_pct``      >= 15 %     17.833        20.1251     27.9271   23.1329   pass
+vmax             ``pcomp.vmax_v``       <= 1.98 V   1.5303        1.5356      1.6471    1.6154    pass
+s11              ``sp.s11_max_db``      <= -8 dB    -19.7372      -19.9621    -17.7423  -16.7667  pass
+rollett_k        ``sp.k_min``           >= 1        470.83        558.229     281.019   359.918   pass
+rollett_delta    ``sp.delta_max``       <= 1        0.9809        0.9808      0.9785    0.9789    pass
+pq               ``idle.pq_mw``         <= 180 mW   49.215        50.819      50.819    53.692    pass
+model_agreement  ``model.p1db_err_db``  <= 0.5 dB   0.0475        0.1077      0.2798    0.1913    pass
+model_op1db      ``model.op1db_dbm``    >= 13 dBm   13.0678       13.7317     15.894    14.9081   pass
+ampm             ``pcomp.ampm_deg``     <= 8 deg    16.9864       16.9312     18.3854   18.6259   stretch
+aclr             ``model.aclr_dbc``     <= -30 dBc  -29.2988      -29.9054    -29.6883  -29.4902  stretch
+vmax_ramp        ``idle.vmax_ramp_v``   <= 1.98 V   1.7733        1.7276      1.8395    1.8082    pass
+stack_vmax       ``stress.vmax_v``      <= 1.98 V   1.61          1.7539      1.6603    1.8174    pass
+===============  =====================  ==========  ============  ==========  ========  ========  =======
 
 .. crossings results end
 
