@@ -246,3 +246,31 @@ forward at every temperature. tone, sp, pcomp and stress give the same figures a
 before. idle now runs the ramp-down, the late reference and the four dc sweeps at all five
 corners, and vmax_ramp_v is at most 1.888 V (ff_cold_hicap, the bias mirror's PMOS xp2 while
 the reference is late). The stack devices stay at or below 1.19 V in every one of these runs.
+
+The model bench's last block step was one period short
+------------------------------------------------------
+
+The first driver and stack block runs failed in the model bench: ngspice ended each transient
+0.43 ps before its stop time, so ``measure.steps`` found 39 whole periods in the last step
+against the 40 that a step must hold, and refused the sweep. Fix: both block decks run 10 ps
+past the last step's end.
+
+A one-point .noise gave no contribution table
+---------------------------------------------
+
+The noise deck first read the per-device contributions from ngspice's ``noise2`` plot, which a
+.noise at a single frequency does not make; the bench's own log check stopped on the error
+that followed. Fix: the output density and each poly resistor's contribution are read from
+the ``noise1`` plot's spectra at 3.5 GHz, and the bench fails if any of the 15 res_high_po
+bodies makes none.
+
+An equally weighted fit placed P1dB up to 2.5 dB off
+----------------------------------------------------
+
+The first fit of the bounded AM-AM weighted every step alike. On pcomp's own curves it left the
+first step 0.14 dB low, which moved the fitted P1dB 0.13 dB at tt, and on synthetic curves that
+droop before they compress it missed P1dB by 0.3 and 2.5 dB: the fit traded the small-signal
+reference for the body of the curve. Fix: the first step, and the steps within 1.5 dB of the
+block's own measured P1dB, weigh 30 times the others. On 90 synthetic curves (expanding or
+drooping, of varied size, knee and sharpness) the fitted P1dB is then within 0.086 dB of the
+curve's; elsewhere the fit is looser, with residuals up to 0.27 dB.

@@ -280,12 +280,17 @@ def row_lines(run):
                 raise Missing(f"{values}: {name} at '{entry['where']}', which is no corner of the datasheet")
             if entry["unit"] != shown["Unit"]:
                 raise Missing(f"{values}: {name} in '{entry['unit']}', table.md in '{shown['Unit']}'")
+        # a run that mixes netlists names its extracted blocks beside the source
+        extracted = sorted(block for block, kind in run.blocks.items() if kind == "extracted")
+        mixed = extracted and any(kind == "schematic" for kind in run.blocks.values())
         if spec["figure"].split(".")[0] == MODEL_BENCH:
             source = "model"
         elif entries:
             source = ", ".join(sorted({SOURCES[entry["netlist"]] for entry in entries}))
         else:
             source = NOT_MEASURED
+        if mixed and source in ("model", "schematic"):
+            source += f" ({', '.join(extracted)} extracted)"
         cells = [corner_cell(entries, corner, name) for corner in CORNERS]
         lines.append([name, limit_text(shown["Limit"]), shown["Unit"] or "none",
                       "stretch" if stretch else "no", *cells, status, source])

@@ -43,7 +43,7 @@ def test_unequal_values_at_each_corner(rows):
     s21 = rows[("homstack", "s21")]
     assert [s21[corner] for corner in datasheet.CORNERS] == ["21.7", "20.1", "not measured", "24.2", "27.4"]
     assert s21["limit"] == ">= 15" and s21["unit"] == "dB" and s21["stretch"] == "no"
-    assert s21["source"] == "schematic"
+    assert s21["source"] == "schematic (stack extracted)"
 
 
 def test_figure_not_given_is_not_measured(rows):
@@ -51,7 +51,7 @@ def test_figure_not_given_is_not_measured(rows):
         assert all(rows[("homstack", name)][corner] == "not measured" for corner in datasheet.CORNERS[1:])
     agreement = rows[("homstack", "model_agreement")]
     assert all(agreement[corner] == "not measured" for corner in datasheet.CORNERS)
-    assert agreement["source"] == "model"
+    assert agreement["source"] == "model (stack extracted)"
 
 
 def test_mismatch_range_stretch_and_extracted(rows):
