@@ -8,9 +8,9 @@ drawn stack R22-R26. R27-R30 come from a review of three changes made during des
 reference held by a cascode replica and a follower, the well junctions in a leaf of their own
 beside the drawn stack with the signed extraction, and the generated junction models. Every
 finding was worked as a concrete case. The table gives the failing case, its severity, the fix
-(or the reason for none), the run or test that covers it, and its state in this tree. "Due"
-means the part that carries the check is not built yet; the row stands in signoff/pending until
-it is. Figures in the state column come from ``signoff run`` on both configurations with the
+(or the reason for none), the run or test that covers it, and its state in this tree. Every
+part that carries a check is now built, so no row is due. R31 comes from the model bench's
+first runs. Figures in the state column come from ``signoff run`` on both configurations with the
 stack extracted (the other blocks from their schematics) unless they say otherwise.
 
 Severity: *high* loses a row of the specification at some corner; *medium* hides a failure from
@@ -57,14 +57,20 @@ the checks or costs margin; *low* costs time or clarity.
      - high
      - the driver has its own bias point (gm/ID 4-5) and at least 6 dB of gain
      - the model bench's driver and stack blocks print both P1dBs
-     - due with the model
+     - open in part: the model bench prints both at every corner. The driver's output P1dB at
+       the stack gate stands 2.47 dB above the stack's P1dB drive at tt, 1.67 dB at ss_hot,
+       2.50 dB at ss_cold and 3.95-4.22 dB at the two ff corners, against the plan's 3 dB. op1db
+       is met at every corner; at ss_hot the whole amplifier gives 13.86 dBm where the stack
+       block alone gives 14.17 dBm, so the driver costs about 0.3 dB there
    * - R5
      - model_agreement: a Rapp AM-AM only compresses, so a class-AB stage that expands first is
        fitted 0.6-1.5 dB low
      - high
      - an AM-AM form that can expand, stages joined at the stack gate's voltage
      - a unit test on a curve with +0.5 dB expansion; the model bench at every corner
-     - due with the model
+     - fixed: tests/test_model.py test_fit_matches_p1db (expanding curve 19.119 against
+       19.102 dBm, drooping 16.167 against 16.147 dBm); model_agreement 0.02-0.32 dB at the five
+       corners and 0.05-0.28 dB at the four crossings
    * - R6
      - every row once the stack is drawn: Magic extracts the wells as fixed capacitors with no
        junction diodes, and LVS cannot see a deep n-well strap
@@ -80,7 +86,7 @@ the checks or costs margin; *low* costs time or clarity.
      - medium
      - fault 1 in the bias's stack reference device, fault 2 in the drain choke (outnet)
      - each fault's copy fails its row in a whole signoff run
-     - fault 1 caught by pq in signoff run with the stack extracted; fault 2 due with the model
+     - fixed: fault 1 caught by pq and fault 2 by model_op1db in signoff run with the stack extracted
    * - R8
      - vmax during a fast supply edge: out follows vdd through the choke while the gate taps lag
        by the tree's time constant (about 2.9 V drain-gate on M4 after a 10 ns ramp)
@@ -225,14 +231,19 @@ the checks or costs margin; *low* costs time or clarity.
      - the patched copy run through pcomp at both ff corners first; a tenth if a quarter is not
        clearly caught
      - the whole signoff run: fault 2 fails model_op1db
-     - due with the model
+     - fixed: pcomp of the patched copy gives op1db 10.02 dBm at ff_cold and 11.06 dBm at
+       ff_cold_hicap (7.81 at tt, 5.25 at ss_hot), so the quarter is kept; the model gives
+       10.72 dBm at ff_cold_hicap, and the whole run catches the fault
    * - R26
      - model_agreement after a droop, and aclr: Rapp times (1 + a A^2) cannot level off
      - high
      - y = Rapp(g A (1 + a A^2) / (1 + b A^2)) with Saleh's AM-PM, each sweep up to the OFDM
        record's highest peak
      - tests on synthetic droop-then-plateau and expand-then-compress curves
-     - due with the model
+     - fixed: tests/test_model.py test_fit_matches_p1db and
+       test_fit_never_exceeds_largest_output (20 dB past the last step);
+       tests/test_model_bench.py test_a_record_past_the_sweep_fails; the OFDM record's
+       highest input peak lies at -4.4 to -0.7 dBm against the driver block's +8 dBm top
    * - R27
      - the reference never arrives: the stack idles at 228 mW at tt and 364 mW at ff_cold, with
        vbs stored at about 1.1 V
@@ -272,6 +283,23 @@ the checks or costs margin; *low* costs time or clarity.
      - fixed: 150.2 fF taken out; pex passes with 50.2% of Magic's capacitance kept, close to
        its half rule, so a larger C2 may need a 'tool:' row; stack_vmax at ff_cold_hicap fell
        by about 37 mV and op1db at ss_hot by 0.09 dB
+   * - R31
+     - model_agreement loses margin at the seam: the blocks join at the stack gate's
+       fundamental, but in the whole amplifier the gate also carries the driver's second
+       harmonic at -15 to -30 dBc, which the stack block's 1 ohm gate source holds to -45 to
+       -58 dBc; at ff_cold the stack block expands up to 0.38 dB more, then compresses up to
+       0.32 dB harder, than the stack inside the amplifier
+     - medium
+     - none: a cascade of memoryless stages carries only the fundamental. The driver block's
+       load is the stack itself at its bias with its drain held at vdd, so the gate amplitude
+       at the seam is within 0.12-0.31 dB and 2-5 degrees of the whole amplifier's, and the
+       gate's dc under drive within 0.4 mV in both blocks
+     - the model bench prints the seam (gate amplitude, phase and dc, driver block against the
+       whole amplifier, each step) and each block's bias at its top step against its operating
+       point
+     - accepted: model_agreement 0.02-0.32 dB at the five corners against 0.5 dB; the model's
+       gain runs up to 0.5 dB above the transistors' between 5 and 13 dBm out, which makes its
+       ACLR figure an estimate
 
 Lesser findings, handled in the plan: a power step of 20 periods settles only 94% against a 2 ns
 bias time constant (steps now last at least 40 periods and 5 time constants, and the drift

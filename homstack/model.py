@@ -27,6 +27,10 @@ MAX_NFEV = 200
 # weight of the reference step and of the steps near the measured P1dB
 REFERENCE_WEIGHT = 30.0
 P1DB_SPAN_DB = 1.5
+# the same steps' weight in the AM-PM fit
+# Unweighted, the driver block's phase at ff_cold_hicap (up 13 degrees, then down) was fitted
+# 10 degrees off at its first step; at 30 the expanding test curve's top steps were 6 off.
+PHASE_WEIGHT = 3.0
 
 
 def dbm_to_amplitude(p_dbm, r=R0):
@@ -154,13 +158,13 @@ def _fit_amam(x, y, weight):
     return g, c + b / 9.0, b, vsat, p
 
 
-def _fit_ampm(x, phase):
+def _fit_ampm(x, phase, weight):
     limit = 1.0 / x[0] ** 2
     square = x ** 2
 
     def residual(theta):
         offset, alpha, beta = theta
-        return np.rad2deg(offset + saleh_phase(x, alpha, beta) - phase)
+        return weight * np.rad2deg(offset + saleh_phase(x, alpha, beta) - phase)
 
     swing = 2.0 * math.pi * (1.0 + limit)
     lower = np.array([phase[0] - math.pi, -swing, 0.0])
@@ -185,8 +189,11 @@ def fit_stage(amp_in, out):
     weight = _weights(amplitude_to_dbm(amp_in), amplitude_to_dbm(np.abs(out)))
     g, a, b, vsat, p = _fit_amam(amp_in / scale_in, np.abs(out) / scale_out, weight)
 
-    # AM-PM in degrees, unwrapped against the first step
-    offset, alpha, beta = _fit_ampm(amp_in / scale_in, np.unwrap(np.angle(out)))
+    # AM-PM in degrees, unwrapped against the first step, the same steps weighted more lightly:
+    # a phase that rises and then falls (as the driver's does) is beyond Saleh's form, and
+    # the reference step and the steps about P1dB must hold where AM-PM at P1dB is read
+    offset, alpha, beta = _fit_ampm(amp_in / scale_in, np.unwrap(np.angle(out)),
+                                    np.where(weight > 1.0, PHASE_WEIGHT, 1.0))
 
     return Stage(g=float(g * scale_out / scale_in), a=float(a / scale_in ** 2),
                  b=float(b / scale_in ** 2), vsat=float(vsat * scale_out), p=float(p),

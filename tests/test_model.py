@@ -90,6 +90,28 @@ def test_fit_matches_ampm(fitted):
     assert np.all(np.abs(error) < 2.5)
 
 
+# the driver block's steps at ff_cold_hicap (model bench): input and output in V peak, phase in
+# degrees; the phase rises 13 degrees and falls back
+DRIVER_STEPS = np.array([
+    (0.0177828, 0.0817187, -145.177), (0.0354813, 0.161194, -141.895),
+    (0.0562341, 0.254438, -138.272), (0.0794328, 0.356195, -135.644),
+    (0.0891251, 0.397855, -134.892), (0.1, 0.443895, -134.192), (0.112202, 0.494713, -133.569),
+    (0.125893, 0.55062, -133.035), (0.141254, 0.61183, -132.605), (0.158489, 0.678456, -132.315),
+    (0.177828, 0.750471, -132.23), (0.199526, 0.827489, -132.4), (0.223872, 0.908223, -132.781),
+    (0.251189, 0.990881, -133.302), (0.281838, 1.07329, -133.911), (0.316228, 1.1518, -134.636),
+    (0.354813, 1.22082, -135.543), (0.398107, 1.27889, -136.646), (0.446684, 1.32902, -137.888),
+    (0.501187, 1.37346, -139.207), (0.562341, 1.41325, -140.555), (0.630957, 1.44898, -141.894),
+    (0.707946, 1.48104, -143.196), (0.794328, 1.50978, -144.441)])
+
+
+def test_phase_that_rises_then_falls_keeps_its_reference():
+    amplitude, magnitude, phase = DRIVER_STEPS.T
+    output = magnitude * np.exp(1j * np.deg2rad(phase))
+    stage = model.fit_stage(amplitude, output)
+    error = np.rad2deg(np.angle(stage(amplitude) * np.conj(output)))
+    assert abs(error[0]) < 3.0
+
+
 def test_fit_never_exceeds_largest_output(fitted):
     name, curve, stage = fitted
     largest = np.max(np.abs(curve(model.dbm_to_amplitude(STEPS))))
