@@ -45,6 +45,15 @@ STEPS = ("pin_dbm", "pout_dbm", "gain_db", "phase_deg", "pdc_w", "pae_pct", "dri
 CURVE = ("pin_dbm", "pout_dbm", "gain_db", "phase_deg")
 SPECTRUM = ("offset_hz", "psd_dbm_hz")
 MODEL_PLOTS = ("model_tt.png", "model_worst.png", "aclr.png")
+# the model bench's printed figures, judged and unjudged, for the model's table
+MODEL_FIGURES = (("p1db_err_db", "model P1dB error (dB)"), ("op1db_dbm", "model output P1dB (dBm)"),
+                 ("transistors_op1db_dbm", "transistors' output P1dB (dBm)"),
+                 ("ampm_deg", "model AM-PM at P1dB (deg)"),
+                 ("driver_p1db_dbm", "driver block's output P1dB at the stack gate (dBm)"),
+                 ("stack_p1db_dbm", "stack block's output P1dB (dBm)"),
+                 ("noise_dbm_hz", "output noise density (dBm/Hz)"), ("papr_db", "OFDM record PAPR (dB)"),
+                 ("aclr_dbc", "model ACLR (dBc)"))
+FIGURE_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
 
 
 class Missing(ValueError):
@@ -370,6 +379,31 @@ def spread_rst(run, state):
 
 # plot inputs
 
+def model_figures(path):
+    """The model bench's 'name = number' lines, each of MODEL_FIGURES required."""
+    found = {}
+    with open(need(path)) as handle:
+        for line in handle:
+            match = FIGURE_LINE.match(line.strip())
+            if match:
+                found[match.group(1)] = match.group(2)
+    missing = [name for name, _ in MODEL_FIGURES if name not in found]
+    if missing:
+        raise Missing(f"{relative(path)}: no {', '.join(missing)}")
+    for name, _ in MODEL_FIGURES:
+        if not math.isfinite(float(found[name])):
+            raise Missing(f"{relative(path)}: {name} is not a number")
+    return found
+
+
+def model_rst(run, state):
+    """The model bench's figures at each corner, as its command printed them."""
+    found = {corner: model_figures(os.path.join(run.bench(corner, MODEL_BENCH), "command.log"))
+             for corner in CORNERS}
+    body = [[label, *(found[corner][name] for corner in CORNERS)] for name, label in MODEL_FIGURES]
+    return "\n".join(generated(state, [run]) + [table(["figure", *CORNERS], body), ""])
+
+
 def read_columns(path, columns):
     """Named columns of a csv file as arrays; every value finite, at least two rows."""
     with open(need(path), newline="") as handle:
@@ -617,6 +651,7 @@ def main(arguments=None):
     rows = rows_rst(runs, state)
     spread = spread_rst(homstack, state)
     data = gather(homstack, not options.without_model)
+    model = None if options.without_model else model_rst(homstack, state)
     os.makedirs(options.out, exist_ok=True)
     write(os.path.join(options.out, "rows.rst"), rows)
     write(os.path.join(options.out, "s21_spread.rst"), spread)
@@ -624,9 +659,10 @@ def main(arguments=None):
     plot_ampm(data, os.path.join(options.out, "ampm.png"), homstack, state)
     plot_sparams(data, os.path.join(options.out, "sparams.png"), homstack, state)
     if options.without_model:
-        say(f"datasheet: {', '.join(MODEL_PLOTS)} left out (--without-model); "
+        say(f"datasheet: model.rst, {', '.join(MODEL_PLOTS)} left out (--without-model); "
             "any earlier copy stays, with its own run and commit in its metadata")
         return 0
+    write(os.path.join(options.out, "model.rst"), model)
     plot_model(data, "tt", os.path.join(options.out, "model_tt.png"), homstack, state)
     plot_model(data, data["worst"], os.path.join(options.out, "model_worst.png"), homstack, state)
     plot_aclr(data, os.path.join(options.out, "aclr.png"), homstack, state)

@@ -162,3 +162,35 @@ def test_model_plot_size_and_metadata(tmp_path):
     assert abs(width - 640) <= 10 and abs(height - 420) <= 10
     assert COMMIT in text["Comment"]
     assert "SIGNOFF OPEN homstack" in text["Source"]
+
+
+MODEL_LOG = """at the stack gate: the stack's P1dB drive 5.29 dBm
+p1db_err_db = 0.1818
+op1db_dbm = 15.2913
+aclr_dbc = -29.2607
+noise_dbm_hz = -145.5381
+ampm_deg = 19.0322
+transistors_op1db_dbm = 15.4731
+papr_db = 11.6958
+driver_p1db_dbm = 7.7623
+stack_p1db_dbm = 15.5800
+"""
+
+
+def test_model_figures_read_as_printed(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text(MODEL_LOG)
+    found = datasheet.model_figures(str(path))
+    assert found["op1db_dbm"] == "15.2913" and found["transistors_op1db_dbm"] == "15.4731"
+    assert found["aclr_dbc"] == "-29.2607" and found["noise_dbm_hz"] == "-145.5381"
+
+
+@pytest.mark.parametrize("text", [MODEL_LOG.replace("papr_db = 11.6958\n", ""),
+                                  MODEL_LOG.replace("ampm_deg = 19.0322", "ampm_deg = nan")])
+def test_model_figures_missing_or_garbled_fail(tmp_path, text):
+    path = tmp_path / "command.log"
+    path.write_text(text)
+    with pytest.raises(datasheet.Missing):
+        datasheet.model_figures(str(path))
+    with pytest.raises(datasheet.Missing):
+        datasheet.model_figures(str(tmp_path / "none.log"))
