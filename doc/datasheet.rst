@@ -1,0 +1,187 @@
+homstack datasheet
+==================
+
+homstack is a two-stage power amplifier for 3.3-3.8 GHz on SKY130, one per antenna element of
+a massive-MIMO transmitter, delivered as hard IP. A cascode driver on 1.8 V feeds a stack of
+four nfet_01v8 devices on 3.3 V, each in its own p-well over its own deep n-well, body tied to
+source and deep n-well to drain. Capacitors on the upper three gates divide the drain's swing
+of about twice the supply among the four devices, so the stack drives a bare 50 ohm port with
+no transformer. A bias block makes every bias from one 100 uA reference.
+
+Every figure here comes from ngspice with the kit's models, at the five locked corners, with
+the stack drawn and extracted (the project's signed netlist of its layout) and every other
+block from its hand-written schematic, unless it says that it comes from the model. The
+tables and plots marked *generated* are made by ``make datasheet`` (``records/datasheet.py``)
+from ``signoff run`` on both configurations, and each names the commit it was made at.
+
+Pins
+----
+
+======  =========  ====================================================================
+pin     direction  function
+======  =========  ====================================================================
+rfin    in         RF input, 50 ohm, through a pad of 70 pH and 125 fF
+rfout   out        RF output into a bare 50 ohm port, through a pad of 70 pH and 125 fF
+vdd     supply     stack supply, through the drain choke (2 nH, Q 12, outside the core)
+vdrv    supply     driver and bias supply
+iref    in         bias reference, 100 uA into a diode-connected nfet_01v8
+gnd     supply     ground
+======  =========  ====================================================================
+
+The coils (input shunt 3.5 nH, interstage 2 nH, drain choke 2 nH) are lumped models of Q 12 at
+3.5 GHz outside the drawn core.
+
+Operating conditions
+--------------------
+
+=====================  ==============  =========================================
+quantity               range           locked corners
+=====================  ==============  =========================================
+frequency              3.3-3.8 GHz     3.5 GHz for every compression figure
+vdd                    3.135-3.465 V   3.3 (tt), 3.135 (ss), 3.465 (ff)
+vdrv                   1.71-1.89 V     1.8 (tt), 1.71 (ss), 1.89 (ff)
+temperature            -40 to 85 C     27 (tt), 85 (ss_hot), -40 (the other three)
+process                tt, ss, ff      R and C high at ss_hot and ff_cold_hicap,
+                                       low at ff_cold
+reference              100 uA
+source and load        50 ohm
+=====================  ==============  =========================================
+
+Absolute maximum ratings
+------------------------
+
+The limit that every rating below protects is the specification's 1.98 V across any terminal
+pair of any MOS device; deep n-well to substrate carries the drain's own voltage by
+construction and is held to its own breakdown (about 16.4-17 V), printed as ``vwell_v``.
+
+========================================  ==============================================
+condition                                 what was run, and its largest device voltage
+========================================  ==============================================
+vdd 3.465 V, vdrv 1.89 V, -40 C           pcomp at ff_cold_hicap: 1.751 V up to 3 dB
+                                          compression (vmax row); stress, the stack alone
+                                          to its own 3 dB compression: 1.805 V
+supply edges: up or down in 20 ns,        idle at every corner: 1.894 V (ff_cold,
+either order, the reference late or       vmax_ramp row); a supply edge faster than 20 ns
+missing for 1 us, each supply swept dc    is outside the ratings
+with the other at zero or at its top
+drive into 50 ohm                         pcomp to +2 dBm available at every corner, at
+                                          least 3 dB past P1dB; make vswr (matched): the
+                                          stack's input driven to 11 dBm available before
+                                          any pair reaches 1.98 V at the fast corners
+2:1 VSWR, any phase                       make vswr at ff_cold_hicap: M4 passes 1.98 V from
+                                          0.5 dBm available at the stack's input (15.3 dBm
+                                          into a matched load) at the 0 and 45 degree
+                                          phases; every phase holds at -1.0 dBm (13.9 dBm
+                                          matched); ff_cold holds to 0.5 dBm
+deep n-well to substrate                  at most 6.50 V (vwell_v, pcomp at
+                                          ff_cold_hicap; 5.47 V at tt), against the
+                                          junction's breakdown of about 16.4-17 V
+========================================  ==============================================
+
+The IP is therefore rated for a matched 50 ohm port at any drive up to 3 dB compression, and
+for a 2:1 VSWR at any phase only with its output held to about 13.9 dBm into a matched load
+(3.2 dB under P1dB at ff_cold_hicap, the worst corner for M4). At full drive a 2:1 mismatch
+at the inductive phases puts M4 up to 2.96 V at 3 dB compression: a bare antenna port needs
+its drive backed off, or a VSWR guard, by that margin. Mismatch moves these by little: over 32
+fixed-seed samples at ff_cold_hicap pcomp's vmax spans 1.742-1.779 V and stress's
+1.795-1.812 V (make mismatch).
+
+Performance
+-----------
+
+The table below gives every row of both configurations at each locked corner, with its
+limit, its status over all five corners as ``signoff run`` judged it, and its source: the
+amplifier's rows simulate the whole amplifier on transistors with the stack extracted and
+every other block from its schematic; the stack's row simulates the extracted stack alone;
+the model rows come from the behavioural model, fitted at that corner to block simulations
+with the stack extracted. ``main_tt``, ``pq`` and ``pq_mismatch`` are rows of typical only.
+``ampm`` and ``aclr`` are the specification's stretch rows: printed, and gating nothing.
+``vmax_ramp`` is the project's own row (the architecture's budget for supply edges).
+
+.. include:: datasheet/rows.rst
+
+.. include:: datasheet/s21_spread.rst
+
+Records outside CI
+------------------
+
+Three make targets run where CI does not, each recorded in doc/records.rst with the commit and
+the run that made it:
+
+- ``make crossings``: every row at the four crossings of the specification's ranges that the
+  locked corners leave out (ss with R and C low at 85 C on the low supplies, ff at 85 C on the
+  low supplies, tt at -40 and at 85 C). Every row is met at all four. op1db is closest, at
+  13.02 dBm at ss_rclow_hot, where the model gives 13.07 dBm; model_agreement is at most
+  0.28 dB.
+- ``make mismatch``: pcomp and stress over 32 fixed-seed mismatch samples at ff_cold_hicap and
+  ff_cold. op1db spans 16.17-17.71 dBm at ff_cold_hicap and 14.25-16.56 dBm at ff_cold;
+  vmax at most 1.779 V (pcomp) and 1.883 V (stress, ff_cold).
+- ``make vswr``: the stack with its interstage, output network and pad into 8 phases of a 2:1
+  VSWR at both fast corners (see the ratings above).
+
+CI also runs a 16-sample mismatch of idle at typical: pq spans 50.5-54.5 mW (``pq_mismatch``
+in the table).
+
+Curves
+------
+
+Each plot is generated; its footnote and its PNG metadata name the ``signoff run`` and commit
+that made it.
+
+.. figure:: datasheet/gain_pae.png
+
+   Gain and PAE against output power at 3.5 GHz, five corners: pcomp's steps, transistors
+   (stack extracted, other blocks schematic).
+
+.. figure:: datasheet/ampm.png
+
+   AM-PM against output power, five corners: pcomp, transistors. The specification's stretch
+   bound of 8 degrees at P1dB is missed at every corner (15.6-19.9 degrees).
+
+.. figure:: datasheet/sparams.png
+
+   \|S21\|, \|S11\| and Rollett's K from 0.1 to 12 GHz, five corners: sp, transistors, 50 ohm
+   ports behind the pads.
+
+.. figure:: stack_layout.png
+
+   The stack's layout (``make picture``, from the GDS that ``layout/stack.py`` draws).
+
+The model
+---------
+
+``homstack/model.py`` is a memoryless model of each stage: its output amplitude is
+Rapp(g A (1 + a A^2) / (1 + b A^2)), a gain that can expand (a > b) or droop (a < b) before a
+Rapp limiter levels it off, and its phase follows Saleh's alpha A^2 / (1 + beta A^2). The
+limit vsat is held at or under the largest output that the block simulation reached, so the
+model never gives more than the transistors did. The model bench (``benches/model.py``, a
+command bench of ``signoff/homstack.toml``) simulates two blocks apart at each corner: the
+driver (50 ohm source and pad, inres, driver, interstage, bias) into the stack itself at its
+bias with its drain held at vdd, and the stack (with its wells, outnet, pad and 50 ohm load)
+driven at its gate. Each block's sweep runs from -25 dBm available to past the OFDM record's
+highest peak. The two fits join at the stack gate's voltage, so the interstage is counted
+once. The bench then runs the whole amplifier's own stepped transient (pcomp's deck) for the
+comparison, and a .noise of the whole amplifier at 3.5 GHz for the output noise floor.
+
+ACLR is the model's: a seeded 100 MHz OFDM record (64-QAM on 3276 subcarriers at 30 kHz,
+oversampled 4 times, PAPR 11.7 dB) at 6 dB output back-off from the model's P1dB, through the
+cascade, with the output noise floor added; the worse adjacent channel (100 MHz wide at
++/-100 MHz) over the main channel, from a Welch spectrum. It is an estimate: the fitted gain
+runs above the transistors' by up to about half a dB between 5 and 13 dBm out at tt (the
+stages join at the fundamental only, doc/design_review.rst R31), and the model has no memory.
+
+.. include:: datasheet/model.rst
+
+.. figure:: datasheet/model_tt.png
+
+   The model against the transistors at tt: gain and AM-PM against output power. Model from
+   the block simulations; transistors from the model bench's own stepped transient.
+
+.. figure:: datasheet/model_worst.png
+
+   The same at the corner where model_agreement is worst.
+
+.. figure:: datasheet/aclr.png
+
+   The model's output spectrum at tt, 100 MHz OFDM at 6 dB back-off from P1dB, the main and
+   adjacent channels shaded.
