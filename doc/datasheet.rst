@@ -166,9 +166,10 @@ comparison, and a .noise of the whole amplifier at 3.5 GHz for the output noise 
 ACLR is the model's: a seeded 100 MHz OFDM record (64-QAM on 3276 subcarriers at 30 kHz,
 oversampled 4 times, PAPR 11.7 dB) at 6 dB output back-off from the model's P1dB, through the
 cascade, with the output noise floor added; the worse adjacent channel (100 MHz wide at
-+/-100 MHz) over the main channel, from a Welch spectrum. It is an estimate: the fitted gain
-runs above the transistors' by up to about half a dB between 5 and 13 dBm out at tt (the
-stages join at the fundamental only, doc/design_review.rst R31), and the model has no memory.
++/-100 MHz) over the main channel, from a Welch spectrum. It is an estimate: at tt the model's gain runs up to
+0.56 dB above the transistors' between 6 and 12 dBm out and up to 0.37 dB below them past
+P1dB (the stages join at the fundamental only, doc/design_review.rst R31), and the model has
+no memory.
 
 .. include:: datasheet/model.rst
 

@@ -297,9 +297,9 @@ the checks or costs margin; *low* costs time or clarity.
      - the model bench prints the seam (gate amplitude, phase and dc, driver block against the
        whole amplifier, each step) and each block's bias at its top step against its operating
        point
-     - accepted: model_agreement 0.02-0.32 dB at the five corners against 0.5 dB; the model's
-       gain runs up to 0.5 dB above the transistors' between 5 and 13 dBm out, which makes its
-       ACLR figure an estimate
+     - accepted: model_agreement 0.02-0.32 dB at the five corners against 0.5 dB; at tt the model's
+       gain runs up to 0.56 dB above the transistors' between 6 and 12 dBm out and up to
+       0.37 dB below past P1dB (make datasheet), which makes its ACLR figure an estimate
 
 Lesser findings, handled in the plan: a power step of 20 periods settles only 94% against a 2 ns
 bias time constant (steps now last at least 40 periods and 5 time constants, and the drift

@@ -31,9 +31,12 @@ each device sees a quarter of it, so the stack drives a bare 50 ohm port with no
 ## Results
 
 Every figure below was simulated in ngspice with the kit's models by `signoff run
-signoff/homstack.toml` and `signoff run signoff/stack.toml` at the five locked corners, with the
-stack drawn and extracted (its signed netlist, see Layout) and every other block from its
-schematic. The worst corner is the one nearest its limit.
+signoff/homstack.toml` and `signoff run signoff/stack.toml` at the five locked corners (`make
+datasheet` at commit bf2f192), with the stack drawn and extracted (its signed netlist, see
+Layout) and every other block from its schematic. The model rows come from the behavioural
+model, fitted at each corner to block simulations of the same netlists. The worst corner is
+the one nearest its limit. doc/datasheet.rst has every row at every corner, the ratings and
+the curves.
 
 | row | limit | tt | worst corner | bench | state |
 |---|---|---|---|---|---|
@@ -50,8 +53,10 @@ schematic. The worst corner is the one nearest its limit.
 | pq_mismatch, 16 samples at tt | <= 180 mW | 50.5-54.5 mW | tt only | idle | met |
 | stack_vmax, stack alone to 3 dB compression | <= 1.98 V | 1.635 V | 1.805 V (ff_cold_hicap) | stress | met |
 | vmax_ramp (the project's own row), supply ramps, late and missing reference, dc sweeps | <= 1.98 V | 1.821 V | 1.894 V (ff_cold) | idle | met |
+| model_agreement: model's op1db against the transistors' | <= 0.5 dB | 0.18 dB | 0.32 dB (ff_cold) | model | met |
+| model_op1db: op1db as the model gives it | >= 13 dBm | 15.29 dBm | 13.84 dBm (ss_hot) | model | met |
 | ampm at P1dB (stretch) | <= 8 deg | 18.3 deg | 19.9 deg (ss_cold) | pcomp | missed, gates nothing |
-| model_agreement, model_op1db, aclr | | | | model | not built |
+| aclr, model, 100 MHz OFDM at 6 dB back-off (stretch) | <= -30 dBc | -29.3 dBc | -28.5 dBc (ss_cold) | model | missed at tt, ss_hot, ss_cold; gates nothing |
 
 Unjudged figures at tt: Psat 17.2 dBm, Vds amplitudes at P1dB of 0.59, 0.58, 0.46 and 0.38 V
 for M1-M4, deep n-well at most 5.5 V, pcomp's largest drift between a step's last two windows
@@ -60,7 +65,11 @@ point 60 ns after the supplies are up (settle_mv, at most 1.14 mV at ss_hot), an
 window before the tone at -139 dBm (at most -127 dBm). With the reference missing for a
 microsecond the amplifier draws 3.0 mW (p_noref_mw). The stack carries 8.5 mA (14 uA/um) and
 the driver 9.5 mA at tt. The design budgets of 14.5 dBm and 18% are met at every corner but
-ss_hot, where op1db is 13.86 dBm (doc/design_review.rst, R1).
+ss_hot, where op1db is 13.86 dBm (doc/design_review.rst, R1). From the model bench at tt: an
+output noise density of -145.5 dBm/Hz (-142.0 to -146.1 at the five corners), the model's
+AM-PM at P1dB 19.0 degrees against the transistors' 18.3, and the driver's output P1dB at the
+stack gate 2.47 dB above what the stack needs at its P1dB (1.67 dB at ss_hot, against the
+plan's 3 dB: R4 in doc/design_review.rst).
 
 Each bench's CPU time at tt, measured with `time` on `signoff sim ... --corner tt`:
 
@@ -71,6 +80,7 @@ Each bench's CPU time at tt, measured with `time` on `signoff sim ... --corner t
 | pcomp | 217 ns at 5 ps, 19 steps | 9 s |
 | idle | three transients at 50 ps (1.2 us in all) and four dc sweeps | 7 s |
 | stress | 192 ns at 5 ps, 16 steps | 8 s |
+| model | driver and stack blocks (26 and 27 steps), pcomp's transient, .noise, the fits and the OFDM record | 29 s |
 
 signoff runs the corners and samples in parallel. The whole of `.ci/run` on a clean clone with an empty HOME
 took 58 s of wall time on 8 cores.
@@ -86,10 +96,26 @@ Planted faults, each a patch in tests/faults/ that `signoff run` applies to a co
 stack reference at a tenth of its width (caught by pq), the reference loop's capacitor wired to
 the reference device's drain, which makes the amplifier oscillate near 0.5 GHz before the tone
 (caught by main, through the quiet window), and M4's body strap left out of the layout (caught
-by lvs). The drain choke at a quarter of its inductance comes with the model.
+by lvs), and the drain choke at a quarter of its inductance (caught by model_op1db: the model
+gives 10.7 dBm at ff_cold_hicap, and pcomp on the patched copy 7.8-11.1 dBm at tt, ss_hot and
+both fast corners).
 
-What is not yet met or built is listed, with its reason, in signoff/pending; doc/failures.rst
-records each design failure and doc/design_review.rst the review findings and their state.
+signoff/pending lists what is not yet met or built, with its reason; it is empty: every row
+is met at every corner, and what the specification asks for is built, apart from the band
+tuning bank and the driver gain step, which it leaves for later. doc/failures.rst records each
+design failure and doc/design_review.rst the review findings and their state.
+
+## Release state
+
+`signoff run --release` was run on each configuration at commit 16bd63b (the circuits, benches
+and model as committed here): both end in SIGNOFF PASS. `signoff/homstack.toml` passes lock,
+spec (14 rows at five corners and the 16 mismatch samples) and faults (3 planted faults each
+caught); logic, liberty, arcs and reference are not applicable, since the amplifier has no
+logic and no Liberty. `signoff/stack.toml` passes DRC, LVS, extraction, spec (stack_vmax),
+lock and its layout fault. No row holds the release open. The two stretch rows are printed and
+gate nothing: ampm is missed at every corner (15.6-19.9 degrees against 8) and aclr at tt,
+ss_hot and ss_cold (-28.5 to -29.3 dBc against -30; met at the fast corners), with the
+model's AM-PM of 16-20 degrees at P1dB as the cause.
 
 ## Layout
 
@@ -134,13 +160,15 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, netgen and KLayout, P
 pip, and `signoff`, the sign-off command installed on this machine. Two commands do all set-up:
 
     make tt      # the whole amplifier at typical: every bench, its figures printed
-    make test    # the measurement tests, then signoff run on each configuration in signoff/
+    make test    # the measurement and model tests, then signoff run on each configuration
 
 `make test` is what CI runs. The last line of each `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, with its reason; those rows are not met. Both targets first build the well
 junctions, the stack's GDS and its signed netlist under build/ (`make netlist`). `make picture`
-redraws doc/stack_layout.png from the GDS. The project is never installed: the bench posts and
+redraws doc/stack_layout.png from the GDS, and `make datasheet` runs `signoff run` on both
+configurations and writes the datasheet's generated tables and plots in doc/datasheet/ from
+that run, each naming its commit. The project is never installed: the bench posts and
 the tests import the tree they run in.
 
 ## Layout of the tree
@@ -148,11 +176,11 @@ the tests import the tree they run in.
 | folder | content |
 |---|---|
 | circuits/ | one hand-written subcircuit a block: coil, inres, driver, interstage, stack, wells, outnet, bias; pa.sp wires them |
-| benches/ | ngspice decks, each with a Python post script where a figure needs one |
-| homstack/ | measurements (DFT, P1dB, PAE, vmax, S-parameter figures, the quiet check) and netlist reading |
+| benches/ | ngspice decks, each with a Python post script where a figure needs one; the model bench (model.py) and its block and noise decks |
+| homstack/ | measurements (DFT, P1dB, PAE, vmax, S-parameter figures, the quiet check), the behavioural model (AM-AM, AM-PM, OFDM, ACLR) and netlist reading |
 | layout/ | the stack's gdstk script, the signed netlist from its extraction, the layout picture |
 | design/ | the gm/ID table of nfet_01v8 and its generator, and the generator of the well junctions |
-| records/ | the make targets outside CI (crossings, mismatch, vswr) |
+| records/ | the make targets outside CI (crossings, mismatch, vswr) and the datasheet's generator |
 | signoff/ | configurations, locked limits and the pending list |
-| doc/ | the design review table, the design failures, the extraction and the records outside CI |
-| tests/ | tests of the measurement and netlist code; cases/ holds inputs written here, faults/ the planted faults |
+| doc/ | the datasheet and its generated tables and plots, the design review table, the design failures, the extraction and the records outside CI |
+| tests/ | tests of the measurement, model, netlist and datasheet code; cases/ holds inputs written here, faults/ the planted faults |
