@@ -46,7 +46,7 @@ printout; the last column is signoff's verdict on the row over all four crossing
 
 .. crossings results begin
 
-Made by ``make crossings`` at commit e83250c, 2026-12-23 01:35 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 0.
+Made by ``make crossings`` at commit 48cb297, 2026-12-23 01:52 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 0.
 
 ===============  =====================  ==========  ============  ==========  ========  ========  =======
 row              figure                 limit       ss_rclow_hot  ff_hot_low  tt_cold   tt_hot    signoff
@@ -63,7 +63,7 @@ pq               ``idle.pq_mw``         <= 180 mW   49.215        50.819      50
 model_agreement  ``model.p1db_err_db``  <= 0.5 dB   0.0475        0.1077      0.2798    0.1913    pass
 model_op1db      ``model.op1db_dbm``    >= 13 dBm   13.0678       13.7317     15.894    14.9081   pass
 ampm             ``pcomp.ampm_deg``     <= 8 deg    16.9864       16.9312     18.3854   18.6259   stretch
-aclr             ``model.aclr_dbc``     <= -30 dBc  -29.2988      -29.9054    -29.6883  -29.4902  stretch
+aclr             ``model.aclr_dbc``     <= -30 dBc  -29.2019      -29.6488    -29.3116  -29.1773  stretch
 vmax_ramp        ``idle.vmax_ramp_v``   <= 1.98 V   1.7733        1.7276      1.8395    1.8082    pass
 stack_vmax       ``stress.vmax_v``      <= 1.98 V   1.61          1.7539      1.6603    1.8174    pass
 ===============  =====================  ==========  ============  ==========  ========  ========  =======
