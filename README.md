@@ -83,7 +83,7 @@ Each bench's CPU time at tt, measured with `time` on `signoff sim ... --corner t
 | model | driver and stack blocks (26 and 27 steps), pcomp's transient, .noise, the fits and the OFDM record | 29 s |
 
 signoff runs the corners and samples in parallel. The whole of `.ci/run` on a clean clone with an empty HOME
-took 58 s of wall time on 8 cores.
+took 2 min 25 s of wall time on 8 cores.
 
 Outside CI, `make crossings`, `make mismatch` and `make vswr` run the benches at the corners
 that the specification's ranges allow but the locked corners leave out, over 32 mismatch samples
