@@ -17,6 +17,7 @@ import numpy as np
 import skrf
 from PIL import Image, PngImagePlugin
 
+import record
 from homstack import measure
 
 matplotlib.use("Agg")
@@ -53,15 +54,10 @@ MODEL_FIGURES = (("p1db_err_db", "model P1dB error (dB)"), ("op1db_dbm", "model 
                  ("stack_p1db_dbm", "stack block's output P1dB (dBm)"),
                  ("noise_dbm_hz", "output noise density (dBm/Hz)"), ("papr_db", "OFDM record PAPR (dB)"),
                  ("aclr_dbc", "model ACLR (dBc)"))
-FIGURE_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
 
 
 class Missing(ValueError):
     """An input that a run did not leave, or left garbled."""
-
-
-def say(text):
-    print(text, flush=True)
 
 
 def relative(path):
@@ -312,17 +308,6 @@ def row_lines(run):
     return lines
 
 
-def table(header, rows):
-    """An RST simple table."""
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    for row in rows:
-        lines.append("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
-    lines.append(rule)
-    return "\n".join(lines)
-
-
 def run_text(run, state):
     commit, dirty = state
     return (f"``signoff run {run.config}`` with signoff {run.report['version']} at commit {commit}"
@@ -339,7 +324,7 @@ def generated(state, runs):
 def rows_rst(runs, state):
     header = ["configuration", "row", "limit", "unit", "stretch", *CORNERS, "status", "source"]
     body = [[run.name, *line] for run in runs for line in row_lines(run)]
-    text = generated(state, runs) + [table(header, body), ""]
+    text = generated(state, runs) + [record.table(header, body), ""]
     for run in runs:
         schematic = [name for name, kind in run.blocks.items() if kind == "schematic"]
         extracted = [name for name, kind in run.blocks.items() if kind == "extracted"]
@@ -365,7 +350,7 @@ def spread_rst(run, state):
             rows.append([corner, entries[corner]["value"]])
         else:
             rows.append([corner, NOT_MEASURED])
-    text = generated(state, [run]) + [table(["corner", "S21 at 3.5 GHz (dB)"], rows), ""]
+    text = generated(state, [run]) + [record.table(["corner", "S21 at 3.5 GHz (dB)"], rows), ""]
     if len(measured) == len(CORNERS):
         low = min(measured, key=measured.get)
         high = max(measured, key=measured.get)
@@ -384,7 +369,7 @@ def model_figures(path):
     found = {}
     with open(need(path)) as handle:
         for line in handle:
-            match = FIGURE_LINE.match(line.strip())
+            match = record.FIGURE.match(line)
             if match:
                 found[match.group(1)] = match.group(2)
     missing = [name for name, _ in MODEL_FIGURES if name not in found]
@@ -401,7 +386,7 @@ def model_rst(run, state):
     found = {corner: model_figures(os.path.join(run.bench(corner, MODEL_BENCH), "command.log"))
              for corner in CORNERS}
     body = [[label, *(found[corner][name] for corner in CORNERS)] for name, label in MODEL_FIGURES]
-    return "\n".join(generated(state, [run]) + [table(["figure", *CORNERS], body), ""])
+    return "\n".join(generated(state, [run]) + [record.table(["figure", *CORNERS], body), ""])
 
 
 def read_columns(path, columns):
@@ -521,7 +506,7 @@ def save(fig, path, title, run, state):
     for key, text in metadata.items():
         info.add_text(key, text)
     image.save(path, pnginfo=info, optimize=True)
-    say(f"datasheet: {relative(path)}")
+    record.say(f"datasheet: {relative(path)}")
 
 
 def below(axes, handles, labels):
@@ -626,7 +611,7 @@ def plot_aclr(data, path, run, state):
 def write(path, text):
     with open(path, "w") as handle:
         handle.write(text)
-    say(f"datasheet: {relative(path)}")
+    record.say(f"datasheet: {relative(path)}")
 
 
 def main(arguments=None):
@@ -644,7 +629,7 @@ def main(arguments=None):
     state = commit_state(options.root, options.out)
     runs = [Run(name, config, options.runs, options.root, options.logs) for name, config in CONFIGS]
     for run in runs:
-        say(f"datasheet: {run_text(run, state)}")
+        record.say(f"datasheet: {run_text(run, state)}")
     homstack = runs[0]
 
     # read everything, then write
@@ -659,7 +644,7 @@ def main(arguments=None):
     plot_ampm(data, os.path.join(options.out, "ampm.png"), homstack, state)
     plot_sparams(data, os.path.join(options.out, "sparams.png"), homstack, state)
     if options.without_model:
-        say(f"datasheet: model.rst, {', '.join(MODEL_PLOTS)} left out (--without-model); "
+        record.say(f"datasheet: model.rst, {', '.join(MODEL_PLOTS)} left out (--without-model); "
             "any earlier copy stays, with its own run and commit in its metadata")
         return 0
     write(os.path.join(options.out, "model.rst"), model)
