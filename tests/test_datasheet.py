@@ -1,6 +1,5 @@
 """Datasheet generator tests."""
 
-import importlib.util
 import os
 import re
 import shutil
@@ -8,13 +7,13 @@ import types
 
 import pytest
 
+from script import load
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASE = os.path.join(ROOT, "tests", "cases", "datasheet")
 COMMIT = "0123456789abcdef0123456789abcdef01234567"
 
-spec = importlib.util.spec_from_file_location("datasheet", os.path.join(ROOT, "records", "datasheet.py"))
-datasheet = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(datasheet)
+datasheet = load("records/datasheet.py", "datasheet")
 
 
 def runs(case=CASE):

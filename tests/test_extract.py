@@ -1,6 +1,5 @@
 """Tests of the signed extraction (layout/extract.py)."""
 
-import importlib.util
 import os
 import subprocess
 import sys
@@ -9,13 +8,13 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from script import load
+
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 SCRIPT = ROOT / "layout" / "extract.py"
 
-spec = importlib.util.spec_from_file_location("extract", SCRIPT)
-extract = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(extract)
+extract = load("layout/extract.py", "extract")
 
 
 def pdk_root():

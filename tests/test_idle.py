@@ -1,20 +1,9 @@
 """Idle post and well junction tests."""
 
-import importlib.util
-import os
-
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, path))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
+from script import load
 
 idle = load("benches/idle.py", "idle_post")
 junctions = load("design/junctions.py", "junctions")

@@ -1,21 +1,15 @@
 """Model bench tests."""
 
-import importlib.util
 import os
 import re
 
 import numpy as np
 import pytest
 
+from script import load
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F0 = 3.5e9
-
-
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, path))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 bench = load("benches/model.py", "model_bench")
