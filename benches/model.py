@@ -108,12 +108,13 @@ def block_steps(path, level, reference, output, nodes):
     t = data["time"]
     rows = []
     for value, _, t_end in measure.steps(t, data[level], FREQ, STEP_PERIODS):
+        later = measure.phasor(t, data[output], FREQ, t_end, WINDOW)
+        earlier = measure.phasor(t, data[output], FREQ, t_end - WINDOW / FREQ, WINDOW)
         rows.append({
             "level": value,
             "input": measure.phasor(t, data[reference], FREQ, t_end, WINDOW),
-            "output": measure.phasor(t, data[output], FREQ, t_end, WINDOW),
-            "drift": measure.drift_db(measure.phasor(t, data[output], FREQ, t_end - WINDOW / FREQ, WINDOW),
-                                      measure.phasor(t, data[output], FREQ, t_end, WINDOW)),
+            "output": later,
+            "drift": measure.drift_db(earlier, later),
             "mean": {node: measure.window_mean(t, data[f"v({node})"], t_end, WINDOW, FREQ)
                      for node in nodes},
         })
@@ -276,14 +277,13 @@ def main():
         os.path.join(pcomp_folder, "pcomp.data"), ["time", "v(pav)", "v(xpa.in)"]))
     lines.append("seam at the stack gate, driver block against the whole amplifier: "
                  "pin dBm, gate dB, gate phase deg, gate dc mV block / whole")
-    by_level = {row["level"]: row for row in driver_rows}
+    by_level = {row["level"]: index for index, row in enumerate(driver_rows)}
     for level, _, t_end in measure.steps(whole["time"], whole["v(pav)"], FREQ, STEP_PERIODS):
         if level not in by_level:
             continue
-        row = by_level[level]
+        row, block = driver_rows[by_level[level]], driver_out[by_level[level]]
         phasor = measure.phasor(whole["time"], whole["v(xpa.in)"], FREQ, t_end, WINDOW)
         # the whole amplifier's source is sin(2 pi f t), a phasor at -90 degrees
-        block = row["output"] * np.conj(row["input"]) / abs(row["input"])
         mean = measure.window_mean(whole["time"], whole["v(xpa.in)"], t_end, WINDOW, FREQ)
         lines.append(f"  {level:6.1f} {20 * np.log10(abs(block) / abs(phasor)):+7.3f} "
                      f"{measure.wrap_deg(np.degrees(np.angle(block / (phasor * 1j)))):+7.2f} "
