@@ -2,12 +2,12 @@
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 from homstack import measure, model, post
+from homstack.bench import run, simulate, write_deck
 
 FREQ = 3.5e9
 STEP_PERIODS = 40
@@ -20,62 +20,10 @@ BACKOFF_DB = 6.0
 SEED = 1
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ("coil", "inres", "driver", "interstage", "stack", "wells", "outnet", "bias")
-LOG_ERROR = re.compile(r"error|abort|timestep too small|singular matrix|no convergence|not converge", re.I)
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)$")
 
 DRIVER_NODES = ["g", "d", "vcas", "in", "n1", "vbs", "vbd", "vg2", "vg3", "vg4"]
 STACK_NODES = ["in", "n1", "n2", "n3", "out", "vbs", "vg2", "vg3", "vg4"]
-
-
-def write_deck(source, target, header, netlist, replace=None):
-    """Copy a bench deck with the run's header and cells in place of its own includes; the
-    cells' files go, any other include is kept by its absolute path."""
-    with open(os.path.join(ROOT, source)) as handle:
-        lines = handle.read().splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise ValueError(f"{source}: no title line")
-    body = []
-    for line in lines[1:]:
-        words = line.split()
-        if words and words[0].lower() in (".include", ".inc"):
-            path = os.path.normpath(os.path.join(ROOT, os.path.dirname(source), words[1].strip("\"'")))
-            if os.path.splitext(os.path.basename(path))[0] not in CELLS:
-                body.append(f".include {path}")
-            continue
-        body.append(line)
-    text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
-    if replace:
-        text = replace(text)
-    os.makedirs(os.path.dirname(target), exist_ok=True)
-    with open(target, "w") as handle:
-        handle.write(text)
-    return target
-
-
-def check_log(path):
-    """Fail on any line of an ngspice or post log that reports an error."""
-    if not os.path.isfile(path):
-        raise FileNotFoundError(path)
-    with open(path, errors="replace") as handle:
-        for number, line in enumerate(handle, start=1):
-            if LOG_ERROR.search(line):
-                raise ValueError(f"{path}:{number}: {line.strip()}")
-
-
-def run(command, folder, log, env=None):
-    with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                env=env or os.environ.copy())
-    if result.returncode != 0:
-        raise ValueError(f"{' '.join(command)} exited {result.returncode}, see {log}")
-    check_log(log)
-
-
-def simulate(deck):
-    folder = os.path.dirname(deck)
-    log = os.path.splitext(deck)[0] + ".log"
-    run(["ngspice", "-b", os.path.basename(deck)], folder, log)
 
 
 def step_levels(text, levels, name="vlvl", count="nstep"):

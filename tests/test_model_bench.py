@@ -113,30 +113,6 @@ def test_step_levels_refuse_levels_that_do_not_rise(levels):
         bench.step_levels("vlvl lvl 0 dc 0 pwl(0 0 1 0)\n.param nstep=3\n", levels)
 
 
-def test_write_deck_replaces_cells_and_keeps_pa(tmp_path):
-    target = bench.write_deck("benches/model_noise.sp", str(tmp_path / "noise.sp"), "/h.spice", "/c.spice")
-    lines = open(target).read().splitlines()
-    assert lines[:3] == ["* model noise", ".include /h.spice", ".include /c.spice"]
-    assert f".include {os.path.join(ROOT, 'circuits', 'pa.sp')}" in lines
-    target = bench.write_deck("benches/model_driver.sp", str(tmp_path / "driver.sp"), "/h.spice", "/c.spice")
-    includes = [line for line in open(target).read().splitlines() if line.startswith(".include")]
-    assert includes == [".include /h.spice", ".include /c.spice"]
-
-
-def test_check_log_passes_warnings_and_fails_errors(tmp_path):
-    path = tmp_path / "run.log"
-    path.write_text("Warning: x.d: IKR too small - model effect disabled!\nNo. of Data Rows : 1\n")
-    bench.check_log(str(path))
-    path.write_text("doAnalyses: TRAN:  Timestep too small\nrun simulation(s) aborted\n")
-    with pytest.raises(ValueError):
-        bench.check_log(str(path))
-    path.write_text("Error: no such vector onoise_spectrum\n")
-    with pytest.raises(ValueError):
-        bench.check_log(str(path))
-    with pytest.raises(FileNotFoundError):
-        bench.check_log(str(tmp_path / "none.log"))
-
-
 def noise_files(tmp_path, body=1e-9, onoise=1.18e-8):
     write_table(tmp_path / "noise.data", {"frequency": [3.5e9], "onoise_spectrum": [onoise],
                                           "inoise_spectrum": [1e-9]})
