@@ -164,6 +164,43 @@ def read_ac(path, names):
     return result
 
 
+def step_response(t, v, t_edge, t_stop, window, band=0.02):
+    """A step's size, overshoot and settling on trace v: the level before t_edge (the mean over
+    window before it) to the level at t_stop (the mean over window before t_stop). Overshoot is
+    the largest excursion past the final level, in the step's direction, in percent of the
+    step; settling is the time from t_edge until v stays within band of the step of its final
+    level."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
+        raise ValueError("a step needs a trace of matching times and values")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise ValueError("a step's trace is not finite or its times do not rise")
+    if not (t[0] <= t_edge - window and t_edge < t_stop - window and t_stop <= t[-1]):
+        raise ValueError("the step's windows lie outside the trace")
+    before = (t >= t_edge - window) & (t <= t_edge)
+    after = (t >= t_stop - window) & (t <= t_stop)
+    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+        raise ValueError("too few points in a step's window")
+    start = float(np.mean(v[before]))
+    final = float(np.mean(v[after]))
+    delta = final - start
+    if delta == 0:
+        raise ValueError("the trace does not step")
+    inside = (t >= t_edge) & (t <= t_stop)
+    excursion = (v[inside] - final) * np.sign(delta)
+    overshoot = max(0.0, float(np.max(excursion))) / abs(delta) * 100
+    outside = np.nonzero(np.abs(v[inside] - final) > band * abs(delta))[0]
+    if outside.size == 0:
+        raise ValueError("the trace is within its band at the edge: no step")
+    last = outside[-1]
+    times = t[inside]
+    if last + 1 >= times.size:
+        raise ValueError("the step has not settled by the end of its window")
+    return {"start": start, "final": final, "delta": delta, "overshoot_pct": overshoot,
+            "settle": float(times[last + 1] - t_edge)}
+
+
 def _logical(text):
     """A netlist's lines with each continuation joined to its line."""
     lines = []
@@ -185,6 +222,28 @@ def _mos_nets(words):
     return None
 
 
+def _span(lines, subckt):
+    """The indices of a subcircuit's .subckt and .ends lines; fails unless there is one."""
+    words_of = [line.split() for line in lines]
+    start = [index for index, words in enumerate(words_of)
+             if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == subckt.lower()]
+    if len(start) != 1:
+        raise ValueError(f"no single .subckt {subckt} in the netlist")
+    end = next((index for index in range(start[0] + 1, len(lines))
+                if words_of[index] and words_of[index][0].lower() == ".ends"), None)
+    if end is None:
+        raise ValueError(f".subckt {subckt} has no .ends")
+    return start[0], end
+
+
+def add_to_subckt(text, subckt, added):
+    """A copy of a netlist with lines added at the end of one subcircuit; fails unless the
+    subcircuit is there once."""
+    lines = _logical(text)
+    _, end = _span(lines, subckt)
+    return "\n".join(lines[:end] + list(added) + lines[end:]) + "\n"
+
+
 def cut_gate(text, subckt, gate, drain=None, source=None):
     """A copy of a netlist with a Tian probe at the gate pin of the one MOS in subckt whose gate,
     drain and source are the nets named (None matches any): the pin moves to a net of its own,
@@ -195,18 +254,11 @@ def cut_gate(text, subckt, gate, drain=None, source=None):
     lines = _logical(text)
     want = {"drain": drain, "gate": gate, "source": source}
     words_of = [line.split() for line in lines]
-    start = [index for index, words in enumerate(words_of)
-             if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == subckt.lower()]
-    if len(start) != 1:
-        raise ValueError(f"no single .subckt {subckt} in the netlist")
-    end = next((index for index in range(start[0] + 1, len(lines))
-                if words_of[index] and words_of[index][0].lower() == ".ends"), None)
-    if end is None:
-        raise ValueError(f".subckt {subckt} has no .ends")
+    start, end = _span(lines, subckt)
     described = ", ".join(f"{role} {net}" for role, net in want.items() if net)
-    body = range(start[0] + 1, end)
+    body = range(start + 1, end)
     nets = {word.lower() for index in body for word in words_of[index][1:] if "=" not in word}
-    nets.update(word.lower() for word in words_of[start[0]][2:] if "=" not in word)
+    nets.update(word.lower() for word in words_of[start][2:] if "=" not in word)
     if PROBE_NET in nets:
         raise ValueError(f".subckt {subckt} already has a net {PROBE_NET}")
     found = []

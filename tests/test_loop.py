@@ -274,3 +274,64 @@ def test_a_probed_toy_loop_in_ngspice(tmp_path):
     expected = (gm1 * gm2 / (1 / ra + s * ca) - 2 * s * cf) / (1 / rx + s * cx + s * ci + 2 * s * cf)
     np.testing.assert_allclose(t, expected, rtol=1e-6)
     assert t[0].real == pytest.approx(1000.0, rel=1e-3)
+
+
+def second_order(t, t_edge, delta, zeta, natural):
+    """A two-pole closed loop's step response from t_edge."""
+    x = np.clip(t - t_edge, 0, None)
+    damped = natural * np.sqrt(1 - zeta ** 2)
+    phase = np.arccos(zeta)
+    response = 1 - np.exp(-zeta * natural * x) * np.sin(damped * x + phase) / np.sqrt(1 - zeta ** 2)
+    return 0.77 + delta * np.where(t >= t_edge, response, 0.0)
+
+
+@pytest.mark.parametrize("delta", [8e-3, -8e-3])
+def test_step_response_of_a_two_pole_loop(delta):
+    t = np.arange(0, 200e-9, 5e-12)
+    zeta, natural = 0.55, 2 * np.pi * 0.5e9
+    v = second_order(t, 20e-9, delta, zeta, natural)
+    step = loop.step_response(t, v, 20e-9, 199e-9, 10e-9)
+    assert step["delta"] == pytest.approx(delta, rel=1e-6)
+    assert step["start"] == pytest.approx(0.77) and step["final"] == pytest.approx(0.77 + delta)
+    overshoot = 100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))
+    assert step["overshoot_pct"] == pytest.approx(overshoot, abs=0.05)
+    # the 2% band: the last excursion past it, read from the same trace
+    outside = np.nonzero(np.abs(v - (0.77 + delta)) > 0.02 * abs(delta))[0]
+    assert step["settle"] == pytest.approx(t[outside[-1] + 1] - 20e-9, abs=1e-12)
+    assert 1e-9 < step["settle"] < 5e-9
+
+
+def test_step_response_of_a_slow_edge_has_no_overshoot():
+    t = np.arange(0, 100e-9, 10e-12)
+    v = 0.5 + 0.01 * np.clip((t - 20e-9) / 2e-9, 0, 1)
+    step = loop.step_response(t, v, 20e-9, 99e-9, 10e-9)
+    assert step["overshoot_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert step["settle"] == pytest.approx(0.98 * 2e-9, abs=20e-12)
+
+
+def test_step_response_refuses_bad_traces():
+    t = np.arange(0, 100e-9, 10e-12)
+    v = second_order(t, 20e-9, 8e-3, 0.55, 2 * np.pi * 0.5e9)
+    broken = v.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        loop.step_response(t, broken, 20e-9, 99e-9, 10e-9)
+    with pytest.raises(ValueError):
+        loop.step_response(t[:-1], v, 20e-9, 99e-9, 10e-9)
+    with pytest.raises(ValueError):
+        loop.step_response(t, v, 5e-9, 100e-9, 10e-9)
+    with pytest.raises(ValueError):
+        loop.step_response(t, np.full(t.shape, 0.77), 20e-9, 99e-9, 10e-9)
+    # still ringing at the window's end
+    ringing = second_order(t, 20e-9, 8e-3, 0.01, 2 * np.pi * 0.5e9)
+    with pytest.raises(ValueError):
+        loop.step_response(t, ringing, 20e-9, 99e-9, 1e-9)
+
+
+def test_add_to_subckt_puts_lines_before_its_end():
+    copy = loop.add_to_subckt(BIAS, "bias", ["ikick 0 t dc 0"])
+    lines = copy.splitlines()
+    assert lines.index("ikick 0 t dc 0") == lines.index(".ends bias") - 1
+    assert lines.count("ikick 0 t dc 0") == 1
+    with pytest.raises(ValueError):
+        loop.add_to_subckt(BIAS, "driver", ["ikick 0 t dc 0"])
