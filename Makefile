@@ -9,7 +9,7 @@ GDS = build/gds/stack.gds
 MAGIC = build/extracted/stack.spice
 NETLIST = build/netlist/stack.spice
 
-.PHONY: all install tt test unit signoff gds netlist picture gmid clean crossings mismatch vswr datasheet
+.PHONY: all install tt test unit signoff gds netlist picture gmid clean crossings mismatch vswr reference-step datasheet
 
 all: tt
 
@@ -59,6 +59,10 @@ gmid:
 # records outside CI, each written into doc/records.rst
 crossings mismatch vswr: install $(JUNCTIONS) $(NETLIST)
 	SIGNOFF=$(SIGNOFF) $(PYTHON) records/$@.py
+
+# a 10% step of the bias reference at tt and ss_hot, beside the loop bench's margins
+reference-step: install $(JUNCTIONS) $(NETLIST)
+	SIGNOFF=$(SIGNOFF) $(PYTHON) records/reference_step.py
 
 # the datasheet's tables and plots in doc/datasheet/, from whole runs of both configurations;
 # each run's printout is kept for its verdict line
