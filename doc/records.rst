@@ -1,9 +1,10 @@
 Records outside CI
 ==================
 
-Three make targets run the amplifier's benches where CI does not: at the crossings of the
+Four make targets run the amplifier's benches where CI does not: at the crossings of the
 specification's ranges that the locked corners leave out, over 32 mismatch samples at the two
-fast corners, and with the stack into a 2:1 VSWR load. Each target reruns everything that it
+fast corners, with the stack into a 2:1 VSWR load, and with the bias reference stepped in time
+beside the loop bench's margins. Each target reruns everything that it
 records and rewrites its own results below, headed by the make target, the commit and the
 date of the run and by the netlist that was simulated (the schematic, or the extracted stack
 once it is drawn). A run that fails is recorded as failed, with what signoff printed.
@@ -13,10 +14,12 @@ once it is drawn). A run that fails is recorded as failed, with what signoff pri
    make crossings   # 24 runs, about 45 s of wall time on 8 cores
    make mismatch    # 132 runs, about 2 minutes
    make vswr        # 18 runs, about 15 s
+   make reference-step   # 6 runs, about 45 s
 
 The runs land in ``build/signoff/crossings``, ``build/signoff/vswr``,
-``build/signoff/homstack.sim.pcomp`` and ``build/signoff/stack.sim.stress``, one folder a run
-with its deck, log and post printout.
+``build/signoff/homstack.sim.pcomp``, ``build/signoff/stack.sim.stress``,
+``build/signoff/reference_step.sim.reference_step`` and ``build/signoff/homstack.sim.loop``,
+one folder a run with its deck, log and post printout.
 
 Crossings
 ---------
@@ -149,3 +152,40 @@ ff_cold_hicap  315          69.5 -36.8j  2.020 (xstack.xm4 ds)         2.476 (xs
 =============  ===========  ===========  ============================  =====================  =====================
 
 .. vswr results end
+
+Reference step against the loop's margin
+----------------------------------------
+
+``make reference-step`` writes ``build/reference_step/reference_step.toml`` (the amplifier's
+cells and spice settings, corners tt and ss_hot) and runs ``records/reference_step.sp`` in it:
+the whole amplifier from its operating point, quiet 50 ohm source and load through the pads,
+the 100 uA reference stepped to 110 uA at 20 ns and back at 220 ns, each over 1 ns, at 10 ps
+steps. ``records/reference_step_post.py`` prints every bias node at the operating point, at the
+transient's start and before the edge, and reads vbs on each edge: its step (the level over the
+10 ns before the edge to the level over the 10 ns before the next), its overshoot past the new
+level in percent of the step, and the time from the edge until it stays within 2% of the step;
+and the same settling for the stack gate, in, behind its 1 kilohm feed.
+
+The reference reaches the loop only through the diode, the pmos mirror and xp1, whose gate p
+takes about 1.5 ns from 10% to 90% of its step, longer than the loop's own period near 1 ns;
+so the same target also kicks the loop directly: ``records/reference_kick.py``, a command bench
+in the same configuration, adds a 10 uA current source into t, the cascode top where xp1's
+current enters the loop, in a copy of the bias, stepped at 20 ns with a 20 ps edge
+(``records/reference_kick.sp``, 2 ps steps), and reads vbs's overshoot and settling the same
+way. Beside both, the target runs the loop bench (``signoff sim signoff/homstack.toml loop``) at
+the same corners. A two-pole loop with a 55 degree margin has a damping of 0.55 and overshoots
+13% (60 degrees: 0.61 and 9%).
+
+.. reference step results begin
+
+Made by ``make reference-step`` at commit e3a5f69 with uncommitted changes, 2026-12-23 04:00 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with tt: step 0, kick 0, loop 0; ss_hot: step 0, kick 0, loop 0.
+
+======  ===========  ==============  =============  ================  ===============  =============  ================  ===============  ===========  ============  ============  =============  ===========  ======
+corner  vbs step mV  overshoot up %  settles up ns  overshoot down %  settles down ns  stack gate ns  kick overshoot %  kick settles ns  main pm deg  main ugf MHz  local pm deg  local ugf MHz  local gm dB  pm_deg
+======  ===========  ==============  =============  ================  ===============  =============  ================  ===============  ===========  ============  ============  =============  ===========  ======
+tt      +7.547       0.25            2.71           0.27              2.79             30.8           12.9              0.90             66.3         1162          55.3          451            9.2          55.3
+ss_hot  +8.116       0.18            2.96           0.20              3.04             38.0           13.3              1.13             66.1         925           55.8          354            9.2          55.8
+======  ===========  ==============  =============  ================  ===============  =============  ================  ===============  ===========  ============  ============  =============  ===========  ======
+
+.. reference step results end
+
