@@ -178,7 +178,7 @@ the same corners. A two-pole loop with a 55 degree margin has a damping of 0.55 
 
 .. reference step results begin
 
-Made by ``make reference-step`` at commit e3a5f69 with uncommitted changes, 2026-12-23 04:00 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with tt: step 0, kick 0, loop 0; ss_hot: step 0, kick 0, loop 0.
+Made by ``make reference-step`` at commit 2854971, 2026-12-23 04:01 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with tt: step 0, kick 0, loop 0; ss_hot: step 0, kick 0, loop 0.
 
 ======  ===========  ==============  =============  ================  ===============  =============  ================  ===============  ===========  ============  ============  =============  ===========  ======
 corner  vbs step mV  overshoot up %  settles up ns  overshoot down %  settles down ns  stack gate ns  kick overshoot %  kick settles ns  main pm deg  main ugf MHz  local pm deg  local ugf MHz  local gm dB  pm_deg
@@ -188,4 +188,13 @@ ss_hot  +8.116       0.18            2.96           0.20              3.04      
 ======  ===========  ==============  =============  ================  ===============  =============  ================  ===============  ===========  ============  ============  =============  ===========  ======
 
 .. reference step results end
+
+In that run (commit 2854971, the bias from its schematic), the 10% reference step moves vbs by
+7.5-8.1 mV and settles within 2% in 2.7-3.0 ns with 0.2-0.3% overshoot: the mirror's edge is
+slower than the loop, so this step shows that the reference settles, but not the loop's
+damping. The kick into t does: vbs overshoots 12.9% at tt and 13.3% at ss_hot, where a
+two-pole loop with the local loop's margin (55.3 and 55.8 degrees) overshoots 13.0% and 12.5%,
+and with the main loop's 66 degrees about 4%. The time response agrees with the smallest of the
+three margins, the one that the bench judges, within a percent of overshoot. The stack gate
+follows vbs through its feed within 2% in 31-38 ns.
 
