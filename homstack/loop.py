@@ -248,9 +248,11 @@ def cut_gate(text, subckt, gate, drain=None, source=None):
     """A copy of a netlist with a Tian probe at the gate pin of the one MOS in subckt whose gate,
     drain and source are the nets named (None matches any): the pin moves to a net of its own,
     the probe's voltage source joins it to the gate net, and its current source feeds the gate
-    net. Everything the netlist wires to the gate net stays on the net's side, the device's own
-    gate capacitance on the pin's side. Fails, naming the nets, if no device or more than one
-    matches."""
+    net. The device's own gate capacitance stays on the pin's side, and everything else that the
+    netlist wires to the gate net on the net's side. A capacitance from the gate net to ground
+    gives the same T on either side (it adds to Y11 or to Y22 alike), so a lumped wiring
+    capacitance of the net, as a C-only extraction writes it, needs no share. Fails, naming the
+    nets, if no device or more than one matches."""
     lines = _logical(text)
     want = {"drain": drain, "gate": gate, "source": source}
     words_of = [line.split() for line in lines]

@@ -55,6 +55,7 @@ the curves.
 | vmax_ramp (the project's own row), supply ramps, late and missing reference, dc sweeps | <= 1.98 V | 1.821 V | 1.894 V (ff_cold) | idle | met |
 | model_agreement: model's op1db against the transistors' | <= 0.5 dB | 0.18 dB | 0.32 dB (ff_cold) | model | met |
 | model_op1db: op1db as the model gives it | >= 13 dBm | 15.29 dBm | 13.84 dBm (ss_hot) | model | met |
+| bias_loop_pm: the bias reference loop's smallest phase margin, goal 60 deg | >= 45 deg | 55.3 deg | 53.4 deg (ss_cold) | loop | met, below the goal at every corner |
 | ampm at P1dB (stretch) | <= 8 deg | 18.3 deg | 19.9 deg (ss_cold) | pcomp | missed, gates nothing |
 | aclr, model, 100 MHz OFDM at 6 dB back-off (stretch) | <= -30 dBc | -29.3 dBc | -28.5 dBc (ss_cold) | model | missed at tt, ss_hot, ss_cold; gates nothing |
 
@@ -81,21 +82,35 @@ Each bench's CPU time at tt, measured with `time` on `signoff sim ... --corner t
 | idle | three transients at 50 ps (1.2 us in all) and four dc sweeps | 7 s |
 | stress | 192 ns at 5 ps, 16 steps | 8 s |
 | model | driver and stack blocks (26 and 27 steps), pcomp's transient, .noise, the fits and the OFDM record | 29 s |
+| loop | three copies of the amplifier, each an op and two .ac runs of 385 points | 3.5 s |
 
 signoff runs the corners and samples in parallel. The whole of `.ci/run` on a clean clone with an empty HOME
 took 2 min 25 s of wall time on 8 cores.
 
 Outside CI, `make crossings`, `make mismatch` and `make vswr` run the benches at the corners
 that the specification's ranges allow but the locked corners leave out, over 32 mismatch samples
-at the two fast corners, and with the stack into a 2:1 VSWR load; doc/records.rst holds their
-results with the run that made them. Every row is met at the four crossings, op1db only just: 13.02 dBm at ss with R and C low at 85 C on the low supplies. Into a 2:1 VSWR the
+at the two fast corners, and with the stack into a 2:1 VSWR load, and `make reference-step`
+steps the bias reference at tt and ss_hot beside the loop bench's margins; doc/records.rst holds
+their results with the run that made them. Every row is met at the four crossings, op1db only just: 13.02 dBm at ss with R and C low at 85 C on the low supplies. Into a 2:1 VSWR the
 top stack device passes 1.98 V from 0.5 dBm of available drive at the inductive phases at
 ff_cold_hicap, so the antenna port must not see a 2:1 mismatch at full drive.
+
+The bias_loop_pm row and the loop bench came after that run: their figures are from `signoff
+sim signoff/homstack.toml loop` at each corner at commit 55e16ae (the bias from its schematic,
+the stack extracted). The bench cuts the reference loop with a Tian probe at three gates, each
+in its own copy of the netlist: xnr's (the main loop, 64.1-68.3 degrees, unity gain at
+0.92-1.63 GHz), the follower's (the local loop, 53.4-56.5 degrees at 0.35-0.62 GHz, gain
+margin 8.2-9.6 dB) and xnc's (the weak loop through the stack, whose |T| peaks at -48 to -52
+dB and never reaches 1, so it has no margin and stays out of pm_deg). The local loop holds the
+smallest margin at every corner, under the plan's goal of 60 degrees. `make reference-step`
+checks it in time: a fast current kick into the cascode top overshoots 12.9% at tt and 13.3% at
+ss_hot, as a two-pole loop with 55 degrees does (doc/records.rst).
 
 Planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy: the bias's
 stack reference at a tenth of its width (caught by pq), the reference loop's capacitor wired to
 the reference device's drain, which makes the amplifier oscillate near 0.5 GHz before the tone
-(caught by main, through the quiet window), and M4's body strap left out of the layout (caught
+(caught by main, through the quiet window, and by bias_loop_pm: the follower's cut reads -12 to
+-29 degrees on the patched schematic), and M4's body strap left out of the layout (caught
 by lvs), and the drain choke at a quarter of its inductance (caught by model_op1db: the model
 gives 10.7 dBm at ff_cold_hicap, and pcomp on the patched copy 7.8-11.1 dBm at tt, ss_hot and
 both fast corners).
@@ -176,11 +191,11 @@ the tests import the tree they run in.
 | folder | content |
 |---|---|
 | circuits/ | one hand-written subcircuit a block: coil, inres, driver, interstage, stack, wells, outnet, bias; pa.sp wires them |
-| benches/ | ngspice decks, each with a Python post script where a figure needs one; the model bench (model.py) and its block and noise decks |
-| homstack/ | measurements (DFT, P1dB, PAE, vmax, S-parameter figures, the quiet check), the behavioural model (AM-AM, AM-PM, OFDM, ACLR) and netlist reading |
+| benches/ | ngspice decks, each with a Python post script where a figure needs one; the command benches: model (model.py) with its block and noise decks, and loop (loop.py, loop.sp) |
+| homstack/ | measurements (DFT, P1dB, PAE, vmax, S-parameter figures, the quiet check), loop gain from Tian probes and its margins, the behavioural model (AM-AM, AM-PM, OFDM, ACLR), netlist reading and the command benches' helpers |
 | layout/ | the stack's gdstk script, the signed netlist from its extraction, the layout picture |
 | design/ | the gm/ID table of nfet_01v8 and its generator, and the generator of the well junctions |
-| records/ | the make targets outside CI (crossings, mismatch, vswr) and the datasheet's generator |
+| records/ | the make targets outside CI (crossings, mismatch, vswr, reference-step) and the datasheet's generator |
 | signoff/ | configurations, locked limits and the pending list |
 | doc/ | the datasheet and its generated tables and plots, the design review table, the design failures, the extraction and the records outside CI |
 | tests/ | tests of the measurement, model, netlist and datasheet code; cases/ holds inputs written here, faults/ the planted faults |
