@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
-BENCHES = tone sp pcomp idle
+BENCHES = tone sp pcomp idle loop
 JUNCTIONS = build/junctions.sp
 GDS = build/gds/stack.gds
 MAGIC = build/extracted/stack.spice

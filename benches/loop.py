@@ -83,6 +83,8 @@ def main():
         summary["f0"] = float(f[0])
         lines += loop_lines(name, about, device, summary)
         figures.append((f"{name}_t0_db", summary["t0_db"]))
+        # A loop whose |T| never reaches 1 has no phase margin: its peak is printed and it
+        # stays out of pm_deg, which fails if no loop crosses.
         if summary["unity"]:
             margins[name] = summary["pm_deg"]
             figures += [(f"{name}_pm_deg", summary["pm_deg"]), (f"{name}_ugf_mhz", summary["ugf"] / 1e6)]

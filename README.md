@@ -101,7 +101,12 @@ the stack extracted). The bench cuts the reference loop with a Tian probe at thr
 in its own copy of the netlist: xnr's (the main loop, 64.1-68.3 degrees, unity gain at
 0.92-1.63 GHz), the follower's (the local loop, 53.4-56.5 degrees at 0.35-0.62 GHz, gain
 margin 8.2-9.6 dB) and xnc's (the weak loop through the stack, whose |T| peaks at -48 to -52
-dB and never reaches 1, so it has no margin and stays out of pm_deg). The local loop holds the
+dB and never reaches 1, so it has no margin and stays out of pm_deg). At tt the low-frequency
+loop gain is +36.3 dB through xnr's cut and +34.3 dB through the follower's, at 0 degrees
+(negative feedback), against 36.2 and 34.3 dB worked by hand from the devices' gm and gds at
+the same operating point: xnr's 13.0 mS through the cascode into t's 5.5 kilohm (xp1's and the
+cascode's output resistances), times the follower's 0.94; in the follower's cut, rtv also
+loads vbs with t's 61-fold opposite swing, which lowers the follower's gain to 0.84. The local loop holds the
 smallest margin at every corner, under the plan's goal of 60 degrees. `make reference-step`
 checks it in time: a fast current kick into the cascode top overshoots 12.9% at tt and 13.3% at
 ss_hot, as a two-pole loop with 55 degrees does (doc/records.rst).
