@@ -16,7 +16,8 @@ OP_AGREEMENT = 1e-4
 # A cut's margin holds only where the circuit that the cut leaves is stable by itself. With cc
 # wired to nr (the oscillation fault) the cut at xnr's gate leaves t, the follower, vbs, cc, nr
 # and xnc closed, and reads 16-36 degrees while the amplifier oscillates; the follower's cut
-# reads -12 to -29. So every loop is cut, and the smallest margin is judged.
+# reads -12 to -29 (this bench on the patched schematic at the five corners). So every loop is
+# cut, and the smallest margin is judged.
 PROBES = (
     ("main", "xnr's gate: vbs, nr, xnc, t, back to vbs by the follower and by cc with rtv",
      {"gate": "vbs", "drain": "nr"}),
