@@ -31,9 +31,10 @@ xns vbs iref gnd gnd sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=10 ad=2.9 as=3.5 pd=1
 * top to gate, 1.8 pF
 * A 10% reference step settles in 4 ns with no overshoot at ss_hot and ff_cold.
 xcc t vbs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* top to gate, 100 kilohm, a dc path for vbs while the reference is missing
-* Without it the follower lifts vbs on power-up and leaves it stored there, and the
-* stack idles at 4 to 7 times its current. About 5 uA of the reference flows here.
+* top to gate, a dc path for vbs while the reference is missing: 47.6 kilohm at tt
+* (40-55 at the five corners), 11 uA at the operating point (9.7-13 uA at 0.52-0.63 V;
+* schematic, the whole amplifier's dc operating point). Without it the follower lifts vbs
+* on power-up and leaves it stored there, and the stack idles at 4 to 7 times its current.
 xrtv t vbs gnd sky130_fd_pr__res_high_po w=0.69 l=100
 * replica and follower in their own p-wells, one deep n-well to vdrv (areas in um2)
 xdpwc nr vdrv junction_pw2dn area=160 perim=60
