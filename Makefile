@@ -3,7 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
-BENCHES = tone sp pcomp idle
+# every configuration, and each one's benches as it lists them
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES_OF = $(PYTHON) -c 'import sys, tomllib; print(" ".join(bench["name"] for bench in tomllib.load(open(sys.argv[1], "rb"))["bench"]))'
 JUNCTIONS = build/junctions.sp
 GDS = build/gds/stack.gds
 MAGIC = build/extracted/stack.spice
@@ -38,10 +40,13 @@ $(NETLIST): $(MAGIC) layout/extract.py circuits/wells.sp
 picture: $(GDS)
 	klayout -zz -r layout/picture.py -rd gds=$(GDS) -rd png=doc/stack_layout.png
 
-# the whole amplifier at one corner, every bench
+# every bench of every configuration at one corner; the first that fails stops make
 tt: install $(JUNCTIONS) $(NETLIST)
-	@for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim signoff/homstack.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
+	@for config in $(CONFIGS); do \
+	  benches=$$($(BENCHES_OF) $$config) || exit 1; \
+	  for bench in $$benches; do \
+	    $(SIGNOFF) sim $$config $$bench --corner $(CORNER) --samples 0 || exit 1; \
+	  done; \
 	done
 
 unit: install

@@ -159,8 +159,13 @@ figures before and after.
 You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, netgen and KLayout, Python 3 with
 pip, and `signoff`, the sign-off command installed on this machine. Two commands do all set-up:
 
-    make tt      # the whole amplifier at typical: every bench, its figures printed
+    make tt      # every bench of every configuration at typical, its figures printed
     make test    # the measurement and model tests, then signoff run on each configuration
+
+`make tt` takes the benches from the configurations in signoff/ themselves (tone, sp, pcomp,
+idle and model from homstack.toml, stress from stack.toml, and any bench added to either),
+runs each with `signoff sim` at the corner (`make tt CORNER=ss_hot` for another), and stops
+with a non-zero exit at the first bench that fails. At tt it took 1 min 14 s on one core.
 
 `make test` is what CI runs. The last line of each `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
