@@ -92,13 +92,14 @@ results with the run that made them. Every row is met at the four crossings, op1
 top stack device passes 1.98 V from 0.5 dBm of available drive at the inductive phases at
 ff_cold_hicap, so the antenna port must not see a 2:1 mismatch at full drive.
 
-Planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy: the bias's
-stack reference at a tenth of its width (caught by pq), the reference loop's capacitor wired to
-the reference device's drain, which makes the amplifier oscillate near 0.5 GHz before the tone
-(caught by main, through the quiet window), and M4's body strap left out of the layout (caught
-by lvs), and the drain choke at a quarter of its inductance (caught by model_op1db: the model
-gives 10.7 dBm at ff_cold_hicap, and pcomp on the patched copy 7.8-11.1 dBm at tt, ss_hot and
-both fast corners).
+Planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy: the input dc
+block in inres written 3.0 um wide instead of 30 (caught by s11: -0.94 to -0.46 dB at the five
+corners in sp on the patched copy, against -12.5 dB at worst without it), the reference loop's
+capacitor wired to the reference device's drain, which makes the amplifier oscillate near 0.5
+GHz before the tone (caught by main, through the quiet window), and M4's body strap left out of
+the layout (caught by lvs), and the drain choke at a quarter of its inductance (caught by
+model_op1db: the model gives 10.7 dBm at ff_cold_hicap, and pcomp on the patched copy 7.8-11.1
+dBm at tt, ss_hot and both fast corners).
 
 signoff/pending lists what is not yet met or built, with its reason; it is empty: every row
 is met at every corner, and what the specification asks for is built, apart from the band
