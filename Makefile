@@ -63,7 +63,7 @@ gmid:
 
 # records outside CI, each written into doc/records.rst
 crossings mismatch vswr: install $(JUNCTIONS) $(NETLIST)
-	SIGNOFF=$(SIGNOFF) $(PYTHON) records/$@.py
+	env PYTHONPATH=. SIGNOFF=$(SIGNOFF) $(PYTHON) records/$@.py
 
 # the datasheet's tables and plots in doc/datasheet/, from whole runs of both configurations;
 # each run's printout is kept for its verdict line

@@ -167,6 +167,44 @@ def vmax(traces, devices):
     return best
 
 
+def step_vmax(t, traces, devices, tstep, steps):
+    """The largest terminal-pair voltage of any device in each of steps equal steps of tstep
+    from t = 0, as vmax gives it: a list of (volts, device, pair), one a step."""
+    t = np.asarray(t, dtype=float)
+    if steps < 1 or not tstep > 0 or t.ndim != 1 or t.size < 2:
+        raise ValueError("no steps or no time points")
+    if not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise ValueError("time points are not finite and rising")
+    if abs(t[0]) > 1e-15 or abs(t[-1] - steps * tstep) > 1e-12:
+        raise ValueError(f"the run spans {t[0]:.4g} to {t[-1]:.4g} s, not {steps} steps of {tstep:.4g} s")
+    values = {}
+    for name, trace in traces.items():
+        values[name] = np.asarray(trace, dtype=float)
+        if values[name].shape != t.shape or not np.all(np.isfinite(values[name])):
+            raise ValueError(f"{name} is not a finite value at every time point")
+    rows = []
+    for step in range(steps):
+        # a step's own points, both ends included
+        inside = (t >= step * tstep - 1e-15) & (t <= (step + 1) * tstep + 1e-15)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"step {step} holds fewer than two time points")
+        rows.append(vmax({name: trace[inside] for name, trace in values.items()}, devices))
+    return rows
+
+
+def first_over(levels, values, limit):
+    """The index of the first of rising levels whose value passes limit, or None if none does."""
+    levels, values = np.asarray(levels, dtype=float), np.asarray(values, dtype=float)
+    if levels.ndim != 1 or levels.size == 0 or values.shape != levels.shape:
+        raise ValueError("levels and values differ in length or are empty")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(values)) and math.isfinite(limit)):
+        raise ValueError("a level, a value or the limit is not finite")
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("the levels do not rise")
+    over = np.flatnonzero(values > limit)
+    return int(over[0]) if over.size else None
+
+
 def _window(t, v, t_end, periods, freq):
     t = _vector(t, "t")
     v = _vector(v, "v")

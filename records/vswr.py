@@ -6,15 +6,20 @@ import os
 import tomllib
 
 import record
+from homstack import measure, netlist
 
 FREQ = 3.5e9
 GAMMA = 1 / 3
 PHASES = tuple(range(0, 360, 45))
 CORNERS = ("ff_cold", "ff_cold_hicap")
-SOURCE = "signoff/stack.toml"
-DECK = "benches/stress.sp"
+SOURCE = "signoff/homstack.toml"
+DECK = "records/vswr.sp"
 FOLDER = "build/vswr"
 LOAD = "rload pout 0 50"
+PROBES = ("save pout probes", "wrdata vswr.data pout probes")
+STEPS = "vswr_steps.csv"
+COLUMNS = ("drive_dbm", "load_dbm", "vmax_v", "device", "pair")
+LIMIT_V = 1.98
 
 
 def load(phase):
@@ -38,98 +43,152 @@ def bench_name(phase):
     return "vswr_matched" if phase is None else f"vswr_p{phase:03d}"
 
 
-def deck(text, phase):
-    """The stress deck into the 2:1 load, circuits reached from the build folder."""
-    if text.count(LOAD) != 1 or text.count(".include ../circuits/") < 1:
-        raise ValueError(f"{DECK}: its 50 ohm load or its includes are not where expected")
+def probes(text, library):
+    """Every net that a MOS terminal of the deck reaches, as ngspice names it, read from the deck
+    with the schematic of every cell of the library beside its own includes."""
+    files = [pattern.replace("{cell}", cell) for pattern in library["schematic"] for cell in library["cells"]]
+    includes = [f".include {os.path.join(record.ROOT, name)}" for name in dict.fromkeys(files)]
+    body = [line.replace(".include ../", f".include {record.ROOT}/") for line in text.splitlines()[1:]]
+    path = os.path.join(record.ROOT, FOLDER, "probes.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(["* vswr probes"] + includes + body) + "\n")
+    return netlist.terminal_nodes(netlist.mos_devices(path, ["pout"]))
+
+
+def deck(text, phase, nets):
+    """The whole amplifier's deck into the 2:1 load, every MOS terminal's net written out,
+    circuits reached from the build folder."""
+    if text.count(LOAD) != 1 or text.count(".include ../circuits/") < 1 or any(text.count(line) != 1 for line in PROBES):
+        raise ValueError(f"{DECK}: its 50 ohm load, its includes or its probe lines are not where expected")
     resistance, reactance, lines = load(phase)
     title = "matched" if phase is None else f"2:1 VSWR, |G| = 1/3 at {phase} degrees"
     body = "\n".join([f"* {title}: {resistance:.2f} {reactance:+.2f}j ohm at 3.5 GHz",
                       "* narrowband stand-in: R with a series L, or R with a parallel C, of that impedance at 3.5 GHz",
                       f".param rl={resistance:.6g} xl={reactance:.6g}"] + lines)
     text = text.replace(LOAD, body).replace(".include ../circuits/", ".include ../../circuits/")
+    for line in PROBES:
+        text = text.replace(line, line.replace("probes", " ".join(nets)))
     return f"* vswr, {title}\n" + text.split("\n", 1)[1]
 
 
 def configuration():
-    """Decks at every phase and their configuration, from the stack's own."""
+    """Decks at every phase and their configuration, from the amplifier's own."""
     with open(os.path.join(record.ROOT, SOURCE), "rb") as handle:
-        stack = tomllib.load(handle)
-    with open(os.path.join(record.ROOT, stack["include"]), "rb") as handle:
+        amplifier = tomllib.load(handle)
+    with open(os.path.join(record.ROOT, amplifier["include"]), "rb") as handle:
         limits = tomllib.load(handle)
     with open(os.path.join(record.ROOT, DECK)) as handle:
         text = handle.read()
     os.makedirs(os.path.join(record.ROOT, FOLDER), exist_ok=True)
+    nets = probes(text, amplifier["library"])
 
-    lines = ["# vswr: the stress deck into a 2:1 load at 8 phases (written by records/vswr.py)",
+    lines = ["# vswr: the whole amplifier into a 2:1 load at 8 phases (written by records/vswr.py)",
              'name = "vswr"', 'kind = "models"', f'kit = "{limits["kit"]}"', "",
-             "[models]", 'no_liberty = "the stack alone into a mismatched load has no logic function or timing arcs"', ""]
-    lines += record.section("[vars]", stack.get("vars", {}))
-    lines += record.section("[library]", stack["library"])
-    for cell in stack.get("cell", []):
+             "[models]", 'no_liberty = "the amplifier into a mismatched load has no logic function or timing arcs"', ""]
+    lines += record.section("[vars]", amplifier.get("vars", {}))
+    lines += record.section("[library]", amplifier["library"])
+    for cell in amplifier.get("cell", []):
         lines += record.section("[[cell]]", cell)
-    lines += record.section("[spice]", stack["spice"])
+    lines += record.section("[spice]", amplifier["spice"])
     for corner in limits["corner"]:
         if corner["name"] in CORNERS:
             lines += record.section("[[corner]]", corner)
     for phase in (None,) + PHASES:
         name = bench_name(phase)
         with open(os.path.join(record.ROOT, FOLDER, f"{name}.sp"), "w") as handle:
-            handle.write(deck(text, phase))
+            handle.write(deck(text, phase, nets))
         lines += ["[[bench]]", f'name = "{name}"', f'deck = "{FOLDER}/{name}.sp"',
                   'post = "env PYTHONPATH=. python3 records/vswr_post.py"', "",
-                  "[[spec]]", f'name = "vmax_{name[5:]}"', f'figure = "{name}.vmax_v"', "max = 1.98",
-                  'unit = "V"', f'about = "largest stack terminal-pair voltage over the drive sweep, {name[5:]} load"', ""]
+                  "[[spec]]", f'name = "vmax_{name[5:]}"', f'figure = "{name}.vmax_v"', f"max = {LIMIT_V}",
+                  'unit = "V"', f'about = "largest terminal-pair voltage of any MOS over the drive sweep, {name[5:]} load"', ""]
     missing = [name for name in CORNERS if f'name = "{name}"' not in "\n".join(lines)]
     if missing:
-        raise ValueError(f"{stack['include']}: no corner {', '.join(missing)}")
+        raise ValueError(f"{amplifier['include']}: no corner {', '.join(missing)}")
     with open(os.path.join(record.ROOT, FOLDER, "vswr.toml"), "w") as handle:
         handle.write("\n".join(lines))
+    return len(nets)
 
 
-def printed(folder, bench, corner):
-    """A run's figures and the device and pair of each, or nothing when it gave none."""
-    path = os.path.join(folder, "spec", bench, corner, "post.log")
+def read_steps(path):
+    """A run's step table, written by records/vswr_post.py: one row a drive level, rising."""
     if not os.path.isfile(path):
-        return {}, {}
-    pairs = {}
+        raise FileNotFoundError(path)
     with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) >= 4 and words[1] == "on":
-                pairs[words[0]] = f"{words[2]} {words[3].rstrip(',')}"
-    return record.figures(path), pairs
+        lines = [line.strip() for line in handle if line.strip()]
+    if not lines or tuple(lines[0].split(",")) != COLUMNS:
+        raise ValueError(f"{path}: not a step table")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        try:
+            drive, delivered, volts = (float(field) for field in fields[:3])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unparsed line") from None
+        if len(fields) != len(COLUMNS) or not all(math.isfinite(x) for x in (drive, delivered, volts)) \
+                or not fields[3] or fields[4] not in ("dg", "ds", "db", "gs", "gb", "sb"):
+            raise ValueError(f"{path}:{number}: unparsed line")
+        rows.append((drive, delivered, volts, fields[3], fields[4]))
+    if not rows:
+        raise ValueError(f"{path}: no step")
+    return rows
+
+
+def summary(rows):
+    """The worst step of a run, and the first step past the limit or None."""
+    worst = max(rows, key=lambda row: row[2])
+    index = measure.first_over([row[0] for row in rows], [row[2] for row in rows], LIMIT_V)
+    return worst, None if index is None else rows[index]
+
+
+def short(device):
+    """A device's name inside the amplifier."""
+    return device[len("xpa."):] if device.startswith("xpa.") else device
 
 
 def main():
-    configuration()
-    record.say(f"vswr: {len(PHASES)} decks and {FOLDER}/vswr.toml written")
+    nets = configuration()
+    record.say(f"vswr: {len(PHASES) + 1} decks, each writing {nets} nets, and {FOLDER}/vswr.toml written")
     stamp = record.stamp("vswr")
-    code, _ = record.signoff("run", f"{FOLDER}/vswr.toml", "--only", "spec")
+    code, _ = record.signoff("run", f"{FOLDER}/vswr.toml", "--only", "spec", "-j", "2")
     folder = os.path.join(record.ROOT, "build/signoff/vswr")
 
-    # one line a phase and corner, the matched load first
-    rows, tops = [], set()
+    # one line a phase and corner, the matched load first; a grid of every step a corner
+    rows, grids, drives = [], {}, set()
     for corner in CORNERS:
+        grid = {}
         for phase in (None,) + PHASES:
             resistance, reactance, _ = load(phase)
-            impedance = f"{resistance:.1f} {reactance:+.1f}j"
             label = "matched" if phase is None else f"{phase}"
-            found, pairs = printed(folder, bench_name(phase), corner)
-            if "vmax_v" not in found:
-                rows.append([corner, label, impedance, "run failed", "", ""])
+            path = os.path.join(folder, "spec", bench_name(phase), corner, STEPS)
+            try:
+                steps = read_steps(path)
+            except (OSError, ValueError) as error:
+                record.say(f"vswr: {corner}, {label}: {error}")
+                rows.append([corner, label, f"{resistance:.1f} {reactance:+.1f}j", "run failed", ""])
                 continue
-            tops.add(found["drive_top_dbm"])
-            compressed = (f"{found['vmax_p3db_v']:.3f} ({pairs.get('vmax_p3db', '')})"
-                          if "vmax_p3db_v" in found else "not compressed 3 dB")
-            limit = (f"{found['drive_limit_dbm']:.1f} ({pairs.get('drive_limit', '')})" if "drive_limit_dbm" in found
-                     else f"above {found['drive_top_dbm']:.1f}")
-            rows.append([corner, label, impedance, compressed, f"{found['vmax_v']:.3f} ({pairs.get('vmax', '')})", limit])
+            worst, first = summary(steps)
+            drives.update(row[0] for row in steps)
+            grid[label] = {row[0]: f"{row[2]:.3f} {short(row[3])} {row[4]}" for row in steps}
+            rows.append([corner, label, f"{resistance:.1f} {reactance:+.1f}j",
+                         f"{worst[2]:.3f} ({short(worst[3])} {worst[4]}, {worst[0]:.1f} dBm)",
+                         f"{first[0]:.1f} ({short(first[3])} {first[4]}, {first[2]:.3f} V)" if first
+                         else f"none up to {steps[-1][0]:.1f}"])
+        grids[corner] = grid
+
     text = [f"Made by {stamp}, {record.source(FOLDER + '/vswr.toml')}; "
-            f"signoff exited with {code}. The sweep runs from -10 to "
-            f"{', '.join(f'{top:.1f}' for top in sorted(tops)) or '(none)'} dBm available drive in 1.5 dB steps.", "",
-            record.table(["corner", "phase (deg)", "load (ohm)", "vmax to 3 dB compression (V)",
-                          "vmax, whole sweep (V)", "drive at 1.98 V (dBm)"], rows)]
+            f"signoff exited with {code}. The drive steps from "
+            f"{min(drives, default=float('nan')):.1f} to {max(drives, default=float('nan')):.1f} dBm "
+            f"available in {len(drives)} levels.", "",
+            record.table(["corner", "phase (deg)", "load (ohm)", "worst over the sweep (V)",
+                          f"first drive past {LIMIT_V} V (dBm)"], rows)]
+    labels = ["matched"] + [f"{phase}" for phase in PHASES]
+    for corner in CORNERS:
+        grid = grids[corner]
+        text += ["", f"Worst device at each drive, {corner} (V, device, terminal pair; columns are the "
+                 "load's phase in degrees):", "",
+                 record.table(["drive (dBm)"] + labels,
+                              [[f"{drive:.1f}"] + [grid.get(label, {}).get(drive, "run failed") for label in labels]
+                               for drive in sorted(drives)])]
     record.write_section("vswr", "\n".join(text))
     return 0
 

@@ -321,3 +321,52 @@ def test_sparam_worst_frequencies_either_end(tmp_path, first):
     assert figures["f_delta"] == pytest.approx(5e9 if first else 1e9)
     assert figures["k_min"] == pytest.approx((1 + 0.45 ** 2) / (2 * 0.45))
     assert figures["delta_max"] == pytest.approx(0.64 - 0.005)
+
+
+def step_traces(steps=3, points=11, tstep=1e-9):
+    # device m1 peaks at 1.0 V (dg) in step 0, m2 at 2.5 V (ds) in step 1, m1 at 1.8 V (dg) in step 2
+    t = np.linspace(0, steps * tstep, steps * (points - 1) + 1)
+    level = np.minimum((t // tstep).astype(int), steps - 1)
+    d1 = np.choose(level, [1.0, 0.2, 1.8])
+    s2 = np.choose(level, [0.1, -2.0, 0.3])
+    return t, {"d1": d1, "g1": np.zeros_like(t), "d2": 0.5 + 0 * t, "g2": 0.4 + 0 * t, "s2": s2}
+
+
+@pytest.mark.parametrize("devices", [DEVICES, DEVICES[::-1]])
+def test_step_vmax_each_step(devices):
+    t, traces = step_traces()
+    # a step's ends are shared: the last point of step 0 is the first of step 1
+    traces["d1"][10] = 1.0
+    traces["s2"][10] = 0.1
+    rows = measure.step_vmax(t, traces, devices, 1e-9, 3)
+    assert [(round(value, 9), device, pair) for value, device, pair in rows] == [
+        (1.0, "m1", "dg"), (2.5, "m2", "ds"), (1.8, "m1", "dg")]
+
+
+def test_step_vmax_garbled_raises():
+    t, traces = step_traces()
+    with pytest.raises(ValueError):
+        measure.step_vmax(t, traces, DEVICES, 1e-9, 4)
+    with pytest.raises(ValueError):
+        measure.step_vmax(t[::-1], traces, DEVICES, 1e-9, 3)
+    broken = dict(traces, s2=np.where(t > 2e-9, np.nan, traces["s2"]))
+    with pytest.raises(ValueError):
+        measure.step_vmax(t, broken, DEVICES, 1e-9, 3)
+    with pytest.raises(ValueError):
+        measure.step_vmax(t, dict(traces, g2=traces["g2"][:-1]), DEVICES, 1e-9, 3)
+    with pytest.raises(KeyError):
+        measure.step_vmax(t, {k: v for k, v in traces.items() if k != "d2"}, DEVICES, 1e-9, 3)
+
+
+@pytest.mark.parametrize("values, expected", [([1.5, 1.9, 2.1, 1.7, 2.3], 2), ([1.5, 1.98, 1.97, 1.99, 2.5], 3),
+                                              ([2.3, 1.7, 2.1, 1.9, 1.5], 0), ([1.0, 1.2, 1.3, 1.4, 1.5], None)])
+def test_first_over(values, expected):
+    assert measure.first_over([-4, -2, 0, 2, 4], values, 1.98) == expected
+
+
+@pytest.mark.parametrize("levels, values", [([-4, -2, 0], [1.0, 2.0]), ([-4, -2, -2], [1.0, 2.0, 2.1]),
+                                            ([0, -2, -4], [1.0, 2.0, 2.1]), ([-4, -2, 0], [1.0, np.nan, 2.1]),
+                                            ([], [])])
+def test_first_over_garbled_raises(levels, values):
+    with pytest.raises(ValueError):
+        measure.first_over(levels, values, 1.98)
