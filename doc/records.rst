@@ -123,29 +123,77 @@ phases. The last is the first drive step at which any pair reaches 1.98 V, so it
 
 .. vswr results begin
 
-Made by ``make vswr`` at commit 4e461ea, 2026-12-23 01:03 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 1. The sweep runs from -10 to 12.5 dBm available drive in 1.5 dB steps.
+Made by ``make vswr`` at commit 7ad33f7, 2026-12-23 04:01 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 1. The drive steps from -16.0 to 8.0 dBm available in 17 levels.
 
-=============  ===========  ===========  ============================  =====================  =====================
-corner         phase (deg)  load (ohm)   vmax to 3 dB compression (V)  vmax, whole sweep (V)  drive at 1.98 V (dBm)
-=============  ===========  ===========  ============================  =====================  =====================
-ff_cold        matched      50.0 +0.0j   1.701 (xstack.xm1 dg)         2.331 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
-ff_cold        0            100.0 +0.0j  2.189 (xstack.xm4 ds)         2.421 (xstack.xm1 dg)  3.5 (xstack.xm4 ds)
-ff_cold        45           69.5 +36.8j  2.501 (xstack.xm4 ds)         2.688 (xstack.xm4 ds)  2.0 (xstack.xm4 ds)
-ff_cold        90           40.0 +30.0j  2.343 (xstack.xm3 ds)         2.495 (xstack.xm3 ds)  5.0 (xstack.xm4 ds)
-ff_cold        135          28.1 +14.9j  1.793 (xstack.xm1 dg)         2.252 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
-ff_cold        180          25.0 +0.0j   2.012 (xstack.xm1 dg)         2.249 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
-ff_cold        225          28.1 -14.9j  1.863 (xstack.xm1 dg)         2.304 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
-ff_cold        270          40.0 -30.0j  1.667 (xstack.xm1 ds)         2.352 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
-ff_cold        315          69.5 -36.8j  1.781 (xstack.xm4 ds)         2.398 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
-ff_cold_hicap  matched      50.0 +0.0j   1.805 (xstack.xm4 ds)         2.415 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
-ff_cold_hicap  0            100.0 +0.0j  2.522 (xstack.xm4 ds)         2.675 (xstack.xm4 ds)  0.5 (xstack.xm4 ds)
-ff_cold_hicap  45           69.5 +36.8j  2.959 (xstack.xm4 ds)         3.151 (xstack.xm4 ds)  0.5 (xstack.xm4 ds)
-ff_cold_hicap  90           40.0 +30.0j  2.773 (xstack.xm4 ds)         2.906 (xstack.xm4 ds)  2.0 (xstack.xm4 ds)
-ff_cold_hicap  135          28.1 +14.9j  2.048 (xstack.xm4 ds)         2.341 (xstack.xm1 dg)  9.5 (xstack.xm4 ds)
-ff_cold_hicap  180          25.0 +0.0j   2.084 (xstack.xm1 dg)         2.336 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
-ff_cold_hicap  225          28.1 -14.9j  1.727 (xstack.xm1 dg)         2.386 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
-ff_cold_hicap  270          40.0 -30.0j  1.636 (xstack.xm4 ds)         2.432 (xstack.xm1 dg)  11.0 (xstack.xm1 dg)
-ff_cold_hicap  315          69.5 -36.8j  2.020 (xstack.xm4 ds)         2.476 (xstack.xm1 dg)  5.0 (xstack.xm4 ds)
-=============  ===========  ===========  ============================  =====================  =====================
+=============  ===========  ===========  ===============================  ==============================
+corner         phase (deg)  load (ohm)   worst over the sweep (V)         first drive past 1.98 V (dBm)
+=============  ===========  ===========  ===============================  ==============================
+ff_cold        matched      50.0 +0.0j   2.259 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xdriver.xm2 ds, 2.022 V)
+ff_cold        0            100.0 +0.0j  2.304 (xstack.xm4 ds, 8.0 dBm)   -5.5 (xstack.xm4 ds, 2.055 V)
+ff_cold        45           69.5 +36.8j  2.606 (xstack.xm4 ds, 8.0 dBm)   -7.0 (xstack.xm4 ds, 2.003 V)
+ff_cold        90           40.0 +30.0j  2.385 (xstack.xm3 ds, 8.0 dBm)   -4.0 (xstack.xm4 ds, 1.999 V)
+ff_cold        135          28.1 +14.9j  2.257 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xdriver.xm2 ds, 2.020 V)
+ff_cold        180          25.0 +0.0j   2.257 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xdriver.xm2 ds, 2.016 V)
+ff_cold        225          28.1 -14.9j  2.236 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xdriver.xm2 ds, 1.995 V)
+ff_cold        270          40.0 -30.0j  2.228 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xstack.xm1 dg, 2.030 V)
+ff_cold        315          69.5 -36.8j  2.247 (xdriver.xm2 ds, 8.0 dBm)  2.0 (xstack.xm1 dg, 1.993 V)
+ff_cold_hicap  matched      50.0 +0.0j   2.441 (xdriver.xm2 ds, 8.0 dBm)  0.5 (xdriver.xm2 ds, 2.068 V)
+ff_cold_hicap  0            100.0 +0.0j  2.637 (xstack.xm4 ds, 8.0 dBm)   -11.5 (xstack.xm4 ds, 2.047 V)
+ff_cold_hicap  45           69.5 +36.8j  3.079 (xstack.xm4 ds, 8.0 dBm)   -11.5 (xstack.xm4 ds, 2.085 V)
+ff_cold_hicap  90           40.0 +30.0j  2.823 (xstack.xm4 ds, 8.0 dBm)   -10.0 (xstack.xm4 ds, 2.012 V)
+ff_cold_hicap  135          28.1 +14.9j  2.438 (xdriver.xm2 ds, 8.0 dBm)  -1.0 (xstack.xm4 ds, 1.984 V)
+ff_cold_hicap  180          25.0 +0.0j   2.441 (xdriver.xm2 ds, 8.0 dBm)  0.5 (xdriver.xm2 ds, 2.061 V)
+ff_cold_hicap  225          28.1 -14.9j  2.418 (xdriver.xm2 ds, 8.0 dBm)  0.5 (xdriver.xm2 ds, 2.037 V)
+ff_cold_hicap  270          40.0 -30.0j  2.404 (xdriver.xm2 ds, 8.0 dBm)  0.5 (xstack.xm1 dg, 2.046 V)
+ff_cold_hicap  315          69.5 -36.8j  2.424 (xdriver.xm2 ds, 8.0 dBm)  -7.0 (xstack.xm4 ds, 2.007 V)
+=============  ===========  ===========  ===============================  ==============================
+
+Worst device at each drive, ff_cold (V, device, terminal pair; columns are the load's phase in degrees):
+
+===========  ====================  ===================  ===================  ===================  ====================  ====================  ====================  ====================  ====================
+drive (dBm)  matched               0                    45                   90                   135                   180                   225                   270                   315
+===========  ====================  ===================  ===================  ===================  ====================  ====================  ====================  ====================  ====================
+-16.0        1.314 xstack.xm1 ds   1.311 xstack.xm1 ds  1.282 xstack.xm1 ds  1.279 xstack.xm1 ds  1.305 xstack.xm1 ds   1.317 xstack.xm1 ds   1.336 xstack.xm1 ds   1.357 xstack.xm1 ds   1.348 xstack.xm1 ds
+-14.5        1.329 xstack.xm1 ds   1.327 xstack.xm1 ds  1.313 xstack.xm4 ds  1.291 xstack.xm1 ds  1.322 xstack.xm1 ds   1.336 xstack.xm1 ds   1.360 xstack.xm1 ds   1.383 xstack.xm1 ds   1.369 xstack.xm1 ds
+-13.0        1.343 xstack.xm1 ds   1.408 xstack.xm4 ds  1.424 xstack.xm4 ds  1.308 xstack.xm4 ds  1.339 xstack.xm1 ds   1.354 xstack.xm1 ds   1.383 xstack.xm1 ds   1.410 xstack.xm1 ds   1.391 xstack.xm1 ds
+-11.5        1.357 xstack.xm1 ds   1.532 xstack.xm4 ds  1.552 xstack.xm4 ds  1.407 xstack.xm4 ds  1.356 xstack.xm1 ds   1.373 xstack.xm1 ds   1.407 xstack.xm1 ds   1.439 xstack.xm1 ds   1.417 xstack.xm1 ds
+-10.0        1.372 xstack.xm1 ds   1.665 xstack.xm4 ds  1.694 xstack.xm4 ds  1.518 xstack.xm4 ds  1.374 xstack.xm1 ds   1.393 xstack.xm1 ds   1.433 xstack.xm1 ds   1.471 xstack.xm1 ds   1.496 xstack.xm4 ds
+-8.5         1.391 xstack.xm1 ds   1.805 xstack.xm4 ds  1.844 xstack.xm4 ds  1.637 xstack.xm4 ds  1.395 xstack.xm1 ds   1.414 xstack.xm1 ds   1.463 xstack.xm1 ds   1.508 xstack.xm1 ds   1.593 xstack.xm4 ds
+-7.0         1.437 xstack.xm2 ds   1.944 xstack.xm4 ds  2.003 xstack.xm4 ds  1.766 xstack.xm4 ds  1.419 xstack.xm1 ds   1.438 xstack.xm1 ds   1.496 xstack.xm1 ds   1.550 xstack.xm1 ds   1.682 xstack.xm4 ds
+-5.5         1.526 xstack.xm2 ds   2.055 xstack.xm4 ds  2.156 xstack.xm4 ds  1.892 xstack.xm4 ds  1.447 xstack.xm1 ds   1.465 xstack.xm1 ds   1.534 xstack.xm1 ds   1.592 xstack.xm1 ds   1.748 xstack.xm3 ds
+-4.0         1.600 xstack.xm2 ds   2.134 xstack.xm4 ds  2.281 xstack.xm4 ds  1.999 xstack.xm4 ds  1.513 xstack.xm2 ds   1.508 xdriver.xm2 ds  1.574 xstack.xm1 ds   1.627 xstack.xm1 ds   1.798 xstack.xm3 ds
+-2.5         1.656 xstack.xm2 ds   2.188 xstack.xm4 ds  2.376 xstack.xm4 ds  2.087 xstack.xm4 ds  1.597 xstack.xm2 ds   1.579 xdriver.xm2 ds  1.607 xstack.xm1 ds   1.658 xstack.xm1 ds   1.837 xstack.xm3 ds
+-1.0         1.698 xstack.xm2 ds   2.228 xstack.xm4 ds  2.449 xstack.xm4 ds  2.171 xstack.xm3 ds  1.682 xdriver.xm2 ds  1.673 xdriver.xm2 ds  1.675 xstack.xm1 dg   1.738 xstack.xm1 dg   1.867 xstack.xm3 ds
+0.5          1.798 xstack.xm1 dg   2.255 xstack.xm4 ds  2.502 xstack.xm4 ds  2.238 xstack.xm3 ds  1.793 xdriver.xm2 ds  1.783 xdriver.xm2 ds  1.789 xstack.xm1 dg   1.850 xstack.xm1 dg   1.895 xstack.xm1 dg
+2.0          1.913 xdriver.xm2 ds  2.274 xstack.xm4 ds  2.542 xstack.xm4 ds  2.292 xstack.xm3 ds  1.912 xdriver.xm2 ds  1.903 xdriver.xm2 ds  1.892 xstack.xm1 dg   1.951 xstack.xm1 dg   1.993 xstack.xm1 dg
+3.5          2.022 xdriver.xm2 ds  2.287 xstack.xm4 ds  2.569 xstack.xm4 ds  2.330 xstack.xm3 ds  2.020 xdriver.xm2 ds  2.016 xdriver.xm2 ds  1.995 xdriver.xm2 ds  2.030 xstack.xm1 dg   2.071 xstack.xm1 dg
+5.0          2.114 xdriver.xm2 ds  2.296 xstack.xm4 ds  2.587 xstack.xm4 ds  2.356 xstack.xm3 ds  2.111 xdriver.xm2 ds  2.109 xdriver.xm2 ds  2.089 xdriver.xm2 ds  2.082 xstack.xm1 dg   2.123 xstack.xm1 dg
+6.5          2.191 xdriver.xm2 ds  2.300 xstack.xm4 ds  2.598 xstack.xm4 ds  2.373 xstack.xm3 ds  2.188 xdriver.xm2 ds  2.189 xdriver.xm2 ds  2.168 xdriver.xm2 ds  2.159 xdriver.xm2 ds  2.179 xdriver.xm2 ds
+8.0          2.259 xdriver.xm2 ds  2.304 xstack.xm4 ds  2.606 xstack.xm4 ds  2.385 xstack.xm3 ds  2.257 xdriver.xm2 ds  2.257 xdriver.xm2 ds  2.236 xdriver.xm2 ds  2.228 xdriver.xm2 ds  2.247 xdriver.xm2 ds
+===========  ====================  ===================  ===================  ===================  ====================  ====================  ====================  ====================  ====================
+
+Worst device at each drive, ff_cold_hicap (V, device, terminal pair; columns are the load's phase in degrees):
+
+===========  ====================  ===================  ===================  ===================  ====================  ====================  ====================  ====================  ====================
+drive (dBm)  matched               0                    45                   90                   135                   180                   225                   270                   315
+===========  ====================  ===================  ===================  ===================  ====================  ====================  ====================  ====================  ====================
+-16.0        1.314 xstack.xm1 ds   1.550 xstack.xm4 ds  1.560 xstack.xm4 ds  1.432 xstack.xm4 ds  1.314 xstack.xm1 ds   1.326 xstack.xm1 ds   1.350 xstack.xm1 ds   1.373 xstack.xm1 ds   1.431 xstack.xm4 ds
+-14.5        1.327 xstack.xm1 ds   1.707 xstack.xm4 ds  1.719 xstack.xm4 ds  1.553 xstack.xm4 ds  1.331 xstack.xm1 ds   1.344 xstack.xm1 ds   1.372 xstack.xm1 ds   1.400 xstack.xm1 ds   1.551 xstack.xm4 ds
+-13.0        1.341 xstack.xm1 ds   1.875 xstack.xm4 ds  1.897 xstack.xm4 ds  1.695 xstack.xm4 ds  1.348 xstack.xm1 ds   1.361 xstack.xm1 ds   1.395 xstack.xm1 ds   1.429 xstack.xm1 ds   1.667 xstack.xm4 ds
+-11.5        1.387 xstack.xm4 ds   2.047 xstack.xm4 ds  2.085 xstack.xm4 ds  1.849 xstack.xm4 ds  1.367 xstack.xm1 ds   1.380 xstack.xm1 ds   1.421 xstack.xm1 ds   1.463 xstack.xm1 ds   1.780 xstack.xm4 ds
+-10.0        1.488 xstack.xm4 ds   2.217 xstack.xm4 ds  2.286 xstack.xm4 ds  2.012 xstack.xm4 ds  1.434 xstack.xm4 ds   1.401 xstack.xm1 ds   1.450 xstack.xm1 ds   1.501 xstack.xm1 ds   1.881 xstack.xm4 ds
+-8.5         1.589 xstack.xm4 ds   2.348 xstack.xm4 ds  2.489 xstack.xm4 ds  2.178 xstack.xm4 ds  1.547 xstack.xm4 ds   1.457 xdriver.xm2 ds  1.485 xstack.xm1 ds   1.542 xstack.xm1 ds   1.955 xstack.xm4 ds
+-7.0         1.673 xstack.xm4 ds   2.438 xstack.xm4 ds  2.661 xstack.xm4 ds  2.330 xstack.xm4 ds  1.665 xstack.xm4 ds   1.526 xdriver.xm2 ds  1.523 xstack.xm1 ds   1.583 xstack.xm4 ds   2.007 xstack.xm4 ds
+-5.5         1.734 xstack.xm4 ds   2.501 xstack.xm4 ds  2.796 xstack.xm4 ds  2.463 xstack.xm4 ds  1.776 xstack.xm4 ds   1.602 xdriver.xm2 ds  1.594 xdriver.xm2 ds  1.623 xstack.xm4 ds   2.045 xstack.xm4 ds
+-4.0         1.780 xstack.xm4 ds   2.549 xstack.xm4 ds  2.894 xstack.xm4 ds  2.571 xstack.xm4 ds  1.867 xstack.xm4 ds   1.702 xdriver.xm2 ds  1.684 xdriver.xm2 ds  1.721 xstack.xm1 dg   2.075 xstack.xm4 ds
+-2.5         1.832 xdriver.xm2 ds  2.582 xstack.xm4 ds  2.962 xstack.xm4 ds  2.653 xstack.xm4 ds  1.935 xstack.xm4 ds   1.818 xdriver.xm2 ds  1.796 xdriver.xm2 ds  1.843 xstack.xm1 dg   2.097 xstack.xm4 ds
+-1.0         1.954 xdriver.xm2 ds  2.603 xstack.xm4 ds  3.008 xstack.xm4 ds  2.712 xstack.xm4 ds  1.984 xstack.xm4 ds   1.942 xdriver.xm2 ds  1.918 xdriver.xm2 ds  1.955 xstack.xm1 dg   2.113 xstack.xm4 ds
+0.5          2.068 xdriver.xm2 ds  2.616 xstack.xm4 ds  3.036 xstack.xm4 ds  2.752 xstack.xm4 ds  2.067 xdriver.xm2 ds  2.061 xdriver.xm2 ds  2.037 xdriver.xm2 ds  2.046 xstack.xm1 dg   2.124 xstack.xm4 ds
+2.0          2.164 xdriver.xm2 ds  2.624 xstack.xm4 ds  3.053 xstack.xm4 ds  2.777 xstack.xm4 ds  2.161 xdriver.xm2 ds  2.159 xdriver.xm2 ds  2.136 xdriver.xm2 ds  2.123 xdriver.xm2 ds  2.150 xstack.xm1 dg
+3.5          2.245 xdriver.xm2 ds  2.626 xstack.xm4 ds  3.063 xstack.xm4 ds  2.795 xstack.xm4 ds  2.244 xdriver.xm2 ds  2.243 xdriver.xm2 ds  2.222 xdriver.xm2 ds  2.208 xdriver.xm2 ds  2.229 xdriver.xm2 ds
+5.0          2.319 xdriver.xm2 ds  2.629 xstack.xm4 ds  3.071 xstack.xm4 ds  2.808 xstack.xm4 ds  2.318 xdriver.xm2 ds  2.319 xdriver.xm2 ds  2.297 xdriver.xm2 ds  2.281 xdriver.xm2 ds  2.303 xdriver.xm2 ds
+6.5          2.383 xdriver.xm2 ds  2.631 xstack.xm4 ds  3.076 xstack.xm4 ds  2.817 xstack.xm4 ds  2.383 xdriver.xm2 ds  2.385 xdriver.xm2 ds  2.361 xdriver.xm2 ds  2.346 xdriver.xm2 ds  2.368 xdriver.xm2 ds
+8.0          2.441 xdriver.xm2 ds  2.637 xstack.xm4 ds  3.079 xstack.xm4 ds  2.823 xstack.xm4 ds  2.438 xdriver.xm2 ds  2.441 xdriver.xm2 ds  2.418 xdriver.xm2 ds  2.404 xdriver.xm2 ds  2.424 xdriver.xm2 ds
+===========  ====================  ===================  ===================  ===================  ====================  ====================  ====================  ====================  ====================
 
 .. vswr results end

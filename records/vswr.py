@@ -164,7 +164,7 @@ def main():
                 steps = read_steps(path)
             except (OSError, ValueError) as error:
                 record.say(f"vswr: {corner}, {label}: {error}")
-                rows.append([corner, label, f"{resistance:.1f} {reactance:+.1f}j", "run failed", ""])
+                rows.append([corner, label, f"{resistance:.1f} {reactance:+.1f}j", "run failed", "", ""])
                 continue
             worst, first = summary(steps)
             drives.update(row[0] for row in steps)
@@ -172,7 +172,8 @@ def main():
             rows.append([corner, label, f"{resistance:.1f} {reactance:+.1f}j",
                          f"{worst[2]:.3f} ({short(worst[3])} {worst[4]}, {worst[0]:.1f} dBm)",
                          f"{first[0]:.1f} ({short(first[3])} {first[4]}, {first[2]:.3f} V)" if first
-                         else f"none up to {steps[-1][0]:.1f}"])
+                         else f"none up to {steps[-1][0]:.1f}",
+                         f"{first[1]:.1f}" if first else ""])
         grids[corner] = grid
 
     text = [f"Made by {stamp}, {record.source(FOLDER + '/vswr.toml')}; "
@@ -180,7 +181,7 @@ def main():
             f"{min(drives, default=float('nan')):.1f} to {max(drives, default=float('nan')):.1f} dBm "
             f"available in {len(drives)} levels.", "",
             record.table(["corner", "phase (deg)", "load (ohm)", "worst over the sweep (V)",
-                          f"first drive past {LIMIT_V} V (dBm)"], rows)]
+                          f"first drive past {LIMIT_V} V (dBm)", "into the load there (dBm)"], rows)]
     labels = ["matched"] + [f"{phase}" for phase in PHASES]
     for corner in CORNERS:
         grid = grids[corner]
