@@ -64,27 +64,39 @@ supply edges: up or down in 20 ns,        idle at every corner: 1.894 V (ff_cold
 either order, the reference late or       vmax_ramp row); a supply edge faster than 20 ns
 missing for 1 us, each supply swept dc    is outside the ratings
 with the other at zero or at its top
-drive into 50 ohm                         pcomp to +2 dBm available at every corner, at
-                                          least 3 dB past P1dB; make vswr (matched): the
-                                          stack's input driven to 11 dBm available before
-                                          any pair reaches 1.98 V at the fast corners
-2:1 VSWR, any phase                       make vswr at ff_cold_hicap: M4 passes 1.98 V from
-                                          0.5 dBm available at the stack's input (15.3 dBm
-                                          into a matched load) at the 0 and 45 degree
-                                          phases; every phase holds at -1.0 dBm (13.9 dBm
-                                          matched); ff_cold holds to 0.5 dBm
+drive into 50 ohm                         make vswr (matched load), every MOS counted:
+                                          all hold to -1.0 dBm available at
+                                          ff_cold_hicap (1.954 V, the driver's cascode
+                                          drain to source) and to 2.0 dBm at ff_cold;
+                                          the driver's cascode passes 1.98 V from 0.5
+                                          dBm (ff_cold_hicap) and 3.5 dBm (ff_cold);
+                                          pcomp to +2 dBm at every corner is judged up
+                                          to 3 dB compression (vmax row)
+2:1 VSWR, any phase                       make vswr at ff_cold_hicap, every MOS counted:
+                                          M4's drain to source passes 1.98 V from -11.5
+                                          dBm available at the 0 and 45 degree phases
+                                          (15.5 and 13.9 dBm into the load); every
+                                          phase holds at -13.0 dBm (at most 1.897 V;
+                                          13.7 dBm into a matched load); ff_cold holds
+                                          every phase to -8.5 dBm
 deep n-well to substrate                  at most 6.50 V (vwell_v, pcomp at
                                           ff_cold_hicap; 5.47 V at tt), against the
                                           junction's breakdown of about 16.4-17 V
 ========================================  ==============================================
 
-The IP is therefore rated for a matched 50 ohm port at any drive up to 3 dB compression, and
-for a 2:1 VSWR at any phase only with its output held to about 13.9 dBm into a matched load
-(3.2 dB under P1dB at ff_cold_hicap, the worst corner for M4). At full drive a 2:1 mismatch
-at the inductive phases puts M4 up to 2.96 V at 3 dB compression: a bare antenna port needs
-its drive backed off, or a VSWR guard, by that margin. Mismatch moves these by little: over 32
-fixed-seed samples at ff_cold_hicap pcomp's vmax spans 1.742-1.779 V and stress's
-1.795-1.812 V (make mismatch).
+The IP is therefore rated, with every MOS of the stack, the driver and the bias counted, for a
+matched 50 ohm port up to -1.0 dBm of available drive, and for a 2:1 VSWR at any phase up to
+-13.0 dBm (13.7 dBm into a matched load at ff_cold_hicap, 3.4 dB under its P1dB of 17.1 dBm).
+Into 50 ohm the driver's cascode, not the stack, sets the drive limit: its drain to source
+passes 1.98 V from 0.5 dBm at ff_cold_hicap. At full drive a 2:1 mismatch at the inductive
+phases puts M4 up to 3.08 V (+8 dBm, 45 degrees), and at ff_cold_hicap from 3.5 dBm on the
+driver's cascode is the worst device at the matched load and at every phase from 135 to 315
+degrees, up to 2.44 V at +8 dBm: a bare antenna port needs its drive backed off, or a VSWR
+guard. No bias device is the worst at any drive or phase. These figures are from ``make vswr``
+at commit 5151038 (doc/records.rst), in drive steps of 1.5 dB, with the stack extracted and
+every other block from its schematic. Mismatch moves the stack's figures by little: over 32
+fixed-seed samples at ff_cold_hicap pcomp's vmax spans 1.742-1.779 V and stress's 1.795-1.812 V
+(make mismatch); the vswr runs have no mismatch samples.
 
 Performance
 -----------
@@ -116,8 +128,9 @@ the run that made it:
 - ``make mismatch``: pcomp and stress over 32 fixed-seed mismatch samples at ff_cold_hicap and
   ff_cold. op1db spans 16.17-17.71 dBm at ff_cold_hicap and 14.25-16.56 dBm at ff_cold;
   vmax at most 1.779 V (pcomp) and 1.883 V (stress, ff_cold).
-- ``make vswr``: the stack with its interstage, output network and pad into 8 phases of a 2:1
-  VSWR at both fast corners (see the ratings above).
+- ``make vswr``: the whole amplifier, driver and bias included, from its 50 ohm source into 8
+  phases of a 2:1 VSWR and a matched load at both fast corners, -16 to +8 dBm available
+  (see the ratings above).
 
 CI also runs a 16-sample mismatch of idle at typical: pq spans 50.5-54.5 mW (``pq_mismatch``
 in the table).

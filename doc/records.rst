@@ -3,7 +3,7 @@ Records outside CI
 
 Three make targets run the amplifier's benches where CI does not: at the crossings of the
 specification's ranges that the locked corners leave out, over 32 mismatch samples at the two
-fast corners, and with the stack into a 2:1 VSWR load. Each target reruns everything that it
+fast corners, and with the whole amplifier into a 2:1 VSWR load. Each target reruns everything that it
 records and rewrites its own results below, headed by the make target, the commit and the
 date of the run and by the netlist that was simulated (the schematic, or the extracted stack
 once it is drawn). A run that fails is recorded as failed, with what signoff printed.
@@ -12,7 +12,7 @@ once it is drawn). A run that fails is recorded as failed, with what signoff pri
 
    make crossings   # 24 runs, about 45 s of wall time on 8 cores
    make mismatch    # 132 runs, about 2 minutes
-   make vswr        # 18 runs, about 15 s
+   make vswr        # 18 runs, about 70 s on two cores
 
 The runs land in ``build/signoff/crossings``, ``build/signoff/vswr``,
 ``build/signoff/homstack.sim.pcomp`` and ``build/signoff/stack.sim.stress``, one folder a run
@@ -104,49 +104,55 @@ stress  ff_cold        ``vmax_v``      1.7007            1.689   1.883   0.0446 
 
 .. mismatch results end
 
-Stack into a 2:1 VSWR
----------------------
+Into a 2:1 VSWR
+---------------
 
-``make vswr`` copies ``benches/stress.sp`` (the stack with its interstage, output network
-and pad, driven from 50 ohm) into ``build/vswr/``, once into the matched 50 ohm load and once
-for each of 8 phases of the load 50 (1 + G) / (1 - G) with \|G\| = 1/3. The load is a
-narrowband stand-in that holds at 3.5 GHz only: a resistor with a series inductor at the
+``make vswr`` writes ``records/vswr.sp`` (the whole amplifier of ``circuits/pa.sp``: inres,
+driver, interstage, stack, output network and bias, with both pads, driven from a 50 ohm
+source) into ``build/vswr/``, once into the matched 50 ohm load and once for each of 8 phases
+of the load 50 (1 + G) / (1 - G) with \|G\| = 1/3, and runs them with the cells, extracted
+stack and corners of ``signoff/homstack.toml`` at ``ff_cold`` and ``ff_cold_hicap``. The load
+is a narrowband stand-in that holds at 3.5 GHz only: a resistor with a series inductor at the
 inductive phases, and a resistor with a parallel capacitor at the capacitive ones (a series
-capacitor would leave the output without a dc path). The harmonics see other impedances
-than a real antenna would. The drive rises from -10 dBm available in 16 steps of 1.5 dB.
+capacitor would leave the output without a dc path). The harmonics see other impedances than
+a real antenna would. The available drive rises from -16 dBm in 17 steps of 1.5 dB to +8 dBm,
+6 dB above pcomp's top step, each step 42 periods long and starting at a zero crossing.
 
-The third column is the largest terminal-pair voltage of the four stack devices up to the
-load's own 3 dB compression, the figure that ``stack_vmax`` judges into 50 ohm. The fourth
-covers the whole sweep, where overdrive puts M1's gate-source pair ahead at the lower-impedance
-phases. The last is the first drive step at which any pair reaches 1.98 V, so it is good to
-1.5 dB.
+Every MOS of the deck, found by ``homstack/netlist.py`` (the four stack devices, the driver's
+two and the bias's eleven), is written out at every time point, and each step's worst
+terminal pair over the whole step, with its device, is recorded. The first table gives, for
+each phase, the worst pair over the sweep and the first drive step at which any pair passes
+1.98 V, so that drive is good to 1.5 dB; the last column is the power into the load at that
+step. The two tables after it give the worst device at every drive and phase. ``signoff``
+exits with 1 because each phase's row (the worst pair over the whole sweep, at most 1.98 V)
+is passed at overdrive; the record is the drive at which that happens.
 
 .. vswr results begin
 
-Made by ``make vswr`` at commit 7ad33f7, 2026-12-23 04:01 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 1. The drive steps from -16.0 to 8.0 dBm available in 17 levels.
+Made by ``make vswr`` at commit 5151038, 2026-12-23 04:02 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 1. The drive steps from -16.0 to 8.0 dBm available in 17 levels.
 
-=============  ===========  ===========  ===============================  ==============================
-corner         phase (deg)  load (ohm)   worst over the sweep (V)         first drive past 1.98 V (dBm)
-=============  ===========  ===========  ===============================  ==============================
-ff_cold        matched      50.0 +0.0j   2.259 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xdriver.xm2 ds, 2.022 V)
-ff_cold        0            100.0 +0.0j  2.304 (xstack.xm4 ds, 8.0 dBm)   -5.5 (xstack.xm4 ds, 2.055 V)
-ff_cold        45           69.5 +36.8j  2.606 (xstack.xm4 ds, 8.0 dBm)   -7.0 (xstack.xm4 ds, 2.003 V)
-ff_cold        90           40.0 +30.0j  2.385 (xstack.xm3 ds, 8.0 dBm)   -4.0 (xstack.xm4 ds, 1.999 V)
-ff_cold        135          28.1 +14.9j  2.257 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xdriver.xm2 ds, 2.020 V)
-ff_cold        180          25.0 +0.0j   2.257 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xdriver.xm2 ds, 2.016 V)
-ff_cold        225          28.1 -14.9j  2.236 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xdriver.xm2 ds, 1.995 V)
-ff_cold        270          40.0 -30.0j  2.228 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xstack.xm1 dg, 2.030 V)
-ff_cold        315          69.5 -36.8j  2.247 (xdriver.xm2 ds, 8.0 dBm)  2.0 (xstack.xm1 dg, 1.993 V)
-ff_cold_hicap  matched      50.0 +0.0j   2.441 (xdriver.xm2 ds, 8.0 dBm)  0.5 (xdriver.xm2 ds, 2.068 V)
-ff_cold_hicap  0            100.0 +0.0j  2.637 (xstack.xm4 ds, 8.0 dBm)   -11.5 (xstack.xm4 ds, 2.047 V)
-ff_cold_hicap  45           69.5 +36.8j  3.079 (xstack.xm4 ds, 8.0 dBm)   -11.5 (xstack.xm4 ds, 2.085 V)
-ff_cold_hicap  90           40.0 +30.0j  2.823 (xstack.xm4 ds, 8.0 dBm)   -10.0 (xstack.xm4 ds, 2.012 V)
-ff_cold_hicap  135          28.1 +14.9j  2.438 (xdriver.xm2 ds, 8.0 dBm)  -1.0 (xstack.xm4 ds, 1.984 V)
-ff_cold_hicap  180          25.0 +0.0j   2.441 (xdriver.xm2 ds, 8.0 dBm)  0.5 (xdriver.xm2 ds, 2.061 V)
-ff_cold_hicap  225          28.1 -14.9j  2.418 (xdriver.xm2 ds, 8.0 dBm)  0.5 (xdriver.xm2 ds, 2.037 V)
-ff_cold_hicap  270          40.0 -30.0j  2.404 (xdriver.xm2 ds, 8.0 dBm)  0.5 (xstack.xm1 dg, 2.046 V)
-ff_cold_hicap  315          69.5 -36.8j  2.424 (xdriver.xm2 ds, 8.0 dBm)  -7.0 (xstack.xm4 ds, 2.007 V)
-=============  ===========  ===========  ===============================  ==============================
+=============  ===========  ===========  ===============================  ==============================  =========================
+corner         phase (deg)  load (ohm)   worst over the sweep (V)         first drive past 1.98 V (dBm)   into the load there (dBm)
+=============  ===========  ===========  ===============================  ==============================  =========================
+ff_cold        matched      50.0 +0.0j   2.259 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xdriver.xm2 ds, 2.022 V)   18.9
+ff_cold        0            100.0 +0.0j  2.304 (xstack.xm4 ds, 8.0 dBm)   -5.5 (xstack.xm4 ds, 2.055 V)   16.7
+ff_cold        45           69.5 +36.8j  2.606 (xstack.xm4 ds, 8.0 dBm)   -7.0 (xstack.xm4 ds, 2.003 V)   14.6
+ff_cold        90           40.0 +30.0j  2.385 (xstack.xm3 ds, 8.0 dBm)   -4.0 (xstack.xm4 ds, 1.999 V)   15.7
+ff_cold        135          28.1 +14.9j  2.257 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xdriver.xm2 ds, 2.020 V)   17.9
+ff_cold        180          25.0 +0.0j   2.257 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xdriver.xm2 ds, 2.016 V)   18.9
+ff_cold        225          28.1 -14.9j  2.236 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xdriver.xm2 ds, 1.995 V)   19.1
+ff_cold        270          40.0 -30.0j  2.228 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xstack.xm1 dg, 2.030 V)    18.6
+ff_cold        315          69.5 -36.8j  2.247 (xdriver.xm2 ds, 8.0 dBm)  2.0 (xstack.xm1 dg, 1.993 V)    18.2
+ff_cold_hicap  matched      50.0 +0.0j   2.441 (xdriver.xm2 ds, 8.0 dBm)  0.5 (xdriver.xm2 ds, 2.068 V)   19.6
+ff_cold_hicap  0            100.0 +0.0j  2.637 (xstack.xm4 ds, 8.0 dBm)   -11.5 (xstack.xm4 ds, 2.047 V)  15.5
+ff_cold_hicap  45           69.5 +36.8j  3.079 (xstack.xm4 ds, 8.0 dBm)   -11.5 (xstack.xm4 ds, 2.085 V)  13.9
+ff_cold_hicap  90           40.0 +30.0j  2.823 (xstack.xm4 ds, 8.0 dBm)   -10.0 (xstack.xm4 ds, 2.012 V)  14.1
+ff_cold_hicap  135          28.1 +14.9j  2.438 (xdriver.xm2 ds, 8.0 dBm)  -1.0 (xstack.xm4 ds, 1.984 V)   18.5
+ff_cold_hicap  180          25.0 +0.0j   2.441 (xdriver.xm2 ds, 8.0 dBm)  0.5 (xdriver.xm2 ds, 2.061 V)   19.6
+ff_cold_hicap  225          28.1 -14.9j  2.418 (xdriver.xm2 ds, 8.0 dBm)  0.5 (xdriver.xm2 ds, 2.037 V)   19.7
+ff_cold_hicap  270          40.0 -30.0j  2.404 (xdriver.xm2 ds, 8.0 dBm)  0.5 (xstack.xm1 dg, 2.046 V)    19.2
+ff_cold_hicap  315          69.5 -36.8j  2.424 (xdriver.xm2 ds, 8.0 dBm)  -7.0 (xstack.xm4 ds, 2.007 V)   17.9
+=============  ===========  ===========  ===============================  ==============================  =========================
 
 Worst device at each drive, ff_cold (V, device, terminal pair; columns are the load's phase in degrees):
 

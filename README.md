@@ -87,10 +87,13 @@ took 2 min 25 s of wall time on 8 cores.
 
 Outside CI, `make crossings`, `make mismatch` and `make vswr` run the benches at the corners
 that the specification's ranges allow but the locked corners leave out, over 32 mismatch samples
-at the two fast corners, and with the stack into a 2:1 VSWR load; doc/records.rst holds their
-results with the run that made them. Every row is met at the four crossings, op1db only just: 13.02 dBm at ss with R and C low at 85 C on the low supplies. Into a 2:1 VSWR the
-top stack device passes 1.98 V from 0.5 dBm of available drive at the inductive phases at
-ff_cold_hicap, so the antenna port must not see a 2:1 mismatch at full drive.
+at the two fast corners, and with the whole amplifier, driver and bias included, into a 2:1 VSWR
+load from -16 to +8 dBm of available drive; doc/records.rst holds their results with the run
+that made them. Every row is met at the four crossings, op1db only just: 13.02 dBm at ss with R
+and C low at 85 C on the low supplies. Into a 2:1 VSWR at ff_cold_hicap, M4 passes 1.98 V from
+-11.5 dBm of available drive at the 0 and 45 degree phases, and every device holds at every
+phase up to -13.0 dBm; into a matched load the driver's cascode passes 1.98 V from 0.5 dBm. The
+antenna port must not see a 2:1 mismatch at full drive (doc/datasheet.rst, ratings).
 
 Planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy: the input dc
 block in inres written 3.0 um wide instead of 30 (caught by s11: -0.94 to -0.46 dB at the five
