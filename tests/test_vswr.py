@@ -48,3 +48,23 @@ def test_read_steps_garbled_or_missing_raises(name):
 def test_short_names():
     assert vswr.short("xpa.xdriver.xm2") == "xdriver.xm2"
     assert vswr.short("xm1") == "xm1"
+
+
+def test_deck_load_and_probes():
+    with open(os.path.join(ROOT, "records", "vswr.sp")) as handle:
+        text = handle.read()
+    written = vswr.deck(text, 90, ["xpa.n1", "xpa.xdriver.x"])
+    assert "rload pout 0 50\n" not in written
+    assert "rload pout lx 40\n" in written and "lload lx 0 1.36419e-09" in written
+    assert "save pout xpa.n1 xpa.xdriver.x\n" in written
+    assert "wrdata vswr.data pout xpa.n1 xpa.xdriver.x\n" in written
+    assert ".include ../../circuits/pa.sp" in written
+
+
+@pytest.mark.parametrize("old, new", [("rload pout 0 50\n", ""), ("save pout probes\n", ""),
+                                      (".include ../circuits/pa.sp", ".include pa.sp")])
+def test_deck_garbled_raises(old, new):
+    with open(os.path.join(ROOT, "records", "vswr.sp")) as handle:
+        text = handle.read()
+    with pytest.raises(ValueError):
+        vswr.deck(text.replace(old, new), 90, ["xpa.n1"])
