@@ -89,6 +89,23 @@ took 2 min 25 s of wall time on 8 cores.
 
 Outside CI, `make crossings`, `make mismatch` and `make vswr` run the benches at the corners
 that the specification's ranges allow but the locked corners leave out, over 32 mismatch samples
+at the two fast corners, and with the whole amplifier, driver and bias included, into a 2:1 VSWR
+load from -16 to +8 dBm of available drive; doc/records.rst holds their results with the run
+that made them. Every row is met at the four crossings, op1db only just: 13.02 dBm at ss with R
+and C low at 85 C on the low supplies. Into a 2:1 VSWR at ff_cold_hicap, M4 passes 1.98 V from
+-11.5 dBm of available drive at the 0 and 45 degree phases, and every device holds at every
+phase up to -13.0 dBm; into a matched load the driver's cascode passes 1.98 V from 0.5 dBm. The
+antenna port must not see a 2:1 mismatch at full drive (doc/datasheet.rst, ratings).
+
+Planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy: the input dc
+block in inres written 3.0 um wide instead of 30 (caught by s11: -0.94 to -0.46 dB at the five
+corners in sp on the patched copy, against -12.5 dB at worst without it), the reference loop's
+capacitor wired to the reference device's drain, which makes the amplifier oscillate near 0.5
+GHz before the tone (caught by main, through the quiet window), and M4's body strap left out of
+the layout (caught by lvs), and the drain choke at a quarter of its inductance (caught by
+model_op1db: the model gives 10.7 dBm at ff_cold_hicap, and pcomp on the patched copy 7.8-11.1
+dBm at tt, ss_hot and both fast corners).
+
 at the two fast corners, and with the stack into a 2:1 VSWR load, and `make reference-step`
 steps the bias reference at tt and ss_hot beside the loop bench's margins; doc/records.rst holds
 their results with the run that made them. Every row is met at the four crossings, op1db only just: 13.02 dBm at ss with R and C low at 85 C on the low supplies. Into a 2:1 VSWR the
@@ -179,8 +196,13 @@ figures before and after.
 You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, netgen and KLayout, Python 3 with
 pip, and `signoff`, the sign-off command installed on this machine. Two commands do all set-up:
 
-    make tt      # the whole amplifier at typical: every bench, its figures printed
+    make tt      # every bench of every configuration at typical, its figures printed
     make test    # the measurement and model tests, then signoff run on each configuration
+
+`make tt` takes the benches from the configurations in signoff/ themselves (tone, sp, pcomp,
+idle and model from homstack.toml, stress from stack.toml, and any bench added to either),
+runs each with `signoff sim` at the corner (`make tt CORNER=ss_hot` for another), and stops
+with a non-zero exit at the first bench that fails. At tt it took 1 min 14 s on one core.
 
 `make test` is what CI runs. The last line of each `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
