@@ -114,6 +114,20 @@ with the stack extracted. ``main_tt``, ``pq`` and ``pq_mismatch`` are rows of ty
 
 .. include:: datasheet/s21_spread.rst
 
+Bias reference loop
+-------------------
+
+The stack's bias reference is a feedback loop: the reference device xnr, the cascode replica
+xnc, the low-Vt follower xnf and the 1.8 pF capacitor and resistor from the cascode top t back
+to vbs. The loop bench (``benches/loop.py``) cuts it with a Tian probe at three gates, each in
+its own copy of the netlist, with the whole amplifier at its operating point around it: xnr's
+gate (the main loop), the follower's gate (the local loop through the capacitor and resistor)
+and xnc's gate (the weak loop through the stack and the vg2 tap, whose loop gain stays far
+below 1). ``bias_loop_pm`` judges the smallest phase margin, which is the local loop's at every
+corner. ``make reference-step`` checks it in time (doc/records.rst).
+
+.. include:: datasheet/loop.rst
+
 Records outside CI
 ------------------
 

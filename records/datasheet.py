@@ -54,6 +54,18 @@ MODEL_FIGURES = (("p1db_err_db", "model P1dB error (dB)"), ("op1db_dbm", "model 
                  ("stack_p1db_dbm", "stack block's output P1dB (dBm)"),
                  ("noise_dbm_hz", "output noise density (dBm/Hz)"), ("papr_db", "OFDM record PAPR (dB)"),
                  ("aclr_dbc", "model ACLR (dBc)"))
+LOOP_BENCH = "loop"
+# the loop bench's margins; the stack loop's |T| never reaches 1, so it has its peak only
+LOOP_FIGURES = (("main_t0_db", "main loop (xnr's gate): low-frequency gain (dB)"),
+                ("main_pm_deg", "main loop: phase margin (deg)"),
+                ("main_ugf_mhz", "main loop: unity-gain frequency (MHz)"),
+                ("main_gm_db", "main loop: gain margin (dB)"),
+                ("local_t0_db", "local loop (follower's gate): low-frequency gain (dB)"),
+                ("local_pm_deg", "local loop: phase margin (deg)"),
+                ("local_ugf_mhz", "local loop: unity-gain frequency (MHz)"),
+                ("local_gm_db", "local loop: gain margin (dB)"),
+                ("stack_peak_db", "stack loop (xnc's gate): peak |T| (dB)"),
+                ("pm_deg", "smallest phase margin, bias_loop_pm (deg)"))
 
 
 class Missing(ValueError):
@@ -364,28 +376,28 @@ def spread_rst(run, state):
 
 # plot inputs
 
-def model_figures(path):
-    """The model bench's 'name = number' lines, each of MODEL_FIGURES required."""
+def bench_figures(path, wanted):
+    """A command bench's 'name = number' lines, each of wanted (name, label) required."""
     found = {}
     with open(need(path)) as handle:
         for line in handle:
             match = record.FIGURE.match(line)
             if match:
                 found[match.group(1)] = match.group(2)
-    missing = [name for name, _ in MODEL_FIGURES if name not in found]
+    missing = [name for name, _ in wanted if name not in found]
     if missing:
         raise Missing(f"{relative(path)}: no {', '.join(missing)}")
-    for name, _ in MODEL_FIGURES:
+    for name, _ in wanted:
         if not math.isfinite(float(found[name])):
             raise Missing(f"{relative(path)}: {name} is not a number")
     return found
 
 
-def model_rst(run, state):
-    """The model bench's figures at each corner, as its command printed them."""
-    found = {corner: model_figures(os.path.join(run.bench(corner, MODEL_BENCH), "command.log"))
+def bench_rst(run, state, bench, wanted):
+    """A command bench's figures at each corner, as it printed them."""
+    found = {corner: bench_figures(os.path.join(run.bench(corner, bench), "command.log"), wanted)
              for corner in CORNERS}
-    body = [[label, *(found[corner][name] for corner in CORNERS)] for name, label in MODEL_FIGURES]
+    body = [[label, *(found[corner][name] for corner in CORNERS)] for name, label in wanted]
     return "\n".join(generated(state, [run]) + [record.table(["figure", *CORNERS], body), ""])
 
 
@@ -636,10 +648,12 @@ def main(arguments=None):
     rows = rows_rst(runs, state)
     spread = spread_rst(homstack, state)
     data = gather(homstack, not options.without_model)
-    model = None if options.without_model else model_rst(homstack, state)
+    loop = bench_rst(homstack, state, LOOP_BENCH, LOOP_FIGURES)
+    model = None if options.without_model else bench_rst(homstack, state, MODEL_BENCH, MODEL_FIGURES)
     os.makedirs(options.out, exist_ok=True)
     write(os.path.join(options.out, "rows.rst"), rows)
     write(os.path.join(options.out, "s21_spread.rst"), spread)
+    write(os.path.join(options.out, "loop.rst"), loop)
     plot_gain_pae(data, os.path.join(options.out, "gain_pae.png"), homstack, state)
     plot_ampm(data, os.path.join(options.out, "ampm.png"), homstack, state)
     plot_sparams(data, os.path.join(options.out, "sparams.png"), homstack, state)

@@ -179,7 +179,7 @@ stack_p1db_dbm = 15.5800
 def test_model_figures_read_as_printed(tmp_path):
     path = tmp_path / "command.log"
     path.write_text(MODEL_LOG)
-    found = datasheet.model_figures(str(path))
+    found = datasheet.bench_figures(str(path), datasheet.MODEL_FIGURES)
     assert found["op1db_dbm"] == "15.2913" and found["transistors_op1db_dbm"] == "15.4731"
     assert found["aclr_dbc"] == "-29.2607" and found["noise_dbm_hz"] == "-145.5381"
 
@@ -190,6 +190,36 @@ def test_model_figures_missing_or_garbled_fail(tmp_path, text):
     path = tmp_path / "command.log"
     path.write_text(text)
     with pytest.raises(datasheet.Missing):
-        datasheet.model_figures(str(path))
+        datasheet.bench_figures(str(path), datasheet.MODEL_FIGURES)
     with pytest.raises(datasheet.Missing):
-        datasheet.model_figures(str(tmp_path / "none.log"))
+        datasheet.bench_figures(str(tmp_path / "none.log"), datasheet.MODEL_FIGURES)
+
+
+LOOP_LOG = """local loop, cut at xnf (the follower's gate):
+main_t0_db = 36.2570
+main_pm_deg = 66.2500
+main_ugf_mhz = 1162.2000
+main_gm_db = 38.8670
+local_t0_db = 34.3480
+local_pm_deg = 55.2560
+local_ugf_mhz = 451.0100
+local_gm_db = 9.1799
+stack_t0_db = -132.3200
+stack_peak_db = -49.5420
+pm_deg = 55.2560
+"""
+
+
+def test_loop_figures_read_as_printed(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text(LOOP_LOG)
+    found = datasheet.bench_figures(str(path), datasheet.LOOP_FIGURES)
+    assert found["pm_deg"] == "55.2560" and found["main_pm_deg"] == "66.2500"
+    assert found["stack_peak_db"] == "-49.5420"
+
+
+def test_loop_figures_without_a_margin_fail(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text(LOOP_LOG.replace("local_pm_deg = 55.2560\n", ""))
+    with pytest.raises(datasheet.Missing):
+        datasheet.bench_figures(str(path), datasheet.LOOP_FIGURES)
