@@ -248,7 +248,7 @@ the checks or costs margin; *low* costs time or clarity.
      - the reference never arrives: the stack idles at 228 mW at tt and 364 mW at ff_cold, with
        vbs stored at about 1.1 V
      - high
-     - 100 kilohm from the cascode top to vbs, a dc path that needs no reference
+     - res_high_po (w 0.69, l 100: 47.6 kilohm at tt, 40-55 kilohm at the five corners) from the cascode top to vbs, a dc path that needs no reference
      - idle at every corner: p_noref_mw after a microsecond with no reference, and its terminal
        pairs in vmax_ramp_v
      - fixed: p_noref_mw 2.3-3.9 mW at the five corners; pq 52.49 mW at tt
@@ -313,4 +313,6 @@ junction equals the kit's (with rs = 0) in small-signal capacitance from -6 to +
 corners and in current apart from a 1 pS gmin; the reference loop has 67-78 degrees of phase
 margin at five corners and five crossings; the operating point with the reference present is
 unique from four starting guesses; and every junction of the wells leaf is on the right nets at
-the drawn areas.
+the drawn areas. That margin was read with one cut, which leaves the local loop closed; the
+loop bench (R32, R38) cuts each loop in its own copy and finds the local loop's 53.4-56.5
+degrees the smallest.

@@ -185,10 +185,12 @@ With the bench reference held at zero, idle drew 228 mW at tt and 364 mW at ff_c
 nothing moved between 40 and 400 ns. The follower's sink and the pmos copy both come from the
 reference, so without it vbs had no dc path: the follower lifted vbs while the cascode top rose
 with vdrv, then switched off once the replica pulled the top to zero, and vbs stayed stored on
-its capacitors and on M1's gate. Fix: 100 kilohm of res_high_po from the cascode top to vbs.
+its capacitors and on M1's gate. Fix: res_high_po from the cascode top to vbs (w 0.69, l 100,
+written then as 100 kilohm; the kit gives 47.6 kilohm at tt).
 Without the reference the stack now falls to the tree's current within about 500 ns (idle's
 p_noref_mw is 2.3-3.9 mW at the five corners); with it pq moves from 52.81 to 52.49 mW at tt,
-because about 5 uA of the reference flows through the resistor. A plain pull-down from vbs to
+because some of the reference flows through the resistor (11 uA at tt, measured later at the
+whole amplifier's operating point). A plain pull-down from vbs to
 ground was not enough: the cascode top then floated negative through the 1.8 pF MIM, and the
 replica's drain to gate reached 2.18 V at ff_cold. idle now runs a microsecond with no
 reference at every corner.
