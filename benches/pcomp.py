@@ -113,6 +113,8 @@ def main():
         figures.append(("op1db_dbm", pout_at))
         figures.append(("pae_pct", measure.interp_at(pin, pae, pin_at)))
         figures.append(("ampm_deg", measure.ampm_deg([row["phase"] for row in table], pin, pin_at)))
+        figures.append(("ampm_excursion_deg",
+                        measure.ampm_excursion_deg([row["phase"] for row in table], pin, pin_at)))
         for index in range(1, 5):
             figures.append((f"vds{index}_amp_v",
                             measure.interp_at(pin, [row[f"amp{index}"] for row in table], pin_at)))
@@ -120,7 +122,7 @@ def main():
             figures.append((f"vds{index}_min_v",
                             measure.interp_at(pin, [row[f"min{index}"] for row in table], pin_at)))
     else:
-        lines.append("op1db_dbm, pae_pct, ampm_deg and vds not given: "
+        lines.append("op1db_dbm, pae_pct, ampm_deg, ampm_excursion_deg and vds not given: "
                      "the sweep never reached 1 dB compression")
 
     # the step table for the datasheet's curves and the model bench's comparison

@@ -102,6 +102,23 @@ def ampm_deg(phase_deg, pin_dbm, pin_at):
     return abs(wrap_deg(interp_at(pin_dbm, unwrapped, pin_at) - unwrapped[0]))
 
 
+def ampm_excursion_deg(phase_deg, pin_dbm, pin_at):
+    """Largest change of the phase from the lowest step's over every step up to pin_at, and at
+    pin_at itself: a phase that rises and falls back by P1dB still counts its peak."""
+    phase = _vector(phase_deg, "phase_deg")
+    pin = _vector(pin_dbm, "pin_dbm")
+    if phase.size != pin.size or pin.size < 2:
+        raise ValueError("need at least two steps of equal length")
+    if not (pin[0] <= pin_at <= pin[-1]):
+        raise ValueError("pin_at lies outside pin_dbm")
+    # unwrap, then measure every change from the first step
+    unwrapped = np.rad2deg(np.unwrap(np.deg2rad(phase)))
+    change = unwrapped - unwrapped[0]
+    values = [abs(wrap_deg(value)) for value in change[pin <= pin_at]]
+    values.append(abs(wrap_deg(interp_at(pin, change, pin_at))))
+    return float(max(values))
+
+
 def p1db_error_db(model_dbm, transistors_dbm):
     values = _vector([model_dbm, transistors_dbm], "p1db")
     return float(abs(values[0] - values[1]))

@@ -113,6 +113,46 @@ def test_ampm_garbled_raises():
         measure.ampm_deg([0.0, 5.0], [0, 1], 2.0)
 
 
+def test_ampm_excursion_known_answer():
+    # rises 9 degrees by the third step and comes back to 3 by P1dB at 3.5
+    phase = [-90.0, -85.0, -81.0, -84.0, -88.0]
+    assert measure.ampm_excursion_deg(phase, [0, 1, 2, 3, 4], 3.5) == pytest.approx(9.0)
+    # ampm_deg reads only P1dB, where the phase is 4 degrees off
+    assert measure.ampm_deg(phase, [0, 1, 2, 3, 4], 3.5) == pytest.approx(4.0)
+
+
+def test_ampm_excursion_stops_at_pin_at():
+    # the step past P1dB is not counted; P1dB itself is, between its steps
+    phase = [0.0, 2.0, 4.0, 30.0]
+    assert measure.ampm_excursion_deg(phase, [0, 1, 2, 3], 2.5) == pytest.approx(17.0)
+    assert measure.ampm_excursion_deg(phase, [0, 1, 2, 3], 2.0) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("phase", [[10.0, 16.0, 7.0, 10.0], [10.0, 7.0, 4.0, 10.0],
+                                   [10.0, 13.0, 4.0, 10.0], [10.0, 4.0, 13.0, 10.0]])
+def test_ampm_excursion_either_sign_either_order(phase):
+    # 6 degrees from the first step, up or down, before or after a change of 3
+    assert measure.ampm_excursion_deg(phase, [0, 1, 2, 3], 3.0) == pytest.approx(6.0)
+
+
+def test_ampm_excursion_wraps():
+    # 178 to -176 is 6 degrees up, not 354 down
+    phase = [178.0, -179.0, -176.0, 179.0]
+    assert measure.ampm_excursion_deg(phase, [0, 1, 2, 3], 3.0) == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("phase, pin, pin_at", [
+    ([0.0, np.nan, 3.0], [0, 1, 2], 1.5),
+    ([0.0, 1.0], [0, 1, 2], 1.5),
+    ([0.0, 1.0, 2.0], [0, 1, 2], 2.5),
+    ([0.0], [0], 0.0),
+    ([], [], 0.0),
+])
+def test_ampm_excursion_garbled_raises(phase, pin, pin_at):
+    with pytest.raises(ValueError):
+        measure.ampm_excursion_deg(phase, pin, pin_at)
+
+
 @pytest.mark.parametrize("model, transistors", [(13.2, 15.0), (15.0, 13.2)])
 def test_p1db_error_both_signs(model, transistors):
     assert measure.p1db_error_db(model, transistors) == pytest.approx(1.8)
