@@ -20,7 +20,7 @@ BACKOFF_DB = 6.0
 SEED = 1
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ("coil", "inres", "driver", "interstage", "stack", "wells", "outnet", "bias")
+CELLS = ("coil", "inres", "driver", "interstage", "compensator", "stack", "wells", "outnet", "bias")
 LOG_ERROR = re.compile(r"error|abort|timestep too small|singular matrix|no convergence|not converge", re.I)
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)$")
 

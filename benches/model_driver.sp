@@ -3,6 +3,7 @@
 .include ../circuits/inres.sp
 .include ../circuits/driver.sp
 .include ../circuits/interstage.sp
+.include ../circuits/compensator.sp
 .include ../circuits/stack.sp
 .include ../circuits/wells.sp
 .include ../circuits/bias.sp
@@ -38,6 +39,7 @@ cpadi rfin 0 125f
 xinres rfin g vbd 0 inres
 xdriver g d vcas 0 driver
 xinterstage d in vdrv 0 interstage
+xcompensator in vbs 0 compensator
 xbias iref vbd vbs vg2 vg3 vg4 vcas vdd vdrv 0 bias
 
 * load: the stack at its own bias, drain held at vdd
