@@ -1,6 +1,7 @@
 * stress
 .include ../circuits/coil.sp
 .include ../circuits/interstage.sp
+.include ../circuits/compensator.sp
 .include ../circuits/stack.sp
 .include ../circuits/wells.sp
 .include ../circuits/outnet.sp
@@ -20,6 +21,7 @@ rsrc src pin 50
 xcblk pin d sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 xinterstage d in vdrv 0 interstage
+xcompensator in vbs 0 compensator
 xstack in n1 n2 n3 out vbs vg2 vg3 vg4 0 stack
 xwells n1 n2 n3 out 0 wells
 xoutnet out rfout vdd 0 outnet

@@ -10,8 +10,10 @@ xn1 p iref gnd gnd sky130_fd_pr__nfet_01v8 l=0.5 w=44 nf=22 ad=6.4 as=7.0 pd=29 
 * saturated under the cascode top, 1.47 V at ss_cold.
 xp0 p p vdrv vdrv sky130_fd_pr__pfet_01v8 l=0.5 w=480 nf=96 ad=70 as=75 pd=280 ps=300
 xp1 t p vdrv vdrv sky130_fd_pr__pfet_01v8 l=0.5 w=480 nf=96 ad=70 as=75 pd=280 ps=300
-* driver copy, 0.95 mA at tt
-xp2 vbd p vdrv vdrv sky130_fd_pr__pfet_01v8 l=0.5 w=440 nf=88 ad=64 as=69 pd=257 ps=275
+* driver copy, 1.34 mA at tt
+* 1.4 times the first copy: the driver, current-limited into the interstage, then keeps
+* its swing at the stack gate to a higher drive than the stack needs at its P1dB.
+xp2 vbd p vdrv vdrv sky130_fd_pr__pfet_01v8 l=0.5 w=620 nf=124 ad=90 as=97 pd=362 ps=387
 
 * stack reference, 1/8.3 of a stack device: 8.5 mA, 14 uA/um at tt
 * Its drain sits near M1's drain voltage, so M1 copies it within 4% at the locked corners
