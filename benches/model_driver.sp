@@ -39,7 +39,7 @@ cpadi rfin 0 125f
 xinres rfin g vbd 0 inres
 xdriver g d vcas 0 driver
 xinterstage d in vdrv 0 interstage
-xcompensator in vbs 0 compensator
+xcompensator in vbs vdrv 0 compensator
 xbias iref vbd vbs vg2 vg3 vg4 vcas vdd vdrv 0 bias
 
 * load: the stack at its own bias, drain held at vdd

@@ -17,7 +17,7 @@ NODES = ["vdd", "vdrv", "iref", "xpa.g", "xpa.d", "xpa.vcas", "xpa.xdriver.x", "
          "xpa.n1", "xpa.n2", "xpa.n3", "xpa.out", "xpa.xstack.g2",
          "xpa.xstack.g3", "xpa.xstack.g4", "xpa.vbs", "xpa.vbd", "xpa.vg2", "xpa.vg3", "xpa.vg4",
          "xpa.xbias.p", "xpa.xbias.rep", "xpa.xbias.t", "xpa.xbias.nr", "xpa.xdriver.dnw",
-         "xpa.xcompensator.tap"]
+         "xpa.xcompensator.tap", "xpa.xcompensator.shift"]
 
 
 def measure_step(t, data, traces, pin, t_end):

@@ -10,9 +10,8 @@ xn1 p iref gnd gnd sky130_fd_pr__nfet_01v8 l=0.5 w=44 nf=22 ad=6.4 as=7.0 pd=29 
 * saturated under the cascode top, 1.47 V at ss_cold.
 xp0 p p vdrv vdrv sky130_fd_pr__pfet_01v8 l=0.5 w=480 nf=96 ad=70 as=75 pd=280 ps=300
 xp1 t p vdrv vdrv sky130_fd_pr__pfet_01v8 l=0.5 w=480 nf=96 ad=70 as=75 pd=280 ps=300
-* driver copy, 1.34 mA at tt
-* 1.4 times the first copy: the driver, current-limited into the interstage, then keeps
-* its swing at the stack gate to a higher drive than the stack needs at its P1dB.
+* driver copy, 620/480 of the 1.07 mA: 1.38 mA
+* Raised from 440 um with the driver's width, for the driver's swing at the stack gate.
 xp2 vbd p vdrv vdrv sky130_fd_pr__pfet_01v8 l=0.5 w=620 nf=124 ad=90 as=97 pd=362 ps=387
 
 * stack reference, 1/8.3 of a stack device: 8.5 mA, 14 uA/um at tt
@@ -43,7 +42,7 @@ xdpwf vbs vdrv junction_pw2dn area=1000 perim=200
 xdps gnd vdrv junction_ps2dn area=1600 perim=220
 
 * driver reference, 1/10 of the driver at its finger width
-xnd vbd vbd gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=3 ad=1.3 as=1.7 pd=4.8 ps=6.4
+xnd vbd vbd gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=4 ad=1.7 as=2.2 pd=6.4 ps=8.5
 xcvbd vbd gnd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * vg2-4 tree from vdd down to a replica of a stack device, so the taps carry Vgs

@@ -1,16 +1,22 @@
 * compensator
-.subckt compensator in vbs gnd
-* nfet_01v8 capacitor on the stack gate, source and drain on a tap below it
-* The stack's gate capacitance falls with drive (1.03 to 0.91 pF at tt, M1's Miller share
-* falling as it compresses), and M2's phase lag closes as the stack's current rises; both
-* turn the phase up. Held just under its threshold, this device's inversion charge grows
-* with the swing, so the gate capacitance rises and the interstage turns the phase back.
-xmc tap in tap gnd sky130_fd_pr__nfet_01v8 l=0.5 w=480 nf=96 ad=72 as=72 pd=560 ps=560
+.subckt compensator in vbs vdrv gnd
+* nfet_01v8 capacitor on the stack gate, source and drain on a bypassed tap
+* The stack turns its output phase up with drive: its gate capacitance falls (1.03 to 0.91 pF
+* at tt, M1's Miller share falling as it compresses) and M2's phase lag closes as the stack's
+* current rises (pcomp at tt, schematic blocks and the extracted stack). Held about 0.3 V from
+* the gate, under its threshold, this device's inversion charge grows with the swing, so the
+* capacitance on the gate rises and the interstage turns the phase back down.
+xmc tap in tap gnd sky130_fd_pr__nfet_01v8 l=0.5 w=660 nf=132 ad=99 as=99 pd=770 ps=770
 
-* tap at about half of vbs, so the device sits about 0.37 V under the gate and follows
-* M1's threshold through vbs; 20 kilohm in all, 39 uA from the follower that holds vbs
-xrtop vbs tap gnd sky130_fd_pr__res_high_po w=0.69 l=19.3
-xrbottom tap gnd gnd sky130_fd_pr__res_high_po w=0.69 l=21
-* bypass, 5 pF: the device's RF current returns here, not through the divider
+* tap: vbs less a follower's Vgs, lifted by a divider from vdrv
+* The follower's Vgs moves with the threshold across the corners, as the capacitor's does;
+* its gate draws nothing from vbs. A divider from vbs itself pulled vbs and the reference
+* top down while the reference was late, and put 2.03 V across the replica xnc (idle, ff_cold).
+* 36 uA in the follower, 126 uA in the divider at tt: tap 0.47 V, 0.30 V under the gate's dc.
+xf vdrv vbs shift gnd sky130_fd_pr__nfet_01v8_lvt l=0.15 w=100 nf=20 ad=15 as=15 pd=116 ps=116
+xrs shift gnd gnd sky130_fd_pr__res_high_po w=0.69 l=2.64
+xra vdrv tap gnd sky130_fd_pr__res_high_po w=0.69 l=21.26
+xrb tap shift gnd sky130_fd_pr__res_high_po w=0.69 l=1.99
+* bypass, 5 pF: the capacitor's RF current returns here; 1.2 kilohm into it settles in 6 ns
 xctap tap gnd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 .ends compensator

@@ -1,7 +1,9 @@
 * driver
 .subckt driver g d vcas gnd
-* common source, 9 mA at 95 uA/um: gm/ID 4.6 at tt
-xm1 x g gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=90 nf=30 ad=13.5 as=14.9 pd=48 ps=52
+* common source, 11.8 mA at 98 uA/um at tt (pcomp's operating point)
+* Widened from 90 um with its copy: at 90 um its drain's dc (0.56 V at ss_hot) sat at the
+* edge of triode, and the driver's swing at the stack gate compressed early.
+xm1 x g gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=40 ad=18 as=19.9 pd=64 ps=69
 * 30 fF of route between the two devices
 * With 10 fF the power-up transient stalled at 1e-16 s steps.
 cx x gnd 30f

@@ -1,15 +1,14 @@
 * interstage
 .subckt interstage d in vdrv gnd
 * shunt coil resonates the stack gate, its compensator and the driver drain near 3.5 GHz
-xlis d vdrv coil l=1.33n
+xlis d vdrv coil l=1.39n
 * damping, 186 ohm: sets the driver gain near 10 dB
-* Raised from 158 ohm, with the driver's current, so that the driver's swing at the
-* stack gate compresses later than the stack does (the driver margin of the design review).
+* Raised from 158 ohm with the driver's current, so that the driver's swing at the stack
+* gate compresses later against what the stack needs at its P1dB.
 xrdamp d vdrv gnd sky130_fd_pr__res_high_po w=5.73 l=2.0
-* series block into the stack gate, 15 pF in three plates
-* With the compensator the gate holds about 1.7 pF; 5 pF passed only 0.75 of the drain's
-* swing to it, 15 pF passes about 0.9.
+* series block into the stack gate, 6.8 pF in two plates
+* More passes more of the drain's swing to the gate, but the gate settles through the
+* stack's 1 kilohm feed: 15 pF left it 35 mV off 60 ns after power-up (tone, ss_hot).
 xcis1 d in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcis2 d in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcis3 d in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcis2 d in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends interstage
