@@ -12,11 +12,12 @@ xmc tap in tap gnd sky130_fd_pr__nfet_01v8 l=0.5 w=660 nf=132 ad=99 as=99 pd=770
 * The follower's Vgs moves with the threshold across the corners, as the capacitor's does;
 * its gate draws nothing from vbs. A divider from vbs itself pulled vbs and the reference
 * top down while the reference was late, and put 2.03 V across the replica xnc (idle, ff_cold).
-* 36 uA in the follower, 126 uA in the divider at tt: tap 0.47 V, 0.30 V under the gate's dc.
-xf vdrv vbs shift gnd sky130_fd_pr__nfet_01v8_lvt l=0.15 w=100 nf=20 ad=15 as=15 pd=116 ps=116
-xrs shift gnd gnd sky130_fd_pr__res_high_po w=0.69 l=2.64
-xra vdrv tap gnd sky130_fd_pr__res_high_po w=0.69 l=21.26
-xrb tap shift gnd sky130_fd_pr__res_high_po w=0.69 l=1.99
-* bypass, 5 pF: the capacitor's RF current returns here; 1.2 kilohm into it settles in 6 ns
+* 72 uA in the follower, 250 uA in the divider (5.3 and 0.73 kilohm) at tt: tap 0.47 V, 0.30 V
+* under the gate's dc. Half of these currents left the tap 4.8 mV off 60 ns after power-up.
+xf vdrv vbs shift gnd sky130_fd_pr__nfet_01v8_lvt l=0.15 w=200 nf=40 ad=30 as=30 pd=233 ps=233
+xrs shift gnd gnd sky130_fd_pr__res_high_po w=1.41 l=2.63
+xra vdrv tap gnd sky130_fd_pr__res_high_po w=0.69 l=10.07
+xrb tap shift gnd sky130_fd_pr__res_high_po w=1.41 l=1.97
+* bypass, 5 pF: the capacitor's RF current returns here
 xctap tap gnd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 .ends compensator

@@ -1,6 +1,6 @@
 * driver
 .subckt driver g d vcas gnd
-* common source, 11.8 mA at 98 uA/um at tt (pcomp's operating point)
+* common source, 15.9 mA at 133 uA/um at tt (pcomp's operating point)
 * Widened from 90 um with its copy: at 90 um its drain's dc (0.56 V at ss_hot) sat at the
 * edge of triode, and the driver's swing at the stack gate compressed early.
 xm1 x g gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=40 ad=18 as=19.9 pd=64 ps=69
@@ -11,13 +11,15 @@ cx x gnd 30f
 * cascode in its own p-well over its own deep n-well
 * Well areas in um2 (the kit scales by 1u).
 * The drain reaches vdrv plus the swing, so the body sits at the source.
-* Wider than the common source: its lower Vgs leaves the common source 0.75 V.
-xm2 d vcas x x sky130_fd_pr__nfet_01v8 l=0.15 w=144 nf=48 ad=21.6 as=23.8 pd=76 ps=84
-* deep n-well fed from the drain through 5.2 kilohm: 25 times its 0.22 pF at 3.5 GHz, settled in 1.2 ns
+* Wider than the common source: its lower Vgs leaves the common source 0.77 V at tt
+* (0.67 V at ss_hot), and its own knee low, so that the drain can swing 1 V at ss_hot.
+xm2 d vcas x x sky130_fd_pr__nfet_01v8 l=0.15 w=360 nf=120 ad=54.0 as=59.5 pd=190 ps=210
+* deep n-well fed from the drain through 5.2 kilohm: about 60 times its 0.55 pF at 3.5 GHz,
+* settled in 3 ns (the well's capacitance scaled from 0.22 pF at 144 um)
 * Tied straight to the drain, the well junction bridged x and d, and its near-zero kit
 * series resistance kept a 2.5-3.6 GHz ringing alive in the trapezoidal transient at ss_hot.
-xdpw x dnw junction_pw2dn area=260 perim=66
-xdps gnd dnw junction_ps2dn area=600 perim=100
+xdpw x dnw junction_pw2dn area=650 perim=104
+xdps gnd dnw junction_ps2dn area=1500 perim=158
 xrdnw d dnw gnd sky130_fd_pr__res_high_po w=0.69 l=10
 xcvcas vcas gnd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends driver

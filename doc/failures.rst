@@ -274,3 +274,81 @@ reference for the body of the curve. Fix: the first step, and the steps within 1
 block's own measured P1dB, weigh 30 times the others. On 90 synthetic curves (expanding or
 drooping, of varied size, knee and sharpness) the fitted P1dB is then within 0.086 dB of the
 curve's; elsewhere the fit is looser, with residuals up to 0.27 dB.
+
+AM-PM of 16-20 degrees at P1dB: the stack's gate and its second device
+-----------------------------------------------------------------------
+
+pcomp gave 18.3 degrees of AM-PM at P1dB at tt (15.6-19.9 at the five corners) and the model's
+ACLR -28.5 to -29.3 dBc at tt and the ss corners. Read per step from a scratch copy of pcomp's
+deck at tt (schematic blocks, extracted stack), with a 0 V source in series with the
+interstage's MIM to read the current into the stack gate:
+
+- the driver block turned the gate's phase against the source up by 9.0 degrees by -2 dBm,
+  while the driver's own input held its phase to 0.05 degree: the stack gate's capacitance
+  fell from 1.03 to 0.91 pF as M1 compressed (its gain to n1, and so its Miller share, fell
+  from 1.50 to 0.91), and the interstage tank turned that into phase;
+- the stack turned out against in up by 10.6 degrees, almost all of it early (+7.3 by a gate
+  swing of 0.26 V, at -12 dBm): n2 against n1 went from -13.7 to -3.7 degrees as the vdd
+  current rose from 9.9 to 41.8 mA in class AB and M2's lag closed; n1 against in gave
+  +3.6, n3 against n2 +2.5 and out against n3 -5.5;
+- n1's dc fell 170 mV, vbs held within 2 mV, the driver's cascode node x within 10 mV.
+
+More stack current flattens the stack's phase (+1.4 degrees at 1.5 times the current), but
+the gain then loses the expansion that holds op1db, which fell to 9.3 dBm (14.6 dBm at 1.125
+times). A PMOS capacitor on the gate, its source, drain and well on an ideal tap of 1.0-1.4 V,
+gained capacitance only past 0.4 V of gate swing and left 11.5-13.7 degrees at P1dB at tt: the
+gate's capacitance falls here, it does not rise as in the class-AB stage that the PMOS
+compensation was made for. An nfet_01v8 capacitor with its source and drain on a tap about
+0.3 V under the gate gains capacitance from the first steps (a sweep of its gate with a 3.5 GHz
+tone, source and drain at 0.4 V: 133 to 197 fF per 100 um as the swing grows from 0 to 0.75 V
+at 0.30 V of Vgs).
+
+Fix: circuits/compensator.sp, that capacitor (660 um, l 0.5) on the gate, its tap bypassed by
+5 pF, and the interstage retuned. ampm is then 0.1-6.6 degrees and aclr -31.2 to -34.5 dBc at
+the five corners (pcomp and model, at the commit that adds this note).
+
+Not fixed: the phase's early rise. A MOS capacitor's C-V in the kit is soft (133 to 344 fF per
+100 um from 0.30 to 0.75 V of Vgs), so its added capacitance grows about as the square of the
+swing, while the stack's phase rises by a gate swing of 0.26 V and then stays: the largest
+change from the lowest step's phase up to P1dB (ampm_excursion_deg) is 7.5-10.2 degrees against
+8, at -10 to -8 dBm of drive.
+
+The compensator's tap from a divider of vbs
+-------------------------------------------
+
+The first tap was a divider from vbs to ground (20 kilohm). It follows only half of vbs, so the
+capacitor's place on its C-V moved with the corner (ampm 4.1-11.5 degrees); it charged its 5 pF
+in 100 ns, which left the tap 77 mV off 60 ns after power-up at ss_hot (tone's settle_mv). At
+5 kilohm it settled, but its 150 uA from vbs pulled vbs, and through xrtv the reference top,
+down while the reference was late: 2.03 V from gate to drain of the replica xnc at ff_cold
+(idle's vmax_ramp_v). Fix: the tap is vbs less an lvt follower's Vgs (no current from vbs),
+lifted by a divider from vdrv; vmax_ramp_v is back to 1.893 V. With 126 uA in that divider the
+tap still stood 4.8 mV off 60 ns after power-up at ss_hot; at 250 uA every bias node is within
+1.3 mV.
+
+A 15 pF interstage block left the gate settling
+-----------------------------------------------
+
+To pass more of the driver's swing to the gate, the interstage's series block went from 5 to
+15 pF. The gate settles through the stack's own 1 kilohm feed, so the time constant grew from
+about 7 to 17 ns and the gate stood 35 mV off 60 ns after power-up at ss_hot; the quiet window
+rose from -135 to -104 dBm. Fix: 6.8 pF (two plates). Every bias node is then within 1.3 mV
+(tone's settle_mv, at most 1.26 mV at ff_cold_hicap); the quiet window's residual, now from
+the gate's slower tail, is -110.6 to -130.8 dBm against -122 to -138 dBm with 5 pF.
+
+The driver's margin at the stack gate (design review R4)
+--------------------------------------------------------
+
+The compensator's capacitance rises with drive and detunes the interstage as it turns the
+phase, so the driver's swing at the gate compresses earlier: its output P1dB there fell to
+1.24 dB above the stack's P1dB drive at ss_hot (1.67 before; the plan's goal is 3 dB). Tried,
+each at tt and ss_hot in the model bench: the driver's copy from 0.98 to 1.18-1.83 mA with
+damping of 186 and 208 ohm (current-limited at first, then the common-source drain at 0.56 V at ss_hot
+sat at the edge of triode: 1.5-2.0 dB); the cascode gate at 0.88 of vdrv (0.84 dB: the
+common-source device in triode); the common-source device 120 um (1.36 dB). Fix: the cascode
+widened from 144 to 360 um, which lifts the common-source drain (0.67 V at ss_hot) and lowers
+its own knee, so that the drain swings 1 V at ss_hot; the driver's copy 1.83 mA,
+damping 208 ohm, and the interstage coil 1.28 nH, a little high, so that the compensator's
+rising capacitance brings the tank towards resonance as the drive grows. The margin is then
+3.42 dB at ss_hot, 4.29 dB at tt, 4.31 dB at ss_cold and 5.41-6.51 dB at the fast corners
+(model bench).
