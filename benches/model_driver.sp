@@ -39,6 +39,7 @@ cpadi rfin 0 125f
 xinres rfin g vbd 0 inres
 xdriver g d vcas 0 driver
 xinterstage d in vdrv 0 interstage
+* the compensator on the stack gate, as in the amplifier
 xcompensator in vbs vdrv 0 compensator
 xbias iref vbd vbs vg2 vg3 vg4 vcas vdd vdrv 0 bias
 

@@ -21,6 +21,7 @@ rsrc src pin 50
 xcblk pin d sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 xinterstage d in vdrv 0 interstage
+* the compensator on the stack gate, as in the amplifier
 xcompensator in vbs vdrv 0 compensator
 xstack in n1 n2 n3 out vbs vg2 vg3 vg4 0 stack
 xwells n1 n2 n3 out 0 wells

@@ -7,6 +7,9 @@ with its body tied to its source and its deep n-well tied to its drain, as in a 
 stack. The upper three gates are held by cap_mim_m3_1 capacitors sized so that the four
 drain-source swings divide equally and in phase. The drain swings about twice the supply while
 each device sees a quarter of it, so the stack drives a bare 50 ohm port with no transformer.
+An nfet_01v8 capacitor on the stack gate (circuits/compensator.sp), held about 0.3 V under its
+threshold from a tap that follows vbs, gains capacitance with drive where the stack's gate
+loses it, so that the interstage turns back the phase that the stack gains as it compresses.
 
 ```
         vdrv                   vdrv                vdd
@@ -175,7 +178,7 @@ the tests import the tree they run in.
 
 | folder | content |
 |---|---|
-| circuits/ | one hand-written subcircuit a block: coil, inres, driver, interstage, stack, wells, outnet, bias; pa.sp wires them |
+| circuits/ | one hand-written subcircuit a block: coil, inres, driver, interstage, compensator, stack, wells, outnet, bias; pa.sp wires them |
 | benches/ | ngspice decks, each with a Python post script where a figure needs one; the model bench (model.py) and its block and noise decks |
 | homstack/ | measurements (DFT, P1dB, PAE, vmax, S-parameter figures, the quiet check), the behavioural model (AM-AM, AM-PM, OFDM, ACLR) and netlist reading |
 | layout/ | the stack's gdstk script, the signed netlist from its extraction, the layout picture |
