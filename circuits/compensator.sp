@@ -12,12 +12,16 @@ xmc tap in tap gnd sky130_fd_pr__nfet_01v8 l=0.5 w=660 nf=132 ad=99 as=99 pd=770
 * The follower's Vgs moves with the threshold across the corners, as the capacitor's does;
 * its gate draws nothing from vbs. A divider from vbs itself pulled vbs and the reference
 * top down while the reference was late, and put 2.03 V across the replica xnc (idle, ff_cold).
-* 72 uA in the follower, 250 uA in the divider (5.3 and 0.73 kilohm) at tt: tap 0.47 V, 0.30 V
+* 93 uA in the follower, 250 uA in the divider (5.3 and 0.66 kilohm) at tt: tap 0.48 V, 0.30 V
 * under the gate's dc. Half of these currents left the tap 4.8 mV off 60 ns after power-up.
-xf vdrv vbs shift gnd sky130_fd_pr__nfet_01v8_lvt l=0.15 w=200 nf=40 ad=30 as=30 pd=233 ps=233
+* follower in its own p-well, body at its source, over a deep n-well on vdrv (areas in um2)
+* With its body on gnd its drain to body held all of vdrv, 1.89 V at the ff corners.
+xf vdrv vbs shift shift sky130_fd_pr__nfet_01v8_lvt l=0.15 w=200 nf=40 ad=30 as=30 pd=233 ps=233
+xdpwf shift vdrv junction_pw2dn area=420 perim=90
+xdps gnd vdrv junction_ps2dn area=700 perim=110
 xrs shift gnd gnd sky130_fd_pr__res_high_po w=1.41 l=2.63
 xra vdrv tap gnd sky130_fd_pr__res_high_po w=0.69 l=10.07
-xrb tap shift gnd sky130_fd_pr__res_high_po w=1.41 l=1.97
+xrb tap shift gnd sky130_fd_pr__res_high_po w=1.41 l=1.75
 * bypass, 5 pF: the capacitor's RF current returns here
 xctap tap gnd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 .ends compensator

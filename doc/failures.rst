@@ -324,7 +324,9 @@ down while the reference was late: 2.03 V from gate to drain of the replica xnc 
 (idle's vmax_ramp_v). Fix: the tap is vbs less an lvt follower's Vgs (no current from vbs),
 lifted by a divider from vdrv; vmax_ramp_v is back to 1.893 V. With 126 uA in that divider the
 tap still stood 4.8 mV off 60 ns after power-up at ss_hot; at 250 uA every bias node is within
-1.3 mV.
+1.3 mV. With the follower's body on gnd, its drain to body held all of vdrv, and pcomp's vmax
+read 1.89 V at the ff corners from that dc alone; in its own p-well, body at its source, the
+vmax is again the driver cascode's swing (1.71-1.82 V).
 
 A 15 pF interstage block left the gate settling
 -----------------------------------------------
@@ -333,8 +335,8 @@ To pass more of the driver's swing to the gate, the interstage's series block we
 15 pF. The gate settles through the stack's own 1 kilohm feed, so the time constant grew from
 about 7 to 17 ns and the gate stood 35 mV off 60 ns after power-up at ss_hot; the quiet window
 rose from -135 to -104 dBm. Fix: 6.8 pF (two plates). Every bias node is then within 1.3 mV
-(tone's settle_mv, at most 1.26 mV at ff_cold_hicap); the quiet window's residual, now from
-the gate's slower tail, is -110.6 to -130.8 dBm against -122 to -138 dBm with 5 pF.
+(tone's settle_mv, at most 1.24 mV at ff_cold_hicap); the quiet window's residual, now from
+the gate's slower tail, is -110.6 to -131.0 dBm against -122 to -138 dBm with 5 pF.
 
 The driver's margin at the stack gate (design review R4)
 --------------------------------------------------------
@@ -350,5 +352,5 @@ widened from 144 to 360 um, which lifts the common-source drain (0.67 V at ss_ho
 its own knee, so that the drain swings 1 V at ss_hot; the driver's copy 1.83 mA,
 damping 208 ohm, and the interstage coil 1.28 nH, a little high, so that the compensator's
 rising capacitance brings the tank towards resonance as the drive grows. The margin is then
-3.42 dB at ss_hot, 4.29 dB at tt, 4.31 dB at ss_cold and 5.41-6.51 dB at the fast corners
+3.47 dB at ss_hot, 4.31 dB at tt, 4.35 dB at ss_cold and 5.41-6.50 dB at the fast corners
 (model bench).
