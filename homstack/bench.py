@@ -6,7 +6,7 @@ import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # the library's cells: signoff gives them in $SIGNOFF_NETLIST, so a deck's own includes of them go
-CELLS = ("coil", "inres", "driver", "interstage", "stack", "wells", "outnet", "bias")
+CELLS = ("coil", "inres", "driver", "interstage", "compensator", "stack", "wells", "outnet", "bias")
 LOG_ERROR = re.compile(r"error|abort|timestep too small|singular matrix|no convergence|not converge", re.I)
 
 
