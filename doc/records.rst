@@ -49,26 +49,27 @@ printout; the last column is signoff's verdict on the row over all four crossing
 
 .. crossings results begin
 
-Made by ``make crossings`` at commit 48cb297, 2026-12-23 01:52 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 0.
+Made by ``make crossings`` at commit cb713e4, 2026-12-23 05:28 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 0.
 
 ===============  =====================  ==========  ============  ==========  ========  ========  =======
 row              figure                 limit       ss_rclow_hot  ff_hot_low  tt_cold   tt_hot    signoff
 ===============  =====================  ==========  ============  ==========  ========  ========  =======
-main             ``tone.gain_db``       >= 15 dB    16.799        18.727      23.571    20.109    pass
-s21              ``sp.s21_db``          >= 15 dB    16.8151       18.7659     23.7564   20.1329   pass
-op1db            ``pcomp.op1db_dbm``    >= 13 dBm   13.0203       13.8394     16.1738   15.0994   pass
-pae              ``pcomp.pae_pct``      >= 15 %     17.833        20.1251     27.9271   23.1329   pass
-vmax             ``pcomp.vmax_v``       <= 1.98 V   1.5303        1.5356      1.6471    1.6154    pass
-s11              ``sp.s11_max_db``      <= -8 dB    -19.7372      -19.9621    -17.7423  -16.7667  pass
-rollett_k        ``sp.k_min``           >= 1        470.83        558.229     281.019   359.918   pass
-rollett_delta    ``sp.delta_max``       <= 1        0.9809        0.9808      0.9785    0.9789    pass
-pq               ``idle.pq_mw``         <= 180 mW   49.215        50.819      50.819    53.692    pass
-model_agreement  ``model.p1db_err_db``  <= 0.5 dB   0.0475        0.1077      0.2798    0.1913    pass
-model_op1db      ``model.op1db_dbm``    >= 13 dBm   13.0678       13.7317     15.894    14.9081   pass
-ampm             ``pcomp.ampm_deg``     <= 8 deg    16.9864       16.9312     18.3854   18.6259   stretch
-aclr             ``model.aclr_dbc``     <= -30 dBc  -29.2019      -29.6488    -29.3116  -29.1773  stretch
-vmax_ramp        ``idle.vmax_ramp_v``   <= 1.98 V   1.7733        1.7276      1.8395    1.8082    pass
-stack_vmax       ``stress.vmax_v``      <= 1.98 V   1.61          1.7539      1.6603    1.8174    pass
+main             ``tone.gain_db``       >= 15 dB    19.657        21.315      25.983    22.631    pass
+s21              ``sp.s21_db``          >= 15 dB    19.6862       21.3763     26.2139   22.6659   pass
+op1db            ``pcomp.op1db_dbm``    >= 13 dBm   13.6689       14.5127     16.7788   15.5548   pass
+pae              ``pcomp.pae_pct``      >= 15 %     17.544        19.9685     27.5123   22.23     pass
+vmax             ``pcomp.vmax_v``       <= 1.98 V   1.7269        1.7145      1.7922    1.7721    pass
+s11              ``sp.s11_max_db``      <= -8 dB    -21.5544      -21.9109    -17.8717  -17.007   pass
+rollett_k        ``sp.k_min``           >= 1        292.378       342.794     173.288   243.655   pass
+rollett_delta    ``sp.delta_max``       <= 1        0.9805        0.9805      0.9782    0.9786    pass
+pq               ``idle.pq_mw``         <= 180 mW   63.47         65.174      65.701    69.247    pass
+model_agreement  ``model.p1db_err_db``  <= 0.5 dB   0.1209        0.2058      0.4386    0.259     pass
+model_op1db      ``model.op1db_dbm``    >= 13 dBm   13.548        14.3069     16.3402   15.2958   pass
+ampm             ``pcomp.ampm_deg``     <= 8 deg    8.7625        7.2618      2.0579    5.0771    stretch
+aclr             ``model.aclr_dbc``     <= -30 dBc  -31.6057      -32.3709    -31.5943  -31.8934  stretch
+bias_loop_pm     ``loop.pm_deg``        >= 45 deg   54.8538       57.2478     52.7015   55.9309   pass
+vmax_ramp        ``idle.vmax_ramp_v``   <= 1.98 V   1.7715        1.726       1.8379    1.8079    pass
+stack_vmax       ``stress.vmax_v``      <= 1.98 V   1.6122        1.6696      1.668     1.7262    pass
 ===============  =====================  ==========  ============  ==========  ========  ========  =======
 
 .. crossings results end
@@ -84,26 +85,26 @@ the output 1 dB compression point.
 
 .. mismatch results begin
 
-Made by ``make mismatch`` at commit 4e461ea, 2026-12-23 01:01 UTC, 32 fixed-seed samples a corner, with the signed extracted netlist of stack and the schematics of every other block.
+Made by ``make mismatch`` at commit cb713e4, 2026-12-23 05:29 UTC, 32 fixed-seed samples a corner, with the signed extracted netlist of stack and the schematics of every other block.
 
-======  =============  ==============  ================  ======  ======  =======  =======
-bench   corner         figure          without mismatch  min     max     sigma    samples
-======  =============  ==============  ================  ======  ======  =======  =======
-pcomp   ff_cold_hicap  ``vmax_v``      1.7512            1.742   1.779   0.0114   32
-pcomp   ff_cold_hicap  ``op1db_dbm``   17.1071           16.17   17.71   0.386    32
-pcomp   ff_cold_hicap  ``vds1_amp_v``  0.5608            0.4912  0.6145  0.0317   32
-pcomp   ff_cold_hicap  ``vds2_amp_v``  0.6666            0.6093  0.7062  0.0251   32
-pcomp   ff_cold_hicap  ``vds3_amp_v``  0.6225            0.5702  0.659   0.0223   32
-pcomp   ff_cold_hicap  ``vds4_amp_v``  0.5272            0.4749  0.5622  0.0228   32
-pcomp   ff_cold        ``vmax_v``      1.6709            1.626   1.681   0.014    32
-pcomp   ff_cold        ``op1db_dbm``   15.5599           14.25   16.56   0.601    32
-pcomp   ff_cold        ``vds1_amp_v``  0.5248            0.4441  0.6025  0.0412   32
-pcomp   ff_cold        ``vds2_amp_v``  0.6422            0.5666  0.7036  0.0362   32
-pcomp   ff_cold        ``vds3_amp_v``  0.5121            0.4431  0.5681  0.0324   32
-pcomp   ff_cold        ``vds4_amp_v``  0.3435            0.2932  0.3827  0.0239   32
-stress  ff_cold_hicap  ``vmax_v``      1.8049            1.795   1.812   0.00346  32
-stress  ff_cold        ``vmax_v``      1.7007            1.689   1.883   0.0446   32
-======  =============  ==============  ================  ======  ======  =======  =======
+======  =============  ==============  ================  ======  ======  ======  =======
+bench   corner         figure          without mismatch  min     max     sigma   samples
+======  =============  ==============  ================  ======  ======  ======  =======
+pcomp   ff_cold_hicap  ``vmax_v``      1.8166            1.785   1.827   0.013   32
+pcomp   ff_cold_hicap  ``op1db_dbm``   17.9111           17.44   18.13   0.189   32
+pcomp   ff_cold_hicap  ``vds1_amp_v``  0.6394            0.5997  0.6622  0.0169  32
+pcomp   ff_cold_hicap  ``vds2_amp_v``  0.7197            0.6885  0.7343  0.0125  32
+pcomp   ff_cold_hicap  ``vds3_amp_v``  0.6717            0.641   0.6905  0.0125  32
+pcomp   ff_cold_hicap  ``vds4_amp_v``  0.578             0.5494  0.5912  0.011   32
+pcomp   ff_cold        ``vmax_v``      1.7904            1.705   1.806   0.0329  32
+pcomp   ff_cold        ``op1db_dbm``   16.9372           16.27   17.25   0.248   32
+pcomp   ff_cold        ``vds1_amp_v``  0.6443            0.5874  0.6741  0.0222  32
+pcomp   ff_cold        ``vds2_amp_v``  0.7268            0.6839  0.7469  0.016   32
+pcomp   ff_cold        ``vds3_amp_v``  0.5888            0.5482  0.6114  0.0154  32
+pcomp   ff_cold        ``vds4_amp_v``  0.405             0.3754  0.4194  0.0104  32
+stress  ff_cold_hicap  ``vmax_v``      1.8032            1.8     1.853   0.0218  32
+stress  ff_cold        ``vmax_v``      1.8039            1.665   1.822   0.0525  32
+======  =============  ==============  ================  ======  ======  ======  =======
 
 .. mismatch results end
 
@@ -132,78 +133,78 @@ is passed at overdrive; the record is the drive at which that happens.
 
 .. vswr results begin
 
-Made by ``make vswr`` at commit 5151038, 2026-12-23 04:02 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 1. The drive steps from -16.0 to 8.0 dBm available in 17 levels.
+Made by ``make vswr`` at commit cb713e4, 2026-12-23 05:31 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 1. The drive steps from -16.0 to 8.0 dBm available in 17 levels.
 
 =============  ===========  ===========  ===============================  ==============================  =========================
 corner         phase (deg)  load (ohm)   worst over the sweep (V)         first drive past 1.98 V (dBm)   into the load there (dBm)
 =============  ===========  ===========  ===============================  ==============================  =========================
-ff_cold        matched      50.0 +0.0j   2.259 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xdriver.xm2 ds, 2.022 V)   18.9
-ff_cold        0            100.0 +0.0j  2.304 (xstack.xm4 ds, 8.0 dBm)   -5.5 (xstack.xm4 ds, 2.055 V)   16.7
-ff_cold        45           69.5 +36.8j  2.606 (xstack.xm4 ds, 8.0 dBm)   -7.0 (xstack.xm4 ds, 2.003 V)   14.6
-ff_cold        90           40.0 +30.0j  2.385 (xstack.xm3 ds, 8.0 dBm)   -4.0 (xstack.xm4 ds, 1.999 V)   15.7
-ff_cold        135          28.1 +14.9j  2.257 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xdriver.xm2 ds, 2.020 V)   17.9
-ff_cold        180          25.0 +0.0j   2.257 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xdriver.xm2 ds, 2.016 V)   18.9
-ff_cold        225          28.1 -14.9j  2.236 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xdriver.xm2 ds, 1.995 V)   19.1
-ff_cold        270          40.0 -30.0j  2.228 (xdriver.xm2 ds, 8.0 dBm)  3.5 (xstack.xm1 dg, 2.030 V)    18.6
-ff_cold        315          69.5 -36.8j  2.247 (xdriver.xm2 ds, 8.0 dBm)  2.0 (xstack.xm1 dg, 1.993 V)    18.2
-ff_cold_hicap  matched      50.0 +0.0j   2.441 (xdriver.xm2 ds, 8.0 dBm)  0.5 (xdriver.xm2 ds, 2.068 V)   19.6
-ff_cold_hicap  0            100.0 +0.0j  2.637 (xstack.xm4 ds, 8.0 dBm)   -11.5 (xstack.xm4 ds, 2.047 V)  15.5
-ff_cold_hicap  45           69.5 +36.8j  3.079 (xstack.xm4 ds, 8.0 dBm)   -11.5 (xstack.xm4 ds, 2.085 V)  13.9
-ff_cold_hicap  90           40.0 +30.0j  2.823 (xstack.xm4 ds, 8.0 dBm)   -10.0 (xstack.xm4 ds, 2.012 V)  14.1
-ff_cold_hicap  135          28.1 +14.9j  2.438 (xdriver.xm2 ds, 8.0 dBm)  -1.0 (xstack.xm4 ds, 1.984 V)   18.5
-ff_cold_hicap  180          25.0 +0.0j   2.441 (xdriver.xm2 ds, 8.0 dBm)  0.5 (xdriver.xm2 ds, 2.061 V)   19.6
-ff_cold_hicap  225          28.1 -14.9j  2.418 (xdriver.xm2 ds, 8.0 dBm)  0.5 (xdriver.xm2 ds, 2.037 V)   19.7
-ff_cold_hicap  270          40.0 -30.0j  2.404 (xdriver.xm2 ds, 8.0 dBm)  0.5 (xstack.xm1 dg, 2.046 V)    19.2
-ff_cold_hicap  315          69.5 -36.8j  2.424 (xdriver.xm2 ds, 8.0 dBm)  -7.0 (xstack.xm4 ds, 2.007 V)   17.9
+ff_cold        matched      50.0 +0.0j   2.202 (xstack.xm1 dg, 8.0 dBm)   -1.0 (xdriver.xm2 ds, 1.988 V)  19.1
+ff_cold        0            100.0 +0.0j  2.377 (xstack.xm4 ds, 8.0 dBm)   -8.5 (xstack.xm4 ds, 2.065 V)   16.6
+ff_cold        45           69.5 +36.8j  2.733 (xstack.xm3 ds, 8.0 dBm)   -10.0 (xstack.xm4 ds, 2.039 V)  14.5
+ff_cold        90           40.0 +30.0j  2.536 (xstack.xm3 ds, 8.0 dBm)   -7.0 (xstack.xm4 ds, 2.052 V)   15.8
+ff_cold        135          28.1 +14.9j  2.182 (xstack.xm1 dg, 8.0 dBm)   -1.0 (xdriver.xm2 ds, 1.994 V)  18.2
+ff_cold        180          25.0 +0.0j   2.144 (xdriver.xm2 ds, 8.0 dBm)  -1.0 (xdriver.xm2 ds, 1.985 V)  19.1
+ff_cold        225          28.1 -14.9j  2.136 (xdriver.xm2 ds, 8.0 dBm)  0.5 (xdriver.xm2 ds, 2.018 V)   19.4
+ff_cold        270          40.0 -30.0j  2.184 (xstack.xm1 dg, 8.0 dBm)   0.5 (xstack.xm1 dg, 2.058 V)    18.9
+ff_cold        315          69.5 -36.8j  2.240 (xstack.xm1 dg, 8.0 dBm)   -1.0 (xstack.xm1 dg, 2.029 V)   18.4
+ff_cold_hicap  matched      50.0 +0.0j   2.227 (xstack.xm1 dg, 8.0 dBm)   -2.5 (xdriver.xm2 ds, 2.034 V)  19.8
+ff_cold_hicap  0            100.0 +0.0j  2.712 (xstack.xm4 ds, 8.0 dBm)   -14.5 (xstack.xm4 ds, 2.005 V)  15.1
+ff_cold_hicap  45           69.5 +36.8j  3.192 (xstack.xm4 ds, 8.0 dBm)   -14.5 (xstack.xm4 ds, 2.079 V)  13.5
+ff_cold_hicap  90           40.0 +30.0j  2.939 (xstack.xm4 ds, 8.0 dBm)   -13.0 (xstack.xm4 ds, 2.040 V)  13.8
+ff_cold_hicap  135          28.1 +14.9j  2.211 (xstack.xm1 dg, 8.0 dBm)   -4.0 (xstack.xm4 ds, 2.027 V)   18.6
+ff_cold_hicap  180          25.0 +0.0j   2.139 (xstack.xm1 dg, 8.0 dBm)   -2.5 (xdriver.xm2 ds, 2.033 V)  19.8
+ff_cold_hicap  225          28.1 -14.9j  2.159 (xstack.xm1 dg, 8.0 dBm)   -2.5 (xdriver.xm2 ds, 2.016 V)  19.9
+ff_cold_hicap  270          40.0 -30.0j  2.205 (xstack.xm1 dg, 8.0 dBm)   -2.5 (xdriver.xm2 ds, 2.009 V)  19.3
+ff_cold_hicap  315          69.5 -36.8j  2.258 (xstack.xm1 dg, 8.0 dBm)   -10.0 (xstack.xm4 ds, 1.994 V)  17.8
 =============  ===========  ===========  ===============================  ==============================  =========================
 
 Worst device at each drive, ff_cold (V, device, terminal pair; columns are the load's phase in degrees):
 
-===========  ====================  ===================  ===================  ===================  ====================  ====================  ====================  ====================  ====================
-drive (dBm)  matched               0                    45                   90                   135                   180                   225                   270                   315
-===========  ====================  ===================  ===================  ===================  ====================  ====================  ====================  ====================  ====================
--16.0        1.314 xstack.xm1 ds   1.311 xstack.xm1 ds  1.282 xstack.xm1 ds  1.279 xstack.xm1 ds  1.305 xstack.xm1 ds   1.317 xstack.xm1 ds   1.336 xstack.xm1 ds   1.357 xstack.xm1 ds   1.348 xstack.xm1 ds
--14.5        1.329 xstack.xm1 ds   1.327 xstack.xm1 ds  1.313 xstack.xm4 ds  1.291 xstack.xm1 ds  1.322 xstack.xm1 ds   1.336 xstack.xm1 ds   1.360 xstack.xm1 ds   1.383 xstack.xm1 ds   1.369 xstack.xm1 ds
--13.0        1.343 xstack.xm1 ds   1.408 xstack.xm4 ds  1.424 xstack.xm4 ds  1.308 xstack.xm4 ds  1.339 xstack.xm1 ds   1.354 xstack.xm1 ds   1.383 xstack.xm1 ds   1.410 xstack.xm1 ds   1.391 xstack.xm1 ds
--11.5        1.357 xstack.xm1 ds   1.532 xstack.xm4 ds  1.552 xstack.xm4 ds  1.407 xstack.xm4 ds  1.356 xstack.xm1 ds   1.373 xstack.xm1 ds   1.407 xstack.xm1 ds   1.439 xstack.xm1 ds   1.417 xstack.xm1 ds
--10.0        1.372 xstack.xm1 ds   1.665 xstack.xm4 ds  1.694 xstack.xm4 ds  1.518 xstack.xm4 ds  1.374 xstack.xm1 ds   1.393 xstack.xm1 ds   1.433 xstack.xm1 ds   1.471 xstack.xm1 ds   1.496 xstack.xm4 ds
--8.5         1.391 xstack.xm1 ds   1.805 xstack.xm4 ds  1.844 xstack.xm4 ds  1.637 xstack.xm4 ds  1.395 xstack.xm1 ds   1.414 xstack.xm1 ds   1.463 xstack.xm1 ds   1.508 xstack.xm1 ds   1.593 xstack.xm4 ds
--7.0         1.437 xstack.xm2 ds   1.944 xstack.xm4 ds  2.003 xstack.xm4 ds  1.766 xstack.xm4 ds  1.419 xstack.xm1 ds   1.438 xstack.xm1 ds   1.496 xstack.xm1 ds   1.550 xstack.xm1 ds   1.682 xstack.xm4 ds
--5.5         1.526 xstack.xm2 ds   2.055 xstack.xm4 ds  2.156 xstack.xm4 ds  1.892 xstack.xm4 ds  1.447 xstack.xm1 ds   1.465 xstack.xm1 ds   1.534 xstack.xm1 ds   1.592 xstack.xm1 ds   1.748 xstack.xm3 ds
--4.0         1.600 xstack.xm2 ds   2.134 xstack.xm4 ds  2.281 xstack.xm4 ds  1.999 xstack.xm4 ds  1.513 xstack.xm2 ds   1.508 xdriver.xm2 ds  1.574 xstack.xm1 ds   1.627 xstack.xm1 ds   1.798 xstack.xm3 ds
--2.5         1.656 xstack.xm2 ds   2.188 xstack.xm4 ds  2.376 xstack.xm4 ds  2.087 xstack.xm4 ds  1.597 xstack.xm2 ds   1.579 xdriver.xm2 ds  1.607 xstack.xm1 ds   1.658 xstack.xm1 ds   1.837 xstack.xm3 ds
--1.0         1.698 xstack.xm2 ds   2.228 xstack.xm4 ds  2.449 xstack.xm4 ds  2.171 xstack.xm3 ds  1.682 xdriver.xm2 ds  1.673 xdriver.xm2 ds  1.675 xstack.xm1 dg   1.738 xstack.xm1 dg   1.867 xstack.xm3 ds
-0.5          1.798 xstack.xm1 dg   2.255 xstack.xm4 ds  2.502 xstack.xm4 ds  2.238 xstack.xm3 ds  1.793 xdriver.xm2 ds  1.783 xdriver.xm2 ds  1.789 xstack.xm1 dg   1.850 xstack.xm1 dg   1.895 xstack.xm1 dg
-2.0          1.913 xdriver.xm2 ds  2.274 xstack.xm4 ds  2.542 xstack.xm4 ds  2.292 xstack.xm3 ds  1.912 xdriver.xm2 ds  1.903 xdriver.xm2 ds  1.892 xstack.xm1 dg   1.951 xstack.xm1 dg   1.993 xstack.xm1 dg
-3.5          2.022 xdriver.xm2 ds  2.287 xstack.xm4 ds  2.569 xstack.xm4 ds  2.330 xstack.xm3 ds  2.020 xdriver.xm2 ds  2.016 xdriver.xm2 ds  1.995 xdriver.xm2 ds  2.030 xstack.xm1 dg   2.071 xstack.xm1 dg
-5.0          2.114 xdriver.xm2 ds  2.296 xstack.xm4 ds  2.587 xstack.xm4 ds  2.356 xstack.xm3 ds  2.111 xdriver.xm2 ds  2.109 xdriver.xm2 ds  2.089 xdriver.xm2 ds  2.082 xstack.xm1 dg   2.123 xstack.xm1 dg
-6.5          2.191 xdriver.xm2 ds  2.300 xstack.xm4 ds  2.598 xstack.xm4 ds  2.373 xstack.xm3 ds  2.188 xdriver.xm2 ds  2.189 xdriver.xm2 ds  2.168 xdriver.xm2 ds  2.159 xdriver.xm2 ds  2.179 xdriver.xm2 ds
-8.0          2.259 xdriver.xm2 ds  2.304 xstack.xm4 ds  2.606 xstack.xm4 ds  2.385 xstack.xm3 ds  2.257 xdriver.xm2 ds  2.257 xdriver.xm2 ds  2.236 xdriver.xm2 ds  2.228 xdriver.xm2 ds  2.247 xdriver.xm2 ds
-===========  ====================  ===================  ===================  ===================  ====================  ====================  ====================  ====================  ====================
+===========  ========================  ========================  ========================  ========================  ========================  ========================  ========================  ========================  ========================
+drive (dBm)  matched                   0                         45                        90                        135                       180                       225                       270                       315
+===========  ========================  ========================  ========================  ========================  ========================  ========================  ========================  ========================  ========================
+-16.0        1.607 xcompensator.xf ds  1.608 xcompensator.xf ds  1.608 xcompensator.xf ds  1.608 xcompensator.xf ds  1.607 xcompensator.xf ds  1.607 xcompensator.xf ds  1.607 xcompensator.xf ds  1.607 xcompensator.xf ds  1.607 xcompensator.xf ds
+-14.5        1.609 xcompensator.xf ds  1.609 xcompensator.xf ds  1.609 xcompensator.xf ds  1.609 xcompensator.xf ds  1.609 xcompensator.xf ds  1.609 xcompensator.xf ds  1.609 xcompensator.xf ds  1.609 xcompensator.xf ds  1.609 xcompensator.xf ds
+-13.0        1.611 xcompensator.xf ds  1.658 xstack.xm4 ds       1.714 xstack.xm4 ds       1.611 xcompensator.xf ds  1.611 xcompensator.xf ds  1.611 xcompensator.xf ds  1.611 xcompensator.xf ds  1.611 xcompensator.xf ds  1.611 xcompensator.xf ds
+-11.5        1.614 xcompensator.xf ds  1.804 xstack.xm4 ds       1.873 xstack.xm4 ds       1.681 xstack.xm4 ds       1.614 xcompensator.xf ds  1.613 xcompensator.xf ds  1.613 xcompensator.xf ds  1.613 xcompensator.xf ds  1.613 xcompensator.xf ds
+-10.0        1.617 xcompensator.xf ds  1.949 xstack.xm4 ds       2.039 xstack.xm4 ds       1.817 xstack.xm4 ds       1.617 xcompensator.xf ds  1.617 xcompensator.xf ds  1.616 xcompensator.xf ds  1.616 xcompensator.xf ds  1.679 xstack.xm4 ds
+-8.5         1.621 xcompensator.xf ds  2.065 xstack.xm4 ds       2.194 xstack.xm4 ds       1.942 xstack.xm4 ds       1.621 xcompensator.xf ds  1.620 xcompensator.xf ds  1.620 xcompensator.xf ds  1.619 xcompensator.xf ds  1.744 xstack.xm4 ds
+-7.0         1.626 xcompensator.xf ds  2.151 xstack.xm4 ds       2.325 xstack.xm4 ds       2.052 xstack.xm4 ds       1.626 xcompensator.xf ds  1.625 xcompensator.xf ds  1.625 xcompensator.xf ds  1.635 xstack.xm1 ds       1.800 xstack.xm3 ds
+-5.5         1.678 xdriver.xm2 ds      2.216 xstack.xm4 ds       2.438 xstack.xm4 ds       2.156 xstack.xm3 ds       1.683 xdriver.xm2 ds      1.672 xdriver.xm2 ds      1.655 xdriver.xm2 ds      1.676 xstack.xm1 ds       1.849 xstack.xm3 ds
+-4.0         1.790 xdriver.xm2 ds      2.265 xstack.xm4 ds       2.528 xstack.xm4 ds       2.267 xstack.xm3 ds       1.796 xdriver.xm2 ds      1.785 xdriver.xm2 ds      1.766 xdriver.xm2 ds      1.759 xdriver.xm2 ds      1.890 xstack.xm3 ds
+-2.5         1.901 xdriver.xm2 ds      2.302 xstack.xm4 ds       2.594 xstack.xm4 ds       2.354 xstack.xm3 ds       1.907 xdriver.xm2 ds      1.896 xdriver.xm2 ds      1.878 xdriver.xm2 ds      1.871 xdriver.xm2 ds      1.921 xstack.xm3 ds
+-1.0         1.988 xdriver.xm2 ds      2.329 xstack.xm4 ds       2.639 xstack.xm4 ds       2.417 xstack.xm3 ds       1.994 xdriver.xm2 ds      1.985 xdriver.xm2 ds      1.970 xdriver.xm2 ds      1.978 xstack.xm1 dg       2.029 xstack.xm1 dg
+0.5          2.042 xstack.xm1 dg       2.344 xstack.xm4 ds       2.670 xstack.xm3 ds       2.456 xstack.xm3 ds       2.035 xdriver.xm2 ds      2.030 xdriver.xm2 ds      2.018 xdriver.xm2 ds      2.058 xstack.xm1 dg       2.109 xstack.xm1 dg
+2.0          2.095 xstack.xm1 dg       2.356 xstack.xm4 ds       2.690 xstack.xm3 ds       2.481 xstack.xm3 ds       2.056 xdriver.xm2 ds      2.052 xdriver.xm2 ds      2.051 xstack.xm1 dg       2.104 xstack.xm1 dg       2.155 xstack.xm1 dg
+3.5          2.134 xstack.xm1 dg       2.362 xstack.xm4 ds       2.704 xstack.xm3 ds       2.498 xstack.xm3 ds       2.088 xstack.xm1 dg       2.074 xdriver.xm2 ds      2.082 xstack.xm1 dg       2.133 xstack.xm1 dg       2.185 xstack.xm1 dg
+5.0          2.162 xstack.xm1 dg       2.366 xstack.xm4 ds       2.715 xstack.xm3 ds       2.512 xstack.xm3 ds       2.126 xstack.xm1 dg       2.097 xdriver.xm2 ds      2.104 xstack.xm1 dg       2.155 xstack.xm1 dg       2.208 xstack.xm1 dg
+6.5          2.184 xstack.xm1 dg       2.372 xstack.xm4 ds       2.725 xstack.xm3 ds       2.525 xstack.xm3 ds       2.157 xstack.xm1 dg       2.120 xdriver.xm2 ds      2.121 xstack.xm1 dg       2.171 xstack.xm1 dg       2.226 xstack.xm1 dg
+8.0          2.202 xstack.xm1 dg       2.377 xstack.xm4 ds       2.733 xstack.xm3 ds       2.536 xstack.xm3 ds       2.182 xstack.xm1 dg       2.144 xdriver.xm2 ds      2.136 xdriver.xm2 ds      2.184 xstack.xm1 dg       2.240 xstack.xm1 dg
+===========  ========================  ========================  ========================  ========================  ========================  ========================  ========================  ========================  ========================
 
 Worst device at each drive, ff_cold_hicap (V, device, terminal pair; columns are the load's phase in degrees):
 
-===========  ====================  ===================  ===================  ===================  ====================  ====================  ====================  ====================  ====================
-drive (dBm)  matched               0                    45                   90                   135                   180                   225                   270                   315
-===========  ====================  ===================  ===================  ===================  ====================  ====================  ====================  ====================  ====================
--16.0        1.314 xstack.xm1 ds   1.550 xstack.xm4 ds  1.560 xstack.xm4 ds  1.432 xstack.xm4 ds  1.314 xstack.xm1 ds   1.326 xstack.xm1 ds   1.350 xstack.xm1 ds   1.373 xstack.xm1 ds   1.431 xstack.xm4 ds
--14.5        1.327 xstack.xm1 ds   1.707 xstack.xm4 ds  1.719 xstack.xm4 ds  1.553 xstack.xm4 ds  1.331 xstack.xm1 ds   1.344 xstack.xm1 ds   1.372 xstack.xm1 ds   1.400 xstack.xm1 ds   1.551 xstack.xm4 ds
--13.0        1.341 xstack.xm1 ds   1.875 xstack.xm4 ds  1.897 xstack.xm4 ds  1.695 xstack.xm4 ds  1.348 xstack.xm1 ds   1.361 xstack.xm1 ds   1.395 xstack.xm1 ds   1.429 xstack.xm1 ds   1.667 xstack.xm4 ds
--11.5        1.387 xstack.xm4 ds   2.047 xstack.xm4 ds  2.085 xstack.xm4 ds  1.849 xstack.xm4 ds  1.367 xstack.xm1 ds   1.380 xstack.xm1 ds   1.421 xstack.xm1 ds   1.463 xstack.xm1 ds   1.780 xstack.xm4 ds
--10.0        1.488 xstack.xm4 ds   2.217 xstack.xm4 ds  2.286 xstack.xm4 ds  2.012 xstack.xm4 ds  1.434 xstack.xm4 ds   1.401 xstack.xm1 ds   1.450 xstack.xm1 ds   1.501 xstack.xm1 ds   1.881 xstack.xm4 ds
--8.5         1.589 xstack.xm4 ds   2.348 xstack.xm4 ds  2.489 xstack.xm4 ds  2.178 xstack.xm4 ds  1.547 xstack.xm4 ds   1.457 xdriver.xm2 ds  1.485 xstack.xm1 ds   1.542 xstack.xm1 ds   1.955 xstack.xm4 ds
--7.0         1.673 xstack.xm4 ds   2.438 xstack.xm4 ds  2.661 xstack.xm4 ds  2.330 xstack.xm4 ds  1.665 xstack.xm4 ds   1.526 xdriver.xm2 ds  1.523 xstack.xm1 ds   1.583 xstack.xm4 ds   2.007 xstack.xm4 ds
--5.5         1.734 xstack.xm4 ds   2.501 xstack.xm4 ds  2.796 xstack.xm4 ds  2.463 xstack.xm4 ds  1.776 xstack.xm4 ds   1.602 xdriver.xm2 ds  1.594 xdriver.xm2 ds  1.623 xstack.xm4 ds   2.045 xstack.xm4 ds
--4.0         1.780 xstack.xm4 ds   2.549 xstack.xm4 ds  2.894 xstack.xm4 ds  2.571 xstack.xm4 ds  1.867 xstack.xm4 ds   1.702 xdriver.xm2 ds  1.684 xdriver.xm2 ds  1.721 xstack.xm1 dg   2.075 xstack.xm4 ds
--2.5         1.832 xdriver.xm2 ds  2.582 xstack.xm4 ds  2.962 xstack.xm4 ds  2.653 xstack.xm4 ds  1.935 xstack.xm4 ds   1.818 xdriver.xm2 ds  1.796 xdriver.xm2 ds  1.843 xstack.xm1 dg   2.097 xstack.xm4 ds
--1.0         1.954 xdriver.xm2 ds  2.603 xstack.xm4 ds  3.008 xstack.xm4 ds  2.712 xstack.xm4 ds  1.984 xstack.xm4 ds   1.942 xdriver.xm2 ds  1.918 xdriver.xm2 ds  1.955 xstack.xm1 dg   2.113 xstack.xm4 ds
-0.5          2.068 xdriver.xm2 ds  2.616 xstack.xm4 ds  3.036 xstack.xm4 ds  2.752 xstack.xm4 ds  2.067 xdriver.xm2 ds  2.061 xdriver.xm2 ds  2.037 xdriver.xm2 ds  2.046 xstack.xm1 dg   2.124 xstack.xm4 ds
-2.0          2.164 xdriver.xm2 ds  2.624 xstack.xm4 ds  3.053 xstack.xm4 ds  2.777 xstack.xm4 ds  2.161 xdriver.xm2 ds  2.159 xdriver.xm2 ds  2.136 xdriver.xm2 ds  2.123 xdriver.xm2 ds  2.150 xstack.xm1 dg
-3.5          2.245 xdriver.xm2 ds  2.626 xstack.xm4 ds  3.063 xstack.xm4 ds  2.795 xstack.xm4 ds  2.244 xdriver.xm2 ds  2.243 xdriver.xm2 ds  2.222 xdriver.xm2 ds  2.208 xdriver.xm2 ds  2.229 xdriver.xm2 ds
-5.0          2.319 xdriver.xm2 ds  2.629 xstack.xm4 ds  3.071 xstack.xm4 ds  2.808 xstack.xm4 ds  2.318 xdriver.xm2 ds  2.319 xdriver.xm2 ds  2.297 xdriver.xm2 ds  2.281 xdriver.xm2 ds  2.303 xdriver.xm2 ds
-6.5          2.383 xdriver.xm2 ds  2.631 xstack.xm4 ds  3.076 xstack.xm4 ds  2.817 xstack.xm4 ds  2.383 xdriver.xm2 ds  2.385 xdriver.xm2 ds  2.361 xdriver.xm2 ds  2.346 xdriver.xm2 ds  2.368 xdriver.xm2 ds
-8.0          2.441 xdriver.xm2 ds  2.637 xstack.xm4 ds  3.079 xstack.xm4 ds  2.823 xstack.xm4 ds  2.438 xdriver.xm2 ds  2.441 xdriver.xm2 ds  2.418 xdriver.xm2 ds  2.404 xdriver.xm2 ds  2.424 xdriver.xm2 ds
-===========  ====================  ===================  ===================  ===================  ====================  ====================  ====================  ====================  ====================
+===========  ========================  ===================  ===================  ===================  ========================  ========================  ========================  ========================  ===================
+drive (dBm)  matched                   0                    45                   90                   135                       180                       225                       270                       315
+===========  ========================  ===================  ===================  ===================  ========================  ========================  ========================  ========================  ===================
+-16.0        1.602 xcompensator.xf ds  1.825 xstack.xm4 ds  1.882 xstack.xm4 ds  1.710 xstack.xm4 ds  1.602 xcompensator.xf ds  1.602 xcompensator.xf ds  1.601 xcompensator.xf ds  1.601 xcompensator.xf ds  1.624 xstack.xm4 ds
+-14.5        1.603 xcompensator.xf ds  2.005 xstack.xm4 ds  2.079 xstack.xm4 ds  1.873 xstack.xm4 ds  1.604 xcompensator.xf ds  1.603 xcompensator.xf ds  1.603 xcompensator.xf ds  1.603 xcompensator.xf ds  1.742 xstack.xm4 ds
+-13.0        1.606 xcompensator.xf ds  2.182 xstack.xm4 ds  2.285 xstack.xm4 ds  2.040 xstack.xm4 ds  1.606 xcompensator.xf ds  1.605 xcompensator.xf ds  1.605 xcompensator.xf ds  1.605 xcompensator.xf ds  1.852 xstack.xm4 ds
+-11.5        1.608 xcompensator.xf ds  2.322 xstack.xm4 ds  2.486 xstack.xm4 ds  2.203 xstack.xm4 ds  1.608 xcompensator.xf ds  1.608 xcompensator.xf ds  1.608 xcompensator.xf ds  1.607 xcompensator.xf ds  1.934 xstack.xm4 ds
+-10.0        1.665 xstack.xm4 ds       2.421 xstack.xm4 ds  2.656 xstack.xm4 ds  2.348 xstack.xm4 ds  1.671 xstack.xm4 ds       1.611 xcompensator.xf ds  1.611 xcompensator.xf ds  1.610 xcompensator.xf ds  1.994 xstack.xm4 ds
+-8.5         1.734 xstack.xm4 ds       2.499 xstack.xm4 ds  2.800 xstack.xm4 ds  2.477 xstack.xm4 ds  1.786 xstack.xm4 ds       1.636 xdriver.xm2 ds      1.617 xdriver.xm2 ds      1.618 xstack.xm4 ds       2.043 xstack.xm4 ds
+-7.0         1.789 xstack.xm4 ds       2.559 xstack.xm4 ds  2.910 xstack.xm4 ds  2.593 xstack.xm4 ds  1.886 xstack.xm4 ds       1.740 xdriver.xm2 ds      1.719 xdriver.xm2 ds      1.705 xdriver.xm2 ds      2.083 xstack.xm4 ds
+-5.5         1.850 xdriver.xm2 ds      2.603 xstack.xm4 ds  2.994 xstack.xm4 ds  2.686 xstack.xm4 ds  1.966 xstack.xm4 ds       1.848 xdriver.xm2 ds      1.827 xdriver.xm2 ds      1.815 xdriver.xm2 ds      2.113 xstack.xm4 ds
+-4.0         1.952 xdriver.xm2 ds      2.636 xstack.xm4 ds  3.056 xstack.xm4 ds  2.758 xstack.xm4 ds  2.027 xstack.xm4 ds       1.952 xdriver.xm2 ds      1.933 xdriver.xm2 ds      1.923 xdriver.xm2 ds      2.139 xstack.xm4 ds
+-2.5         2.034 xdriver.xm2 ds      2.659 xstack.xm4 ds  3.095 xstack.xm4 ds  2.812 xstack.xm4 ds  2.069 xstack.xm4 ds       2.033 xdriver.xm2 ds      2.016 xdriver.xm2 ds      2.009 xdriver.xm2 ds      2.158 xstack.xm4 ds
+-1.0         2.061 xdriver.xm2 ds      2.669 xstack.xm4 ds  3.125 xstack.xm4 ds  2.847 xstack.xm4 ds  2.098 xstack.xm4 ds       2.059 xdriver.xm2 ds      2.047 xdriver.xm2 ds      2.070 xstack.xm1 dg       2.170 xstack.xm4 ds
+0.5          2.108 xstack.xm1 dg       2.679 xstack.xm4 ds  3.139 xstack.xm4 ds  2.870 xstack.xm4 ds  2.117 xstack.xm4 ds       2.038 xdriver.xm2 ds      2.065 xstack.xm1 dg       2.113 xstack.xm1 dg       2.177 xstack.xm4 ds
+2.0          2.144 xstack.xm1 dg       2.689 xstack.xm4 ds  3.153 xstack.xm4 ds  2.889 xstack.xm4 ds  2.132 xstack.xm4 ds       2.057 xstack.xm1 dg       2.095 xstack.xm1 dg       2.141 xstack.xm1 dg       2.191 xstack.xm1 dg
+3.5          2.172 xstack.xm1 dg       2.696 xstack.xm4 ds  3.166 xstack.xm4 ds  2.902 xstack.xm4 ds  2.144 xstack.xm4 ds       2.083 xstack.xm1 dg       2.117 xstack.xm1 dg       2.163 xstack.xm1 dg       2.213 xstack.xm1 dg
+5.0          2.194 xstack.xm1 dg       2.702 xstack.xm4 ds  3.175 xstack.xm4 ds  2.915 xstack.xm4 ds  2.166 xstack.xm1 dg       2.105 xstack.xm1 dg       2.134 xstack.xm1 dg       2.180 xstack.xm1 dg       2.230 xstack.xm1 dg
+6.5          2.212 xstack.xm1 dg       2.706 xstack.xm4 ds  3.184 xstack.xm4 ds  2.928 xstack.xm4 ds  2.192 xstack.xm1 dg       2.124 xstack.xm1 dg       2.148 xstack.xm1 dg       2.193 xstack.xm1 dg       2.245 xstack.xm1 dg
+8.0          2.227 xstack.xm1 dg       2.712 xstack.xm4 ds  3.192 xstack.xm4 ds  2.939 xstack.xm4 ds  2.211 xstack.xm1 dg       2.139 xstack.xm1 dg       2.159 xstack.xm1 dg       2.205 xstack.xm1 dg       2.258 xstack.xm1 dg
+===========  ========================  ===================  ===================  ===================  ========================  ========================  ========================  ========================  ===================
 
 .. vswr results end
 
@@ -232,13 +233,13 @@ the same corners. A two-pole loop with a 55 degree margin has a damping of 0.55 
 
 .. reference step results begin
 
-Made by ``make reference-step`` at commit 2854971, 2026-12-23 04:01 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with tt: step 0, kick 0, loop 0; ss_hot: step 0, kick 0, loop 0.
+Made by ``make reference-step`` at commit cb713e4, 2026-12-23 05:33 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with tt: step 0, kick 0, loop 0; ss_hot: step 0, kick 0, loop 0.
 
 ======  ===========  ==============  =============  ================  ===============  =============  ================  ===============  ===========  ============  ============  =============  ===========  ======
 corner  vbs step mV  overshoot up %  settles up ns  overshoot down %  settles down ns  stack gate ns  kick overshoot %  kick settles ns  main pm deg  main ugf MHz  local pm deg  local ugf MHz  local gm dB  pm_deg
 ======  ===========  ==============  =============  ================  ===============  =============  ================  ===============  ===========  ============  ============  =============  ===========  ======
-tt      +7.547       0.25            2.71           0.27              2.79             30.8           12.9              0.90             66.3         1162          55.3          451            9.2          55.3
-ss_hot  +8.116       0.18            2.96           0.20              3.04             38.0           13.3              1.13             66.1         925           55.8          354            9.2          55.8
+tt      +7.547       0.17            3.00           0.18              3.10             41.4           14.1              0.93             64.6         1095          54.4          449            9.2          54.4
+ss_hot  +8.116       0.11            3.29           0.12              3.38             51.3           14.4              1.15             64.6         879           55.1          353            9.2          55.1
 ======  ===========  ==============  =============  ================  ===============  =============  ================  ===============  ===========  ============  ============  =============  ===========  ======
 
 .. reference step results end
