@@ -57,11 +57,11 @@ the checks or costs margin; *low* costs time or clarity.
      - high
      - the driver has its own bias point (gm/ID 4-5) and at least 6 dB of gain
      - the model bench's driver and stack blocks print both P1dBs
-     - open in part: the model bench prints both at every corner. The driver's output P1dB at
-       the stack gate stands 2.47 dB above the stack's P1dB drive at tt, 1.67 dB at ss_hot,
-       2.50 dB at ss_cold and 3.95-4.22 dB at the two ff corners, against the plan's 3 dB. op1db
-       is met at every corner; at ss_hot the whole amplifier gives 13.86 dBm where the stack
-       block alone gives 14.17 dBm, so the driver costs about 0.3 dB there
+     - fixed: the driver's cascode widened to 360 um, its copy to 1.83 mA, the interstage
+       retuned (doc/failures.rst, the driver's margin). The driver's output P1dB at the stack
+       gate stands 4.31 dB above the stack's P1dB drive at tt, 3.47 dB at ss_hot, 4.35 dB at
+       ss_cold and 5.41-6.50 dB at the fast corners (model bench in ``signoff run`` at cb713e4),
+       against the plan's 3 dB; before, 1.67-2.50 dB at tt and the ss corners
    * - R5
      - model_agreement: a Rapp AM-AM only compresses, so a class-AB stage that expands first is
        fitted 0.6-1.5 dB low
@@ -316,3 +316,110 @@ unique from four starting guesses; and every junction of the wells leaf is on th
 the drawn areas. That margin was read with one cut, which leaves the local loop closed; the
 loop bench (R32, R38) cuts each loop in its own copy and finds the local loop's 53.4-56.5
 degrees the smallest.
+
+Review of the signed amplifier
+------------------------------
+
+A review of the signed amplifier (both configurations SIGNOFF PASS at five corners) read the
+circuits, benches, configurations and docs and ran the whole amplifier independently of the
+project's benches; a second reading checked the plan for linearity, the loop bench and the
+drawing of the driver and bias against the netlists and the rule decks. R32-R38 are handled
+here; R39-R41 concern the drawing of the driver and bias, which has not started, and stand in
+the plan. R42-R43 come from the change that added the compensator. Figures in the state
+column come from ``signoff run`` on both configurations at commit cb713e4 unless they say
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 20 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering run or test
+     - state
+   * - R32
+     - the stack reference loop (xnr, the cascode replica xnc, the follower xnf, cc and rtv)
+       is a feedback amplifier with no stability figure; only tone's quiet window would see it
+       oscillate
+     - medium
+     - bench ``loop``: Tian probes at xnr's gate, the follower's gate and xnc's gate, each in
+       its own copy of the netlist, the whole amplifier at its operating point around it; each
+       loop's phase margin, unity-gain frequency and gain margin printed, pm_deg the smallest;
+       the oscillation fault listed for bias_loop_pm too
+     - loop at five corners (bias_loop_pm >= 45 degrees); tests/test_loop.py; ``make
+       reference-step`` (a kick into the cascode top against the smallest margin)
+     - met: 52.7-55.7 degrees at the five corners, always the local loop's (the main loop's
+       64-68, unity gain 0.9-1.6 GHz); the stack loop's \|T\| peaks at -48 to -52 dB. The
+       plan's goal of 60 degrees is not reached. The kick overshoots 14.1% at tt and 14.4% at
+       ss_hot, as a two-pole loop with that margin does. The oscillation fault reads -12 to -29
+       degrees and fails bias_loop_pm as well as main
+   * - R33
+     - bias.sp called xrtv (res_high_po w 0.69 l 100) 100 kilohm carrying about 5 uA
+     - low
+     - the comment states what is simulated; the resistor is not resized, since no row needs
+       100 kilohm
+     - an operating point with a 0 V probe in series at each corner, read against the comment;
+       idle's p_noref_mw
+     - fixed: 47.6 kilohm and 11.1 uA at tt, 40-55 kilohm and 9.7-13.0 uA at the five corners
+   * - R34
+     - ``make tt`` left out stress (stack configuration) and the model bench
+     - low
+     - ``make tt`` reads the benches of every configuration in signoff/ and runs each at the
+       corner
+     - ``make tt`` on a fresh clone
+     - fixed: tone, sp, pcomp, idle, model, loop and stress, every row's figure printed
+   * - R35
+     - the driver's stress into a mismatched antenna was unrated: ``make vswr`` drove the stack
+       alone
+     - medium
+     - ``make vswr`` drives the whole amplifier, driver and bias included, from its 50 ohm
+       source through the pad, 17 drive levels, every MOS of the netlist; the worst device and
+       pair at each drive and phase, and the first drive past 1.98 V
+     - ``make vswr`` (doc/records.rst); tests/test_vswr.py
+     - fixed: the datasheet's ratings name the device that limits each case
+   * - R36
+     - fault 1 and the oscillation fault patch circuits/bias.sp, which stops reaching the run
+       once the bias is drawn
+     - medium
+     - fault 1 moves to inres, which stays schematic: the input dc block written 3.0 um wide
+       instead of 30, caught by s11. The oscillation fault stays on the bias while it is
+       schematic; once it is drawn it becomes one patch to the schematic and the layout script
+       (R40)
+     - the whole ``signoff run``: faults 4 of 4 caught
+     - fixed: s11 -0.46 to -0.94 dB on the patched copy at the five corners
+   * - R37
+     - a PMOS capacitor on the stack gate with source, drain and well on vdrv sees 1.91 V at
+       tt and about 2 V at ff
+     - high
+     - the waveforms showed that the stack gate's capacitance falls with drive, so the
+       compensator is an nfet_01v8 capacitor (660 um, l 0.5) whose source and drain sit on a
+       bypassed tap about 0.3 V under the gate's dc: vbs less an lvt follower's Vgs (tracking
+       the threshold), lifted by a divider from vdrv (circuits/compensator.sp). Its largest
+       pair is the follower's drain to source, 1.60-1.61 V at idle
+     - pcomp vmax_v, idle vmax_ramp_v (both count the compensator's two devices), tone's
+       settle_mv for the tap
+     - fixed: vmax 1.71-1.82 V and vmax_ramp 1.75-1.89 V at the five corners
+   * - R38
+     - a single cut at the follower's gate leaves the main loop closed through cc and rtv
+     - medium
+     - a probe at each of three gates, each in its own copy; the smallest margin is the row
+     - loop at five corners; the oscillation fault: a cut at xnr's gate alone reads 16-36
+       degrees on the oscillating circuit, the follower's cut -12 to -29
+     - fixed
+   * - R42
+     - the compensator's follower loads vbs, inside the reference loop, and its tap rides on vbs
+     - medium
+     - the loop bench simulates the compensator with the rest of the amplifier
+     - loop at five corners
+     - checked: the smallest margin moved from 53.4-56.5 to 52.7-55.7 degrees
+   * - R43
+     - AM-PM over the ranges that the locked corners leave out: the compensator's tap moves
+       with vdrv (about 10 mV over 1.71-1.89 V) and with the lvt threshold
+     - low
+     - none in the circuit: ampm is a stretch row and gates nothing
+     - ``make crossings``
+     - ampm 2.1-7.3 degrees at three crossings and 8.76 degrees at ss with R and C low at
+       85 C on the low supplies (missed there by 0.76 degree); aclr -31.6 to -32.4 dBc at all
+       four
