@@ -2,8 +2,6 @@
 
 import os
 
-import numpy as np
-
 from homstack import loop, measure, post
 from homstack.bench import simulate, write_deck
 
@@ -109,14 +107,7 @@ def main():
     lines.append(f"smallest phase margin: the {worst} loop's")
     figures.append(("pm_deg", margins[worst]))
 
-    # print only once everything is measured
-    for name, value in figures:
-        if not np.isfinite(value):
-            raise ValueError(f"{name} is not finite")
-    for line in lines:
-        print(line)
-    for name, value in figures:
-        print(f"{name} = {value:.4f}")
+    post.emit(lines, figures)
 
 
 if __name__ == "__main__":

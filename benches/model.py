@@ -291,14 +291,7 @@ def main():
     write_csv(os.path.join(folder, "aclr_spectrum.csv"), ["offset_hz", "psd_dbm_hz"],
               zip(spectrum["f"], spectrum["psd_dbm_hz"]))
 
-    # print only once everything is measured
-    for name, value in figures:
-        if not np.isfinite(value):
-            raise ValueError(f"{name} is not finite")
-    for line in lines:
-        print(line)
-    for name, value in figures:
-        print(f"{name} = {value:.4f}")
+    post.emit(lines, figures)
 
 
 if __name__ == "__main__":

@@ -132,11 +132,7 @@ def main():
             out.write(f"{row['pin']:.3f},{row['pout']:.5f},{step_gain:.5f},{row['phase']:.4f},"
                       f"{row['pdc']:.6e},{step_pae:.4f},{row['drift']:.5f}\n")
 
-    # print only once everything is measured
-    for line in lines:
-        print(line)
-    for name, value in figures:
-        print(f"{name} = {value:.4f}")
+    post.emit(lines, figures)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,10 @@
 """Loop gain and margins"""
 
-import os
 import re
 
 import numpy as np
+
+from homstack import measure
 
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_", re.I)
 PROBE_VOLTAGE = "vloop_probe"
@@ -130,13 +131,7 @@ def summary(f, t):
 def read_ac(path, names):
     """Complex columns of an ngspice wrdata file of an .ac run (wr_singlescale, wr_vecnames:
     frequency, then each vector's real and imaginary parts under its name twice)."""
-    if not os.path.isfile(path):
-        raise FileNotFoundError(path)
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 2:
-        raise ValueError(f"{path}: no data")
-    header = [name.lower() for name in lines[0]]
+    header, table = measure.read_table(path)
     if header[0] != "frequency" or len(header) % 2 != 1:
         raise ValueError(f"{path}: not an .ac table")
     pairs = header[1:]
@@ -145,16 +140,6 @@ def read_ac(path, names):
         if pairs[index] != pairs[index + 1]:
             raise ValueError(f"{path}: column {pairs[index]} has no imaginary part")
         columns[pairs[index]] = 1 + index
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: unparsed line") from None
-        if len(row) != len(header) or not all(np.isfinite(row)):
-            raise ValueError(f"{path}:{number}: unparsed line")
-        rows.append(row)
-    table = np.array(rows)
     result = {"frequency": table[:, 0]}
     for name in names:
         if name.lower() not in columns:

@@ -334,7 +334,9 @@ def distinct_times(data, scale="time"):
     return {name: np.asarray(values)[keep] for name, values in data.items()}
 
 
-def read_wrdata(path, names):
+def read_table(path):
+    """An ngspice wrdata file (wr_vecnames) as its lower-case header and a table of floats; a
+    missing file, an empty one, or a short, non-numeric or non-finite line fails."""
     if not os.path.isfile(path):
         raise FileNotFoundError(path)
     with open(path) as handle:
@@ -351,7 +353,11 @@ def read_wrdata(path, names):
         if len(row) != len(header) or not all(math.isfinite(x) for x in row):
             raise ValueError(f"{path}:{number}: unparsed line")
         rows.append(row)
-    table = np.array(rows)
+    return header, np.array(rows)
+
+
+def read_wrdata(path, names):
+    header, table = read_table(path)
     result = {}
     for name in names:
         if name.lower() not in header:

@@ -42,10 +42,7 @@ def main():
                  f"{top['overshoot_pct']:.1f}%")
     figures = [("kick_vbs_uv", step["delta"] * 1e6), ("kick_overshoot_pct", step["overshoot_pct"]),
                ("kick_settle_ns", step["settle"] * 1e9)]
-    for line in lines:
-        print(line)
-    for name, value in figures:
-        print(f"{name} = {value:.4f}")
+    post.emit(lines, figures)
 
 
 if __name__ == "__main__":

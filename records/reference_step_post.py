@@ -38,10 +38,7 @@ def main():
                      f"within 2% in {gate['settle'] * 1e9:.2f} ns")
         figures += [(f"{name}_vbs_step_mv", step["delta"] * 1e3), (f"{name}_overshoot_pct", step["overshoot_pct"]),
                     (f"{name}_settle_ns", step["settle"] * 1e9), (f"{name}_gate_settle_ns", gate["settle"] * 1e9)]
-    for line in lines:
-        print(line)
-    for name, value in figures:
-        print(f"{name} = {value:.4f}")
+    post.emit(lines, figures)
 
 
 if __name__ == "__main__":

@@ -31,3 +31,17 @@ def test_check_log_passes_warnings_and_fails_errors(tmp_path):
         helpers.check_log(str(path))
     with pytest.raises(FileNotFoundError):
         helpers.check_log(str(tmp_path / "none.log"))
+
+
+def test_emit_prints_lines_then_figures(capsys):
+    from homstack import post
+    post.emit(["loop at tt"], [("pm_deg", 55.25612), ("gm_db", -9.2)])
+    assert capsys.readouterr().out == "loop at tt\npm_deg = 55.2561\ngm_db = -9.2000\n"
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf")])
+def test_emit_prints_nothing_when_a_figure_is_not_finite(capsys, bad):
+    from homstack import post
+    with pytest.raises(ValueError, match="gm_db"):
+        post.emit(["loop at tt"], [("pm_deg", 55.2), ("gm_db", bad)])
+    assert capsys.readouterr().out == ""
