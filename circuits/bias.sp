@@ -41,7 +41,7 @@ xdpwc nr vdrv junction_pw2dn area=160 perim=60
 xdpwf vbs vdrv junction_pw2dn area=1000 perim=200
 xdps gnd vdrv junction_ps2dn area=1600 perim=220
 
-* driver reference, 1/10 of the driver at its finger width
+* driver reference, 1/12.5 of the driver at its finger width
 xnd vbd vbd gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=4 ad=1.7 as=2.2 pd=6.4 ps=8.5
 xcvbd vbd gnd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

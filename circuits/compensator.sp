@@ -6,7 +6,7 @@
 * current rises (pcomp at tt, schematic blocks and the extracted stack). Held about 0.3 V from
 * the gate, under its threshold, this device's inversion charge grows with the swing, so the
 * capacitance on the gate rises and the interstage turns the phase back down.
-xmc tap in tap gnd sky130_fd_pr__nfet_01v8 l=0.5 w=660 nf=132 ad=99 as=99 pd=770 ps=770
+xmc tap in tap gnd sky130_fd_pr__nfet_01v8 l=0.5 w=950 nf=190 ad=142.5 as=142.5 pd=1108 ps=1108
 
 * tap: vbs less a follower's Vgs, lifted by a divider from vdrv
 * The follower's Vgs moves with the threshold across the corners, as the capacitor's does;
@@ -16,12 +16,12 @@ xmc tap in tap gnd sky130_fd_pr__nfet_01v8 l=0.5 w=660 nf=132 ad=99 as=99 pd=770
 * under the gate's dc. Half of these currents left the tap 4.8 mV off 60 ns after power-up.
 * follower in its own p-well, body at its source, over a deep n-well on vdrv (areas in um2)
 * With its body on gnd its drain to body held all of vdrv, 1.89 V at the ff corners.
-xf vdrv vbs shift shift sky130_fd_pr__nfet_01v8_lvt l=0.15 w=200 nf=40 ad=30 as=30 pd=233 ps=233
-xdpwf shift vdrv junction_pw2dn area=420 perim=90
-xdps gnd vdrv junction_ps2dn area=700 perim=110
+xf vdrv vbs shift shift sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1000 nf=200 ad=150 as=150 pd=1165 ps=1165
+xdpwf shift vdrv junction_pw2dn area=2100 perim=185
+xdps gnd vdrv junction_ps2dn area=3500 perim=240
 xrs shift gnd gnd sky130_fd_pr__res_high_po w=1.41 l=2.63
 xra vdrv tap gnd sky130_fd_pr__res_high_po w=0.69 l=10.07
-xrb tap shift gnd sky130_fd_pr__res_high_po w=1.41 l=1.75
+xrb tap shift gnd sky130_fd_pr__res_high_po w=1.41 l=0.7
 * bypass, 5 pF: the capacitor's RF current returns here
 xctap tap gnd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 .ends compensator

@@ -3,7 +3,7 @@
 * common source, 15.9 mA at 133 uA/um at tt (pcomp's operating point)
 * Widened from 90 um with its copy: at 90 um its drain's dc (0.56 V at ss_hot) sat at the
 * edge of triode, and the driver's swing at the stack gate compressed early.
-xm1 x g gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=40 ad=18 as=19.9 pd=64 ps=69
+xm1 x g gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=50 ad=22.5 as=24.9 pd=80 ps=86
 * 30 fF of route between the two devices
 * With 10 fF the power-up transient stalled at 1e-16 s steps.
 cx x gnd 30f

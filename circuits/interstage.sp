@@ -3,11 +3,11 @@
 * shunt coil resonates the stack gate, its compensator and the driver drain near 3.5 GHz
 * Tuned a little high, so that the compensator's capacitance, rising with drive, brings the
 * tank towards resonance and the driver's swing at the gate compresses later.
-xlis d vdrv coil l=1.28n
+xlis d vdrv coil l=1.06n
 * damping, 208 ohm: with the tank's loss, sets the driver's gain
 * Raised from 158 ohm with the driver's current, so that the driver's swing at the stack
 * gate compresses later against what the stack needs at its P1dB.
-xrdamp d vdrv gnd sky130_fd_pr__res_high_po w=5.73 l=2.4
+xrdamp d vdrv gnd sky130_fd_pr__res_high_po w=5.73 l=3.2
 * series block into the stack gate, 6.8 pF in two plates
 * More passes more of the drain's swing to the gate, but the gate settles through the
 * stack's 1 kilohm feed: 15 pF left it 35 mV off 60 ns after power-up (tone, ss_hot).
