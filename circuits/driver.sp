@@ -1,8 +1,10 @@
 * driver
 .subckt driver g d vcas gnd
-* common source, 15.9 mA at 133 uA/um at tt (pcomp's operating point)
+* common source, 150 um in 3 um fingers, 12.5 times its copy in bias.sp
 * Widened from 90 um with its copy: at 90 um its drain's dc (0.56 V at ss_hot) sat at the
-* edge of triode, and the driver's swing at the stack gate compressed early.
+* edge of triode, and the driver's swing at the stack gate compressed early. From 120 um
+* with the wider compensator, whose loss took 1.4 dB of gain: at 140 um the phase excursion
+* at ss_hot fell from 8.1 to 7.8 degrees (pcomp) and the gate margin held 3.2 dB (model).
 xm1 x g gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=50 ad=22.5 as=24.9 pd=80 ps=86
 * 30 fF of route between the two devices
 * With 10 fF the power-up transient stalled at 1e-16 s steps.

@@ -3,10 +3,13 @@
 * shunt coil resonates the stack gate, its compensator and the driver drain near 3.5 GHz
 * Tuned a little high, so that the compensator's capacitance, rising with drive, brings the
 * tank towards resonance and the driver's swing at the gate compresses later.
+* Lowered from 1.28 nH with the compensator's width; lower still, the driver's margin at the
+* gate rises and the early phase with it (1200 um at 0.94 nH: 2.9 dB, 8.0 degrees, ss_hot).
 xlis d vdrv coil l=1.06n
-* damping, 208 ohm: with the tank's loss, sets the driver's gain
+* damping, 254 ohm: with the tank's loss, sets the driver's gain
 * Raised from 158 ohm with the driver's current, so that the driver's swing at the stack
-* gate compresses later against what the stack needs at its P1dB.
+* gate compresses later against what the stack needs at its P1dB; from 208 ohm with the
+* wider compensator, whose channel loads the tank.
 xrdamp d vdrv gnd sky130_fd_pr__res_high_po w=5.73 l=3.2
 * series block into the stack gate, 6.8 pF in two plates
 * More passes more of the drain's swing to the gate, but the gate settles through the

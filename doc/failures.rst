@@ -356,3 +356,77 @@ damping 208 ohm, and the interstage coil 1.28 nH, a little high, so that the com
 rising capacitance brings the tank towards resonance as the drive grows. The margin is then
 3.47 dB at ss_hot, 4.31 dB at tt, 4.35 dB at ss_cold and 5.41-6.50 dB at the fast corners
 (model bench).
+
+The output phase's early excursion: 7.7-10.2 degrees below P1dB
+---------------------------------------------------------------
+
+pcomp's ampm_excursion_deg, the largest change of the output phase from the lowest step's up
+to P1dB, was 8.63 at tt, 8.93 at ss_hot, 7.67 at ss_cold, 10.23 at ff_cold and 9.41 at
+ff_cold_hicap, against a goal of 8. The phase peaks at -15 to -12 dBm of drive, before the
+compensator's capacitance has risen, and then falls back. Each attempt below was run as
+`signoff sim signoff/homstack.toml pcomp --corner ...` (and model and idle where named) at
+the five corners, schematic blocks with the extracted stack, on a copy of the tree per
+attempt.
+
+- The tap alone (xrb 0.25 to 2.25 um long, Vgs of the capacitor 0.26 to 0.43 V at tt): a
+  higher Vgs starts the capacitor's rise earlier and helps tt and the fast corners (ff_cold
+  7.75 at the highest), but ss_hot rose to 9.2-10.7 and its ampm to 9.5 degrees, past 8. The
+  best single tap still left ss_hot at 8.86. The capacitor's Vgs spread 50 mV from ff_cold to
+  ss_hot, and the two corners want it moved in opposite directions. Not kept.
+- The kit's accumulation varactor (sky130_fd_pr__cap_var_lvt) was weighed on paper: its C-V
+  in the kit's model is two tanh terms of 0.22 and 0.125 V, and its fundamental capacitance
+  against swing, worked from that charge at a bias of 0.1 V, has done 42% of its rise to a
+  0.55 V swing by 0.26 V, against 27% for the nfet capacitor at 0.30 V (worked the same way
+  from an .ac sweep of its C-V at tt). The combined model library that the benches include does not carry the varactor,
+  so it was not simulated.
+- Capacitor 1200 um, follower 1000 um, xrb 0.7 um, coil 1.06 nH, damping about 230 ohm: the
+  excursion was 6.97-7.83 at the five corners, but the driver's output P1dB at the gate fell
+  to 2.07 dB above the stack's P1dB drive at ss_hot and 2.83 dB at ss_cold (model), the
+  compensator's channel loading the tank; and idle's vmax_ramp read 2.12 V (M4 gate to source
+  at the top of the vdd sweep with vdrv at its top, ff_cold). Not kept.
+
+Fix: the capacitor 950 um; its follower 1000 um, at a fifth of its former density, which
+halves the spread of the capacitor's Vgs across the corners (0.295 V at ff_cold, 0.320 V at
+ss_hot, 0.310 V at tt); xrb 0.44 kilohm, so the tap sits 0.31 V under the gate at tt; the
+interstage coil 1.06 nH and damping 254 ohm; and the driver's common source 150 um in 3 um
+fingers, 12.5 times its copy, whose gain makes up what the capacitor's loss takes. At commit
+of this note (`signoff sim signoff/homstack.toml tone sp pcomp idle model loop -j 5 --corner
+tt,ss_hot,ss_cold,ff_cold,ff_cold_hicap` and `signoff sim signoff/stack.toml stress` at the
+same corners):
+
+=================================  ===========  ===========
+figure                             before       after
+=================================  ===========  ===========
+ampm_excursion_deg, tt             8.63         6.81
+ampm_excursion_deg, ss_hot         8.93         7.65
+ampm_excursion_deg, ss_cold        7.67         5.37
+ampm_excursion_deg, ff_cold        10.23        7.66
+ampm_excursion_deg, ff_cold_hicap  9.41         6.49
+ampm_deg at P1dB                   0.02-6.56    1.03-4.39
+aclr_dbc (model)                   -31.2/-34.5  -31.0/-33.6
+op1db, ss_hot                      14.35 dBm    14.32 dBm
+pae, ss_hot                        19.9%        18.9%
+vmax (pcomp)                       1.82 V       1.90 V (tt)
+driver margin at the gate (model)  3.47-6.50    3.27-6.79
+tone gain, worst                   22.6 dB      23.4 dB
+s11, worst                         -12.8 dB     -12.8 dB
+K, worst                           133          87
+pq, worst                          73.2 mW      80.6 mW
+stack_vmax (stress)                1.80 V       1.83 V
+vmax_ramp (idle)                   1.893 V      1.893 V
+model_agreement, worst             0.37 dB      0.30 dB
+bias_loop_pm, worst                52.7 deg     50.0 deg
+settle_mv (tone), worst            1.24         1.47
+=================================  ===========  ===========
+
+The follower's gate loads vbs, and the local loop's margin is 2.7 degrees lower. pae at
+ss_hot is 18.9% against the design budget of 18%.
+
+Not fixed: vmax_ramp's reading at the top of the vdd sweep with vdrv at its top. That sweep
+starts from the end of the sweep with vdrv at zero and lands with vbs near vdrv (1.86-1.89 V)
+and the stack carrying 0.25-0.37 A, the four devices unequal though in series; this was so
+before this change too (M4 gate to source 1.65 V there). M4's reading at that point moved
+from 1.65 to 2.0-2.9 V with small changes of the capacitor's width, the coil or the damping
+(1000 um: 2.25 V; 900 and 950 um: below the row's worst, which is then xp1 at 1.893 V while
+the reference is late). The row is met with the committed sizes, but its margin there
+rests on where the sweep's solver lands, not on a design margin.
