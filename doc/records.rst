@@ -49,27 +49,27 @@ printout; the last column is signoff's verdict on the row over all four crossing
 
 .. crossings results begin
 
-Made by ``make crossings`` at commit cb713e4, 2026-12-23 05:28 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 0.
+Made by ``make crossings`` at commit e41e037, 2026-12-23 06:27 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 0.
 
 ===============  =====================  ==========  ============  ==========  ========  ========  =======
 row              figure                 limit       ss_rclow_hot  ff_hot_low  tt_cold   tt_hot    signoff
 ===============  =====================  ==========  ============  ==========  ========  ========  =======
-main             ``tone.gain_db``       >= 15 dB    19.657        21.315      25.983    22.631    pass
-s21              ``sp.s21_db``          >= 15 dB    19.6862       21.3763     26.2139   22.6659   pass
-op1db            ``pcomp.op1db_dbm``    >= 13 dBm   13.6689       14.5127     16.7788   15.5548   pass
-pae              ``pcomp.pae_pct``      >= 15 %     17.544        19.9685     27.5123   22.23     pass
-vmax             ``pcomp.vmax_v``       <= 1.98 V   1.7269        1.7145      1.7922    1.7721    pass
-s11              ``sp.s11_max_db``      <= -8 dB    -21.5544      -21.9109    -17.8717  -17.007   pass
-rollett_k        ``sp.k_min``           >= 1        292.378       342.794     173.288   243.655   pass
-rollett_delta    ``sp.delta_max``       <= 1        0.9805        0.9805      0.9782    0.9786    pass
-pq               ``idle.pq_mw``         <= 180 mW   63.47         65.174      65.701    69.247    pass
-model_agreement  ``model.p1db_err_db``  <= 0.5 dB   0.1209        0.2058      0.4386    0.259     pass
-model_op1db      ``model.op1db_dbm``    >= 13 dBm   13.548        14.3069     16.3402   15.2958   pass
-ampm             ``pcomp.ampm_deg``     <= 8 deg    8.7625        7.2618      2.0579    5.0771    stretch
-aclr             ``model.aclr_dbc``     <= -30 dBc  -31.6057      -32.3709    -31.5943  -31.8934  stretch
-bias_loop_pm     ``loop.pm_deg``        >= 45 deg   54.8538       57.2478     52.7015   55.9309   pass
-vmax_ramp        ``idle.vmax_ramp_v``   <= 1.98 V   1.7715        1.726       1.8379    1.8079    pass
-stack_vmax       ``stress.vmax_v``      <= 1.98 V   1.6122        1.6696      1.668     1.7262    pass
+main             ``tone.gain_db``       >= 15 dB    20.389        21.99       26.495    23.324    pass
+s21              ``sp.s21_db``          >= 15 dB    20.3914       22.049      26.7278   23.3399   pass
+op1db            ``pcomp.op1db_dbm``    >= 13 dBm   13.5849       14.5124     16.9016   15.5776   pass
+pae              ``pcomp.pae_pct``      >= 15 %     16.586        19.1431     26.8561   21.3966   pass
+vmax             ``pcomp.vmax_v``       <= 1.98 V   1.7889        1.7856      1.9251    1.891     pass
+s11              ``sp.s11_max_db``      <= -8 dB    -20.721       -20.1317    -16.861   -16.3467  pass
+rollett_k        ``sp.k_min``           >= 1        183.876       223.18      112.566   158.608   pass
+rollett_delta    ``sp.delta_max``       <= 1        0.9806        0.9806      0.9783    0.9788    pass
+pq               ``idle.pq_mw``         <= 180 mW   69.907        71.683      72.442    76.359    pass
+model_agreement  ``model.p1db_err_db``  <= 0.5 dB   0.071         0.1582      0.3454    0.2295    pass
+model_op1db      ``model.op1db_dbm``    >= 13 dBm   13.5139       14.3542     16.5562   15.3481   pass
+ampm             ``pcomp.ampm_deg``     <= 8 deg    7.4597        5.8483      1.6588    3.0891    stretch
+aclr             ``model.aclr_dbc``     <= -30 dBc  -31.9636      -32.3528    -31.2921  -31.9147  stretch
+bias_loop_pm     ``loop.pm_deg``        >= 45 deg   51.569        54.0787     49.7849   52.939    pass
+vmax_ramp        ``idle.vmax_ramp_v``   <= 1.98 V   1.7716        1.7259      1.8381    1.8078    pass
+stack_vmax       ``stress.vmax_v``      <= 1.98 V   1.5644        1.6143      1.6115    1.6691    pass
 ===============  =====================  ==========  ============  ==========  ========  ========  =======
 
 .. crossings results end
@@ -85,26 +85,26 @@ the output 1 dB compression point.
 
 .. mismatch results begin
 
-Made by ``make mismatch`` at commit cb713e4, 2026-12-23 05:29 UTC, 32 fixed-seed samples a corner, with the signed extracted netlist of stack and the schematics of every other block.
+Made by ``make mismatch`` at commit e41e037, 2026-12-23 06:28 UTC, 32 fixed-seed samples a corner, with the signed extracted netlist of stack and the schematics of every other block.
 
-======  =============  ==============  ================  ======  ======  ======  =======
-bench   corner         figure          without mismatch  min     max     sigma   samples
-======  =============  ==============  ================  ======  ======  ======  =======
-pcomp   ff_cold_hicap  ``vmax_v``      1.8166            1.785   1.827   0.013   32
-pcomp   ff_cold_hicap  ``op1db_dbm``   17.9111           17.44   18.13   0.189   32
-pcomp   ff_cold_hicap  ``vds1_amp_v``  0.6394            0.5997  0.6622  0.0169  32
-pcomp   ff_cold_hicap  ``vds2_amp_v``  0.7197            0.6885  0.7343  0.0125  32
-pcomp   ff_cold_hicap  ``vds3_amp_v``  0.6717            0.641   0.6905  0.0125  32
-pcomp   ff_cold_hicap  ``vds4_amp_v``  0.578             0.5494  0.5912  0.011   32
-pcomp   ff_cold        ``vmax_v``      1.7904            1.705   1.806   0.0329  32
-pcomp   ff_cold        ``op1db_dbm``   16.9372           16.27   17.25   0.248   32
-pcomp   ff_cold        ``vds1_amp_v``  0.6443            0.5874  0.6741  0.0222  32
-pcomp   ff_cold        ``vds2_amp_v``  0.7268            0.6839  0.7469  0.016   32
-pcomp   ff_cold        ``vds3_amp_v``  0.5888            0.5482  0.6114  0.0154  32
-pcomp   ff_cold        ``vds4_amp_v``  0.405             0.3754  0.4194  0.0104  32
-stress  ff_cold_hicap  ``vmax_v``      1.8032            1.8     1.853   0.0218  32
-stress  ff_cold        ``vmax_v``      1.8039            1.665   1.822   0.0525  32
-======  =============  ==============  ================  ======  ======  ======  =======
+======  =============  ==============  ================  ======  ======  =======  =======
+bench   corner         figure          without mismatch  min     max     sigma    samples
+======  =============  ==============  ================  ======  ======  =======  =======
+pcomp   ff_cold_hicap  ``vmax_v``      1.8594            1.848   1.929   0.019    32
+pcomp   ff_cold_hicap  ``op1db_dbm``   17.9446           17.57   18.27   0.192    32
+pcomp   ff_cold_hicap  ``vds1_amp_v``  0.6428            0.6093  0.6725  0.0177   32
+pcomp   ff_cold_hicap  ``vds2_amp_v``  0.7227            0.6966  0.7437  0.0128   32
+pcomp   ff_cold_hicap  ``vds3_amp_v``  0.6756            0.6492  0.7002  0.0129   32
+pcomp   ff_cold_hicap  ``vds4_amp_v``  0.5792            0.5556  0.5978  0.0113   32
+pcomp   ff_cold        ``vmax_v``      1.8434            1.834   1.932   0.0293   32
+pcomp   ff_cold        ``op1db_dbm``   17.0312           16.26   17.35   0.262    32
+pcomp   ff_cold        ``vds1_amp_v``  0.6529            0.5873  0.6823  0.0236   32
+pcomp   ff_cold        ``vds2_amp_v``  0.733             0.6837  0.7536  0.0171   32
+pcomp   ff_cold        ``vds3_amp_v``  0.5948            0.5481  0.6179  0.0163   32
+pcomp   ff_cold        ``vds4_amp_v``  0.408             0.3742  0.4214  0.0109   32
+stress  ff_cold_hicap  ``vmax_v``      1.8278            1.788   1.835   0.00769  32
+stress  ff_cold        ``vmax_v``      1.7483            1.738   1.766   0.00698  32
+======  =============  ==============  ================  ======  ======  =======  =======
 
 .. mismatch results end
 
@@ -133,29 +133,29 @@ is passed at overdrive; the record is the drive at which that happens.
 
 .. vswr results begin
 
-Made by ``make vswr`` at commit cb713e4, 2026-12-23 05:31 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 1. The drive steps from -16.0 to 8.0 dBm available in 17 levels.
+Made by ``make vswr`` at commit e41e037, 2026-12-23 06:30 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 1. The drive steps from -16.0 to 8.0 dBm available in 17 levels.
 
 =============  ===========  ===========  ===============================  ==============================  =========================
 corner         phase (deg)  load (ohm)   worst over the sweep (V)         first drive past 1.98 V (dBm)   into the load there (dBm)
 =============  ===========  ===========  ===============================  ==============================  =========================
-ff_cold        matched      50.0 +0.0j   2.202 (xstack.xm1 dg, 8.0 dBm)   -1.0 (xdriver.xm2 ds, 1.988 V)  19.1
-ff_cold        0            100.0 +0.0j  2.377 (xstack.xm4 ds, 8.0 dBm)   -8.5 (xstack.xm4 ds, 2.065 V)   16.6
-ff_cold        45           69.5 +36.8j  2.733 (xstack.xm3 ds, 8.0 dBm)   -10.0 (xstack.xm4 ds, 2.039 V)  14.5
-ff_cold        90           40.0 +30.0j  2.536 (xstack.xm3 ds, 8.0 dBm)   -7.0 (xstack.xm4 ds, 2.052 V)   15.8
-ff_cold        135          28.1 +14.9j  2.182 (xstack.xm1 dg, 8.0 dBm)   -1.0 (xdriver.xm2 ds, 1.994 V)  18.2
-ff_cold        180          25.0 +0.0j   2.144 (xdriver.xm2 ds, 8.0 dBm)  -1.0 (xdriver.xm2 ds, 1.985 V)  19.1
-ff_cold        225          28.1 -14.9j  2.136 (xdriver.xm2 ds, 8.0 dBm)  0.5 (xdriver.xm2 ds, 2.018 V)   19.4
-ff_cold        270          40.0 -30.0j  2.184 (xstack.xm1 dg, 8.0 dBm)   0.5 (xstack.xm1 dg, 2.058 V)    18.9
-ff_cold        315          69.5 -36.8j  2.240 (xstack.xm1 dg, 8.0 dBm)   -1.0 (xstack.xm1 dg, 2.029 V)   18.4
-ff_cold_hicap  matched      50.0 +0.0j   2.227 (xstack.xm1 dg, 8.0 dBm)   -2.5 (xdriver.xm2 ds, 2.034 V)  19.8
-ff_cold_hicap  0            100.0 +0.0j  2.712 (xstack.xm4 ds, 8.0 dBm)   -14.5 (xstack.xm4 ds, 2.005 V)  15.1
-ff_cold_hicap  45           69.5 +36.8j  3.192 (xstack.xm4 ds, 8.0 dBm)   -14.5 (xstack.xm4 ds, 2.079 V)  13.5
-ff_cold_hicap  90           40.0 +30.0j  2.939 (xstack.xm4 ds, 8.0 dBm)   -13.0 (xstack.xm4 ds, 2.040 V)  13.8
-ff_cold_hicap  135          28.1 +14.9j  2.211 (xstack.xm1 dg, 8.0 dBm)   -4.0 (xstack.xm4 ds, 2.027 V)   18.6
-ff_cold_hicap  180          25.0 +0.0j   2.139 (xstack.xm1 dg, 8.0 dBm)   -2.5 (xdriver.xm2 ds, 2.033 V)  19.8
-ff_cold_hicap  225          28.1 -14.9j  2.159 (xstack.xm1 dg, 8.0 dBm)   -2.5 (xdriver.xm2 ds, 2.016 V)  19.9
-ff_cold_hicap  270          40.0 -30.0j  2.205 (xstack.xm1 dg, 8.0 dBm)   -2.5 (xdriver.xm2 ds, 2.009 V)  19.3
-ff_cold_hicap  315          69.5 -36.8j  2.258 (xstack.xm1 dg, 8.0 dBm)   -10.0 (xstack.xm4 ds, 1.994 V)  17.8
+ff_cold        matched      50.0 +0.0j   2.292 (xdriver.xm2 ds, 8.0 dBm)  -2.5 (xdriver.xm2 ds, 2.057 V)  19.1
+ff_cold        0            100.0 +0.0j  2.364 (xstack.xm4 ds, 8.0 dBm)   -10.0 (xstack.xm4 ds, 1.995 V)  16.1
+ff_cold        45           69.5 +36.8j  2.714 (xstack.xm3 ds, 8.0 dBm)   -10.0 (xstack.xm4 ds, 2.088 V)  14.9
+ff_cold        90           40.0 +30.0j  2.514 (xstack.xm3 ds, 8.0 dBm)   -8.5 (xstack.xm4 ds, 1.981 V)   15.2
+ff_cold        135          28.1 +14.9j  2.295 (xdriver.xm2 ds, 8.0 dBm)  -2.5 (xdriver.xm2 ds, 2.059 V)  18.1
+ff_cold        180          25.0 +0.0j   2.293 (xdriver.xm2 ds, 8.0 dBm)  -2.5 (xdriver.xm2 ds, 2.051 V)  19.0
+ff_cold        225          28.1 -14.9j  2.286 (xdriver.xm2 ds, 8.0 dBm)  -2.5 (xdriver.xm2 ds, 2.038 V)  19.1
+ff_cold        270          40.0 -30.0j  2.282 (xdriver.xm2 ds, 8.0 dBm)  -2.5 (xdriver.xm2 ds, 2.034 V)  18.7
+ff_cold        315          69.5 -36.8j  2.285 (xdriver.xm2 ds, 8.0 dBm)  -2.5 (xdriver.xm2 ds, 2.046 V)  18.3
+ff_cold_hicap  matched      50.0 +0.0j   2.227 (xdriver.xm2 ds, 8.0 dBm)  -4.0 (xdriver.xm2 ds, 2.084 V)  19.7
+ff_cold_hicap  0            100.0 +0.0j  2.706 (xstack.xm4 ds, 8.0 dBm)   -14.5 (xstack.xm4 ds, 2.053 V)  15.4
+ff_cold_hicap  45           69.5 +36.8j  3.182 (xstack.xm4 ds, 8.0 dBm)   -14.5 (xstack.xm4 ds, 2.123 V)  13.8
+ff_cold_hicap  90           40.0 +30.0j  2.926 (xstack.xm4 ds, 8.0 dBm)   -13.0 (xstack.xm4 ds, 2.082 V)  14.1
+ff_cold_hicap  135          28.1 +14.9j  2.231 (xdriver.xm2 ds, 8.0 dBm)  -5.5 (xstack.xm4 ds, 1.999 V)   18.5
+ff_cold_hicap  180          25.0 +0.0j   2.229 (xdriver.xm2 ds, 8.0 dBm)  -4.0 (xdriver.xm2 ds, 2.082 V)  19.7
+ff_cold_hicap  225          28.1 -14.9j  2.222 (xdriver.xm2 ds, 8.0 dBm)  -4.0 (xdriver.xm2 ds, 2.068 V)  19.8
+ff_cold_hicap  270          40.0 -30.0j  2.217 (xdriver.xm2 ds, 8.0 dBm)  -4.0 (xdriver.xm2 ds, 2.061 V)  19.2
+ff_cold_hicap  315          69.5 -36.8j  2.231 (xstack.xm1 dg, 8.0 dBm)   -10.0 (xstack.xm4 ds, 2.019 V)  18.0
 =============  ===========  ===========  ===============================  ==============================  =========================
 
 Worst device at each drive, ff_cold (V, device, terminal pair; columns are the load's phase in degrees):
@@ -163,23 +163,23 @@ Worst device at each drive, ff_cold (V, device, terminal pair; columns are the l
 ===========  ========================  ========================  ========================  ========================  ========================  ========================  ========================  ========================  ========================
 drive (dBm)  matched                   0                         45                        90                        135                       180                       225                       270                       315
 ===========  ========================  ========================  ========================  ========================  ========================  ========================  ========================  ========================  ========================
--16.0        1.607 xcompensator.xf ds  1.608 xcompensator.xf ds  1.608 xcompensator.xf ds  1.608 xcompensator.xf ds  1.607 xcompensator.xf ds  1.607 xcompensator.xf ds  1.607 xcompensator.xf ds  1.607 xcompensator.xf ds  1.607 xcompensator.xf ds
--14.5        1.609 xcompensator.xf ds  1.609 xcompensator.xf ds  1.609 xcompensator.xf ds  1.609 xcompensator.xf ds  1.609 xcompensator.xf ds  1.609 xcompensator.xf ds  1.609 xcompensator.xf ds  1.609 xcompensator.xf ds  1.609 xcompensator.xf ds
--13.0        1.611 xcompensator.xf ds  1.658 xstack.xm4 ds       1.714 xstack.xm4 ds       1.611 xcompensator.xf ds  1.611 xcompensator.xf ds  1.611 xcompensator.xf ds  1.611 xcompensator.xf ds  1.611 xcompensator.xf ds  1.611 xcompensator.xf ds
--11.5        1.614 xcompensator.xf ds  1.804 xstack.xm4 ds       1.873 xstack.xm4 ds       1.681 xstack.xm4 ds       1.614 xcompensator.xf ds  1.613 xcompensator.xf ds  1.613 xcompensator.xf ds  1.613 xcompensator.xf ds  1.613 xcompensator.xf ds
--10.0        1.617 xcompensator.xf ds  1.949 xstack.xm4 ds       2.039 xstack.xm4 ds       1.817 xstack.xm4 ds       1.617 xcompensator.xf ds  1.617 xcompensator.xf ds  1.616 xcompensator.xf ds  1.616 xcompensator.xf ds  1.679 xstack.xm4 ds
--8.5         1.621 xcompensator.xf ds  2.065 xstack.xm4 ds       2.194 xstack.xm4 ds       1.942 xstack.xm4 ds       1.621 xcompensator.xf ds  1.620 xcompensator.xf ds  1.620 xcompensator.xf ds  1.619 xcompensator.xf ds  1.744 xstack.xm4 ds
--7.0         1.626 xcompensator.xf ds  2.151 xstack.xm4 ds       2.325 xstack.xm4 ds       2.052 xstack.xm4 ds       1.626 xcompensator.xf ds  1.625 xcompensator.xf ds  1.625 xcompensator.xf ds  1.635 xstack.xm1 ds       1.800 xstack.xm3 ds
--5.5         1.678 xdriver.xm2 ds      2.216 xstack.xm4 ds       2.438 xstack.xm4 ds       2.156 xstack.xm3 ds       1.683 xdriver.xm2 ds      1.672 xdriver.xm2 ds      1.655 xdriver.xm2 ds      1.676 xstack.xm1 ds       1.849 xstack.xm3 ds
--4.0         1.790 xdriver.xm2 ds      2.265 xstack.xm4 ds       2.528 xstack.xm4 ds       2.267 xstack.xm3 ds       1.796 xdriver.xm2 ds      1.785 xdriver.xm2 ds      1.766 xdriver.xm2 ds      1.759 xdriver.xm2 ds      1.890 xstack.xm3 ds
--2.5         1.901 xdriver.xm2 ds      2.302 xstack.xm4 ds       2.594 xstack.xm4 ds       2.354 xstack.xm3 ds       1.907 xdriver.xm2 ds      1.896 xdriver.xm2 ds      1.878 xdriver.xm2 ds      1.871 xdriver.xm2 ds      1.921 xstack.xm3 ds
--1.0         1.988 xdriver.xm2 ds      2.329 xstack.xm4 ds       2.639 xstack.xm4 ds       2.417 xstack.xm3 ds       1.994 xdriver.xm2 ds      1.985 xdriver.xm2 ds      1.970 xdriver.xm2 ds      1.978 xstack.xm1 dg       2.029 xstack.xm1 dg
-0.5          2.042 xstack.xm1 dg       2.344 xstack.xm4 ds       2.670 xstack.xm3 ds       2.456 xstack.xm3 ds       2.035 xdriver.xm2 ds      2.030 xdriver.xm2 ds      2.018 xdriver.xm2 ds      2.058 xstack.xm1 dg       2.109 xstack.xm1 dg
-2.0          2.095 xstack.xm1 dg       2.356 xstack.xm4 ds       2.690 xstack.xm3 ds       2.481 xstack.xm3 ds       2.056 xdriver.xm2 ds      2.052 xdriver.xm2 ds      2.051 xstack.xm1 dg       2.104 xstack.xm1 dg       2.155 xstack.xm1 dg
-3.5          2.134 xstack.xm1 dg       2.362 xstack.xm4 ds       2.704 xstack.xm3 ds       2.498 xstack.xm3 ds       2.088 xstack.xm1 dg       2.074 xdriver.xm2 ds      2.082 xstack.xm1 dg       2.133 xstack.xm1 dg       2.185 xstack.xm1 dg
-5.0          2.162 xstack.xm1 dg       2.366 xstack.xm4 ds       2.715 xstack.xm3 ds       2.512 xstack.xm3 ds       2.126 xstack.xm1 dg       2.097 xdriver.xm2 ds      2.104 xstack.xm1 dg       2.155 xstack.xm1 dg       2.208 xstack.xm1 dg
-6.5          2.184 xstack.xm1 dg       2.372 xstack.xm4 ds       2.725 xstack.xm3 ds       2.525 xstack.xm3 ds       2.157 xstack.xm1 dg       2.120 xdriver.xm2 ds      2.121 xstack.xm1 dg       2.171 xstack.xm1 dg       2.226 xstack.xm1 dg
-8.0          2.202 xstack.xm1 dg       2.377 xstack.xm4 ds       2.733 xstack.xm3 ds       2.536 xstack.xm3 ds       2.182 xstack.xm1 dg       2.144 xdriver.xm2 ds      2.136 xdriver.xm2 ds      2.184 xstack.xm1 dg       2.240 xstack.xm1 dg
+-16.0        1.569 xcompensator.xf ds  1.569 xcompensator.xf ds  1.569 xcompensator.xf ds  1.569 xcompensator.xf ds  1.569 xcompensator.xf ds  1.569 xcompensator.xf ds  1.569 xcompensator.xf ds  1.569 xcompensator.xf ds  1.569 xcompensator.xf ds
+-14.5        1.570 xcompensator.xf ds  1.571 xcompensator.xf ds  1.600 xstack.xm4 ds       1.571 xcompensator.xf ds  1.570 xcompensator.xf ds  1.570 xcompensator.xf ds  1.570 xcompensator.xf ds  1.570 xcompensator.xf ds  1.570 xcompensator.xf ds
+-13.0        1.572 xcompensator.xf ds  1.699 xstack.xm4 ds       1.753 xstack.xm4 ds       1.585 xstack.xm4 ds       1.572 xcompensator.xf ds  1.572 xcompensator.xf ds  1.572 xcompensator.xf ds  1.572 xcompensator.xf ds  1.572 xcompensator.xf ds
+-11.5        1.574 xcompensator.xf ds  1.850 xstack.xm4 ds       1.918 xstack.xm4 ds       1.719 xstack.xm4 ds       1.574 xcompensator.xf ds  1.574 xcompensator.xf ds  1.574 xcompensator.xf ds  1.574 xcompensator.xf ds  1.627 xstack.xm4 ds
+-10.0        1.577 xcompensator.xf ds  1.995 xstack.xm4 ds       2.088 xstack.xm4 ds       1.858 xstack.xm4 ds       1.577 xcompensator.xf ds  1.577 xcompensator.xf ds  1.576 xcompensator.xf ds  1.576 xcompensator.xf ds  1.711 xstack.xm4 ds
+-8.5         1.580 xcompensator.xf ds  2.103 xstack.xm4 ds       2.241 xstack.xm4 ds       1.981 xstack.xm4 ds       1.580 xcompensator.xf ds  1.580 xcompensator.xf ds  1.579 xcompensator.xf ds  1.618 xstack.xm1 ds       1.770 xstack.xm3 ds
+-7.0         1.674 xdriver.xm2 ds      2.183 xstack.xm4 ds       2.372 xstack.xm4 ds       2.091 xstack.xm4 ds       1.673 xdriver.xm2 ds      1.667 xdriver.xm2 ds      1.657 xdriver.xm2 ds      1.660 xstack.xm1 ds       1.825 xstack.xm3 ds
+-5.5         1.800 xdriver.xm2 ds      2.243 xstack.xm4 ds       2.482 xstack.xm4 ds       2.207 xstack.xm3 ds       1.800 xdriver.xm2 ds      1.790 xdriver.xm2 ds      1.777 xdriver.xm2 ds      1.774 xdriver.xm2 ds      1.871 xstack.xm3 ds
+-4.0         1.934 xdriver.xm2 ds      2.286 xstack.xm4 ds       2.564 xstack.xm4 ds       2.312 xstack.xm3 ds       1.937 xdriver.xm2 ds      1.926 xdriver.xm2 ds      1.911 xdriver.xm2 ds      1.908 xdriver.xm2 ds      1.923 xdriver.xm2 ds
+-2.5         2.057 xdriver.xm2 ds      2.316 xstack.xm4 ds       2.619 xstack.xm4 ds       2.388 xstack.xm3 ds       2.059 xdriver.xm2 ds      2.051 xdriver.xm2 ds      2.038 xdriver.xm2 ds      2.034 xdriver.xm2 ds      2.046 xdriver.xm2 ds
+-1.0         2.136 xdriver.xm2 ds      2.335 xstack.xm4 ds       2.650 xstack.xm4 ds       2.430 xstack.xm3 ds       2.138 xdriver.xm2 ds      2.133 xdriver.xm2 ds      2.123 xdriver.xm2 ds      2.119 xdriver.xm2 ds      2.128 xdriver.xm2 ds
+0.5          2.172 xdriver.xm2 ds      2.345 xstack.xm4 ds       2.669 xstack.xm3 ds       2.457 xstack.xm3 ds       2.174 xdriver.xm2 ds      2.171 xdriver.xm2 ds      2.162 xdriver.xm2 ds      2.158 xdriver.xm2 ds      2.166 xdriver.xm2 ds
+2.0          2.195 xdriver.xm2 ds      2.352 xstack.xm4 ds       2.681 xstack.xm3 ds       2.474 xstack.xm3 ds       2.196 xdriver.xm2 ds      2.194 xdriver.xm2 ds      2.186 xdriver.xm2 ds      2.182 xdriver.xm2 ds      2.187 xdriver.xm2 ds
+3.5          2.219 xdriver.xm2 ds      2.358 xstack.xm4 ds       2.691 xstack.xm3 ds       2.486 xstack.xm3 ds       2.219 xdriver.xm2 ds      2.217 xdriver.xm2 ds      2.209 xdriver.xm2 ds      2.206 xdriver.xm2 ds      2.211 xdriver.xm2 ds
+5.0          2.243 xdriver.xm2 ds      2.361 xstack.xm4 ds       2.699 xstack.xm3 ds       2.496 xstack.xm3 ds       2.245 xdriver.xm2 ds      2.243 xdriver.xm2 ds      2.236 xdriver.xm2 ds      2.232 xdriver.xm2 ds      2.235 xdriver.xm2 ds
+6.5          2.268 xdriver.xm2 ds      2.363 xstack.xm4 ds       2.707 xstack.xm3 ds       2.505 xstack.xm3 ds       2.270 xdriver.xm2 ds      2.268 xdriver.xm2 ds      2.261 xdriver.xm2 ds      2.258 xdriver.xm2 ds      2.261 xdriver.xm2 ds
+8.0          2.292 xdriver.xm2 ds      2.364 xstack.xm4 ds       2.714 xstack.xm3 ds       2.514 xstack.xm3 ds       2.295 xdriver.xm2 ds      2.293 xdriver.xm2 ds      2.286 xdriver.xm2 ds      2.282 xdriver.xm2 ds      2.285 xdriver.xm2 ds
 ===========  ========================  ========================  ========================  ========================  ========================  ========================  ========================  ========================  ========================
 
 Worst device at each drive, ff_cold_hicap (V, device, terminal pair; columns are the load's phase in degrees):
@@ -187,23 +187,23 @@ Worst device at each drive, ff_cold_hicap (V, device, terminal pair; columns are
 ===========  ========================  ===================  ===================  ===================  ========================  ========================  ========================  ========================  ===================
 drive (dBm)  matched                   0                    45                   90                   135                       180                       225                       270                       315
 ===========  ========================  ===================  ===================  ===================  ========================  ========================  ========================  ========================  ===================
--16.0        1.602 xcompensator.xf ds  1.825 xstack.xm4 ds  1.882 xstack.xm4 ds  1.710 xstack.xm4 ds  1.602 xcompensator.xf ds  1.602 xcompensator.xf ds  1.601 xcompensator.xf ds  1.601 xcompensator.xf ds  1.624 xstack.xm4 ds
--14.5        1.603 xcompensator.xf ds  2.005 xstack.xm4 ds  2.079 xstack.xm4 ds  1.873 xstack.xm4 ds  1.604 xcompensator.xf ds  1.603 xcompensator.xf ds  1.603 xcompensator.xf ds  1.603 xcompensator.xf ds  1.742 xstack.xm4 ds
--13.0        1.606 xcompensator.xf ds  2.182 xstack.xm4 ds  2.285 xstack.xm4 ds  2.040 xstack.xm4 ds  1.606 xcompensator.xf ds  1.605 xcompensator.xf ds  1.605 xcompensator.xf ds  1.605 xcompensator.xf ds  1.852 xstack.xm4 ds
--11.5        1.608 xcompensator.xf ds  2.322 xstack.xm4 ds  2.486 xstack.xm4 ds  2.203 xstack.xm4 ds  1.608 xcompensator.xf ds  1.608 xcompensator.xf ds  1.608 xcompensator.xf ds  1.607 xcompensator.xf ds  1.934 xstack.xm4 ds
--10.0        1.665 xstack.xm4 ds       2.421 xstack.xm4 ds  2.656 xstack.xm4 ds  2.348 xstack.xm4 ds  1.671 xstack.xm4 ds       1.611 xcompensator.xf ds  1.611 xcompensator.xf ds  1.610 xcompensator.xf ds  1.994 xstack.xm4 ds
--8.5         1.734 xstack.xm4 ds       2.499 xstack.xm4 ds  2.800 xstack.xm4 ds  2.477 xstack.xm4 ds  1.786 xstack.xm4 ds       1.636 xdriver.xm2 ds      1.617 xdriver.xm2 ds      1.618 xstack.xm4 ds       2.043 xstack.xm4 ds
--7.0         1.789 xstack.xm4 ds       2.559 xstack.xm4 ds  2.910 xstack.xm4 ds  2.593 xstack.xm4 ds  1.886 xstack.xm4 ds       1.740 xdriver.xm2 ds      1.719 xdriver.xm2 ds      1.705 xdriver.xm2 ds      2.083 xstack.xm4 ds
--5.5         1.850 xdriver.xm2 ds      2.603 xstack.xm4 ds  2.994 xstack.xm4 ds  2.686 xstack.xm4 ds  1.966 xstack.xm4 ds       1.848 xdriver.xm2 ds      1.827 xdriver.xm2 ds      1.815 xdriver.xm2 ds      2.113 xstack.xm4 ds
--4.0         1.952 xdriver.xm2 ds      2.636 xstack.xm4 ds  3.056 xstack.xm4 ds  2.758 xstack.xm4 ds  2.027 xstack.xm4 ds       1.952 xdriver.xm2 ds      1.933 xdriver.xm2 ds      1.923 xdriver.xm2 ds      2.139 xstack.xm4 ds
--2.5         2.034 xdriver.xm2 ds      2.659 xstack.xm4 ds  3.095 xstack.xm4 ds  2.812 xstack.xm4 ds  2.069 xstack.xm4 ds       2.033 xdriver.xm2 ds      2.016 xdriver.xm2 ds      2.009 xdriver.xm2 ds      2.158 xstack.xm4 ds
--1.0         2.061 xdriver.xm2 ds      2.669 xstack.xm4 ds  3.125 xstack.xm4 ds  2.847 xstack.xm4 ds  2.098 xstack.xm4 ds       2.059 xdriver.xm2 ds      2.047 xdriver.xm2 ds      2.070 xstack.xm1 dg       2.170 xstack.xm4 ds
-0.5          2.108 xstack.xm1 dg       2.679 xstack.xm4 ds  3.139 xstack.xm4 ds  2.870 xstack.xm4 ds  2.117 xstack.xm4 ds       2.038 xdriver.xm2 ds      2.065 xstack.xm1 dg       2.113 xstack.xm1 dg       2.177 xstack.xm4 ds
-2.0          2.144 xstack.xm1 dg       2.689 xstack.xm4 ds  3.153 xstack.xm4 ds  2.889 xstack.xm4 ds  2.132 xstack.xm4 ds       2.057 xstack.xm1 dg       2.095 xstack.xm1 dg       2.141 xstack.xm1 dg       2.191 xstack.xm1 dg
-3.5          2.172 xstack.xm1 dg       2.696 xstack.xm4 ds  3.166 xstack.xm4 ds  2.902 xstack.xm4 ds  2.144 xstack.xm4 ds       2.083 xstack.xm1 dg       2.117 xstack.xm1 dg       2.163 xstack.xm1 dg       2.213 xstack.xm1 dg
-5.0          2.194 xstack.xm1 dg       2.702 xstack.xm4 ds  3.175 xstack.xm4 ds  2.915 xstack.xm4 ds  2.166 xstack.xm1 dg       2.105 xstack.xm1 dg       2.134 xstack.xm1 dg       2.180 xstack.xm1 dg       2.230 xstack.xm1 dg
-6.5          2.212 xstack.xm1 dg       2.706 xstack.xm4 ds  3.184 xstack.xm4 ds  2.928 xstack.xm4 ds  2.192 xstack.xm1 dg       2.124 xstack.xm1 dg       2.148 xstack.xm1 dg       2.193 xstack.xm1 dg       2.245 xstack.xm1 dg
-8.0          2.227 xstack.xm1 dg       2.712 xstack.xm4 ds  3.192 xstack.xm4 ds  2.939 xstack.xm4 ds  2.211 xstack.xm1 dg       2.139 xstack.xm1 dg       2.159 xstack.xm1 dg       2.205 xstack.xm1 dg       2.258 xstack.xm1 dg
+-16.0        1.562 xcompensator.xf ds  1.866 xstack.xm4 ds  1.917 xstack.xm4 ds  1.741 xstack.xm4 ds  1.562 xcompensator.xf ds  1.562 xcompensator.xf ds  1.562 xcompensator.xf ds  1.562 xcompensator.xf ds  1.664 xstack.xm4 ds
+-14.5        1.563 xcompensator.xf ds  2.053 xstack.xm4 ds  2.123 xstack.xm4 ds  1.909 xstack.xm4 ds  1.563 xcompensator.xf ds  1.563 xcompensator.xf ds  1.563 xcompensator.xf ds  1.563 xcompensator.xf ds  1.786 xstack.xm4 ds
+-13.0        1.565 xcompensator.xf ds  2.234 xstack.xm4 ds  2.339 xstack.xm4 ds  2.082 xstack.xm4 ds  1.565 xcompensator.xf ds  1.565 xcompensator.xf ds  1.565 xcompensator.xf ds  1.565 xcompensator.xf ds  1.891 xstack.xm4 ds
+-11.5        1.611 xstack.xm4 ds       2.367 xstack.xm4 ds  2.544 xstack.xm4 ds  2.249 xstack.xm4 ds  1.586 xstack.xm4 ds       1.567 xcompensator.xf ds  1.567 xcompensator.xf ds  1.567 xcompensator.xf ds  1.962 xstack.xm4 ds
+-10.0        1.697 xstack.xm4 ds       2.460 xstack.xm4 ds  2.716 xstack.xm4 ds  2.396 xstack.xm4 ds  1.712 xstack.xm4 ds       1.624 xdriver.xm2 ds      1.612 xdriver.xm2 ds      1.599 xstack.xm1 ds       2.019 xstack.xm4 ds
+-8.5         1.762 xstack.xm4 ds       2.529 xstack.xm4 ds  2.855 xstack.xm4 ds  2.529 xstack.xm4 ds  1.830 xstack.xm4 ds       1.733 xdriver.xm2 ds      1.717 xdriver.xm2 ds      1.706 xdriver.xm2 ds      2.064 xstack.xm4 ds
+-7.0         1.859 xdriver.xm2 ds      2.582 xstack.xm4 ds  2.957 xstack.xm4 ds  2.641 xstack.xm4 ds  1.927 xstack.xm4 ds       1.855 xdriver.xm2 ds      1.837 xdriver.xm2 ds      1.828 xdriver.xm2 ds      2.100 xstack.xm4 ds
+-5.5         1.980 xdriver.xm2 ds      2.622 xstack.xm4 ds  3.027 xstack.xm4 ds  2.725 xstack.xm4 ds  1.999 xstack.xm4 ds       1.977 xdriver.xm2 ds      1.960 xdriver.xm2 ds      1.951 xdriver.xm2 ds      2.128 xstack.xm4 ds
+-4.0         2.084 xdriver.xm2 ds      2.646 xstack.xm4 ds  3.075 xstack.xm4 ds  2.785 xstack.xm4 ds  2.089 xdriver.xm2 ds      2.082 xdriver.xm2 ds      2.068 xdriver.xm2 ds      2.061 xdriver.xm2 ds      2.148 xstack.xm4 ds
+-2.5         2.145 xdriver.xm2 ds      2.664 xstack.xm4 ds  3.108 xstack.xm4 ds  2.824 xstack.xm4 ds  2.148 xdriver.xm2 ds      2.143 xdriver.xm2 ds      2.132 xdriver.xm2 ds      2.128 xdriver.xm2 ds      2.160 xstack.xm4 ds
+-1.0         2.157 xdriver.xm2 ds      2.671 xstack.xm4 ds  3.122 xstack.xm4 ds  2.849 xstack.xm4 ds  2.159 xdriver.xm2 ds      2.155 xdriver.xm2 ds      2.146 xdriver.xm2 ds      2.142 xdriver.xm2 ds      2.168 xstack.xm4 ds
+0.5          2.147 xdriver.xm2 ds      2.675 xstack.xm4 ds  3.139 xstack.xm4 ds  2.868 xstack.xm4 ds  2.150 xdriver.xm2 ds      2.147 xdriver.xm2 ds      2.139 xdriver.xm2 ds      2.133 xdriver.xm2 ds      2.174 xstack.xm4 ds
+2.0          2.152 xdriver.xm2 ds      2.683 xstack.xm4 ds  3.147 xstack.xm4 ds  2.882 xstack.xm4 ds  2.156 xdriver.xm2 ds      2.153 xdriver.xm2 ds      2.145 xdriver.xm2 ds      2.140 xdriver.xm2 ds      2.183 xstack.xm1 dg
+3.5          2.167 xdriver.xm2 ds      2.690 xstack.xm4 ds  3.156 xstack.xm4 ds  2.893 xstack.xm4 ds  2.171 xdriver.xm2 ds      2.169 xdriver.xm2 ds      2.161 xdriver.xm2 ds      2.156 xdriver.xm2 ds      2.199 xstack.xm1 dg
+5.0          2.186 xdriver.xm2 ds      2.696 xstack.xm4 ds  3.167 xstack.xm4 ds  2.904 xstack.xm4 ds  2.189 xdriver.xm2 ds      2.188 xdriver.xm2 ds      2.180 xdriver.xm2 ds      2.175 xdriver.xm2 ds      2.212 xstack.xm1 dg
+6.5          2.206 xdriver.xm2 ds      2.700 xstack.xm4 ds  3.174 xstack.xm4 ds  2.916 xstack.xm4 ds  2.209 xdriver.xm2 ds      2.207 xdriver.xm2 ds      2.200 xdriver.xm2 ds      2.195 xdriver.xm2 ds      2.222 xstack.xm1 dg
+8.0          2.227 xdriver.xm2 ds      2.706 xstack.xm4 ds  3.182 xstack.xm4 ds  2.926 xstack.xm4 ds  2.231 xdriver.xm2 ds      2.229 xdriver.xm2 ds      2.222 xdriver.xm2 ds      2.217 xdriver.xm2 ds      2.231 xstack.xm1 dg
 ===========  ========================  ===================  ===================  ===================  ========================  ========================  ========================  ========================  ===================
 
 .. vswr results end
@@ -233,13 +233,13 @@ the same corners. A two-pole loop with a 55 degree margin has a damping of 0.55 
 
 .. reference step results begin
 
-Made by ``make reference-step`` at commit cb713e4, 2026-12-23 05:33 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with tt: step 0, kick 0, loop 0; ss_hot: step 0, kick 0, loop 0.
+Made by ``make reference-step`` at commit e41e037, 2026-12-23 06:32 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with tt: step 0, kick 0, loop 0; ss_hot: step 0, kick 0, loop 0.
 
 ======  ===========  ==============  =============  ================  ===============  =============  ================  ===============  ===========  ============  ============  =============  ===========  ======
 corner  vbs step mV  overshoot up %  settles up ns  overshoot down %  settles down ns  stack gate ns  kick overshoot %  kick settles ns  main pm deg  main ugf MHz  local pm deg  local ugf MHz  local gm dB  pm_deg
 ======  ===========  ==============  =============  ================  ===============  =============  ================  ===============  ===========  ============  ============  =============  ===========  ======
-tt      +7.547       0.17            3.00           0.18              3.10             41.4           14.1              0.93             64.6         1095          54.4          449            9.2          54.4
-ss_hot  +8.116       0.11            3.29           0.12              3.38             51.3           14.4              1.15             64.6         879           55.1          353            9.2          55.1
+tt      +7.547       0.17            2.98           0.17              3.08             42.8           18.4              1.03             59.2         914           51.5          438            9.3          51.5
+ss_hot  +8.116       0.11            3.27           0.12              3.35             53.0           18.5              1.26             59.3         743           52.3          347            9.2          52.3
 ======  ===========  ==============  =============  ================  ===============  =============  ================  ===============  ===========  ============  ============  =============  ===========  ======
 
 .. reference step results end
