@@ -33,7 +33,10 @@ the checks or costs margin; *low* costs time or clarity.
      - choke chosen by its series resistance (about 2.2 nH) with a shunt MIM to resonate; stack
        width sized for a 0.25 V knee at twice the idle current at ss_hot
      - pcomp at ss_hot and ss_cold (op1db_dbm, pae_pct, psat_dbm)
-     - met with the stack extracted: op1db 13.86 dBm and PAE 20.8% at ss_hot, 15.56 dBm and 27.4% at ss_cold. The 14.5 dBm budget at ss_hot is not met: M1-M3 sit at their knees there while M4 keeps about 0.5 V spare, and only a larger C4 moves swing onto M4, which raises M4's peak at ff_cold_hicap
+     - met with the stack extracted: op1db 14.32 dBm and PAE 18.9% at ss_hot, 16.14 dBm and
+       25.7% at ss_cold (make datasheet at 864ba72). The 14.5 dBm budget at ss_hot is not met:
+       M1-M3 sit at their knees there while M4 keeps about 0.5 V spare, and only a larger C4
+       moves swing onto M4, which raises M4's peak at ff_cold_hicap
    * - R2
      - op1db at tt (M4) and ss_cold (M1): node voltages at 0.8/1.6/2.4 V leave M4 0.52 V of Vds
        once the choke drops, and a tree to ground drifts with Vgs over corners
@@ -325,9 +328,9 @@ circuits, benches, configurations and docs and ran the whole amplifier independe
 project's benches; a second reading checked the plan for linearity, the loop bench and the
 drawing of the driver and bias against the netlists and the rule decks. R32-R38 are handled
 here; R39-R41 concern the drawing of the driver and bias, which has not started, and stand in
-the plan. R42-R43 come from the change that added the compensator. Figures in the state
-column come from ``signoff run`` on both configurations at commit cb713e4 unless they say
-otherwise.
+the plan. R42-R43 come from the change that added the compensator, and R44 from the runs
+that sized it. Figures in the state column come from ``signoff run`` on both configurations
+at commit 864ba72 (``make datasheet``) unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -350,11 +353,11 @@ otherwise.
        the oscillation fault listed for bias_loop_pm too
      - loop at five corners (bias_loop_pm >= 45 degrees); tests/test_loop.py; ``make
        reference-step`` (a kick into the cascode top against the smallest margin)
-     - met: 52.7-55.7 degrees at the five corners, always the local loop's (the main loop's
-       64-68, unity gain 0.9-1.6 GHz); the stack loop's \|T\| peaks at -48 to -52 dB. The
-       plan's goal of 60 degrees is not reached. The kick overshoots 14.1% at tt and 14.4% at
+     - met: 50.0-53.1 degrees at the five corners, always the local loop's (the main loop's
+       57-63, unity gain 0.74-1.23 GHz); the stack loop's \|T\| peaks at -50 to -54 dB. The
+       plan's goal of 60 degrees is not reached. The kick overshoots 18.4% at tt and 18.5% at
        ss_hot, as a two-pole loop with that margin does. The oscillation fault reads -12 to -29
-       degrees and fails bias_loop_pm as well as main
+       degrees (on the schematic before the compensator) and fails bias_loop_pm as well as main
    * - R33
      - bias.sp called xrtv (res_high_po w 0.69 l 100) 100 kilohm carrying about 5 uA
      - low
@@ -394,13 +397,14 @@ otherwise.
        tt and about 2 V at ff
      - high
      - the waveforms showed that the stack gate's capacitance falls with drive, so the
-       compensator is an nfet_01v8 capacitor (660 um, l 0.5) whose source and drain sit on a
+       compensator is an nfet_01v8 capacitor (950 um, l 0.5) whose source and drain sit on a
        bypassed tap about 0.3 V under the gate's dc: vbs less an lvt follower's Vgs (tracking
        the threshold), lifted by a divider from vdrv (circuits/compensator.sp). Its largest
-       pair is the follower's drain to source, 1.60-1.61 V at idle
+       pair is the follower's drain to source, about 1.57 V at idle at the fast corners
      - pcomp vmax_v, idle vmax_ramp_v (both count the compensator's two devices), tone's
        settle_mv for the tap
-     - fixed: vmax 1.71-1.82 V and vmax_ramp 1.75-1.89 V at the five corners
+     - fixed: vmax 1.76-1.90 V (the driver's cascode at tt is the largest) and vmax_ramp
+       1.75-1.89 V at the five corners
    * - R38
      - a single cut at the follower's gate leaves the main loop closed through cc and rtv
      - medium
@@ -413,13 +417,28 @@ otherwise.
      - medium
      - the loop bench simulates the compensator with the rest of the amplifier
      - loop at five corners
-     - checked: the smallest margin moved from 53.4-56.5 to 52.7-55.7 degrees
+     - checked: the smallest margin moved from 53.4-56.5 to 50.0-53.1 degrees, most of it from
+       the follower's width (1000 um), which halves the corner spread of the compensator's bias
    * - R43
      - AM-PM over the ranges that the locked corners leave out: the compensator's tap moves
        with vdrv (about 10 mV over 1.71-1.89 V) and with the lvt threshold
      - low
      - none in the circuit: ampm is a stretch row and gates nothing
      - ``make crossings``
-     - ampm 2.1-7.3 degrees at three crossings and 8.76 degrees at ss with R and C low at
-       85 C on the low supplies (missed there by 0.76 degree); aclr -31.6 to -32.4 dBc at all
-       four
+     - ampm 1.7-7.5 degrees and aclr -31.3 to -32.4 dBc at the four crossings (met at all)
+   * - R44
+     - idle's dc sweep of one supply with the other at its top: at its last points, with both
+       supplies at their tops, it sits with vbs at 1.85-1.88 V, the cascode top t near 0.04 V
+       and 0.25-0.37 A in the stack, where the operating point has vbs at 0.74 V (ff_cold); M4's
+       gate to source there read 1.65 V, or 2.0-2.9 V after small changes of the compensator's
+       width or the interstage, so vmax_ramp's reading moves with sizes that do not bear on it.
+       The state was already there before the compensator (idle at 111db22, ff_cold)
+     - medium
+     - none yet. An op from a guess at that state converges to the operating point, a
+       transient started from it returns to the operating point within 2.4 us, and a 2 us vdd
+       ramp with vdrv and the reference up ends on the operating point (scratch runs at
+       ff_cold), so the sweep follows an equilibrium that the amplifier does not stay in. The
+       dc sweeps are to become slow transient ramps of each supply with the other at zero and
+       at its top
+     - idle at every corner (vmax_ramp_v); signoff/pending lists the row
+     - open: vmax_ramp is met at 1.75-1.89 V, but its dc-sweep part reads that state

@@ -430,3 +430,11 @@ from 1.65 to 2.0-2.9 V with small changes of the capacitor's width, the coil or 
 (1000 um: 2.25 V; 900 and 950 um: below the row's worst, which is then xp1 at 1.893 V while
 the reference is late). The row is met with the committed sizes, but its margin there
 rests on where the sweep's solver lands, not on a design margin.
+The state at the end of that sweep was then tried at ff_cold in scratch runs: an operating
+point from a guess at it (vbs 1.85 V, the cascode top 0.04 V) converges to the amplifier's own
+operating point (vbs 0.74 V); a transient started from it carries 0.27 A at 30 ns and is back
+at the operating point by 2.4 us; and vdd ramped over 2 us with vdrv and the reference already
+up ends on the operating point. The sweep therefore follows an equilibrium that the amplifier
+does not stay in. The same state was found at the commit before the compensator. Not fixed yet:
+the dc sweeps are to become slow transient ramps, and signoff/pending carries the row
+(design review R44).

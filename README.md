@@ -35,7 +35,7 @@ loses it, so that the interstage turns back the phase that the stack gains as it
 
 Every figure below was simulated in ngspice with the kit's models by `signoff run
 signoff/homstack.toml` and `signoff run signoff/stack.toml` at the five locked corners (`make
-datasheet` at commit bf2f192), with the stack drawn and extracted (its signed netlist, see
+datasheet` at commit 864ba72), with the stack drawn and extracted (its signed netlist, see
 Layout) and every other block from its schematic. The model rows come from the behavioural
 model, fitted at each corner to block simulations of the same netlists. The worst corner is
 the one nearest its limit. doc/datasheet.rst has every row at every corner, the ratings and
@@ -43,39 +43,60 @@ the curves.
 
 | row | limit | tt | worst corner | bench | state |
 |---|---|---|---|---|---|
-| main_tt: tone gain at 3.5 GHz, -25 dBm | >= 15 dB | 21.64 dB | tt only | tone | met |
-| main: tone gain at every corner | >= 15 dB | 21.64 dB | 20.12 dB (ss_hot) | tone | met |
-| s21 at 3.5 GHz | >= 15 dB | 21.73 dB | 20.17 dB (ss_hot) | sp | met |
-| op1db | >= 13 dBm | 15.47 dBm | 13.86 dBm (ss_hot) | pcomp | met |
-| pae at P1dB, both supplies | >= 15% | 24.9% | 20.8% (ss_hot) | pcomp | met |
-| vmax, any MOS terminal pair up to 3 dB compression | <= 1.98 V | 1.620 V | 1.751 V (ff_cold_hicap) | pcomp | met |
-| s11, 3.3-3.8 GHz | <= -8 dB | -17.3 dB | -12.5 dB (ss_hot) | sp | met |
-| Rollett K, 0.1-12 GHz | > 1 | 319 | 195 (ff_cold_hicap) | sp | met |
+| main_tt: tone gain at 3.5 GHz, -25 dBm | >= 15 dB | 24.74 dB | tt only | tone | met |
+| main: tone gain at every corner | >= 15 dB | 24.74 dB | 23.43 dB (ss_hot) | tone | met |
+| s21 at 3.5 GHz | >= 15 dB | 24.85 dB | 23.48 dB (ss_hot) | sp | met |
+| op1db | >= 13 dBm | 16.09 dBm | 14.32 dBm (ss_hot) | pcomp | met |
+| pae at P1dB, both supplies | >= 15% | 23.5% | 18.9% (ss_hot) | pcomp | met |
+| vmax, any MOS terminal pair up to 3 dB compression | <= 1.98 V | 1.899 V | 1.899 V (tt, the driver's cascode) | pcomp | met |
+| s11, 3.3-3.8 GHz | <= -8 dB | -16.6 dB | -12.8 dB (ss_hot) | sp | met |
+| Rollett K, 0.1-12 GHz | > 1 | 134 | 87 (ss_cold) | sp | met |
 | determinant magnitude, 0.1-12 GHz | < 1 | 0.979 | 0.980 (ff_cold, at 0.1 GHz) | sp | met |
-| pq, quiescent power | <= 180 mW | 52.5 mW | tt only | idle | met |
-| pq_mismatch, 16 samples at tt | <= 180 mW | 50.5-54.5 mW | tt only | idle | met |
-| stack_vmax, stack alone to 3 dB compression | <= 1.98 V | 1.635 V | 1.805 V (ff_cold_hicap) | stress | met |
-| vmax_ramp (the project's own row), supply ramps, late and missing reference, dc sweeps | <= 1.98 V | 1.821 V | 1.894 V (ff_cold) | idle | met |
-| model_agreement: model's op1db against the transistors' | <= 0.5 dB | 0.18 dB | 0.32 dB (ff_cold) | model | met |
-| model_op1db: op1db as the model gives it | >= 13 dBm | 15.29 dBm | 13.84 dBm (ss_hot) | model | met |
-| bias_loop_pm: the bias reference loop's smallest phase margin, goal 60 deg | >= 45 deg | 55.3 deg | 53.4 deg (ss_cold) | loop | met, below the goal at every corner |
-| ampm at P1dB (stretch) | <= 8 deg | 18.3 deg | 19.9 deg (ss_cold) | pcomp | missed, gates nothing |
-| aclr, model, 100 MHz OFDM at 6 dB back-off (stretch) | <= -30 dBc | -29.3 dBc | -28.5 dBc (ss_cold) | model | missed at tt, ss_hot, ss_cold; gates nothing |
+| pq, quiescent power | <= 180 mW | 74.7 mW | tt only | idle | met |
+| pq_mismatch, 16 samples at tt | <= 180 mW | 71.5-76.7 mW | tt only | idle | met |
+| stack_vmax, stack alone to 3 dB compression | <= 1.98 V | 1.643 V | 1.828 V (ff_cold_hicap) | stress | met |
+| vmax_ramp (the project's own row), supply ramps, late and missing reference, dc sweeps | <= 1.98 V | 1.820 V | 1.893 V (ff_cold) | idle | met |
+| model_agreement: model's op1db against the transistors' | <= 0.5 dB | 0.25 dB | 0.30 dB (ff_cold_hicap) | model | met |
+| model_op1db: op1db as the model gives it | >= 13 dBm | 15.84 dBm | 14.24 dBm (ss_hot) | model | met |
+| bias_loop_pm: the bias reference loop's smallest phase margin | >= 45 deg | 51.5 deg | 50.0 deg (ss_cold) | loop | met |
+| ampm at P1dB (stretch) | <= 8 deg | 1.0 deg | 4.4 deg (ss_hot) | pcomp | met, gates nothing |
+| aclr, model, 100 MHz OFDM at 6 dB back-off (stretch) | <= -30 dBc | -31.9 dBc | -31.0 dBc (ss_cold) | model | met, gates nothing |
 
-Unjudged figures at tt: Psat 17.2 dBm, Vds amplitudes at P1dB of 0.59, 0.58, 0.46 and 0.38 V
-for M1-M4, deep n-well at most 5.5 V, pcomp's largest drift between a step's last two windows
-0.014 dB (at most 0.024 dB at the five corners), every bias node within 0.16 mV of its operating
-point 60 ns after the supplies are up (settle_mv, at most 1.14 mV at ss_hot), and the quiet
-window before the tone at -139 dBm (at most -127 dBm). With the reference missing for a
-microsecond the amplifier draws 3.0 mW (p_noref_mw). The stack carries 8.5 mA (14 uA/um) and
-the driver 9.5 mA at tt. The design budgets of 14.5 dBm and 18% are met at every corner but
-ss_hot, where op1db is 13.86 dBm (doc/design_review.rst, R1). From the model bench at tt: an
-output noise density of -145.5 dBm/Hz (-142.0 to -146.1 at the five corners), the model's
-AM-PM at P1dB 19.0 degrees against the transistors' 18.3, and the driver's output P1dB at the
-stack gate 2.47 dB above what the stack needs at its P1dB (1.67 dB at ss_hot, against the
-plan's 3 dB: R4 in doc/design_review.rst).
+The output phase stays within 8 degrees of the lowest step's at every step up to P1dB at every
+corner: pcomp's ampm_excursion_deg is 6.8 degrees at tt and 5.4-7.7 degrees over the five
+corners, so the AM-PM that an OFDM signal meets below P1dB is held too, not only the figure at
+P1dB. The compensator (circuits/compensator.sp) makes this: doc/failures.rst gives the
+mechanism that the waveforms showed and the attempts that led to its sizes.
 
-Each bench's CPU time at tt, measured with `time` on `signoff sim ... --corner tt`:
+Unjudged figures at tt: Psat 17.6 dBm, Vds amplitudes at P1dB of 0.64, 0.61, 0.49 and 0.41 V
+for M1-M4, deep n-well at most 5.7 V (6.7 V at ff_cold_hicap), pcomp's largest drift between a
+step's last two windows 0.035 dB (at most 0.040 dB at the five corners), every bias node within
+0.31 mV of its operating point 60 ns after the supplies are up (settle_mv, at most 1.47 mV at
+ff_cold_hicap), and the quiet window before the tone at -118 dBm (at most -110 dBm). With the
+reference missing for a microsecond the amplifier draws 3.5 mW (p_noref_mw, 2.7-4.6 mW). The
+design budgets of 14.5 dBm and 18% are met at every corner but ss_hot, where op1db is
+14.32 dBm (doc/design_review.rst, R1). From the model bench at tt: an output noise density of
+-143.8 dBm/Hz (-140.6 to -144.4 at the five corners), the model's AM-PM at P1dB 0.9 degrees
+against the transistors' 1.0, and the driver's output P1dB at the stack gate 4.42 dB above
+what the stack needs at its P1dB (3.27 dB at ss_hot, 4.48 dB at ss_cold and 5.9-6.8 dB at the
+fast corners, against the plan's 3 dB: R4).
+
+The loop bench cuts the bias reference loop with a Tian probe at three gates, each in its own
+copy of the netlist with the whole amplifier at its operating point around it: xnr's gate (the
+main loop, 57.4-62.5 degrees, unity gain at 0.74-1.23 GHz), the follower's gate (the local
+loop, 50.0-53.1 degrees at 0.35-0.59 GHz, gain margin 8.3-10.1 dB) and xnc's gate (the weak
+loop through the stack, whose \|T\| peaks at -50 to -54 dB and never reaches 1, so it has no
+margin and stays out of pm_deg). At tt the low-frequency loop gain is +36.3 dB through xnr's
+cut and +34.3 dB through the follower's, at 0 degrees (negative feedback), which matches the
+36.2 and 34.3 dB worked by hand from the devices' gm and gds at the same operating point
+(loop bench at commit 55e16ae, before the compensator). The local loop holds the smallest
+margin at every corner, under the plan's goal of 60 degrees. `make reference-step` checks it in
+time: a fast current kick into the cascode top overshoots 18.4% at tt and 18.5% at ss_hot, as a
+two-pole loop with about 50 degrees does, and a 10% step of the reference settles within 2% in
+3.0-3.3 ns (doc/records.rst).
+
+Each bench's CPU time at tt, measured with `time` on `signoff sim ... --corner tt` (tone to
+model before the compensator; they have not been timed again):
 
 | bench | simulated | CPU |
 |---|---|---|
@@ -87,61 +108,37 @@ Each bench's CPU time at tt, measured with `time` on `signoff sim ... --corner t
 | model | driver and stack blocks (26 and 27 steps), pcomp's transient, .noise, the fits and the OFDM record | 29 s |
 | loop | three copies of the amplifier, each an op and two .ac runs of 385 points | 3.5 s |
 
-signoff runs the corners and samples in parallel. The whole of `.ci/run` on a clean clone with an empty HOME
-took 2 min 25 s of wall time on 8 cores.
+signoff runs the corners and samples in parallel. CI_TIME_LINE
 
-Outside CI, `make crossings`, `make mismatch` and `make vswr` run the benches at the corners
-that the specification's ranges allow but the locked corners leave out, over 32 mismatch samples
-at the two fast corners, and with the whole amplifier, driver and bias included, into a 2:1 VSWR
-load from -16 to +8 dBm of available drive; doc/records.rst holds their results with the run
-that made them. Every row is met at the four crossings, op1db only just: 13.02 dBm at ss with R
-and C low at 85 C on the low supplies. Into a 2:1 VSWR at ff_cold_hicap, M4 passes 1.98 V from
--11.5 dBm of available drive at the 0 and 45 degree phases, and every device holds at every
-phase up to -13.0 dBm; into a matched load the driver's cascode passes 1.98 V from 0.5 dBm. The
-antenna port must not see a 2:1 mismatch at full drive (doc/datasheet.rst, ratings).
+Outside CI, `make crossings`, `make mismatch`, `make vswr` and `make reference-step` run the
+benches at the corners that the specification's ranges allow but the locked corners leave out,
+over 32 mismatch samples at the two fast corners, with the whole amplifier, driver and bias
+included, into a 2:1 VSWR load from -16 to +8 dBm of available drive, and with the bias
+reference stepped in time; doc/records.rst holds their results with the run that made them.
+Every row is met at the four crossings, and both stretch rows too (ampm at most 7.5 degrees).
+op1db is closest, 13.58 dBm at ss with R and C low at 85 C on the low supplies, where pae is
+16.6%, and vmax reaches 1.925 V at tt and -40 C. Over the mismatch samples pcomp's vmax reaches
+1.932 V at ff_cold. Into a matched load the driver's cascode passes 1.98 V from -4.0 dBm of
+available drive at ff_cold_hicap (-2.5 dBm at ff_cold). Into a 2:1 VSWR at ff_cold_hicap, M4
+passes 1.98 V from -14.5 dBm at the 0 and 45 degree phases, and at ff_cold every phase holds to
+-11.5 dBm. The antenna port must not see a 2:1 mismatch at full drive (doc/datasheet.rst,
+ratings).
 
 Planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy: the input dc
-block in inres written 3.0 um wide instead of 30 (caught by s11: -0.94 to -0.46 dB at the five
-corners in sp on the patched copy, against -12.5 dB at worst without it), the reference loop's
-capacitor wired to the reference device's drain, which makes the amplifier oscillate near 0.5
-GHz before the tone (caught by main, through the quiet window), and M4's body strap left out of
-the layout (caught by lvs), and the drain choke at a quarter of its inductance (caught by
-model_op1db: the model gives 10.7 dBm at ff_cold_hicap, and pcomp on the patched copy 7.8-11.1
-dBm at tt, ss_hot and both fast corners).
+block in inres written 3.0 um wide instead of 30 (caught by s11: -0.46 to -0.94 dB at the five
+corners in sp on the patched copy), the reference loop's capacitor wired to the reference
+device's drain, which makes the amplifier oscillate near 0.5 GHz before the tone (caught by
+main, through the quiet window, and by bias_loop_pm: the follower's cut reads -12 to -29
+degrees on the patched schematic), M4's body strap left out of the layout (caught by lvs), and
+the drain choke at a quarter of its inductance (caught by model_op1db). The figures on the
+patched copies were read before the compensator; the whole `signoff run` at 864ba72 catches
+all four.
 
-at the two fast corners, and with the stack into a 2:1 VSWR load, and `make reference-step`
-steps the bias reference at tt and ss_hot beside the loop bench's margins; doc/records.rst holds
-their results with the run that made them. Every row is met at the four crossings, op1db only just: 13.02 dBm at ss with R and C low at 85 C on the low supplies. Into a 2:1 VSWR the
-top stack device passes 1.98 V from 0.5 dBm of available drive at the inductive phases at
-ff_cold_hicap, so the antenna port must not see a 2:1 mismatch at full drive.
-
-The bias_loop_pm row and the loop bench came after that run: their figures are from `signoff
-sim signoff/homstack.toml loop` at each corner at commit 55e16ae (the bias from its schematic,
-the stack extracted). The bench cuts the reference loop with a Tian probe at three gates, each
-in its own copy of the netlist: xnr's (the main loop, 64.1-68.3 degrees, unity gain at
-0.92-1.63 GHz), the follower's (the local loop, 53.4-56.5 degrees at 0.35-0.62 GHz, gain
-margin 8.2-9.6 dB) and xnc's (the weak loop through the stack, whose |T| peaks at -48 to -52
-dB and never reaches 1, so it has no margin and stays out of pm_deg). At tt the low-frequency
-loop gain is +36.3 dB through xnr's cut and +34.3 dB through the follower's, at 0 degrees
-(negative feedback), against 36.2 and 34.3 dB worked by hand from the devices' gm and gds at
-the same operating point: xnr's 13.0 mS through the cascode into t's 5.5 kilohm (xp1's and the
-cascode's output resistances), times the follower's 0.94; in the follower's cut, rtv also
-loads vbs with t's 61-fold opposite swing, which lowers the follower's gain to 0.84. The local loop holds the
-smallest margin at every corner, under the plan's goal of 60 degrees. `make reference-step`
-checks it in time: a fast current kick into the cascode top overshoots 12.9% at tt and 13.3% at
-ss_hot, as a two-pole loop with 55 degrees does (doc/records.rst).
-
-Planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy: the bias's
-stack reference at a tenth of its width (caught by pq), the reference loop's capacitor wired to
-the reference device's drain, which makes the amplifier oscillate near 0.5 GHz before the tone
-(caught by main, through the quiet window, and by bias_loop_pm: the follower's cut reads -12 to
--29 degrees on the patched schematic), and M4's body strap left out of the layout (caught
-by lvs), and the drain choke at a quarter of its inductance (caught by model_op1db: the model
-gives 10.7 dBm at ff_cold_hicap, and pcomp on the patched copy 7.8-11.1 dBm at tt, ss_hot and
-both fast corners).
-
-signoff/pending lists what is not yet met or built, with its reason; it is empty: every row
-is met at every corner, and what the specification asks for is built, apart from the band
+signoff/pending lists what is not yet met or built, with its reason. It holds one project row:
+idle's dc supply sweeps with the other supply at its top follow, at their last points, a state
+that the amplifier does not stay in (vbs near vdrv, 0.25-0.37 A in the stack), so the dc-sweep
+part of vmax_ramp reads that state (doc/design_review.rst, R44). Every row of the
+specification is met at every corner, and what it asks for is built, apart from the band
 tuning bank and the driver gain step, which it leaves for later. doc/failures.rst records each
 design failure and doc/design_review.rst the review findings and their state.
 
