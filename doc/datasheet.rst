@@ -6,7 +6,10 @@ a massive-MIMO transmitter, delivered as hard IP. A cascode driver on 1.8 V feed
 four nfet_01v8 devices on 3.3 V, each in its own p-well over its own deep n-well, body tied to
 source and deep n-well to drain. Capacitors on the upper three gates divide the drain's swing
 of about twice the supply among the four devices, so the stack drives a bare 50 ohm port with
-no transformer. A bias block makes every bias from one 100 uA reference.
+no transformer. An nfet_01v8 capacitor on the stack gate, held under its threshold from a tap
+that follows the stack's bias, gains capacitance with drive where the stack's gate loses it,
+so that the interstage turns back the phase that the stack gains as it compresses. A bias
+block makes every bias from one 100 uA reference.
 
 Every figure here comes from ngspice with the kit's models, at the five locked corners, with
 the stack drawn and extracted (the project's signed netlist of its layout) and every other
@@ -28,7 +31,7 @@ iref    in         bias reference, 100 uA into a diode-connected nfet_01v8
 gnd     supply     ground
 ======  =========  ====================================================================
 
-The coils (input shunt 3.5 nH, interstage 2 nH, drain choke 2 nH) are lumped models of Q 12 at
+The coils (input shunt 3.5 nH, interstage 1.06 nH, drain choke 2 nH) are lumped models of Q 12 at
 3.5 GHz outside the drawn core.
 
 Operating conditions
@@ -57,46 +60,50 @@ construction and is held to its own breakdown (about 16.4-17 V), printed as ``vw
 ========================================  ==============================================
 condition                                 what was run, and its largest device voltage
 ========================================  ==============================================
-vdd 3.465 V, vdrv 1.89 V, -40 C           pcomp at ff_cold_hicap: 1.751 V up to 3 dB
-                                          compression (vmax row); stress, the stack alone
-                                          to its own 3 dB compression: 1.805 V
-supply edges: up or down in 20 ns,        idle at every corner: 1.894 V (ff_cold,
+every corner, up to 3 dB compression      pcomp: 1.899 V at tt (the driver's cascode,
+                                          drain to source), 1.76-1.87 V at the other
+                                          corners (vmax row); stress, the stack alone to
+                                          its own 3 dB compression: 1.828 V at
+                                          ff_cold_hicap
+supply edges: up or down in 20 ns,        idle at every corner: 1.893 V (ff_cold,
 either order, the reference late or       vmax_ramp row); a supply edge faster than 20 ns
-missing for 1 us, each supply swept dc    is outside the ratings
-with the other at zero or at its top
+missing for 1 us, each supply swept dc    is outside the ratings. The dc sweeps' last
+with the other at zero or at its top      points read a state that the amplifier does not
+                                          stay in (design review R44)
 drive into 50 ohm                         make vswr (matched load), every MOS counted:
-                                          all hold to -1.0 dBm available at
-                                          ff_cold_hicap (1.954 V, the driver's cascode
-                                          drain to source) and to 2.0 dBm at ff_cold;
-                                          the driver's cascode passes 1.98 V from 0.5
-                                          dBm (ff_cold_hicap) and 3.5 dBm (ff_cold);
+                                          all hold to -5.5 dBm available at
+                                          ff_cold_hicap (1.980 V, the driver's cascode
+                                          drain to source) and to -4.0 dBm at ff_cold;
+                                          the driver's cascode passes 1.98 V from -4.0
+                                          dBm (ff_cold_hicap) and -2.5 dBm (ff_cold);
                                           pcomp to +2 dBm at every corner is judged up
                                           to 3 dB compression (vmax row)
 2:1 VSWR, any phase                       make vswr at ff_cold_hicap, every MOS counted:
-                                          M4's drain to source passes 1.98 V from -11.5
+                                          M4's drain to source passes 1.98 V from -14.5
                                           dBm available at the 0 and 45 degree phases
-                                          (15.5 and 13.9 dBm into the load); every
-                                          phase holds at -13.0 dBm (at most 1.897 V;
-                                          13.7 dBm into a matched load); ff_cold holds
-                                          every phase to -8.5 dBm
-deep n-well to substrate                  at most 6.50 V (vwell_v, pcomp at
-                                          ff_cold_hicap; 5.47 V at tt), against the
+                                          (the sweep's lowest drive, -16.0 dBm, holds at
+                                          every phase, at most 1.917 V); ff_cold holds
+                                          every phase to -11.5 dBm (at most 1.918 V)
+deep n-well to substrate                  at most 6.71 V (vwell_v, pcomp at
+                                          ff_cold_hicap; 5.65 V at tt), against the
                                           junction's breakdown of about 16.4-17 V
 ========================================  ==============================================
 
-The IP is therefore rated, with every MOS of the stack, the driver and the bias counted, for a
-matched 50 ohm port up to -1.0 dBm of available drive, and for a 2:1 VSWR at any phase up to
--13.0 dBm (13.7 dBm into a matched load at ff_cold_hicap, 3.4 dB under its P1dB of 17.1 dBm).
-Into 50 ohm the driver's cascode, not the stack, sets the drive limit: its drain to source
-passes 1.98 V from 0.5 dBm at ff_cold_hicap. At full drive a 2:1 mismatch at the inductive
-phases puts M4 up to 3.08 V (+8 dBm, 45 degrees), and at ff_cold_hicap from 3.5 dBm on the
-driver's cascode is the worst device at the matched load and at every phase from 135 to 315
-degrees, up to 2.44 V at +8 dBm: a bare antenna port needs its drive backed off, or a VSWR
-guard. No bias device is the worst at any drive or phase. These figures are from ``make vswr``
-at commit 5151038 (doc/records.rst), in drive steps of 1.5 dB, with the stack extracted and
-every other block from its schematic. Mismatch moves the stack's figures by little: over 32
-fixed-seed samples at ff_cold_hicap pcomp's vmax spans 1.742-1.779 V and stress's 1.795-1.812 V
-(make mismatch); the vswr runs have no mismatch samples.
+The IP is therefore rated, with every MOS of the stack, the driver, the compensator and the
+bias counted, for a matched 50 ohm port up to -5.5 dBm of available drive, and for a 2:1 VSWR
+at any phase up to -16.0 dBm at ff_cold_hicap and -11.5 dBm at ff_cold. The driver and
+interstage retuned around the compensator raised the gain by about 3 dB, and the drive that a
+given output needs fell with it, so these drive ratings are lower than before. Into 50 ohm the driver's cascode, not the stack, sets the drive limit.
+At full drive a 2:1 mismatch at the inductive phases puts M4 up to 3.18 V (+8 dBm, 45 degrees,
+ff_cold_hicap), and the driver's cascode is the worst device at the matched load from -7.0 dBm
+on, up to 2.29 V at +8 dBm: a bare antenna port needs its drive backed off, or a VSWR guard. No
+bias device is the worst at any drive or phase; the compensator's follower (1.56-1.58 V, drain
+to source) is the worst device at low drive into the matched load. These figures are from
+``make vswr`` at commit e41e037 (doc/records.rst), in drive steps of 1.5 dB, with the stack
+extracted and every other block from its schematic. Mismatch moves the figures by little: over
+32 fixed-seed samples at ff_cold_hicap pcomp's vmax spans 1.848-1.929 V and stress's
+1.788-1.835 V, and at ff_cold pcomp's reaches 1.932 V (make mismatch); the vswr runs have no
+mismatch samples.
 
 Performance
 -----------
@@ -124,29 +131,34 @@ its own copy of the netlist, with the whole amplifier at its operating point aro
 gate (the main loop), the follower's gate (the local loop through the capacitor and resistor)
 and xnc's gate (the weak loop through the stack and the vg2 tap, whose loop gain stays far
 below 1). ``bias_loop_pm`` judges the smallest phase margin, which is the local loop's at every
-corner. ``make reference-step`` checks it in time (doc/records.rst).
+corner, 50.0-53.1 degrees against the limit of 45 (the plan's goal of 60 is not reached).
+``make reference-step`` checks it in time: a fast kick of current into the cascode top
+overshoots 18.4% at tt and 18.5% at ss_hot, as a two-pole loop with that margin does
+(doc/records.rst).
 
 .. include:: datasheet/loop.rst
 
 Records outside CI
 ------------------
 
-Three make targets run where CI does not, each recorded in doc/records.rst with the commit and
+Four make targets run where CI does not, each recorded in doc/records.rst with the commit and
 the run that made it:
 
 - ``make crossings``: every row at the four crossings of the specification's ranges that the
   locked corners leave out (ss with R and C low at 85 C on the low supplies, ff at 85 C on the
-  low supplies, tt at -40 and at 85 C). Every row is met at all four. op1db is closest, at
-  13.02 dBm at ss_rclow_hot, where the model gives 13.07 dBm; model_agreement is at most
-  0.28 dB.
+  low supplies, tt at -40 and at 85 C). Every row is met at all four, the stretch rows too.
+  op1db is closest, at 13.58 dBm at ss_rclow_hot, where the model gives 13.51 dBm and pae is
+  16.6%; model_agreement is at most 0.35 dB and vmax at most 1.925 V (tt_cold).
 - ``make mismatch``: pcomp and stress over 32 fixed-seed mismatch samples at ff_cold_hicap and
-  ff_cold. op1db spans 16.17-17.71 dBm at ff_cold_hicap and 14.25-16.56 dBm at ff_cold;
-  vmax at most 1.779 V (pcomp) and 1.883 V (stress, ff_cold).
+  ff_cold. op1db spans 17.57-18.27 dBm at ff_cold_hicap and 16.26-17.35 dBm at ff_cold;
+  vmax at most 1.932 V (pcomp, ff_cold) and 1.835 V (stress, ff_cold_hicap).
 - ``make vswr``: the whole amplifier, driver and bias included, from its 50 ohm source into 8
   phases of a 2:1 VSWR and a matched load at both fast corners, -16 to +8 dBm available
   (see the ratings above).
+- ``make reference-step``: a 10% step of the bias reference and a kick into the cascode top
+  in the whole amplifier at tt and ss_hot, beside the loop bench's margins.
 
-CI also runs a 16-sample mismatch of idle at typical: pq spans 50.5-54.5 mW (``pq_mismatch``
+CI also runs a 16-sample mismatch of idle at typical: pq spans 71.5-76.7 mW (``pq_mismatch``
 in the table).
 
 Curves
@@ -163,7 +175,8 @@ that made it.
 .. figure:: datasheet/ampm.png
 
    AM-PM against output power, five corners: pcomp, transistors. The specification's stretch
-   bound of 8 degrees at P1dB is missed at every corner (15.6-19.9 degrees).
+   bound of 8 degrees at P1dB is met at every corner (1.0-4.4 degrees), and the phase stays
+   within 5.4-7.7 degrees of the lowest step's at every step up to P1dB.
 
 .. figure:: datasheet/sparams.png
 
