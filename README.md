@@ -144,15 +144,16 @@ design failure and doc/design_review.rst the review findings and their state.
 
 ## Release state
 
-`signoff run --release` was run on each configuration at commit 16bd63b (the circuits, benches
+`signoff run --release` was run on each configuration at commit 414a8c7 (the circuits, benches
 and model as committed here): both end in SIGNOFF PASS. `signoff/homstack.toml` passes lock,
-spec (14 rows at five corners and the 16 mismatch samples) and faults (3 planted faults each
-caught); logic, liberty, arcs and reference are not applicable, since the amplifier has no
-logic and no Liberty. `signoff/stack.toml` passes DRC, LVS, extraction, spec (stack_vmax),
-lock and its layout fault. No row holds the release open. The two stretch rows are printed and
-gate nothing: ampm is missed at every corner (15.6-19.9 degrees against 8) and aclr at tt,
-ss_hot and ss_cold (-28.5 to -29.3 dBc against -30; met at the fast corners), with the
-model's AM-PM of 16-20 degrees at P1dB as the cause.
+spec (15 rows at five corners and the 16 mismatch samples) and faults (4 planted faults each
+caught, the oscillation fault by main and by bias_loop_pm); logic, liberty, arcs and reference
+are not applicable, since the amplifier has no logic and no Liberty. `signoff/stack.toml`
+passes DRC, LVS, extraction, spec (stack_vmax), lock and its layout fault. No row of the
+specification holds the release open; the project's own pending row on idle's dc sweeps
+(R44) is not one of signoff's items, so signoff does not judge it. The two stretch rows are
+printed and gate nothing, and both are met at every corner: ampm 1.0-4.4 degrees against 8,
+and aclr -31.0 to -33.6 dBc against -30.
 
 ## Layout
 
