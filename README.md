@@ -108,7 +108,9 @@ model before the compensator; they have not been timed again):
 | model | driver and stack blocks (26 and 27 steps), pcomp's transient, .noise, the fits and the OFDM record | 29 s |
 | loop | three copies of the amplifier, each an op and two .ac runs of 385 points | 3.5 s |
 
-signoff runs the corners and samples in parallel. CI_TIME_LINE
+signoff runs the corners and samples in parallel. The whole of `.ci/run` on a clean clone with
+an empty HOME and a read-only copy of the shared lock beside it took 3 min 37 s of wall time on
+8 cores at commit 414a8c7 (238 tests passed, both configurations SIGNOFF PASS, lock PASS).
 
 Outside CI, `make crossings`, `make mismatch`, `make vswr` and `make reference-step` run the
 benches at the corners that the specification's ranges allow but the locked corners leave out,
@@ -201,9 +203,10 @@ pip, and `signoff`, the sign-off command installed on this machine. Two commands
     make test    # the measurement and model tests, then signoff run on each configuration
 
 `make tt` takes the benches from the configurations in signoff/ themselves (tone, sp, pcomp,
-idle and model from homstack.toml, stress from stack.toml, and any bench added to either),
+idle, model and loop from homstack.toml, stress from stack.toml, and any bench added to either),
 runs each with `signoff sim` at the corner (`make tt CORNER=ss_hot` for another), and stops
-with a non-zero exit at the first bench that fails. At tt it took 1 min 14 s on one core.
+with a non-zero exit at the first bench that fails. At tt it ran seven benches and printed 17
+row lines, every one met, in 1 min 22 s at commit 414a8c7.
 
 `make test` is what CI runs. The last line of each `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -226,4 +229,4 @@ the tests import the tree they run in.
 | records/ | the make targets outside CI (crossings, mismatch, vswr, reference-step) and the datasheet's generator |
 | signoff/ | configurations, locked limits and the pending list |
 | doc/ | the datasheet and its generated tables and plots, the design review table, the design failures, the extraction and the records outside CI |
-| tests/ | tests of the measurement, model, netlist and datasheet code; cases/ holds inputs written here, faults/ the planted faults |
+| tests/ | tests of the measurement, loop, model, netlist, vswr, bench-helper and datasheet code; cases/ holds inputs written here, faults/ the planted faults |
