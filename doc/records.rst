@@ -229,7 +229,9 @@ current enters the loop, in a copy of the bias, stepped at 20 ns with a 20 ps ed
 (``records/reference_kick.sp``, 2 ps steps), and reads vbs's overshoot and settling the same
 way. Beside both, the target runs the loop bench (``signoff sim signoff/homstack.toml loop``) at
 the same corners. A two-pole loop with a 55 degree margin has a damping of 0.55 and overshoots
-13% (60 degrees: 0.61 and 9%).
+13% (60 degrees: 0.61 and 9%; 51.5 degrees: about 0.5 and 16%). In the run below the local
+loop's margin is 51.5 and 52.3 degrees and the kick overshoots 18.4 and 18.5%, so the time
+response agrees with the smallest margin, the one that bias_loop_pm judges.
 
 .. reference step results begin
 
