@@ -46,6 +46,31 @@ def section(title, entries):
     return [title] + [f"{key} = {value(entry)}" for key, entry in entries.items()] + [""]
 
 
+def models_head(source, name, about, no_liberty, corners):
+    """A derived configuration's opening lines: the amplifier's cells and spice settings from
+    source, the kit and the named corners from its locked limits. Returns the amplifier's
+    configuration, its limits and the lines."""
+    with open(os.path.join(ROOT, source), "rb") as handle:
+        amplifier = tomllib.load(handle)
+    with open(os.path.join(ROOT, amplifier["include"]), "rb") as handle:
+        limits = tomllib.load(handle)
+    lines = [f"# {name}: {about}", f'name = "{name}"', 'kind = "models"', f'kit = "{limits["kit"]}"', "",
+             "[models]", f"no_liberty = {value(no_liberty)}", ""]
+    if amplifier.get("vars"):
+        lines += section("[vars]", amplifier["vars"])
+    lines += section("[library]", amplifier["library"])
+    for cell in amplifier.get("cell", []):
+        lines += section("[[cell]]", cell)
+    lines += section("[spice]", amplifier["spice"])
+    found = [corner for corner in limits["corner"] if corner["name"] in corners]
+    missing = sorted(set(corners) - {corner["name"] for corner in found})
+    if missing:
+        raise ValueError(f"{amplifier['include']}: no corner {', '.join(missing)}")
+    for corner in found:
+        lines += section("[[corner]]", corner)
+    return amplifier, limits, lines
+
+
 def source(*configs):
     """What the runs simulate: the extracted cells of the configurations, and schematics for the rest."""
     extracted = set()

@@ -1,7 +1,6 @@
 """Reference step record"""
 
 import os
-import tomllib
 
 import record
 
@@ -20,23 +19,9 @@ LOOP = (("main_pm_deg", "{:.1f}"), ("main_ugf_mhz", "{:.0f}"), ("local_pm_deg", 
 
 def configuration():
     """The step's configuration: the amplifier's cells, spice settings and two corners."""
-    with open(os.path.join(record.ROOT, SOURCE), "rb") as handle:
-        amplifier = tomllib.load(handle)
-    with open(os.path.join(record.ROOT, amplifier["include"]), "rb") as handle:
-        limits = tomllib.load(handle)
-    lines = ["# reference_step: a 10% step of the reference in the whole amplifier (written by "
-             "records/reference_step.py)",
-             'name = "reference_step"', 'kind = "models"', f'kit = "{limits["kit"]}"', "",
-             "[models]", 'no_liberty = "a step of the bias reference has no logic function or timing arcs"', ""]
-    lines += record.section("[library]", amplifier["library"])
-    for cell in amplifier.get("cell", []):
-        lines += record.section("[[cell]]", cell)
-    lines += record.section("[spice]", amplifier["spice"])
-    found = [corner for corner in limits["corner"] if corner["name"] in CORNERS]
-    if len(found) != len(CORNERS):
-        raise ValueError(f"{amplifier['include']}: not every corner of {', '.join(CORNERS)}")
-    for corner in found:
-        lines += record.section("[[corner]]", corner)
+    amplifier, _, lines = record.models_head(
+        SOURCE, "reference_step", "a 10% step of the reference in the whole amplifier (written by "
+        "records/reference_step.py)", "a step of the bias reference has no logic function or timing arcs", CORNERS)
     lines += ["[[bench]]", f'name = "{BENCH}"', f'deck = "{DECK}"',
               'post = "env PYTHONPATH=. python3 records/reference_step_post.py"', "",
               "[[bench]]", f'name = "{KICK_BENCH}"', 'command = "env PYTHONPATH=. python3 records/reference_kick.py"',

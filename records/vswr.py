@@ -3,7 +3,6 @@
 import cmath
 import math
 import os
-import tomllib
 
 import record
 from homstack import measure, netlist
@@ -73,26 +72,14 @@ def deck(text, phase, nets):
 
 def configuration():
     """Decks at every phase and their configuration, from the amplifier's own."""
-    with open(os.path.join(record.ROOT, SOURCE), "rb") as handle:
-        amplifier = tomllib.load(handle)
-    with open(os.path.join(record.ROOT, amplifier["include"]), "rb") as handle:
-        limits = tomllib.load(handle)
+    amplifier, _, lines = record.models_head(
+        SOURCE, "vswr", "the whole amplifier into a 2:1 load at 8 phases (written by records/vswr.py)",
+        "the amplifier into a mismatched load has no logic function or timing arcs", CORNERS)
     with open(os.path.join(record.ROOT, DECK)) as handle:
         text = handle.read()
     os.makedirs(os.path.join(record.ROOT, FOLDER), exist_ok=True)
     nets = probes(text, amplifier["library"])
 
-    lines = ["# vswr: the whole amplifier into a 2:1 load at 8 phases (written by records/vswr.py)",
-             'name = "vswr"', 'kind = "models"', f'kit = "{limits["kit"]}"', "",
-             "[models]", 'no_liberty = "the amplifier into a mismatched load has no logic function or timing arcs"', ""]
-    lines += record.section("[vars]", amplifier.get("vars", {}))
-    lines += record.section("[library]", amplifier["library"])
-    for cell in amplifier.get("cell", []):
-        lines += record.section("[[cell]]", cell)
-    lines += record.section("[spice]", amplifier["spice"])
-    for corner in limits["corner"]:
-        if corner["name"] in CORNERS:
-            lines += record.section("[[corner]]", corner)
     for phase in (None,) + PHASES:
         name = bench_name(phase)
         with open(os.path.join(record.ROOT, FOLDER, f"{name}.sp"), "w") as handle:
@@ -101,9 +88,6 @@ def configuration():
                   'post = "env PYTHONPATH=. python3 records/vswr_post.py"', "",
                   "[[spec]]", f'name = "vmax_{name[5:]}"', f'figure = "{name}.vmax_v"', f"max = {LIMIT_V}",
                   'unit = "V"', f'about = "largest terminal-pair voltage of any MOS over the drive sweep, {name[5:]} load"', ""]
-    missing = [name for name in CORNERS if f'name = "{name}"' not in "\n".join(lines)]
-    if missing:
-        raise ValueError(f"{amplifier['include']}: no corner {', '.join(missing)}")
     with open(os.path.join(record.ROOT, FOLDER, "vswr.toml"), "w") as handle:
         handle.write("\n".join(lines))
     return len(nets)
