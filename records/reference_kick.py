@@ -4,14 +4,12 @@ import os
 
 from homstack import loop, measure, post
 from homstack.bench import simulate, write_deck
+from reference_step_post import NODES, start_lines
 
 # 1% of the cascode top's current, into t, with an edge far shorter than the loop's period
 KICK = "ikick 0 t dc 0 pwl(0 0 20n 0 20.02n 10u)"
 T_KICK, T_END = 20e-9, 80e-9
 WINDOW = 5e-9
-NODES = ["v(xpa.vbs)", "v(xpa.xbias.t)", "v(xpa.xbias.nr)", "v(xpa.xbias.p)", "v(xpa.in)", "v(xpa.vg2)",
-         "v(xpa.vbd)", "v(iref)"]
-OP_TOLERANCE = 1e-4
 
 
 def main():
@@ -27,14 +25,7 @@ def main():
     operating = measure.read_wrdata(os.path.join(folder, "kick_op.data"), NODES)
     data = measure.distinct_times(measure.read_wrdata(os.path.join(folder, "kick.data"), ["time"] + NODES))
     t = data["time"]
-    lines = ["bias nodes, operating point / transient start, mV:"]
-    worst = 0.0
-    for node in NODES:
-        start = float(data[node][0])
-        worst = max(worst, abs(start - float(operating[node][0])))
-        lines.append(f"  {node[2:-1]} {float(operating[node][0]) * 1e3:.3f} / {start * 1e3:.3f}")
-    if worst > OP_TOLERANCE:
-        raise ValueError(f"the transient starts {worst * 1e3:.3f} mV off the operating point")
+    lines = start_lines(t, data, operating)
     step = loop.step_response(t, data["v(xpa.vbs)"], T_KICK, T_END, WINDOW)
     top = loop.step_response(t, data["v(xpa.xbias.t)"], T_KICK, T_END, WINDOW)
     lines.append(f"10 uA into t: vbs {step['delta'] * 1e6:+.1f} uV, overshoot {step['overshoot_pct']:.1f}%, "

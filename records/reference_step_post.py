@@ -12,6 +12,26 @@ NODES = ["v(xpa.vbs)", "v(xpa.xbias.t)", "v(xpa.xbias.nr)", "v(xpa.xbias.p)", "v
 OP_TOLERANCE = 1e-4
 
 
+def start_lines(t, data, operating, edge=None):
+    """Each bias node at the operating point, at the transient's start and, given an edge, over
+    the window before it, in mV; fails if any lies more than OP_TOLERANCE off the operating point."""
+    heading = "operating point / transient start" + (" / before the edge" if edge is not None else "")
+    lines = [f"bias nodes, {heading}, mV:"]
+    worst = 0.0
+    for node in NODES:
+        point = float(operating[node][0])
+        readings = [float(data[node][0])]
+        if edge is not None:
+            readings.append(measure.window_mean(t, data[node], edge, 4, 1 / (WINDOW / 4)))
+        worst = max([worst] + [abs(reading - point) for reading in readings])
+        lines.append(f"  {node[2:-1]} {point * 1e3:.3f} / " + " / ".join(f"{reading * 1e3:.3f}" for reading in readings))
+    if worst > OP_TOLERANCE:
+        where = "leaves the operating point by" if edge is not None else "starts"
+        tail = " before the edge" if edge is not None else " off the operating point"
+        raise ValueError(f"the transient {where} {worst * 1e3:.3f} mV{tail}")
+    return lines
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     operating = measure.read_wrdata(os.path.join(folder, "step_op.data"), NODES)
@@ -19,15 +39,7 @@ def main():
     t = data["time"]
 
     # the transient starts from the operating point, and is still there before the edge
-    lines = ["bias nodes, operating point / transient start / before the edge, mV:"]
-    worst = 0.0
-    for node in NODES:
-        before = measure.window_mean(t, data[node], T_UP, 4, 1 / (WINDOW / 4))
-        start = float(data[node][0])
-        worst = max(worst, abs(start - float(operating[node][0])), abs(before - float(operating[node][0])))
-        lines.append(f"  {node[2:-1]} {float(operating[node][0]) * 1e3:.3f} / {start * 1e3:.3f} / {before * 1e3:.3f}")
-    if worst > OP_TOLERANCE:
-        raise ValueError(f"the transient leaves the operating point by {worst * 1e3:.3f} mV before the edge")
+    lines = start_lines(t, data, operating, T_UP)
 
     figures = []
     for name, edge, stop in (("up", T_UP, T_DOWN), ("down", T_DOWN, T_END)):
