@@ -3,10 +3,23 @@
 import os
 import re
 import subprocess
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-# the library's cells: signoff gives them in $SIGNOFF_NETLIST, so a deck's own includes of them go
-CELLS = ("coil", "inres", "driver", "interstage", "compensator", "stack", "wells", "outnet", "bias")
+CONFIG = os.path.join(ROOT, "signoff", "homstack.toml")
+
+
+def library_cells(config=CONFIG):
+    """The library's cells: signoff gives them in $SIGNOFF_NETLIST, so a deck's own includes of
+    them go."""
+    with open(config, "rb") as handle:
+        cells = tomllib.load(handle)["library"]["cells"]
+    if not cells:
+        raise ValueError(f"{config}: no library cells")
+    return tuple(cells)
+
+
+CELLS = library_cells()
 LOG_ERROR = re.compile(r"error|abort|timestep too small|singular matrix|no convergence|not converge", re.I)
 
 
