@@ -15,7 +15,7 @@ CHAIN = ("0", f"{INNER}.n1", f"{INNER}.n2", f"{INNER}.n3", "xpa.out")
 BIAS = ("xpa.in", "xpa.g", "xpa.d", "xpa.out", f"{INNER}.n1", f"{INNER}.n2", f"{INNER}.n3",
         f"{STACK_CELL}.g2", f"{STACK_CELL}.g3", f"{STACK_CELL}.g4", "xpa.vbs", "xpa.vg2", "xpa.vg3",
         "xpa.vg4", "xpa.vbd", "xpa.vcas", "xpa.xcompensator.tap",
-        "xpa.xcompensator.shift")
+        "xpa.shift")
 SUPPLIES = ("vdd", "vdrv")
 CURRENTS = ("vvdd#branch", "vvdrv#branch")
 

@@ -2,8 +2,10 @@
 .include ../circuits/coil.sp
 .include ../circuits/inres.sp
 .include ../circuits/driver.sp
+.include ../circuits/driver_wells.sp
 .include ../circuits/interstage.sp
 .include ../circuits/compensator.sp
+.include ../circuits/compensator_wells.sp
 .include ../circuits/stack.sp
 .include ../circuits/wells.sp
 .include ../circuits/bias.sp
@@ -37,10 +39,12 @@ lpadi pin rfin 70p
 cpadi rfin 0 125f
 
 xinres rfin g vbd 0 inres
-xdriver g d vcas 0 driver
+xdriver g d vcas x dnw 0 driver
+xdriver_wells x dnw 0 driver_wells
 xinterstage d in vdrv 0 interstage
 * the compensator on the stack gate, as in the amplifier
-xcompensator in vbs vdrv 0 compensator
+xcompensator in vbs vdrv shift 0 compensator
+xcompensator_wells shift vdrv 0 compensator_wells
 xbias iref vbd vbs vg2 vg3 vg4 vcas vdd vdrv 0 bias
 
 * load: the stack at its own bias, drain held at vdd

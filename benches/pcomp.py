@@ -12,12 +12,12 @@ WINDOW = 12
 OP_TOLERANCE = 1e-3
 
 CHAIN = ["0", "xpa.n1", "xpa.n2", "xpa.n3", "xpa.out"]
-WELLS = ["xpa.n1", "xpa.n2", "xpa.n3", "xpa.out", "xpa.xdriver.dnw"]
-NODES = ["vdd", "vdrv", "iref", "xpa.g", "xpa.d", "xpa.vcas", "xpa.xdriver.x", "xpa.in",
+WELLS = ["xpa.n1", "xpa.n2", "xpa.n3", "xpa.out", "xpa.dnw"]
+NODES = ["vdd", "vdrv", "iref", "xpa.g", "xpa.d", "xpa.vcas", "xpa.x", "xpa.in",
          "xpa.n1", "xpa.n2", "xpa.n3", "xpa.out", "xpa.xstack.g2",
          "xpa.xstack.g3", "xpa.xstack.g4", "xpa.vbs", "xpa.vbd", "xpa.vg2", "xpa.vg3", "xpa.vg4",
-         "xpa.xbias.p", "xpa.xbias.rep", "xpa.xbias.t", "xpa.xbias.nr", "xpa.xdriver.dnw",
-         "xpa.xcompensator.tap", "xpa.xcompensator.shift"]
+         "xpa.xbias.p", "xpa.xbias.rep", "xpa.xbias.t", "xpa.xbias.nr", "xpa.dnw",
+         "xpa.xcompensator.tap", "xpa.shift"]
 
 
 def measure_step(t, data, traces, pin, t_end):

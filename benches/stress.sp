@@ -2,6 +2,7 @@
 .include ../circuits/coil.sp
 .include ../circuits/interstage.sp
 .include ../circuits/compensator.sp
+.include ../circuits/compensator_wells.sp
 .include ../circuits/stack.sp
 .include ../circuits/wells.sp
 .include ../circuits/outnet.sp
@@ -22,7 +23,8 @@ xcblk pin d sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 xinterstage d in vdrv 0 interstage
 * the compensator on the stack gate, as in the amplifier
-xcompensator in vbs vdrv 0 compensator
+xcompensator in vbs vdrv shift 0 compensator
+xcompensator_wells shift vdrv 0 compensator_wells
 xstack in n1 n2 n3 out vbs vg2 vg3 vg4 0 stack
 xwells n1 n2 n3 out 0 wells
 xoutnet out rfout vdd 0 outnet

@@ -12,7 +12,7 @@ PERIODS = 40
 NODES = ["v(xpa.in)", "v(xpa.g)", "v(xpa.d)", "v(xpa.out)", "v(xpa.n1)", "v(xpa.n2)",
          "v(xpa.n3)", "v(xpa.xstack.g2)", "v(xpa.xstack.g3)", "v(xpa.xstack.g4)", "v(xpa.vbs)",
          "v(xpa.vg2)", "v(xpa.vg3)", "v(xpa.vg4)", "v(xpa.vbd)", "v(xpa.vcas)",
-         "v(xpa.xcompensator.tap)", "v(xpa.xcompensator.shift)"]
+         "v(xpa.xcompensator.tap)", "v(xpa.shift)"]
 
 
 def main():

@@ -29,13 +29,13 @@ option numdgt=8
 
 * operating point for the settling check
 op
-wrdata tone_op.data v(xpa.in) v(xpa.g) v(xpa.d) v(xpa.out) v(xpa.n1) v(xpa.n2) v(xpa.n3) v(xpa.xstack.g2) v(xpa.xstack.g3) v(xpa.xstack.g4) v(xpa.vbs) v(xpa.vg2) v(xpa.vg3) v(xpa.vg4) v(xpa.vbd) v(xpa.vcas) v(xpa.xcompensator.tap) v(xpa.xcompensator.shift)
+wrdata tone_op.data v(xpa.in) v(xpa.g) v(xpa.d) v(xpa.out) v(xpa.n1) v(xpa.n2) v(xpa.n3) v(xpa.xstack.g2) v(xpa.xstack.g3) v(xpa.xstack.g4) v(xpa.vbs) v(xpa.vg2) v(xpa.vg3) v(xpa.vg4) v(xpa.vbd) v(xpa.vcas) v(xpa.xcompensator.tap) v(xpa.shift)
 
 * power-up from zero, quiet window 75-85 ns, tone from 85 ns
 * Start with uic: at -40 C the operating point with every supply at zero comes out false
 * (stack sources near -0.5 V), and the run from it stalls in 1e-16 s steps.
-save pout xpa.in xpa.g xpa.d xpa.out xpa.n1 xpa.n2 xpa.n3 xpa.xstack.g2 xpa.xstack.g3 xpa.xstack.g4 xpa.vbs xpa.vg2 xpa.vg3 xpa.vg4 xpa.vbd xpa.vcas xpa.xcompensator.tap xpa.xcompensator.shift
+save pout xpa.in xpa.g xpa.d xpa.out xpa.n1 xpa.n2 xpa.n3 xpa.xstack.g2 xpa.xstack.g3 xpa.xstack.g4 xpa.vbs xpa.vg2 xpa.vg3 xpa.vg4 xpa.vbd xpa.vcas xpa.xcompensator.tap xpa.shift
 tran 5p 118n 0 5p uic
-wrdata tone.data v(pout) v(xpa.in) v(xpa.g) v(xpa.d) v(xpa.out) v(xpa.n1) v(xpa.n2) v(xpa.n3) v(xpa.xstack.g2) v(xpa.xstack.g3) v(xpa.xstack.g4) v(xpa.vbs) v(xpa.vg2) v(xpa.vg3) v(xpa.vg4) v(xpa.vbd) v(xpa.vcas) v(xpa.xcompensator.tap) v(xpa.xcompensator.shift)
+wrdata tone.data v(pout) v(xpa.in) v(xpa.g) v(xpa.d) v(xpa.out) v(xpa.n1) v(xpa.n2) v(xpa.n3) v(xpa.xstack.g2) v(xpa.xstack.g3) v(xpa.xstack.g4) v(xpa.vbs) v(xpa.vg2) v(xpa.vg3) v(xpa.vg4) v(xpa.vbd) v(xpa.vcas) v(xpa.xcompensator.tap) v(xpa.shift)
 .endc
 .end

@@ -1,5 +1,5 @@
 * compensator
-.subckt compensator in vbs vdrv gnd
+.subckt compensator in vbs vdrv shift gnd
 * nfet_01v8 capacitor on the stack gate, source and drain on a bypassed tap
 * The stack turns its output phase up with drive: its gate capacitance falls (1.03 to 0.91 pF
 * at tt, M1's Miller share falling as it compresses) and M2's phase lag closes as the stack's
@@ -21,11 +21,10 @@ xmc tap in tap gnd sky130_fd_pr__nfet_01v8 l=0.5 w=950 nf=190 ad=142.5 as=142.5 
 * ff_cold to ss_hot, against 50 mV at 200 um, and each corner keeps its phase within 8 degrees
 * (ss_hot wants the lower Vgs, ff_cold the higher). Its gate loads vbs: bias_loop_pm 50.0
 * degrees at ss_cold against 52.7 at 200 um (loop bench).
-* follower in its own p-well, body at its source, over a deep n-well on vdrv (areas in um2)
+* follower in its own p-well, body at its source, over a deep n-well on vdrv; the well
+* junctions are in compensator_wells.sp
 * With its body on gnd its drain to body held all of vdrv, 1.89 V at the ff corners.
 xf vdrv vbs shift shift sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1000 nf=200 ad=150 as=150 pd=1165 ps=1165
-xdpwf shift vdrv junction_pw2dn area=2100 perim=185
-xdps gnd vdrv junction_ps2dn area=3500 perim=240
 xrs shift gnd gnd sky130_fd_pr__res_high_po w=1.41 l=2.63
 xra vdrv tap gnd sky130_fd_pr__res_high_po w=0.69 l=10.07
 xrb tap shift gnd sky130_fd_pr__res_high_po w=1.41 l=0.7

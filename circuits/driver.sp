@@ -1,5 +1,5 @@
 * driver
-.subckt driver g d vcas gnd
+.subckt driver g d vcas x dnw gnd
 * common source, 150 um in 3 um fingers, 12.5 times its copy in bias.sp
 * Widened from 90 um with its copy: at 90 um its drain's dc (0.56 V at ss_hot) sat at the
 * edge of triode, and the driver's swing at the stack gate compressed early. From 120 um
@@ -10,8 +10,7 @@ xm1 x g gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=50 ad=22.5 as=24.9 pd=80
 * With 10 fF the power-up transient stalled at 1e-16 s steps.
 cx x gnd 30f
 
-* cascode in its own p-well over its own deep n-well
-* Well areas in um2 (the kit scales by 1u).
+* cascode in its own p-well over its own deep n-well, whose junctions are in driver_wells.sp
 * The drain reaches vdrv plus the swing, so the body sits at the source.
 * Wider than the common source: its lower Vgs leaves the common source 0.77 V at tt
 * (0.67 V at ss_hot), and its own knee low, so that the drain can swing 1 V at ss_hot.
@@ -20,8 +19,6 @@ xm2 d vcas x x sky130_fd_pr__nfet_01v8 l=0.15 w=360 nf=120 ad=54.0 as=59.5 pd=19
 * settled in 3 ns (the well's capacitance scaled from 0.22 pF at 144 um)
 * Tied straight to the drain, the well junction bridged x and d, and its near-zero kit
 * series resistance kept a 2.5-3.6 GHz ringing alive in the trapezoidal transient at ss_hot.
-xdpw x dnw junction_pw2dn area=650 perim=104
-xdps gnd dnw junction_ps2dn area=1500 perim=158
 xrdnw d dnw gnd sky130_fd_pr__res_high_po w=0.69 l=10
 xcvcas vcas gnd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends driver
