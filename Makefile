@@ -52,9 +52,11 @@ tt: install $(JUNCTIONS) $(NETLIST)
 unit: install
 	$(PYTHON) -m pytest -v tests
 
+# every configuration; each one's verdict is printed, and a failed one fails the target
 signoff: $(JUNCTIONS) $(NETLIST)
-	$(SIGNOFF) run signoff/homstack.toml
-	$(SIGNOFF) run signoff/stack.toml
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 test: unit signoff
 
