@@ -7,9 +7,16 @@ CORNER ?= tt
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES_OF = $(PYTHON) -c 'import sys, tomllib; print(" ".join(bench["name"] for bench in tomllib.load(open(sys.argv[1], "rb"))["bench"]))'
 JUNCTIONS = build/junctions.sp
-GDS = build/gds/stack.gds
-MAGIC = build/extracted/stack.spice
-NETLIST = build/netlist/stack.spice
+# the drawn blocks, each with layout/BLOCK.py, its configuration signoff/BLOCK.toml and its
+# schematic-only leaf of well junctions
+DRAWN = stack
+WELLS_stack = circuits/wells.sp
+# extract.py's options a block: the stack's p-well check against out; bypass MIMs keep
+# Magic's plate terms
+EXTRACT_stack = --reference out
+NETLISTS = $(DRAWN:%=build/netlist/%.spice)
+# signoff extract runs on Magic's own extraction: every signed netlist key set empty
+UNSIGNED = $(DRAWN:%=-D %_signed=)
 
 .PHONY: all install tt test unit signoff gds netlist picture gmid clean crossings mismatch vswr reference-step datasheet
 
@@ -22,26 +29,30 @@ install:
 $(JUNCTIONS): design/junctions.py
 	$(PYTHON) design/junctions.py $@
 
-# the stack drawn, and its signed netlist: Magic's C-only extraction less its well terms
-gds: $(GDS)
-netlist: $(NETLIST)
+# each drawn block, and its signed netlist: Magic's C-only extraction less its well terms,
+# fingers folded
+gds: $(DRAWN:%=build/gds/%.gds)
+netlist: $(NETLISTS)
 
-$(GDS): layout/stack.py circuits/stack.sp | install
-	$(PYTHON) layout/stack.py $@
+.SECONDEXPANSION:
+# the extractions are kept for the tables in doc/extraction.rst
+.SECONDARY:
+build/gds/%.gds: layout/%.py $$(wildcard layout/draw.py) circuits/%.sp | install
+	$(PYTHON) layout/$*.py $@
 
-$(MAGIC): $(GDS) circuits/stack.sp $(JUNCTIONS)
-	$(SIGNOFF) extract signoff/stack.toml stack -D signed=
+build/extracted/%.spice: build/gds/%.gds circuits/%.sp $(JUNCTIONS)
+	$(SIGNOFF) extract signoff/$*.toml $* $(UNSIGNED)
 
-$(NETLIST): $(MAGIC) layout/extract.py circuits/wells.sp
+build/netlist/%.spice: build/extracted/%.spice layout/extract.py $$(WELLS_$$*)
 	mkdir -p $(dir $@)
-	$(PYTHON) layout/extract.py $(MAGIC) build/gds/stack.wells.json circuits/stack.sp circuits/wells.sp $@ --pdk-root $(PDK_ROOT)
+	$(PYTHON) layout/extract.py $< build/gds/$*.wells.json circuits/$*.sp $(WELLS_$*) $@ --pdk-root $(PDK_ROOT) $(EXTRACT_$*)
 
 # the layout picture in doc/
-picture: $(GDS)
-	klayout -zz -r layout/picture.py -rd gds=$(GDS) -rd png=doc/stack_layout.png
+picture: build/gds/stack.gds
+	klayout -zz -r layout/picture.py -rd gds=build/gds/stack.gds -rd png=doc/stack_layout.png
 
 # every bench of every configuration at one corner; the first that fails stops make
-tt: install $(JUNCTIONS) $(NETLIST)
+tt: install $(JUNCTIONS) $(NETLISTS)
 	@for config in $(CONFIGS); do \
 	  benches=$$($(BENCHES_OF) $$config) || exit 1; \
 	  for bench in $$benches; do \
@@ -53,7 +64,7 @@ unit: install
 	$(PYTHON) -m pytest -v tests
 
 # every configuration; each one's verdict is printed, and a failed one fails the target
-signoff: $(JUNCTIONS) $(NETLIST)
+signoff: $(JUNCTIONS) $(NETLISTS)
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -64,16 +75,16 @@ gmid:
 	$(PYTHON) design/gmid.py
 
 # records outside CI, each written into doc/records.rst
-crossings mismatch vswr: install $(JUNCTIONS) $(NETLIST)
+crossings mismatch vswr: install $(JUNCTIONS) $(NETLISTS)
 	env PYTHONPATH=. SIGNOFF=$(SIGNOFF) $(PYTHON) records/$@.py
 
 # a 10% step of the bias reference at tt and ss_hot, beside the loop bench's margins
-reference-step: install $(JUNCTIONS) $(NETLIST)
+reference-step: install $(JUNCTIONS) $(NETLISTS)
 	SIGNOFF=$(SIGNOFF) $(PYTHON) records/reference_step.py
 
 # the datasheet's tables and plots in doc/datasheet/, from whole runs of both configurations;
 # each run's printout is kept for its verdict line
-datasheet: install $(JUNCTIONS) $(NETLIST)
+datasheet: install $(JUNCTIONS) $(NETLISTS)
 	mkdir -p build/datasheet
 	@for config in homstack stack; do \
 	  $(SIGNOFF) run signoff/$$config.toml > build/datasheet/$$config.log 2>&1; status=$$?; \

@@ -1,4 +1,4 @@
-"""stack netlist from Magic's extraction"""
+"""a drawn block's signed netlist from Magic's extraction"""
 
 import argparse
 import json
@@ -12,7 +12,8 @@ import gdstk
 
 TECH = "/sky130A/libs.tech/magic/sky130A.tech"
 MAGICRC = "/sky130A/libs.tech/magic/sky130A.magicrc"
-MOS = "sky130_fd_pr__nfet_01v8"
+# the kit's MOS devices that the drawn blocks use
+MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # GDS layers (sky130A.lyp)
@@ -113,36 +114,70 @@ def model(words):
 
 
 def schematic_mos(path):
-    """The stack devices of circuits/stack.sp: name -> (drain, gate, source, bulk)."""
+    """The MOS devices of a block's schematic: name -> (drain, gate, source, bulk, model)."""
     found = {}
     with open(path) as handle:
         for line in handle:
             words = line.split()
-            if len(words) > 5 and words[5] == MOS:
-                found[words[0].lower()] = tuple(words[1:5])
+            if len(words) > 5 and words[5] in MOS:
+                found[words[0].lower()] = tuple(words[1:6])
+    if not found:
+        raise ValueError(f"{path}: no MOS device")
     return found
 
 
-def check_junctions(path, wells):
-    """The junction leaf must carry the drawn areas and perimeters, within 0.1%."""
-    drawn = {}
-    for name, area in wells.items():
-        drawn[f"xdpw{name[1:]}"] = (area["pw2dn_area"], area["pw2dn_perim"])
-        drawn[f"xdps{name[1:]}"] = (area["ps2dn_area"], area["ps2dn_perim"])
-    seen = set()
+def drawn_wells(wells, name):
+    """The drawn well areas of one device, keyed in the layout's file by its instance name
+    with or without the x."""
+    for key in (name, name[1:]):
+        if key in wells:
+            return wells[key]
+    return None
+
+
+def check_junctions(path, named, wells):
+    """Each device drawn in wells has its two junctions in the leaf at the drawn areas and
+    perimeters, within 0.1%: p-well (its bulk) to deep n-well, and substrate to that deep
+    n-well. Returns each such device's deep n-well net."""
+    pw, ps = [], []
     with open(path) as handle:
         for line in handle:
             words = line.split()
-            if not words or words[0].lower() not in drawn:
+            if len(words) < 4 or words[0][0] not in "Xx":
                 continue
             p = {key: float(value) for key, value in params(words).items()}
-            want = drawn[words[0].lower()]
-            for got, value in ((p.get("area", 0.0), want[0]), (p.get("perim", 0.0), want[1])):
-                if abs(got - value) > 1e-3 * value:
-                    raise ValueError(f"{path}: {words[0]} has {got:g}, the layout draws {value:.1f}")
-            seen.add(words[0].lower())
-    if seen != set(drawn):
-        raise ValueError(f"{path}: no {', '.join(sorted(set(drawn) - seen))}")
+            junction = (words[0], words[1], words[2], p.get("area", 0.0), p.get("perim", 0.0))
+            if words[3] == "junction_pw2dn":
+                pw.append(junction)
+            elif words[3] == "junction_ps2dn":
+                ps.append(junction)
+    drawn = {name: drawn_wells(wells, name) for name in named}
+    unknown = set(wells) - {key for name in named for key in (name, name[1:])}
+    if unknown:
+        raise ValueError(f"well areas for {sorted(unknown)}, which the schematic does not hold")
+    dnw = {}
+    for name, area in drawn.items():
+        if area is None:
+            continue
+        bulk = named[name][3]
+        found = [j for j in pw if j[1] == bulk]
+        if len(found) != 1:
+            raise ValueError(f"{path}: {len(found)} p-well junctions on {name}'s bulk {bulk}")
+        pwell = found[0]
+        found = [j for j in ps if j[2] == pwell[2]]
+        if len(found) != 1:
+            raise ValueError(f"{path}: {len(found)} substrate junctions on {name}'s deep n-well {pwell[2]}")
+        for junction, kind in ((pwell, "pw2dn"), (found[0], "ps2dn")):
+            for got, key in ((junction[3], f"{kind}_area"), (junction[4], f"{kind}_perim")):
+                if abs(got - area[key]) > 1e-3 * area[key]:
+                    raise ValueError(f"{path}: {junction[0]} has {got:g}, the layout draws {area[key]:.1f}")
+        dnw[name] = pwell[2]
+    if not dnw:
+        raise ValueError("no device drawn in wells")
+    if len(dnw) != len(pw) or len(set(dnw.values())) != len(ps):
+        raise ValueError(f"{path}: {len(pw)} p-well and {len(ps)} substrate junctions for "
+                         f"{len(dnw)} devices drawn in wells")
+    return dnw
 
 
 def params(words):
@@ -150,35 +185,37 @@ def params(words):
 
 
 def fold(devices, named):
-    """Fingers grouped by gate and bulk into one instance each, named as in the schematic."""
+    """Fingers grouped by model, gate, bulk and the pair of source and drain nets into one
+    instance each, named and oriented as in the schematic."""
     groups = {}
     for words in devices:
-        if model(words) != MOS:
+        if model(words) not in MOS:
             continue
         d, g, s, b = words[1:5]
         p = {key: float(value) for key, value in params(words[6:]).items()}
-        # Magic orients each finger freely: the source is the terminal on the bulk
-        if d == b:
-            d, s = s, d
-            p["ad"], p["as"], p["pd"], p["ps"] = p["as"], p["ad"], p["ps"], p["pd"]
-        if s != b:
-            raise ValueError(f"{words[0]}: bulk {b} on neither source nor drain")
-        group = groups.setdefault((g, b), {"d": set(), "w": [], "l": set(), "ad": 0, "as": 0, "pd": 0, "ps": 0})
-        group["d"].add(d)
+        group = groups.setdefault((model(words), g, b, frozenset((d, s))),
+                                  {"fingers": [], "w": [], "l": set()})
+        group["fingers"].append((d, p))
         group["w"].append(p["w"])
         group["l"].add(p["l"])
-        for key in ("ad", "as", "pd", "ps"):
-            group[key] += p[key]
     lines = []
-    for name, (d, g, s, b) in sorted(named.items()):
-        group = groups.pop((g, b), None)
-        if group is None or group["d"] != {d} or len(group["l"]) != 1 or len(set(group["w"])) != 1:
+    for name, (d, g, s, b, kind) in sorted(named.items()):
+        group = groups.pop((kind, g, b, frozenset((d, s))), None)
+        if group is None or len(group["l"]) != 1 or len(set(group["w"])) != 1:
             raise ValueError(f"{name}: the extraction has no single group of equal fingers {d} {g} {s} {b}")
-        lines.append(f"{name} {d} {g} {s} {b} {MOS} l={group['l'].pop():g} w={sum(group['w']):g} "
-                     f"nf={len(group['w'])} ad={group['ad']:.4g} as={group['as']:.4g} "
-                     f"pd={group['pd']:.4g} ps={group['ps']:.4g}")
+        # Magic orients each finger freely: its areas follow the schematic's drain
+        area = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+        for drain, p in group["fingers"]:
+            same = drain == d
+            area["ad"] += p["ad"] if same else p["as"]
+            area["as"] += p["as"] if same else p["ad"]
+            area["pd"] += p["pd"] if same else p["ps"]
+            area["ps"] += p["ps"] if same else p["pd"]
+        lines.append(f"{name} {d} {g} {s} {b} {kind} l={group['l'].pop():g} w={sum(group['w']):g} "
+                     f"nf={len(group['w'])} ad={area['ad']:.4g} as={area['as']:.4g} "
+                     f"pd={area['pd']:.4g} ps={area['ps']:.4g}")
     if groups:
-        raise ValueError(f"MOS fingers left over: {sorted(groups)}")
+        raise ValueError(f"MOS fingers left over: {sorted((k[0], k[1], k[2], sorted(k[3])) for k in groups)}")
     return lines
 
 
@@ -187,16 +224,16 @@ def add_term(terms, a, b, value):
     terms[pair] = terms.get(pair, 0.0) + value
 
 
-def well_terms(named, wells, caps_af, ground):
+def well_terms(named, wells, dnw, caps_af, ground):
     """Magic's well capacitances per net pair, in F, from the drawn areas."""
     terms = {}
-    for name, (d, g, s, b) in named.items():
-        area = wells[name[1:]]
-        # deep n-well and the n-well outside it to the substrate, on the drain
-        add_term(terms, d, ground, caps_af["dnwell_sub"] * area["dnwell_area"] * 1e-18)
-        add_term(terms, d, ground, caps_af["nwell_sub"] * area["nwell_outside_area"] * 1e-18)
-        # the p-well (body, on the source) to the deep n-well (drain)
-        add_term(terms, b, d, caps_af["pwell_dnwell"] * area["pw2dn_area"] * 1e-18)
+    for name, net in dnw.items():
+        area = drawn_wells(wells, name)
+        # deep n-well and the n-well outside it to the substrate, on the deep n-well's net
+        add_term(terms, net, ground, caps_af["dnwell_sub"] * area["dnwell_area"] * 1e-18)
+        add_term(terms, net, ground, caps_af["nwell_sub"] * area["nwell_outside_area"] * 1e-18)
+        # the p-well (the bulk) to the deep n-well
+        add_term(terms, named[name][3], net, caps_af["pwell_dnwell"] * area["pw2dn_area"] * 1e-18)
     return terms
 
 
@@ -289,11 +326,11 @@ def pwell_bodies(devices, cut_devices, labels):
     """Each cut p-well's net in the signed extraction, from the fingers it holds."""
     bulk = {}
     for words in devices:
-        if model(words) == MOS:
+        if model(words) in MOS:
             bulk.setdefault(frozenset((words[1], words[3])), set()).add(words[4])
     bodies = {}
     for words in cut_devices:
-        if model(words) != MOS:
+        if model(words) not in MOS:
             continue
         if words[4] not in labels:
             raise ValueError(f"the cut extraction has {words[0]} on bulk {words[4]}, no cut p-well")
@@ -440,11 +477,28 @@ def mim_geometry(gds, caps_af):
     return found
 
 
-def mim_terms(devices, drawn):
+def schematic_mims(path, names):
+    """The named MIMs of a block's schematic: (frozenset of its nets, sorted w and l) each."""
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) > 3 and words[0].lower() in names and words[3] == MIM:
+                p = {key: float(value) for key, value in params(words).items()}
+                found[words[0].lower()] = (frozenset(words[1:3]), tuple(sorted((p["w"], p["l"]))))
+    missing = sorted(set(names) - set(found))
+    if missing:
+        raise ValueError(f"{path}: no MIM named {', '.join(missing)}")
+    return list(found.values())
+
+
+def mim_terms(devices, drawn, keep=()):
     """The drawn MIM terms placed on each extracted MIM's net pair, matched by size.
 
     MIMs of one size must carry the same term within 0.05 fF, since the extraction does not
-    say which drawn plate is which.
+    say which drawn plate is which. A MIM in keep (its nets and size) keeps Magic's plate
+    terms: a bypass capacitor counted a little high moves no figure. Each row says whether
+    its terms were taken out.
     """
     rows, terms = [], {}
     pool = list(drawn)
@@ -463,8 +517,10 @@ def mim_terms(devices, drawn):
                              f"{(max(values) - min(values)) * 1e15:.2f} fF; cannot tell which is which")
         mim = same[0]
         pool.remove(mim)
-        add_term(terms, words[1], words[2], mim["overlap"] + mim["fringe"])
-        rows.append((words[0], words[1], words[2], p["w"], p["l"], mim["overlap"], mim["fringe"]))
+        kept = (frozenset(words[1:3]), tuple(size)) in keep
+        if not kept:
+            add_term(terms, words[1], words[2], mim["overlap"] + mim["fringe"])
+        rows.append((words[0], words[1], words[2], p["w"], p["l"], mim["overlap"], mim["fringe"], kept))
     if pool:
         raise ValueError(f"drawn MIMs with no extracted device: {[(m['w'], m['l'], m['at']) for m in pool]}")
     return terms, rows
@@ -509,8 +565,11 @@ def main():
     parser.add_argument("--pwell-cut", help="Magic's extraction of the layout with its p-wells cut "
                         "(default: made from the GDS beside the output)")
     parser.add_argument("--ground", default="gnd")
-    parser.add_argument("--reference", default="out",
-                        help="a drain with no p-well of the stack on it, for the p-well check")
+    parser.add_argument("--reference",
+                        help="a drain with no p-well on it, above a device whose p-well is a drain "
+                        "below, for the check of the p-well term (the stack's out)")
+    parser.add_argument("--keep-plates", nargs="*", default=[], metavar="MIM",
+                        help="the schematic's bypass MIMs whose plate terms stay in the netlist")
     parser.add_argument("--per-finger", action="store_true", help="keep Magic's fingers")
     args = parser.parse_args()
     if os.path.exists(args.out):
@@ -520,17 +579,14 @@ def main():
     with open(args.wells) as handle:
         wells = json.load(handle)
     gds = args.gds or re.sub(r"\.wells\.json$", ".gds", args.wells)
-    check_junctions(args.junctions, wells)
     header, devices, caps = read_netlist(args.magic)
     named = schematic_mos(args.schematic)
-    if len(named) != len(wells):
-        raise ValueError(f"{len(named)} devices in the schematic, {len(wells)} drawn")
-    wterms = well_terms(named, wells, caps_af, args.ground)
+    dnw = check_junctions(args.junctions, named, wells)
+    wterms = well_terms(named, wells, dnw, caps_af, args.ground)
 
     # Magic leaves a negative term to ground on a net that holds a p-well; it is measured
     # by extracting the layout again with every p-well cut from its net
-    drains = {d for d, g, s, b in named.values()}
-    stacked = {b for d, g, s, b in named.values() if b in drains and b != args.ground}
+    stacked = {named[name][3] for name in dnw} - {args.ground}
     pterms = {}
     if stacked:
         cut = args.pwell_cut
@@ -542,21 +598,22 @@ def main():
             cut = magic_extract(os.path.join(workdir, "cut.gds"), cell, workdir, args.pdk_root)
         _, cut_devices, cut_caps = read_netlist(cut)
         if labels is None:
-            labels = sorted({words[4] for words in cut_devices if model(words) == MOS and words[4].startswith("pwell")})
+            labels = sorted({words[4] for words in cut_devices if model(words) in MOS and words[4].startswith("pwell")})
         bodies = pwell_bodies(devices, cut_devices, labels)
         pterms = pwell_terms(caps, cut_caps, bodies, args.ground)
         if set(p for pair in pterms for p in pair if p != args.ground) != stacked:
             raise ValueError(f"cut p-wells on {sorted(pterms)}, stacked bodies {sorted(stacked)}")
+        print(f"p-well term: " + ", ".join(f"{b} {pterms[tuple(sorted((b, args.ground)))] * 1e15:.2f} fF"
+                                          for b in sorted(stacked)))
+    if stacked and args.reference:
         # top body less reference drain
-        top = [(d, b) for d, g, s, b in named.values() if d == args.reference]
+        top = [(d, b) for d, g, s, b, kind in named.values() if d == args.reference]
         if len(top) != 1 or top[0][1] not in stacked:
             raise ValueError(f"{args.reference}: not the drain of a device whose p-well is a drain below")
         ref = tuple(sorted((args.reference, args.ground)))
         body = tuple(sorted((top[0][1], args.ground)))
         estimate = (caps[body] - wterms.get(body, 0.0)) - (caps[ref] - wterms.get(ref, 0.0))
-        print(f"p-well term: " + ", ".join(f"{b} {pterms[tuple(sorted((b, args.ground)))] * 1e15:.2f} fF"
-                                          for b in sorted(stacked))
-              + f"; {top[0][1]} less {args.reference}: {estimate * 1e15:.2f} fF")
+        print(f"p-well check: {top[0][1]} less {args.reference}: {estimate * 1e15:.2f} fF")
         if abs(estimate - pterms[body]) > PWELL_CHECK:
             raise ValueError(f"the p-well term on {top[0][1]}, {pterms[body] * 1e15:.2f} fF, differs from "
                              f"{top[0][1]} less {args.reference}, {estimate * 1e15:.2f} fF, by more than "
@@ -565,23 +622,26 @@ def main():
     # MIM plates, counted twice by Magic
     mterms = {}
     if any(model(words) == MIM for words in devices):
-        mterms, mim_rows = mim_terms(devices, mim_geometry(gds, caps_af))
-        print(f"{'MIM':<8} {'nets':<12} {'w x l um':>10} {'overlap fF':>11} {'fringe fF':>10} {'of Magic fF':>12}")
-        for name, a, b, w, l, overlap, fringe in mim_rows:
+        keep = schematic_mims(args.schematic, [name.lower() for name in args.keep_plates])
+        mterms, mim_rows = mim_terms(devices, mim_geometry(gds, caps_af), keep)
+        print(f"{'MIM':<8} {'nets':<12} {'w x l um':>10} {'overlap fF':>11} {'fringe fF':>10} {'of Magic fF':>12}  terms")
+        for name, a, b, w, l, overlap, fringe, kept in mim_rows:
             pair = tuple(sorted((a, b)))
             print(f"{name:<8} {a + ' ' + b:<12} {f'{w:g} x {l:g}':>10} {overlap * 1e15:11.2f} "
-                  f"{fringe * 1e15:10.2f} {caps.get(pair, 0.0) * 1e15:12.2f}")
+                  f"{fringe * 1e15:10.2f} {caps.get(pair, 0.0) * 1e15:12.2f}  {'kept (bypass)' if kept else 'taken out'}")
+    elif args.keep_plates:
+        raise ValueError(f"the extraction has no MIM, and {', '.join(args.keep_plates)} should keep their plates")
 
     columns = [("wells", wterms), ("p-well", pterms), ("MIM", mterms)]
     result = subtract(caps, columns)
     print_table(caps, columns, result)
 
     if args.per_finger:
-        device_lines = [" ".join(words) for words in devices if model(words) == MOS]
+        device_lines = [" ".join(words) for words in devices if model(words) in MOS]
     else:
         device_lines = fold(devices, named)
-    device_lines += [" ".join(words) for words in devices if model(words) != MOS]
-    lines = ["* stack, from Magic's C-only extraction less its well, p-well and MIM plate terms (layout/extract.py)",
+    device_lines += [" ".join(words) for words in devices if model(words) not in MOS]
+    lines = [f"* {header[1]}, from Magic's C-only extraction less its well, p-well and MIM plate terms (layout/extract.py)",
              " ".join(header)] + device_lines
     lines += [f"Cw{index} {a} {b} {value:.6g}" for index, ((a, b), value) in enumerate(sorted(result.items()))]
     lines.append(f".ends {header[1]}")

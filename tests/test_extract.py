@@ -26,7 +26,7 @@ def run(tmp_path, magic=CASES / "extract_magic.sp", cut=CASES / "extract_cut.sp"
     out = tmp_path / "signed.sp"
     args = [sys.executable, str(SCRIPT), str(magic), str(CASES / "extract_wells.json"),
             str(CASES / "extract_schematic.sp"), str(CASES / "extract_junctions.sp"), str(out),
-            "--pdk-root", pdk_root(), *extra]
+            "--pdk-root", pdk_root(), "--reference", "out", *extra]
     if cut is not None:
         args += ["--pwell-cut", str(cut)]
     done = subprocess.run(args, capture_output=True, text=True)
@@ -177,3 +177,86 @@ def test_pwell_cut(tmp_path):
     lib.write_gds(tmp_path / "bare.gds")
     with pytest.raises(ValueError, match="no tap"):
         extract.pwell_cut(tmp_path / "bare.gds", tmp_path / "cut2.gds")
+
+
+# --- blocks other than the stack -------------------------------------------------------
+
+FOLLOWER = {"xf": {"pw2dn_area": 30.0, "pw2dn_perim": 22.0, "ps2dn_area": 50.0, "ps2dn_perim": 28.0,
+                   "dnwell_area": 45.0, "nwell_outside_area": 5.0}}
+
+
+def test_fold_symmetric_and_lvt_devices():
+    # a capacitor device (source and drain on one net) and a low-Vt follower, fingers
+    # oriented either way by Magic
+    named = {"xmc": ("tap", "in", "tap", "gnd", "sky130_fd_pr__nfet_01v8"),
+             "xf": ("vdrv", "vbs", "shift", "shift", "sky130_fd_pr__nfet_01v8_lvt")}
+    lvt = "sky130_fd_pr__nfet_01v8_lvt"
+    devices = [["X1", "tap", "in", "tap", "gnd", "sky130_fd_pr__nfet_01v8", "l=0.5", "w=5", "ad=1", "as=2", "pd=3", "ps=4"],
+               ["X2", "tap", "in", "tap", "gnd", "sky130_fd_pr__nfet_01v8", "l=0.5", "w=5", "ad=1", "as=2", "pd=3", "ps=4"],
+               ["X3", "vdrv", "vbs", "shift", "shift", lvt, "l=0.15", "w=5", "ad=1", "as=2", "pd=3", "ps=4"],
+               ["X4", "shift", "vbs", "vdrv", "shift", lvt, "l=0.15", "w=5", "ad=2", "as=1", "pd=4", "ps=3"],
+               ["X5", "shift", "vbs", "vdrv", "shift", lvt, "l=0.15", "w=5", "ad=7", "as=1", "pd=4", "ps=3"]]
+    lines = extract.fold(devices, named)
+    assert lines[0] == f"xf vdrv vbs shift shift {lvt} l=0.15 w=15 nf=3 ad=3 as=11 pd=9 ps=12"
+    assert lines[1] == "xmc tap in tap gnd sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=2 ad=2 as=4 pd=6 ps=8"
+    # a finger of the follower on another model is left over
+    devices[2][5] = "sky130_fd_pr__nfet_01v8"
+    with pytest.raises(ValueError):
+        extract.fold(devices, named)
+
+
+def leaf(tmp_path, lines):
+    path = tmp_path / "leaf.sp"
+    path.write_text("* leaf\n.subckt leaf shift vdrv gnd\n" + "\n".join(lines) + "\n.ends leaf\n")
+    return path
+
+
+def test_junctions_on_a_deep_n_well_that_is_not_the_drain(tmp_path):
+    # the driver's cascode: p-well on its source x, deep n-well on a net of its own
+    named = {"xm1": ("x", "g", "gnd", "gnd", "sky130_fd_pr__nfet_01v8"),
+             "xm2": ("d", "vcas", "x", "x", "sky130_fd_pr__nfet_01v8")}
+    wells = {"xm2": FOLLOWER["xf"]}
+    path = leaf(tmp_path, ["xdpw x dnw junction_pw2dn area=30 perim=22", "xdps gnd dnw junction_ps2dn area=50 perim=28"])
+    assert extract.check_junctions(path, named, wells) == {"xm2": "dnw"}
+    caps_af = extract.tech_caps(pdk_root())
+    terms = extract.well_terms(named, wells, {"xm2": "dnw"}, caps_af, "gnd")
+    assert terms[("dnw", "gnd")] == pytest.approx((45 * caps_af["dnwell_sub"] + 5 * caps_af["nwell_sub"]) * 1e-18)
+    assert terms[("dnw", "x")] == pytest.approx(30 * caps_af["pwell_dnwell"] * 1e-18)
+    assert ("d", "gnd") not in terms
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["xdpw shift vdrv junction_pw2dn area=31 perim=22", "xdps gnd vdrv junction_ps2dn area=50 perim=28"], "layout draws"),
+    (["xdpw shift vdrv junction_pw2dn area=30 perim=22", "xdps gnd vdrv junction_ps2dn area=50 perim=29"], "layout draws"),
+    (["xdpw vdrv shift junction_pw2dn area=30 perim=22", "xdps gnd vdrv junction_ps2dn area=50 perim=28"], "p-well junctions"),
+    (["xdpw shift vdrv junction_pw2dn area=30 perim=22"], "substrate junctions"),
+    (["xdpw shift vdrv junction_pw2dn area=30 perim=22", "xdps gnd vdrv junction_ps2dn area=50 perim=28",
+      "xdpx shift vdrv junction_pw2dn area=30 perim=22"], "p-well junctions"),
+])
+def test_junction_leaf_against_the_drawing(tmp_path, lines, message):
+    named = {"xf": ("vdrv", "vbs", "shift", "shift", "sky130_fd_pr__nfet_01v8_lvt")}
+    with pytest.raises(ValueError, match=message):
+        extract.check_junctions(leaf(tmp_path, lines), named, FOLLOWER)
+    good = ["xdpw shift vdrv junction_pw2dn area=30 perim=22", "xdps gnd vdrv junction_ps2dn area=50 perim=28"]
+    assert extract.check_junctions(leaf(tmp_path, good), named, FOLLOWER) == {"xf": "vdrv"}
+    with pytest.raises(ValueError, match="does not hold"):
+        extract.check_junctions(leaf(tmp_path, good), named, {**FOLLOWER, "xg": FOLLOWER["xf"]})
+
+
+def test_bypass_mim_keeps_its_plates(tmp_path):
+    schematic = tmp_path / "block.sp"
+    schematic.write_text("* block\n.subckt block in tap gnd\n"
+                         f"xctap tap gnd {extract.MIM} w=50 l=50\n"
+                         f"xcs in tap {extract.MIM} w=5 l=5\n.ends block\n")
+    keep = extract.schematic_mims(schematic, ["xctap"])
+    drawn = [{"w": 50.0, "l": 50.0, "at": (0, 0), "overlap": 100e-15, "fringe": 3e-15},
+             {"w": 5.0, "l": 5.0, "at": (60, 0), "overlap": 1.8e-15, "fringe": 0.5e-15}]
+    devices = [["X1", "gnd", "tap", extract.MIM, "l=50", "w=50"], ["X2", "in", "tap", extract.MIM, "l=5", "w=5"]]
+    terms, rows = extract.mim_terms(devices, drawn, keep)
+    assert terms == {("in", "tap"): pytest.approx(2.3e-15)}
+    assert [row[-1] for row in rows] == [True, False]
+    # without the bypass named, both are taken out
+    terms, _ = extract.mim_terms(devices, drawn)
+    assert terms[("gnd", "tap")] == pytest.approx(103e-15)
+    with pytest.raises(ValueError, match="no MIM named xcx"):
+        extract.schematic_mims(schematic, ["xcx"])
