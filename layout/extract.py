@@ -181,7 +181,9 @@ def check_junctions(path, named, wells):
 
 
 def params(words):
-    return dict(re.findall(r"(\w+)=([-+0-9.eE]+)", " ".join(words)))
+    """A device line's parameters as numbers; Magic writes large ones with a suffix (2.0783k)."""
+    return {key: spice_value(value, " ".join(words[:1]))
+            for key, value in re.findall(r"(\w+)=(\S+)", " ".join(words))}
 
 
 def fold(devices, named):
@@ -322,8 +324,16 @@ def magic_extract(gds, cell, workdir, pdk_root):
     return spice
 
 
-def pwell_bodies(devices, cut_devices, labels):
-    """Each cut p-well's net in the signed extraction, from the fingers it holds."""
+def pwell_bodies(devices, cut_devices, labels, wells):
+    """Each cut p-well's net in the signed extraction, from the fingers it holds.
+
+    wells: the model and bulk of each device drawn in wells; the cut extraction must have
+    as many fingers on its cut p-wells as the signed extraction has of these devices.
+    """
+    in_wells = sum(1 for words in devices if model(words) in MOS and (model(words), words[4]) in wells)
+    on_cut = sum(1 for words in cut_devices if model(words) in MOS and words[4] in labels)
+    if in_wells != on_cut:
+        raise ValueError(f"{on_cut} fingers on the cut p-wells, {in_wells} of the devices drawn in wells")
     bulk = {}
     for words in devices:
         if model(words) in MOS:
@@ -333,7 +343,9 @@ def pwell_bodies(devices, cut_devices, labels):
         if model(words) not in MOS:
             continue
         if words[4] not in labels:
-            raise ValueError(f"the cut extraction has {words[0]} on bulk {words[4]}, no cut p-well")
+            # a device on the substrate, outside every p-well that was cut; its inner nets may
+            # carry Magic's own names in the cut extraction, which has no schematic to match
+            continue
         found = bulk.get(frozenset((words[1], words[3])))
         if not found or len(found) != 1:
             raise ValueError(f"the cut extraction's {words[0]} ({words[1]}, {words[3]}) matches no single device")
@@ -350,20 +362,25 @@ def pwell_terms(caps, cut_caps, bodies, ground):
     Each cut p-well is merged back into its net and the cut extraction's capacitance
     between the body net and ground is taken from Magic's: the shapes are the same, and
     what is left is what Magic books on a p-well that is part of a net.
+
+    A body that is no other device's drain (the compensator's follower on shift) has its
+    negative term clamped at zero by Magic, as a lone device's source is: Magic gives it no
+    capacitor to ground, and nothing is taken out. Returns the terms and those bodies.
     """
     def merged(net):
         return [net] + [label for label, body in bodies.items() if body == net]
 
-    terms = {}
+    terms, clamped = {}, []
     for body in sorted(set(bodies.values()) - {ground}):
         pair = tuple(sorted((body, ground)))
-        if pair not in caps:
-            raise ValueError(f"{body}: no capacitor to {ground} in Magic's extraction")
         cut = [cut_caps.get(tuple(sorted((a, b))), 0.0) for a in merged(body) for b in merged(ground)]
         if not any(tuple(sorted((body, b))) in cut_caps for b in merged(ground)):
             raise ValueError(f"{body}: no capacitor to {ground} in the cut extraction")
+        if pair not in caps:
+            clamped.append(body)
+            continue
         terms[pair] = caps[pair] - sum(cut)
-    return terms
+    return terms, clamped
 
 
 # --- the MIM plates --------------------------------------------------------------------
@@ -599,12 +616,17 @@ def main():
         _, cut_devices, cut_caps = read_netlist(cut)
         if labels is None:
             labels = sorted({words[4] for words in cut_devices if model(words) in MOS and words[4].startswith("pwell")})
-        bodies = pwell_bodies(devices, cut_devices, labels)
-        pterms = pwell_terms(caps, cut_caps, bodies, args.ground)
-        if set(p for pair in pterms for p in pair if p != args.ground) != stacked:
-            raise ValueError(f"cut p-wells on {sorted(pterms)}, stacked bodies {sorted(stacked)}")
-        print(f"p-well term: " + ", ".join(f"{b} {pterms[tuple(sorted((b, args.ground)))] * 1e15:.2f} fF"
-                                          for b in sorted(stacked)))
+        bodies = pwell_bodies(devices, cut_devices, labels, {(named[name][4], named[name][3]) for name in dnw})
+        pterms, clamped = pwell_terms(caps, cut_caps, bodies, args.ground)
+        if set(p for pair in pterms for p in pair if p != args.ground) | set(clamped) != stacked:
+            raise ValueError(f"cut p-wells on {sorted(pterms)} and {clamped}, bodies {sorted(stacked)}")
+        drains = {d for d, g, s, b, kind in named.values()}
+        if set(clamped) & drains:
+            raise ValueError(f"Magic gives {sorted(set(clamped) & drains)} no capacitor to {args.ground}, "
+                             "though a drain is on it")
+        print(f"p-well term: " + ", ".join(
+            f"{b} clamped at zero by Magic, none taken out" if b in clamped
+            else f"{b} {pterms[tuple(sorted((b, args.ground)))] * 1e15:.2f} fF" for b in sorted(stacked)))
     if stacked and args.reference:
         # top body less reference drain
         top = [(d, b) for d, g, s, b, kind in named.values() if d == args.reference]

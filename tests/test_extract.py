@@ -260,3 +260,13 @@ def test_bypass_mim_keeps_its_plates(tmp_path):
     assert terms[("gnd", "tap")] == pytest.approx(103e-15)
     with pytest.raises(ValueError, match="no MIM named xcx"):
         extract.schematic_mims(schematic, ["xcx"])
+
+
+def test_magic_values_with_a_suffix():
+    # Magic writes a finger that carries a large shared diffusion as ps=2.0783k
+    words = ["X2", "tap", "in", "tap", "gnd", "sky130_fd_pr__nfet_01v8", "ad=0.825", "pd=5.33",
+             "as=320.75", "ps=2.0783k", "w=5", "l=0.5"]
+    assert extract.params(words)["ps"] == pytest.approx(2078.3)
+    assert extract.params(words)["as"] == pytest.approx(320.75)
+    with pytest.raises(ValueError, match="not a value"):
+        extract.params(words[:-1] + ["l=0.5x"])
