@@ -8,54 +8,42 @@ from script import load
 idle = load("benches/idle.py", "idle_post")
 junctions = load("design/junctions.py", "junctions")
 
-DEVICES = [("m1", "a", "b", "0", "0"), ("m2", "b", "c", "a", "a")]
-
-
-def ramp(stop_ns=60.0, down_ns=30.0):
-    # supplies up 0-10 ns, down from down_ns over 10 ns, run stopped at stop_ns
-    t = np.linspace(0, stop_ns * 1e-9, int(stop_ns * 10) + 1)
-    shape = np.clip(t / 10e-9, 0, 1) * np.clip((down_ns * 1e-9 + 10e-9 - t) / 10e-9, 0, 1)
+def power_up(stop_ns=126.0, down_ns=None):
+    # supplies up 0-20 ns and held to stop_ns, or down over 20 ns from down_ns
+    t = np.linspace(0, stop_ns * 1e-9, int(stop_ns * 20) + 1)
+    shape = np.clip(t / 20e-9, 0, 1)
+    if down_ns is not None:
+        shape = shape * np.clip((down_ns * 1e-9 + 20e-9 - t) / 20e-9, 0, 1)
     return {"time": t, "vdd": 3.3 * shape, "vdrv": 1.8 * shape}
 
 
-@pytest.mark.parametrize("first, second", [(1.2, 0.4), (0.4, 1.2)])
-def test_worst_pair_found_in_either_device(first, second):
-    scale = np.linspace(0, 1, 11)
-    traces = {"a": np.zeros(11), "b": np.zeros(11), "c": np.zeros(11)}
-    traces["a"][3] = first
-    traces["c"][7] = second
-    value, device, pair, at = idle.worst_pair(traces, DEVICES, scale)
-    assert value == pytest.approx(max(first, second))
-    assert device == ("m1" if first > second else "m2")
-    assert at == pytest.approx(0.3 if first > second else 0.7)
-    assert pair == "dg"
-
-
 def test_complete_transient_passes_a_whole_run():
-    idle.complete_transient("run", ramp())
+    idle.complete_transient("run", power_up(), 126e-9)
 
 
-@pytest.mark.parametrize("stop_ns", [35.0, 45.0, 55.0])
-def test_complete_transient_refuses_a_stopped_run(stop_ns):
+@pytest.mark.parametrize("data", [power_up(stop_ns=100.0), power_up(down_ns=100.0),
+                                  {"time": np.linspace(0, 126e-9, 11), "vdd": np.zeros(11), "vdrv": np.zeros(11)}])
+def test_complete_transient_refuses_a_stopped_fallen_or_dead_run(data):
     with pytest.raises(ValueError):
-        idle.complete_transient("run", ramp(stop_ns=stop_ns))
+        idle.complete_transient("run", data, 126e-9)
 
 
-def sweep(points=67, held=0.0):
-    vdd = np.linspace(0, 3.3, 67)[:points]
-    return {"vdd": vdd, "vdrv": np.full(points, held)}
+def test_window_is_the_last_ten_nanoseconds_at_the_top():
+    data = power_up()
+    assert idle.window(data["time"], data["vdd"]) == pytest.approx((116e-9, 126e-9))
 
 
-def test_complete_sweep_passes_a_whole_sweep():
-    idle.complete_sweep("sweep", sweep(), "vdd", "vdrv", "zero", {"vdd": 3.3, "vdrv": 1.8})
-    idle.complete_sweep("sweep", sweep(held=1.8), "vdd", "vdrv", "top", {"vdd": 3.3, "vdrv": 1.8})
-
-
-@pytest.mark.parametrize("data, level", [(sweep(points=40), "zero"), (sweep(held=1.8), "zero"),
-                                         (sweep(), "top")])
-def test_complete_sweep_refuses_a_short_or_wrong_sweep(data, level):
+def test_window_refuses_a_run_too_short_to_settle():
+    data = power_up(stop_ns=80.0)
     with pytest.raises(ValueError):
-        idle.complete_sweep("sweep", data, "vdd", "vdrv", level, {"vdd": 3.3, "vdrv": 1.8})
+        idle.window(data["time"], data["vdd"])
+
+
+def test_supply_power_counts_both_supplies_with_their_signs():
+    # source currents flow out of the positive node: -V * I is the power delivered
+    data = {"vdd": np.array([3.3]), "vdrv": np.array([1.8]),
+            "vvdd#branch": np.array([-0.02]), "vvdrv#branch": np.array([-0.005])}
+    assert idle.supply_power(data)[0] == pytest.approx(0.066 + 0.009)
 
 
 JUNCTION = """.subckt junction_x a c area=1 perim=1
