@@ -148,13 +148,12 @@ def worst(results):
     return max(results, key=lambda result: result[0])
 
 
-def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    deck = os.path.join(folder, "run.sp")
-    devices = netlist.mos_devices(deck, list(NODES) + list(SUPPLIES))
+def judge(folder, devices):
+    """Every run's checks and figures from the files in folder, for the given MOS devices:
+    the lines to print and the figures, (name, value) each."""
     bias_devices = [device for device in devices if device[0].startswith(BIAS_CELL)]
     if not bias_devices:
-        raise ValueError(f"{deck}: no MOS device in {BIAS_CELL.rstrip('.')}")
+        raise ValueError(f"no MOS device in {BIAS_CELL.rstrip('.')}")
     names = netlist.terminal_nodes(devices)
     columns = list(dict.fromkeys(list(SUPPLIES) + list(CURRENTS) + [REFERENCE] + names + list(NODES)))
 
@@ -203,8 +202,15 @@ def main():
     lines.append(f"vmax_ramp at {top[1]} {top[2]} in {top[3]} at {top[4] * 1e9:.2f} ns")
     lines.append(f"bias_vmax at {top_bias[1]} {top_bias[2]} in {top_bias[3]} at {top_bias[4] * 1e9:.2f} ns")
     lines.append(f"startup worst in {top_error[1]}: {top_error[2] * 1e3:.3f} mW against {p_op * 1e3:.3f} mW")
-    post.emit(lines, [("vmax_ramp_v", top[0]), ("bias_vmax_v", top_bias[0]), ("startup_err_pct", top_error[0]),
-                      ("p_op_mw", p_op * 1e3)])
+    return lines, [("vmax_ramp_v", top[0]), ("bias_vmax_v", top_bias[0]), ("startup_err_pct", top_error[0]),
+                   ("p_op_mw", p_op * 1e3)]
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    deck = os.path.join(folder, "run.sp")
+    devices = netlist.mos_devices(deck, list(NODES) + list(SUPPLIES))
+    post.emit(*judge(folder, devices))
 
 
 if __name__ == "__main__":
