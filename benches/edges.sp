@@ -21,9 +21,12 @@
 .param s0d=0 ud=1n ued=20n dd=20 ded=1 wd=30 wed=1
 .param s0r=0 ur=1n uer=20n dr=20 der=1 wr=30 wer=1
 .param r0=0 ra=1n
-* hc = 1 holds the bias in the high-current state that dc sweeps found for the operating point
-* of the transient that starts there (vbs near vdrv, t and nr near ground; tt: vbs 1.774 V,
-* t 0.086 V, nr 0.073 V at the end of a vdrv sweep with vdd at its top, schematic).
+* hc = 1 holds the bias and the compensator in the high-current state that idle's dc sweeps
+* found, through the operating point of the transient that starts there: vbs and the stack
+* gate near vdrv, the reference top t and the replica's source nr near ground, the
+* compensator's follower source and tap near vdrv (tt, schematic: vbs 1.774, t 0.086, nr
+* 0.073, shift 1.752, tap 1.755 V, 0.87 W from the supplies, at the end of the vdd sweep with
+* vdrv at its top that followed idle's power-up, ramp-down and vdd sweep with vdrv at zero).
 .param hc=0
 .param tend=150n step=50p
 .csparam tstop={tend} tmax={step}
@@ -50,7 +53,8 @@ lpado rfout pout 70p
 rload pout 0 50
 
 * the high-current state, held through the transient's operating point only when hc = 1
-.ic v(xpa.vbs)={hc*(vdrv-0.03)} v(xpa.in)={hc*(vdrv-0.03)} v(xpa.xbias.t)={hc*0.09} v(xpa.xbias.nr)={hc*0.07}
+.ic v(xpa.vbs)={hc*(vdrv-0.026)} v(xpa.in)={hc*(vdrv-0.026)} v(xpa.xbias.t)={hc*0.086} v(xpa.xbias.nr)={hc*0.073}
++ v(xpa.shift)={hc*(vdrv-0.048)} v(xpa.xcompensator.tap)={hc*(vdrv-0.045)}
 
 .control
 set num_threads=1
