@@ -148,6 +148,14 @@ def worst(results):
     return max(results, key=lambda result: result[0])
 
 
+def converged(path):
+    """Refuse a run log in which an operating point failed and ngspice went on from a
+    transient one: the high-current start and the operating point need a converged one."""
+    with open(path) as handle:
+        if "transient op" in handle.read().lower():
+            raise ValueError(f"{path}: an operating point did not converge")
+
+
 def judge(folder, devices):
     """Every run's checks and figures from the files in folder, for the given MOS devices:
     the lines to print and the figures, (name, value) each."""
@@ -210,6 +218,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     deck = os.path.join(folder, "run.sp")
     devices = netlist.mos_devices(deck, list(NODES) + list(SUPPLIES))
+    converged(os.path.join(folder, "run.log"))
     post.emit(*judge(folder, devices))
 
 

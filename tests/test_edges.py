@@ -266,3 +266,20 @@ def test_a_high_current_run_that_does_not_start_there_fails(tmp_path):
     write(os.path.join(tmp_path, "edges_high_current.data"), columns)
     with pytest.raises(ValueError):
         edges.judge(str(tmp_path), DEVICES)
+
+
+def test_a_log_with_a_failed_operating_point_fails(tmp_path):
+    path = os.path.join(tmp_path, "run.log")
+    with open(path, "w") as handle:
+        handle.write("Note: Starting true gmin stepping\nNote: Transient op started\n")
+    with pytest.raises(ValueError):
+        edges.converged(path)
+
+
+def test_a_clean_log_passes_and_a_missing_one_fails(tmp_path):
+    path = os.path.join(tmp_path, "run.log")
+    with open(path, "w") as handle:
+        handle.write("Operating point simulation skipped by 'uic',\nNo. of Data Rows : 3014\n")
+    edges.converged(path)
+    with pytest.raises(OSError):
+        edges.converged(os.path.join(tmp_path, "gone.log"))
