@@ -1,0 +1,295 @@
+"""drawing primitives shared by the layout scripts (gdstk, SKY130)"""
+
+import re
+
+import gdstk
+
+# GDS layers (sky130A.lyp)
+DNWELL, NWELL, DIFF, TAP = (64, 18), (64, 20), (65, 20), (65, 44)
+POLY, POLYRES, LICON, NPC = (66, 20), (66, 13), (66, 44), (95, 20)
+NSDM, PSDM, RPM, LVTN = (93, 44), (94, 20), (86, 20), (125, 44)
+LI, MCON, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (
+    (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20))
+CAPM = (89, 44)
+LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16)}
+
+# cut, spacing, enclosures below and above
+CUTS = {M1: (MCON, 0.17, 0.19, 0.0, 0.06), M2: (VIA1, 0.15, 0.17, 0.085, 0.085),
+        M3: (VIA2, 0.2, 0.2, 0.085, 0.065), M4: (VIA3, 0.2, 0.2, 0.09, 0.065)}
+METALS = [LI, M1, M2, M3, M4]
+
+# device pitch and rules used below
+GATE_PITCH = 0.48      # gate to gate at l = 0.15, one contact column between
+COLUMN = GATE_PITCH - 0.15   # contact column between two gates, at any gate length
+END = 0.31             # end contact column: diffusion edge to the first gate
+DNW_SPACE = 6.3        # dnwell.3
+
+# res_high_po heads drawn here: poly width and its licon slots (0.19 x 2.0 um, 0.71 um pitch)
+RES_SLOTS = {0.69: 1, 1.41: 2}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Cell:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+        return (x0, y0, x1, y1)
+
+    def cuts(self, layer, size, space, x0, y0, x1, y1):
+        # centred array of cuts
+        pitch = size + space
+        nx = max(int((x1 - x0 - size) // pitch + 1e-9) + 1, 0)
+        ny = max(int((y1 - y0 - size) // pitch + 1e-9) + 1, 0)
+        if x1 - x0 < size - 1e-9 or y1 - y0 < size - 1e-9:
+            raise ValueError(f"no room for a {layer} cut in {x0, y0, x1, y1}")
+        sx = snap((x0 + x1 - (nx - 1) * pitch - size) / 2)
+        sy = snap((y0 + y1 - (ny - 1) * pitch - size) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x, y = sx + i * pitch, sy + j * pitch
+                self.rect(layer, x, y, x + size, y + size)
+
+    def via(self, lower, upper, x0, y0, x1, y1):
+        # via stack, lower to upper metal
+        first, last = METALS.index(lower), METALS.index(upper)
+        for index in range(first, last + 1):
+            self.rect(METALS[index], x0, y0, x1, y1)
+        for index in range(first + 1, last + 1):
+            layer, size, space, low, high = CUTS[METALS[index]]
+            enc = max(low, high)
+            self.cuts(layer, size, space, x0 + enc, y0 + enc, x1 - enc, y1 - enc)
+
+    def label(self, layer, text, x0, y0, x1, y1):
+        box = self.rect(layer, x0, y0, x1, y1)
+        self.rect(PIN[layer], *box)
+        self.cell.add(gdstk.Label(text, ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2),
+                                  layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+    def tap_strip(self, implant, x0, y0, x1, y1, metal=True):
+        # tap strip up to metal 1
+        self.rect(TAP, x0, y0, x1, y1)
+        self.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        horizontal = x1 - x0 > y1 - y0
+        if horizontal:
+            cy = (y0 + y1) / 2
+            self.cuts(LICON, 0.17, 0.17, x0 + 0.12, cy - 0.085, x1 - 0.12, cy + 0.085)
+            self.rect(LI, x0 + 0.04, cy - 0.085, x1 - 0.04, cy + 0.085)
+            if metal:
+                self.cuts(MCON, 0.17, 0.19, x0 + 0.12, cy - 0.085, x1 - 0.12, cy + 0.085)
+                self.rect(M1, x0 + 0.06, cy - 0.145, x1 - 0.06, cy + 0.145)
+        else:
+            cx = (x0 + x1) / 2
+            self.cuts(LICON, 0.17, 0.17, cx - 0.085, y0 + 0.12, cx + 0.085, y1 - 0.12)
+            self.rect(LI, cx - 0.085, y0 + 0.04, cx + 0.085, y1 - 0.04)
+            if metal:
+                self.cuts(MCON, 0.17, 0.19, cx - 0.085, y0 + 0.12, cx + 0.085, y1 - 0.12)
+                self.rect(M1, cx - 0.145, y0 + 0.06, cx + 0.145, y1 - 0.06)
+
+
+def area_perim(polygons):
+    area = sum(p.area() for p in polygons)
+    perim = sum(p.perimeter() for p in polygons)
+    return area, perim
+
+
+def device(top, x0, y0, width, fingers, rows, body_strap=True, gate_top=None,
+           length=0.15, wells=True, lvt=False):
+    """One nfet_01v8 (lvt: _lvt) of `fingers` fingers `width` wide and `length` long, in
+    `rows` equal rows; with wells, in its p-well, deep n-well and n-well ring on the drain,
+    else on the plain substrate. Returns its handles.
+
+    Local frame: the first row's diffusion starts at (0, 0). Sources are the even
+    contact columns (both row ends), drains the odd ones. The source exit is at the lower
+    left, the drain exit at the lower right, the gate collector leaves upward on metal 2.
+    """
+    c = Cell("_")
+    per_row = fingers // rows
+    if per_row * rows != fingers or per_row % 2:
+        raise ValueError(f"{fingers} fingers do not split into {rows} rows of an even count")
+    # one contact column between gates at any length; 0.48 at l = 0.15
+    p = GATE_PITCH + (length - 0.15)
+    span = per_row * p
+    pitch = width + 1.95
+    top_tap = rows * pitch
+    licon_y = (0.215, width - 0.215)
+    for row in range(rows + 1):
+        y = row * pitch
+        # p-well tap and source bus
+        c.tap_strip(PSDM, -0.5, y - 0.8, span + 0.5, y - 0.45, metal=body_strap)
+        c.rect(M1, -1.2, y - 0.77, span + 0.44, y - 0.48)
+        if row == rows:
+            break
+        c.rect(DIFF, -0.145, y, span + 0.145, y + width)
+        c.rect(NSDM, -0.27, y - 0.325, span + 0.27, y + width + 0.125)
+        if lvt:
+            # lvtn.4b: 0.18 um beyond every gate
+            c.rect(LVTN, -0.27, y - 0.2, span + 0.27, y + width + 0.2)
+        for k in range(per_row):
+            gx = (k + 0.5) * p
+            c.rect(POLY, gx - length / 2, y - 0.13, gx + length / 2, y + width + 0.55)
+            c.rect(LICON, gx - 0.085, y + width + 0.29, gx + 0.085, y + width + 0.46)
+        # gate bar over the row
+        c.rect(POLY, 0.5 * p - 0.165, y + width + 0.2, (per_row - 0.5) * p + 0.165, y + width + 0.55)
+        c.rect(NPC, 0.5 * p - 0.185, y + width + 0.19, (per_row - 0.5) * p + 0.185, y + width + 0.56)
+        c.rect(LI, 0.5 * p - 0.165, y + width + 0.29, (per_row - 0.5) * p + 0.165, y + width + 0.46)
+        # gate bus on metal 2
+        c.rect(M2, -1.2, y + width + 0.2, (per_row - 2) * p + 0.175, y + width + 0.55)
+        for j in range(2, per_row - 1, 2):
+            x = j * p
+            c.rect(MCON, x - 0.085, y + width + 0.29, x + 0.085, y + width + 0.46)
+            c.rect(M1, x - 0.175, y + width + 0.2, x + 0.175, y + width + 0.54)
+            c.rect(VIA1, x - 0.075, y + width + 0.3, x + 0.075, y + width + 0.45)
+        # drain bus to the ring (or to the drain collector)
+        c.rect(M1, p - 0.115, y + width + 0.68, span + 1.3, y + width + 0.95)
+        for j in range(per_row + 1):
+            x = j * p
+            c.cuts(LICON, 0.17, 0.17, x - 0.085, y + licon_y[0], x + 0.085, y + licon_y[1])
+            c.rect(LI, x - 0.085, y + 0.135, x + 0.085, y + width - 0.135)
+            c.cuts(MCON, 0.17, 0.19, x - 0.085, y + 0.3, x + 0.085, y + width - 0.3)
+            if j % 2 == 0:
+                c.rect(M1, x - 0.115, y - 0.77, x + 0.115, y + width - 0.2)
+            else:
+                c.rect(M1, x - 0.115, y + 0.2, x + 0.115, y + width + 0.95)
+    # source collector and exit
+    c.rect(M1, -1.2, -2.0, -0.7, top_tap - 0.48)
+    c.via(M1, M3, -1.2, -2.0, -0.7, -1.2)
+    # gate collector, leaving upward
+    gate_top = top_tap + 2.2 if gate_top is None else gate_top
+    c.rect(M2, -1.2, width + 0.2, -0.7, gate_top)
+    handles = {
+        "source": (x0 - 1.2, y0 - 2.0, x0 - 0.7, y0 - 1.2),
+        "gate": (x0 - 1.2, y0 + gate_top - 0.5, x0 - 0.7, y0 + gate_top),
+        "span": span,
+        "top_tap": top_tap,
+    }
+
+    if wells:
+        handles.update(_wells(c, x0, y0, span, pitch, width, top_tap))
+    else:
+        # drain collector beside the row ends, clear of the source buses
+        c.rect(M1, span + 0.8, -2.0, span + 1.3, top_tap - pitch + width + 0.95)
+        c.via(M1, M3, span + 0.8, -2.0, span + 1.6, -1.2)
+        handles["drain"] = (x0 + span + 0.8, y0 - 2.0, x0 + span + 1.6, y0 - 1.2)
+    for poly in c.cell.polygons:
+        top.cell.add(poly.copy().translate(x0, y0))
+    return handles
+
+
+def _wells(c, x0, y0, span, pitch, width, top_tap):
+    # n-well ring on the drain
+    hole = (-1.55, -2.35, span + 0.8, top_tap - 0.1)
+    c.rect(DNWELL, hole[0] - 1.03, hole[1] - 1.03, hole[2] + 1.03, hole[3] + 1.03)
+    ring_out = (hole[0] - 1.43, hole[1] - 1.43, hole[2] + 1.43, hole[3] + 1.43)
+    hole_poly = gdstk.rectangle(hole[:2], hole[2:])
+    ring = gdstk.boolean(gdstk.rectangle(ring_out[:2], ring_out[2:]), hole_poly, "not",
+                         layer=NWELL[0], datatype=NWELL[1])
+    for poly in ring:
+        c.cell.add(poly)
+    a, b = 0.18, 0.63
+    sides = [(hole[0] - b, hole[1] - b, hole[0] - a, hole[3] + b),
+             (hole[2] + a, hole[1] - b, hole[2] + b, hole[3] + b),
+             (hole[0] - a, hole[1] - b, hole[2] + a, hole[1] - a),
+             (hole[0] - a, hole[3] + a, hole[2] + a, hole[3] + b)]
+    for x0s, y0s, x1s, y1s in sides:
+        c.tap_strip(NSDM, x0s, y0s, x1s, y1s)
+    # drain exits, bottom and top
+    c.via(M1, M3, hole[2] + 0.2, -2.0, hole[2] + 1.0, -1.2)
+    drain_top = (hole[2] + 0.2, top_tap - pitch + width + 0.68, hole[2] + 1.0, top_tap - pitch + width + 1.48)
+    c.via(M1, M3, *drain_top)
+
+    wells = {
+        "pw2dn_area": area_perim([hole_poly])[0], "pw2dn_perim": area_perim([hole_poly])[1],
+        "ps2dn_area": area_perim([gdstk.rectangle(ring_out[:2], ring_out[2:])])[0],
+        "ps2dn_perim": area_perim([gdstk.rectangle(ring_out[:2], ring_out[2:])])[1],
+        "dnwell_area": (hole[2] - hole[0] + 2.06) * (hole[3] - hole[1] + 2.06),
+    }
+    wells["nwell_outside_area"] = wells["ps2dn_area"] - wells["dnwell_area"]
+    return {
+        "dnwell": (x0 + hole[0] - 1.03, y0 + hole[1] - 1.03, x0 + hole[2] + 1.03, y0 + hole[3] + 1.03),
+        "ring": tuple(v + (x0 if i % 2 == 0 else y0) for i, v in enumerate(ring_out)),
+        "drain": (x0 + hole[2] + 0.2, y0 - 2.0, x0 + hole[2] + 1.0, y0 - 1.2),
+        "drain_top": (x0 + drain_top[0], y0 + drain_top[1], x0 + drain_top[2], y0 + drain_top[3]),
+        "wells": wells,
+    }
+
+
+def diffusion(fingers, rows, width):
+    """Drain and source junction areas (um2) and perimeters (um) of a device drawn by
+    device(): drains the odd contact columns, sources the even ones, the two ends of a row
+    sources of END um; each column's perimeter counts both its sides and both its ends."""
+    per_row = fingers // rows
+    drains = rows * (per_row // 2)
+    inner = rows * (per_row // 2 + 1) - 2 * rows
+    return {"ad": drains * COLUMN * width, "pd": drains * 2 * (width + COLUMN),
+            "as": (inner * COLUMN + 2 * rows * END) * width,
+            "ps": inner * 2 * (width + COLUMN) + 2 * rows * 2 * (width + END)}
+
+
+def mim(top, x0, y0, w, l):
+    """cap_mim_m3_1 with its capm at (x0, y0): metal 3 bottom plate, metal 4 top plate."""
+    top.rect(CAPM, x0, y0, x0 + w, y0 + l)
+    top.rect(M3, x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2)
+    top.cuts(VIA3, 0.2, 0.2, x0 + 0.4, y0 + 0.4, x0 + w - 0.4, y0 + l - 0.4)
+    return top.rect(M4, x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
+
+
+def resistor(top, xc, yc, w, l):
+    """res_high_po standing upright at (xc, yc); returns its lower and upper metal 1 heads.
+
+    Each head holds the kit's 0.19 x 2.0 um licon slots across the width (one at 0.69 um,
+    two at 1.41), li over the whole width and two or four columns of mcon."""
+    slots = RES_SLOTS.get(round(w, 3))
+    if slots is None:
+        raise ValueError(f"the heads are drawn for the widths {sorted(RES_SLOTS)}, not {w}")
+    half = w / 2
+    h = l / 2
+    top.rect(POLY, xc - half, yc - h - 2.08, xc + half, yc + h + 2.08)
+    top.rect(POLYRES, xc - half, yc - h, xc + half, yc + h)
+    top.rect(RPM, xc - half - 0.29, yc - h - 2.28, xc + half + 0.29, yc + h + 2.28)
+    top.rect(PSDM, xc - half - 0.29, yc - h - 2.28, xc + half + 0.29, yc + h + 2.28)
+    top.rect(NPC, xc - half - 0.095, yc - h - 2.175, xc + half + 0.095, yc + h + 2.175)
+    metal = half - 0.05
+    columns = int((2 * (metal - 0.03) + 0.19) / 0.36 + 1e-9)
+    heads = []
+    for sign in (-1, 1):
+        def span(a, b):
+            return sorted((yc + sign * a, yc + sign * b))
+        for k in range(slots):
+            sx = xc + (k - (slots - 1) / 2) * 0.71
+            top.rect(LICON, sx - 0.095, span(h, h + 2.0)[0], sx + 0.095, span(h, h + 2.0)[1])
+        top.rect(LI, xc - half, span(h - 0.08, h + 2.08)[0], xc + half, span(h - 0.08, h + 2.08)[1])
+        y0, y1 = span(h + 0.01, h + 1.98)
+        for k in range(columns):
+            dx = (k - (columns - 1) / 2) * 0.36
+            top.cuts(MCON, 0.17, 0.19, xc + dx - 0.085, y0, xc + dx + 0.085, y1)
+        y0, y1 = span(h - 0.055, h + 2.05)
+        heads.append(top.rect(M1, xc - metal, y0, xc + metal, y1))
+    return heads
+
+
+def schematic_sizes(path):
+    """Device sizes as a circuits/*.sp subcircuit writes them, by instance name."""
+    return {name: params for name, (nets, model, params) in schematic_devices(path).items()}
+
+
+def schematic_devices(path):
+    """Each instance of a circuits/*.sp subcircuit: its nets, its model and its sizes."""
+    devices = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or words[0][0].lower() != "x":
+                continue
+            params = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line))
+            nets = [word.lower() for word in words[1:] if "=" not in word]
+            devices[words[0].lower()] = (nets[:-1], nets[-1] if nets else "",
+                                         {key: float(value) for key, value in params.items()})
+    return devices
