@@ -1,5 +1,6 @@
 * compensator
 .subckt compensator in vbs vdrv shift gnd
+* junction areas (ad, as, pd, ps) as drawn (layout/compensator.py)
 * nfet_01v8 capacitor on the stack gate, source and drain on a bypassed tap
 * The stack turns its output phase up with drive: its gate capacitance falls (1.03 to 0.91 pF
 * at tt, M1's Miller share falling as it compresses) and M2's phase lag closes as the stack's
@@ -8,7 +9,7 @@
 * capacitance on the gate rises and the interstage turns the phase back down.
 * 950 um, raised from 660 with the coil lowered to match: more of its rise falls before the
 * stack's phase peaks at -15 to -12 dBm of drive (ampm_excursion_deg 6.5-7.7 against 7.7-10.2).
-xmc tap in tap gnd sky130_fd_pr__nfet_01v8 l=0.5 w=950 nf=190 ad=142.5 as=142.5 pd=1108 ps=1108
+xmc tap in tap gnd sky130_fd_pr__nfet_01v8 l=0.5 w=950 nf=190 ad=156.75 as=164 pd=1012.7 ps=1065.6
 
 * tap: vbs less a follower's Vgs, lifted by a divider from vdrv
 * The follower's Vgs moves with the threshold across the corners, as the capacitor's does;
@@ -24,7 +25,7 @@ xmc tap in tap gnd sky130_fd_pr__nfet_01v8 l=0.5 w=950 nf=190 ad=142.5 as=142.5 
 * follower in its own p-well, body at its source, over a deep n-well on vdrv; the well
 * junctions are in compensator_wells.sp
 * With its body on gnd its drain to body held all of vdrv, 1.89 V at the ff corners.
-xf vdrv vbs shift shift sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1000 nf=200 ad=150 as=150 pd=1165 ps=1165
+xf vdrv vbs shift shift sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1000 nf=200 ad=165 as=172.25 pd=1066 ps=1118.9
 xrs shift gnd gnd sky130_fd_pr__res_high_po w=1.41 l=2.63
 xra vdrv tap gnd sky130_fd_pr__res_high_po w=0.69 l=10.07
 xrb tap shift gnd sky130_fd_pr__res_high_po w=1.41 l=0.7

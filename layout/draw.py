@@ -101,7 +101,7 @@ def area_perim(polygons):
 
 
 def device(top, x0, y0, width, fingers, rows, body_strap=True, gate_top=None,
-           length=0.15, wells=True, lvt=False):
+           length=0.15, wells=True, lvt=False, shorted=False):
     """One nfet_01v8 (lvt: _lvt) of `fingers` fingers `width` wide and `length` long, in
     `rows` equal rows; with wells, in its p-well, deep n-well and n-well ring on the drain,
     else on the plain substrate. Returns its handles.
@@ -109,6 +109,8 @@ def device(top, x0, y0, width, fingers, rows, body_strap=True, gate_top=None,
     Local frame: the first row's diffusion starts at (0, 0). Sources are the even
     contact columns (both row ends), drains the odd ones. The source exit is at the lower
     left, the drain exit at the lower right, the gate collector leaves upward on metal 2.
+    shorted (a MOS capacitor): each row's drain bus is joined on metal 1 to the next source
+    bus, so that each row's current leaves by either collector.
     """
     c = Cell("_")
     per_row = fingers // rows
@@ -149,6 +151,9 @@ def device(top, x0, y0, width, fingers, rows, body_strap=True, gate_top=None,
             c.rect(VIA1, x - 0.075, y + width + 0.3, x + 0.075, y + width + 0.45)
         # drain bus to the ring (or to the drain collector)
         c.rect(M1, p - 0.115, y + width + 0.68, span + 1.3, y + width + 0.95)
+        if shorted:
+            # drain bus onto the next source bus
+            c.rect(M1, p - 0.115, y + width + 0.95, span + 0.44, y + pitch - 0.77)
         for j in range(per_row + 1):
             x = j * p
             c.cuts(LICON, 0.17, 0.17, x - 0.085, y + licon_y[0], x + 0.085, y + licon_y[1])
