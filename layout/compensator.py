@@ -22,7 +22,8 @@ DRAWN = {
 }
 
 ROWS = 5               # both devices in five rows of one pitch: 190 fingers split evenly no other way
-XMC = 54.0             # the capacitor device's frame: its tap via's metal 3 1.2 um from the MIM's plate
+MIM_GAP = 4.0          # capm to the capacitor device's frame: its tap via's metal 3 1.46 um from the
+                       # MIM's bottom plate (capm.2b_a: 1.2)
 TAP_GAP = 2.4          # capacitor device's drain exit to the resistor column's centre, less its half width
 WELL_GAP = 1.5         # resistor implant to the follower's n-well ring
 RES_GAP = 1.0          # implant to implant in the resistor column (rpm.2: 0.84)
@@ -63,18 +64,19 @@ def compensator(path=SCHEMATIC):
     plate = mim(top, 0.0, ym, cap["w"], cap["l"])
 
     # capacitor device on the plain substrate, source and drain tied on every row
-    mc = device(top, XMC, 0.0, mc_width, mc_fingers, ROWS, body_strap=False,
+    xmc0 = snap(cap["w"] + MIM_GAP)
+    mc = device(top, xmc0, 0.0, mc_width, mc_fingers, ROWS, body_strap=False,
                 length=sizes["xmc"]["l"], wells=False, shorted=True)
     span = mc["span"]
     # its source collector widened beside the gate collector and taken up to the MIM's top
     # plate; no metal 3 over the gates (a plate there added 39 fF from in to tap)
-    top.rect(M1, XMC - 2.4, -0.85, XMC - 0.7, mc["top_tap"] - 0.48)
-    top.via(M1, M4, XMC - 2.4, -0.85, XMC - 0.7, 3.0)
-    top.rect(M4, plate[2] - 0.8, -0.85, XMC - 0.7, 3.0)
+    top.rect(M1, xmc0 - 2.4, -0.85, xmc0 - 0.7, mc["top_tap"] - 0.48)
+    top.via(M1, M4, xmc0 - 2.4, -0.85, xmc0 - 0.7, 3.0)
+    top.rect(M4, plate[2] - 0.8, -0.85, xmc0 - 0.7, 3.0)
 
     # resistor column between the two devices, bottom to top: xrs (shift, gnd), xrb (tap,
     # shift), xra (vdrv, tap)
-    xr = snap(XMC + span + 1.6 + TAP_GAP + max(sizes[n]["w"] for n in ("xrs", "xrb", "xra")) / 2)
+    xr = snap(xmc0 + span + 1.6 + TAP_GAP + max(sizes[n]["w"] for n in ("xrs", "xrb", "xra")) / 2)
     heads, y = {}, GND_Y[1] + 1.0
     for name in ("xrs", "xrb", "xra"):
         res = sizes[name]
@@ -93,7 +95,7 @@ def compensator(path=SCHEMATIC):
     top.rect(M1, gnd_head[0], GND_Y[0] + 0.06, gnd_head[2], gnd_head[3])
     # tap: the resistors to the capacitor device's drain collector
     mid = (tap[1] + tap[3]) / 2
-    top.rect(M1, XMC + span + 0.8, mid - 0.4, xr, mid + 0.4)
+    top.rect(M1, xmc0 + span + 0.8, mid - 0.4, xr, mid + 0.4)
 
     # follower in its p-well over its deep n-well, the ring on vdrv, low-Vt implant
     half_rpm = max(sizes[n]["w"] for n in ("xrs", "xrb", "xra")) / 2 + 0.29

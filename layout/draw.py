@@ -1,7 +1,5 @@
 """drawing primitives shared by the layout scripts (gdstk, SKY130)"""
 
-import re
-
 import gdstk
 
 # GDS layers (sky130A.lyp)
@@ -293,8 +291,14 @@ def schematic_devices(path):
             words = line.split()
             if not words or words[0][0].lower() != "x":
                 continue
-            params = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line))
+            params = {}
+            for word in words[1:]:
+                if "=" in word:
+                    key, value = word.split("=", 1)
+                    try:
+                        params[key.lower()] = float(value)
+                    except ValueError:
+                        raise ValueError(f"{path}: {words[0]} has {word}, not a number") from None
             nets = [word.lower() for word in words[1:] if "=" not in word]
-            devices[words[0].lower()] = (nets[:-1], nets[-1] if nets else "",
-                                         {key: float(value) for key, value in params.items()})
+            devices[words[0].lower()] = (nets[:-1], nets[-1] if nets else "", params)
     return devices
