@@ -69,7 +69,8 @@ def compensator(path=SCHEMATIC):
                 length=sizes["xmc"]["l"], wells=False, shorted=True)
     span = mc["span"]
     # its source collector widened beside the gate collector and taken up to the MIM's top
-    # plate; no metal 3 over the gates (a plate there added 39 fF from in to tap)
+    # plate; no metal 3 over the gates: a tap plate there gave 143.5 fF from in to tap
+    # against 108.2 fF without (signoff extract, Magic's C-only extraction of the drawn cell)
     top.rect(M1, xmc0 - 2.4, -0.85, xmc0 - 0.7, mc["top_tap"] - 0.48)
     top.via(M1, M4, xmc0 - 2.4, -0.85, xmc0 - 0.7, 3.0)
     top.rect(M4, plate[2] - 0.8, -0.85, xmc0 - 0.7, 3.0)
