@@ -9,11 +9,13 @@ BENCHES_OF = $(PYTHON) -c 'import sys, tomllib; print(" ".join(bench["name"] for
 JUNCTIONS = build/junctions.sp
 # the drawn blocks, each with layout/BLOCK.py, its configuration signoff/BLOCK.toml and its
 # schematic-only leaf of well junctions
-DRAWN = stack
+DRAWN = stack compensator
 WELLS_stack = circuits/wells.sp
+WELLS_compensator = circuits/compensator_wells.sp
 # extract.py's options a block: the stack's p-well check against out; bypass MIMs keep
 # Magic's plate terms
 EXTRACT_stack = --reference out
+EXTRACT_compensator = --keep-plates xctap
 NETLISTS = $(DRAWN:%=build/netlist/%.spice)
 # signoff extract runs on Magic's own extraction: every signed netlist key set empty
 UNSIGNED = $(DRAWN:%=-D %_signed=)
@@ -48,8 +50,10 @@ build/netlist/%.spice: build/extracted/%.spice layout/extract.py $$(WELLS_$$*)
 	$(PYTHON) layout/extract.py $< build/gds/$*.wells.json circuits/$*.sp $(WELLS_$*) $@ --pdk-root $(PDK_ROOT) $(EXTRACT_$*)
 
 # the layout picture in doc/
-picture: build/gds/stack.gds
-	klayout -zz -r layout/picture.py -rd gds=build/gds/stack.gds -rd png=doc/stack_layout.png
+picture: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 # every bench of every configuration at one corner; the first that fails stops make
 tt: install $(JUNCTIONS) $(NETLISTS)
