@@ -323,3 +323,55 @@ C2..C4 and the gate to drain MIMs) still has its plates taken out. Without that 
 compensator, whose capacitor device carries no drain to source wiring (both are ``tap``), falls
 under half. Each MIM's top plate is reached by via3 to a metal 4 strap, as ``layout/stack.py``
 draws them. The estimates are checked against the drawn blocks below.
+
+The drawn compensator
+---------------------
+
+``layout/compensator.py`` draws the compensator from the sizes in ``circuits/compensator.sp``
+(``make gds``), 117.48 x 50.53 um, 5,935 um2: left to right the 50 x 50 um bypass MIM xctap,
+the capacitor device xmc on the substrate (190 fingers of 5 um, l 0.5 um, five rows, each
+row's drain bus tied to the next source bus on metal 1, a 1.7 um source collector with a via
+stack to the MIM's top plate), the three res_high_po (xrs, xrb, xra), and the low-Vt follower
+xf in its own p-well, deep n-well and ring (200 fingers of 5 um, five rows), in the same
+orientation and row pitch as xmc. No metal 3 runs over xmc's gates: a tap plate there added
+35 fF from the stack gate to tap (Magic, 143.5 against 108.2 fF). The MIM sits beside the
+devices: rule capm.10 (no capm over diffusion, poly, li or metal 1) is in the kit's
+``sky130A.lydrc`` though neither signoff's deck nor Magic checks it. Magic and KLayout DRC and
+lvs pass (``signoff run signoff/compensator.toml``: 11 devices, 6 nets).
+
+.. image:: compensator_layout.png
+
+The follower's wells as drawn (``circuits/compensator_wells.sp``, printed by the script):
+
+=========================  =========  =========  ==================
+junction                   area um2   perim um   schematic estimate
+=========================  =========  =========  ==================
+pw2dn (ring's hole)        797.35     117.10     2100 um2
+ps2dn (ring outline)       972.98     128.54     3500 um2
+=========================  =========  =========  ==================
+
+``make netlist`` at commit 5e0b837 (``layout/extract.py ... --keep-plates xctap``):
+
+==========  ========  ========  =======  =================================================
+net pair    Magic fF  wells fF  kept fF  what it is
+==========  ========  ========  =======  =================================================
+gnd tap     247.13    0         247.13   xctap's plate terms (206.87 + 5.15 fF), kept
+in tap      108.15    0         108.15   xmc's gate to its source and drain straps
+shift vdrv  268.77    95.68     173.09   the follower's drain to source straps; p-well term
+gnd vdrv    121.49    116.76    4.73     deep n-well and the ring's overhang
+shift vbs   47.27     0         47.27    the follower's gate to its source
+gnd in      41.67     0         41.67    xmc's gate bars and the in route
+vbs vdrv    37.13     0         37.13    the follower's gate to its drain
+all         873.89    212.44    661.45   75.7% kept
+==========  ========  ========  =======  =================================================
+
+Pairs under 1 fF are left out (the script prints them). The well terms came to 212 fF
+against the 210 fF estimated before drawing, the kept share to 75.7% against about 73%.
+Without the bypass's plate terms the share would be 414 / 874 = 47%, under half, as
+estimated: the choice to keep them is what lets signoff take the folded netlist. shift holds
+the follower's p-well and is no device's drain, so Magic clamps its negative p-well term at
+zero and gives shift no capacitor to ground (as on the one-device cell above); the cut
+extraction gives shift 0.53 fF to ground, which the netlist therefore leaves out. The
+capacitor device's fingers fold into one xmc (w 950 um, nf 190) whose source and drain areas
+Magic books unevenly (160.4 and 320.8 um2, drawn 156.75 and 164.0): both are on tap, so the
+sum to the substrate is what counts.
