@@ -373,5 +373,7 @@ the follower's p-well and is no device's drain, so Magic clamps its negative p-w
 zero and gives shift no capacitor to ground (as on the one-device cell above); the cut
 extraction gives shift 0.53 fF to ground, which the netlist therefore leaves out. The
 capacitor device's fingers fold into one xmc (w 950 um, nf 190) whose source and drain areas
-Magic books unevenly (160.4 and 320.8 um2, drawn 156.75 and 164.0): both are on tap, so the
-sum to the substrate is what counts.
+Magic books as 160.4 and 320.8 um2 (481 um2 in all) against 156.75 and 164.0 um2 drawn
+(321 um2): with source and drain on one net Magic counts the shared diffusion of the row ends
+twice over. Both are on tap, which the 5 pF bypass holds, so about 0.1 pF more junction there
+moves no figure; the netlist keeps Magic's values.
