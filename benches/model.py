@@ -7,82 +7,19 @@ import sys
 import numpy as np
 
 from homstack import measure, model, post
-from homstack.bench import run, simulate, write_deck
+from homstack.bench import (FREQ, PIN_LOW, STEP_PERIODS, WINDOW, block_steps, check_start, driver_block,
+                            gate_margin, relative, run, simulate, stack_block, step_levels, write_deck)
 
-FREQ = 3.5e9
-STEP_PERIODS = 40
-WINDOW = 12
-OP_TOLERANCE = 1e-3
-PIN_LOW = -25.0
+# The blocks' stepped runs live in homstack.bench, shared with driver_stress; block_steps,
+# check_start, relative and step_levels stay this bench's names too.
+__all__ = ["block_steps", "check_start", "relative", "step_levels"]
+
 GRID_DB = 0.25
-STACK_TOP_DB = 1.0
 BACKOFF_DB = 6.0
 SEED = 1
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)$")
-
-DRIVER_NODES = ["g", "d", "vcas", "in", "n1", "vbs", "vbd", "vg2", "vg3", "vg4"]
-STACK_NODES = ["in", "n1", "n2", "n3", "out", "vbs", "vg2", "vg3", "vg4"]
-
-
-def step_levels(text, levels, name="vlvl", count="nstep"):
-    """A deck's stepped source rewritten to levels: the first lasts three steps, each change
-    comes tedge after a step's end, so at a zero crossing of the tone."""
-    levels = [float(level) for level in levels]
-    if len(levels) < 2 or np.any(np.diff(levels) <= 0):
-        raise ValueError("step levels must rise")
-    points = [f"0 {levels[0]:.3f} {{3*tstep}} {levels[0]:.3f}"]
-    for index, level in enumerate(levels[1:], start=3):
-        points.append(f"{{{index}*tstep+tedge}} {level:.3f} {{{index + 1}*tstep}} {level:.3f}")
-    rows = ["+ " + " ".join(points[i:i + 3]) for i in range(0, len(points), 3)]
-    element = "\n".join([f"{name} lvl 0 dc {levels[0]:.3f} pwl("] + rows) + ")"
-    pattern = re.compile(rf"^{name} .*?\)$", re.M | re.S)
-    if len(pattern.findall(text)) != 1:
-        raise ValueError(f"no single element {name} in the deck")
-    text = pattern.sub(lambda _: element, text)
-    total = len(levels) + 2
-    pattern = re.compile(rf"\b{count}=\d+\b")
-    if len(pattern.findall(text)) != 1:
-        raise ValueError(f"no single .param {count} in the deck")
-    return pattern.sub(f"{count}={total}", text)
-
-
-def block_steps(path, level, reference, output, nodes):
-    """Per step of a block's transient: its level, the input and output phasors and the mean of
-    each node over the last window."""
-    names = ["time", level, reference, output] + [f"v({node})" for node in nodes]
-    data = measure.distinct_times(measure.read_wrdata(path, list(dict.fromkeys(names))))
-    t = data["time"]
-    rows = []
-    for value, _, t_end in measure.steps(t, data[level], FREQ, STEP_PERIODS):
-        later = measure.phasor(t, data[output], FREQ, t_end, WINDOW)
-        earlier = measure.phasor(t, data[output], FREQ, t_end - WINDOW / FREQ, WINDOW)
-        rows.append({
-            "level": value,
-            "input": measure.phasor(t, data[reference], FREQ, t_end, WINDOW),
-            "output": later,
-            "drift": measure.drift_db(earlier, later),
-            "mean": {node: measure.window_mean(t, data[f"v({node})"], t_end, WINDOW, FREQ)
-                     for node in nodes},
-        })
-    return data, rows
-
-
-def check_start(op_path, data, nodes):
-    """The transient must start from the converged operating point."""
-    operating = measure.read_wrdata(op_path, [f"v({node})" for node in nodes])
-    start = max(abs(float(operating[f"v({node})"][0]) - data[f"v({node})"][0]) for node in nodes)
-    if start > OP_TOLERANCE:
-        raise ValueError(f"{op_path}: the transient starts {start * 1e3:.1f} mV off the operating point")
-    return {node: float(operating[f"v({node})"][0]) for node in nodes}
-
-
-def relative(rows):
-    """Input amplitudes and output phasors relative to the input's phase."""
-    amplitude = np.array([abs(row["input"]) for row in rows])
-    out = np.array([row["output"] * np.conj(row["input"]) / abs(row["input"]) for row in rows])
-    return amplitude, out
 
 
 def noise_density(path, r=model.R0):
@@ -171,35 +108,22 @@ def main():
     figures = []
 
     # driver block: source power against the stack gate
-    deck = write_deck("benches/model_driver.sp", os.path.join(folder, "model_driver.sp"), header, netlist)
-    simulate(deck)
-    data, driver_rows = block_steps(os.path.join(folder, "model_driver.data"), "v(pav)", "v(src)",
-                                    "v(in)", DRIVER_NODES)
-    driver_op = check_start(os.path.join(folder, "model_driver_op.data"), data, DRIVER_NODES)
-    pav = np.array([row["level"] for row in driver_rows])
-    if pav[0] != PIN_LOW:
-        raise ValueError(f"the driver block starts at {pav[0]} dBm, not {PIN_LOW}")
+    driver_run = driver_block(folder, header, netlist)
+    driver_rows, driver_op, pav = driver_run["rows"], driver_run["operating"], driver_run["pav"]
     driver_in = model.dbm_to_amplitude(pav)
-    _, driver_out = relative(driver_rows)
+    driver_out = driver_run["output"]
     driver = model.fit_stage(driver_in, driver_out)
     gate = np.abs(driver_out)
 
     # stack block: the gate stepped over what the driver reached, and past it
-    levels = list(20 * np.log10(gate)) + [20 * np.log10(gate[-1]) + STACK_TOP_DB]
-    deck = write_deck("benches/model_stack.sp", os.path.join(folder, "model_stack.sp"), header, netlist,
-                      replace=lambda text: step_levels(text, levels))
-    simulate(deck)
-    data, stack_rows = block_steps(os.path.join(folder, "model_stack.data"), "v(lvl)", "v(in)",
-                                   "v(pout)", STACK_NODES)
-    stack_op = check_start(os.path.join(folder, "model_stack_op.data"), data, STACK_NODES)
-    stack_in, stack_out = relative(stack_rows)
+    stack_run = stack_block(folder, header, netlist, gate)
+    stack_rows, stack_op = stack_run["rows"], stack_run["operating"]
+    stack_in, stack_out = stack_run["input"], stack_run["output"]
     stack = model.fit_stage(stack_in, stack_out)
     stages = [driver, stack]
 
     # each block's own output P1dB: the driver's at the gate, the stack's at the load
-    _, driver_p1db = measure.p1db(pav, model.amplitude_to_dbm(gate))
-    stack_drive, stack_p1db = measure.p1db(model.amplitude_to_dbm(stack_in),
-                                           model.amplitude_to_dbm(np.abs(stack_out)))
+    stack_drive, driver_p1db, stack_p1db = gate_margin(pav, gate, stack_in, stack_out)
     lines.append(f"at the stack gate: the stack's P1dB drive {stack_drive:.2f} dBm, the driver's output "
                  f"P1dB {driver_p1db:.2f} dBm, {driver_p1db - stack_drive:.2f} dB above it")
 

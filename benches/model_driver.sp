@@ -9,9 +9,9 @@
 .include ../circuits/stack.sp
 .include ../circuits/wells.sp
 .include ../circuits/bias.sp
-.param freq=3.5e9 nper=40 tstep={nper/freq} tedge=5p
+.param freq=3.5e9 nper=40 tstep={nper/freq} tedge=5p nstep=26
 * ten picoseconds past the last step, so that its last period is whole
-.csparam tstop={26*tstep+2*tedge}
+.csparam tstop={nstep*tstep+2*tedge}
 
 * supplies and reference
 vvdd vdd 0 dc {vdd}
