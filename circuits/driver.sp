@@ -20,5 +20,13 @@ xm2 d vcas x x sky130_fd_pr__nfet_01v8 l=0.15 w=360 nf=120 ad=54.0 as=59.5 pd=19
 * Tied straight to the drain, the well junction bridged x and d, and its near-zero kit
 * series resistance kept a 2.5-3.6 GHz ringing alive in the trapezoidal transient at ss_hot.
 xrdnw d dnw gnd sky130_fd_pr__res_high_po w=0.69 l=10
-xcvcas vcas gnd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* cascode gate bypass, 1.2 pF to ground, the gate's only one; the bias feeds vcas from vdrv
+* Held as an ac ground at 1.66 V (0.8 pF here, 2.9 pF to vdrv in the bias), the cascode took
+* the whole drain swing above vdrv: 2.04 V drain to source at tt, 2.20 V at ff_cold, at the
+* driver block's own 3 dB compression. Smaller, the gate follows more of the drain's swing and
+* the driver compresses sooner: 0.8 pF gives 1.81 V at ff_cold but leaves the driver's output
+* P1dB at the stack gate 3.01 dB above the stack's P1dB drive at ss_hot; 2.0 pF gives 3.36 dB
+* but 2.00 V. At 1.2 pF, 1.71-1.91 V at the five corners and 3.21 dB at ss_hot (driver_stress,
+* schematic blocks and the extracted stack).
+xcvcas vcas gnd sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 .ends driver
