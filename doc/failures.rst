@@ -438,3 +438,60 @@ up ends on the operating point. The sweep therefore follows an equilibrium that 
 does not stay in. The same state was found at the commit before the compensator. Not fixed yet:
 the dc sweeps are to become slow transient ramps, and signoff/pending carries the row
 (design review R44).
+
+The driver's cascode past the amplifier's 3 dB compression
+-----------------------------------------------------------
+
+driver_stress (the model's driver block: source and pad, inres, driver, interstage and
+compensator into the stack at its bias, drain held) stepped to the driver block's own 3 dB
+compression at the stack gate, on the schematic blocks with the extracted stack, read the
+cascode xm2 at 2.04 V from drain to source at tt and 2.20 V at ff_cold (2.16 V at
+ff_cold_hicap), against 1.98 V. pcomp's vmax held only because the stack compresses first.
+The cascode's gate sat at 1.66 V from a divider on vdrv, held as an ac ground by 0.8 pF in the
+driver and 2.9 pF to vdrv in the bias, so the cascode took the whole drain swing above vdrv.
+
+The window, each a driver_stress run at ff_cold (stress) and ss_hot (gate_margin_db, the
+driver's output P1dB at the stack gate above the stack's P1dB drive, held at 3 dB):
+
+===============================================  ===============  ==================
+cascode gate                                     vmax, ff_cold    margin, ss_hot
+===============================================  ===============  ==================
+divider at 1.66 V, 0.8 + 2.9 pF (before)         2.197 V          3.27 dB
+divider kept, 1.2 pF to ground only              2.040 V          2.82 dB
+fed from vdrv, 0.8 pF to ground                  1.811 V          3.01 dB
+fed from vdrv, 2.0 pF to ground                  1.998 V          3.36 dB
+fed from vdrv, 1.2 pF to ground (committed)      1.907 V          3.21 dB
+===============================================  ===============  ==================
+
+A smaller bypass lets the gate follow more of the drain's swing, which lowers the cascode's
+stress and makes the driver compress sooner; raising vcas to vdrv lifts x by about 0.14 V,
+which gives both a lower stress and more margin. Fix: the bias's divider and its 2.9 pF go,
+vcas is fed from vdrv through 5.2 kilohm (6 ns with the bypass), and the driver's own bypass
+is 24.5 x 24.5 um, about 1.2 pF. driver_vmax 1.714-1.909 V and gate_margin 3.21-6.67 dB at
+the five corners on the schematic; every homstack row held (Rollett K fell by about a third,
+to 57 at ss_cold, far above 1).
+
+The high-current start of edges is not the dc sweep's state
+-----------------------------------------------------------
+
+idle's vdd sweep with vdrv at its top ended at tt in a state drawing 0.867 W (217 mA from vdd,
+84.6 mA from vdrv) with vbs at 1.77 V. edges starts one run from that state by initial
+conditions: holding the bias nodes (vbs, in, t, nr) at the sweep's values gave 0.65 W,
+holding also the compensator's shift and tap 0.653 W, and holding out, n1-n3, x, dnw and d too
+0.77 W at the first point, down to 0.66 W within 0.2 ns. From every start vbs falls from 1.77
+to 1.32 V in 4.5 ns and the operating point is back within 400 ns. A fresh dc sweep lands on
+the operating point; only the old sequence (op, power-up and ramp-down, vdd swept with vdrv at
+zero, then with vdrv at its top) ends in the high state, so it follows the sweep's history
+and no transient holds it. Where the extra 60 mA from vdrv flowed was not found. edges keeps
+the start with the bias nodes, shift and tap held (its check asks for more than three times the
+operating point's power at the start), and startup is met from it at every corner.
+
+The compensator's tap plate over its gates
+------------------------------------------
+
+The first drawing of the compensator spread the tap over the capacitor device on a metal 3
+plate with a via row on every tied bus. Magic gave 143.5 fF from the stack gate (in) to tap,
+against 108.2 fF without the plate: metal 3 over the poly gates and the metal 2 gate buses is
+a linear capacitance on the stack gate, beside the device's own. Fix: no metal 3 over the
+gates; each row's drain bus is tied to the next source bus on metal 1, and a 1.7 um source
+collector carries a via stack to the bypass MIM's top plate.
