@@ -302,3 +302,29 @@ def schematic_devices(path):
             nets = [word.lower() for word in words[1:] if "=" not in word]
             devices[words[0].lower()] = (nets[:-1], nets[-1] if nets else "", params)
     return devices
+
+
+def well_ring(top, hole):
+    """A p-well `hole` (x0, y0, x1, y1 in top's frame) over its deep n-well, in an n-well ring
+    tapped to metal 1 on all four sides: the wells of device() drawn apart from the device,
+    so that the ring can sit on a net of its own. Returns the deep n-well, the ring's outline,
+    the ring's right tap strip (its metal 1) and the well areas keyed as device() keys them."""
+    x0, y0, x1, y1 = hole
+    dnwell = top.rect(DNWELL, x0 - 1.03, y0 - 1.03, x1 + 1.03, y1 + 1.03)
+    ring_out = (x0 - 1.43, y0 - 1.43, x1 + 1.43, y1 + 1.43)
+    hole_poly = gdstk.rectangle((x0, y0), (x1, y1))
+    outline = gdstk.rectangle(ring_out[:2], ring_out[2:])
+    for poly in gdstk.boolean(outline, hole_poly, "not", layer=NWELL[0], datatype=NWELL[1]):
+        top.cell.add(poly)
+    a, b = 0.18, 0.63
+    sides = [(x0 - b, y0 - b, x0 - a, y1 + b), (x1 + a, y0 - b, x1 + b, y1 + b),
+             (x0 - a, y0 - b, x1 + a, y0 - a), (x0 - a, y1 + a, x1 + a, y1 + b)]
+    for side in sides:
+        top.tap_strip(NSDM, *side)
+    cx = x1 + (a + b) / 2
+    wells = {"pw2dn_area": hole_poly.area(), "pw2dn_perim": hole_poly.perimeter(),
+             "ps2dn_area": outline.area(), "ps2dn_perim": outline.perimeter(),
+             "dnwell_area": (dnwell[2] - dnwell[0]) * (dnwell[3] - dnwell[1])}
+    wells["nwell_outside_area"] = wells["ps2dn_area"] - wells["dnwell_area"]
+    return {"dnwell": dnwell, "ring": ring_out, "wells": wells,
+            "right_strap": (cx - 0.145, y0 - b + 0.06, cx + 0.145, y1 + b - 0.06)}
