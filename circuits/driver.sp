@@ -5,16 +5,16 @@
 * edge of triode, and the driver's swing at the stack gate compressed early. From 120 um
 * with the wider compensator, whose loss took 1.4 dB of gain: at 140 um the phase excursion
 * at ss_hot fell from 8.1 to 7.8 degrees (pcomp) and the gate margin held 3.2 dB (model).
-xm1 x g gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=50 ad=22.5 as=24.9 pd=80 ps=86
-* 30 fF of route between the two devices
-* With 10 fF the power-up transient stalled at 1e-16 s steps.
-cx x gnd 30f
+* Junctions as drawn by layout/driver.py (five rows of ten fingers).
+xm1 x g gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=50 ad=24.75 as=29.10 pd=166.50 ps=199.40
+* No route estimate on x: the drawn route between the two devices is in the extraction.
 
 * cascode in its own p-well over its own deep n-well, whose junctions are in driver_wells.sp
 * The drain reaches vdrv plus the swing, so the body sits at the source.
 * Wider than the common source: its lower Vgs leaves the common source 0.77 V at tt
 * (0.67 V at ss_hot), and its own knee low, so that the drain can swing 1 V at ss_hot.
-xm2 d vcas x x sky130_fd_pr__nfet_01v8 l=0.15 w=360 nf=120 ad=54.0 as=59.5 pd=190 ps=210
+* Junctions as drawn by layout/driver.py (five rows of 24 fingers).
+xm2 d vcas x x sky130_fd_pr__nfet_01v8 l=0.15 w=360 nf=120 ad=59.40 as=63.75 pd=399.60 ps=432.50
 * deep n-well fed from the drain through 5.2 kilohm: about 60 times its 0.55 pF at 3.5 GHz,
 * settled in 3 ns (the well's capacitance scaled from 0.22 pF at 144 um)
 * Tied straight to the drain, the well junction bridged x and d, and its near-zero kit
