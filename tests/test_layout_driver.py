@@ -1,0 +1,157 @@
+"""Tests of the driver's layout script (layout/driver.py) and draw.py's well_ring."""
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+SCRIPT = ROOT / "layout" / "driver.py"
+
+# the layout scripts import their primitives from layout/draw.py beside them
+sys.path.insert(0, str(ROOT / "layout"))
+from script import load  # noqa: E402
+
+draw = load("layout/draw.py", "draw")
+driver = load("layout/driver.py", "driver")
+
+DIFF, POLY, POLYRES, CAPM = (65, 20), (66, 20), (66, 13), (89, 44)
+DNWELL, NWELL = (64, 18), (64, 20)
+
+
+def layer(cell, key):
+    return [p for p in cell.get_polygons() if (p.layer, p.datatype) == key]
+
+
+def boxes(polygons):
+    return sorted(tuple(round(v, 3) for v in (x1 - x0, y1 - y0))
+                  for (x0, y0), (x1, y1) in (p.bounding_box() for p in polygons))
+
+
+def gates(cell):
+    """Each gate (poly over diffusion) as (length, width, x of its centre)."""
+    found = []
+    for gate in gdstk.boolean(layer(cell, POLY), layer(cell, DIFF), "and"):
+        (x0, y0), (x1, y1) = gate.bounding_box()
+        found.append((round(x1 - x0, 3), round(y1 - y0, 3), (x0 + x1) / 2))
+    return found
+
+
+def run(tmp_path, *extra):
+    gds = tmp_path / "driver.gds"
+    result = subprocess.run([sys.executable, str(SCRIPT), str(gds), *extra],
+                            capture_output=True, text=True)
+    return result, gds
+
+
+def test_sizes_come_from_the_schematic():
+    top, wells, drawn = driver.driver(CASES / "driver_resized.sp")
+    found = gates(top.cell)
+    # 40 + 120 gates 0.15 long and 2.5 um wide, the common source's left of the cascode's
+    assert sorted({g[:2] for g in found}) == [(0.15, 2.5)]
+    assert len(found) == 160
+    xs = sorted(g[2] for g in found)
+    assert xs[40] - xs[39] > 5.0
+    # the MIM 24 x 25 um and the feed resistor's body 0.69 x 5 um
+    assert boxes(layer(top.cell, CAPM)) == [(24.0, 25.0)]
+    assert boxes(layer(top.cell, POLYRES)) == [(0.69, 5.0)]
+    assert drawn["xm1"] == pytest.approx(draw.diffusion(40, 5, 2.5))
+    assert drawn["xm2"] == pytest.approx(draw.diffusion(120, 5, 2.5))
+
+
+def test_the_drawn_driver():
+    top, wells, drawn = driver.driver()
+    found = gates(top.cell)
+    assert [g[:2] for g in found] == [(0.15, 3.0)] * 170
+    assert boxes(layer(top.cell, CAPM)) == [(20.0, 20.0)]
+    assert boxes(layer(top.cell, POLYRES)) == [(0.69, 10.0)]
+    # the schematic's junction areas are the drawn ones
+    sizes = draw.schematic_sizes(ROOT / "circuits" / "driver.sp")
+    for name in ("xm1", "xm2"):
+        for key in ("ad", "as", "pd", "ps"):
+            assert sizes[name][key] == pytest.approx(drawn[name][key], rel=1e-3), (name, key)
+    assert list(wells) == ["xm2"]
+
+
+def test_a_larger_bypass_leaves_the_devices_in_place():
+    small, _, _ = driver.driver()
+    large, _, _ = driver.driver(CASES / "driver_mim28.sp")
+    assert boxes(layer(large.cell, CAPM)) == [(28.0, 28.0)]
+    for key in (DIFF, POLY, DNWELL, NWELL, POLYRES):
+        assert not gdstk.boolean(layer(small.cell, key), layer(large.cell, key), "xor"), key
+
+
+def test_printed_wells_are_the_drawn_shapes(tmp_path):
+    result, gds = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    wells = json.loads(gds.with_suffix(".wells.json").read_text())["xm2"]
+    assert sorted(wells) == sorted(["pw2dn_area", "pw2dn_perim", "ps2dn_area", "ps2dn_perim",
+                                    "dnwell_area", "nwell_outside_area"])
+    assert result.stdout.startswith("xm2 ")
+    printed = dict(word.split("=") for word in result.stdout.splitlines()[0].split()[1:])
+    for key, value in wells.items():
+        assert float(printed[key]) == pytest.approx(value, abs=0.006)
+    cell = gdstk.read_gds(str(gds)).top_level()[0]
+    # one deep n-well, one n-well ring: its hole is the p-well, its outline the ps2dn junction
+    dnw = layer(cell, DNWELL)
+    ring = gdstk.boolean(layer(cell, NWELL), [], "or")
+    assert len(dnw) == 1 and len(ring) == 1
+    outline = gdstk.rectangle(*ring[0].bounding_box())
+    hole = gdstk.boolean([outline], ring, "not")
+    assert len(hole) == 1
+    assert wells["pw2dn_area"] == pytest.approx(hole[0].area(), rel=1e-6)
+    assert wells["pw2dn_perim"] == pytest.approx(hole[0].perimeter(), rel=1e-6)
+    assert wells["ps2dn_area"] == pytest.approx(outline.area(), rel=1e-6)
+    assert wells["ps2dn_perim"] == pytest.approx(outline.perimeter(), rel=1e-6)
+    assert wells["dnwell_area"] == pytest.approx(dnw[0].area(), rel=1e-6)
+    assert wells["nwell_outside_area"] == pytest.approx(outline.area() - dnw[0].area(), rel=1e-6)
+    # the deep n-well lies inside the ring's outline, the p-well inside the deep n-well, and
+    # the cascode's 120 gates inside the p-well, the common source's 50 outside the ring
+    assert not gdstk.boolean(dnw, [outline], "not")
+    assert not gdstk.boolean(hole, dnw, "not")
+    inside = gdstk.boolean(gdstk.boolean(layer(cell, POLY), layer(cell, DIFF), "and"), hole, "and")
+    assert len(inside) == 120
+    assert len(gdstk.boolean(layer(cell, DIFF), hole, "and")) == 5
+    assert len(gdstk.boolean(layer(cell, DIFF), [outline], "not")) == 5
+
+
+def test_the_well_leaf_carries_the_drawn_areas():
+    _, wells, _ = driver.driver()
+    leaf = draw.schematic_devices(ROOT / "circuits" / "driver_wells.sp")
+    assert leaf["xdpw"][0] == ["x", "dnw"]
+    assert leaf["xdps"][0] == ["gnd", "dnw"]
+    for name, kind in (("xdpw", "pw2dn"), ("xdps", "ps2dn")):
+        assert leaf[name][2]["area"] == pytest.approx(wells["xm2"][f"{kind}_area"], rel=1e-3)
+        assert leaf[name][2]["perim"] == pytest.approx(wells["xm2"][f"{kind}_perim"], rel=1e-3)
+
+
+def test_ports_are_labelled_on_metal():
+    top, _, _ = driver.driver()
+    labels = {label.text: (label.layer, label.texttype) for label in top.cell.labels}
+    assert sorted(labels) == ["d", "dnw", "g", "gnd", "vcas", "x"]
+    assert all(layer_ in (68, 69, 70, 71) and texttype == 5 for layer_, texttype in labels.values())
+
+
+@pytest.mark.parametrize("case, message", [
+    ("driver_missing.sp", "devices missing \\['xrdnw'\\]"),
+    ("driver_swapped.sp", "xm2 is"),
+    ("driver_garbled.sp", "nf=5x0, not a number"),
+    ("driver_odd_fingers.sp", "51 fingers do not split"),
+])
+def test_a_wrong_schematic_fails(tmp_path, case, message):
+    with pytest.raises(ValueError, match=message):
+        driver.driver(CASES / case)
+    result, gds = run(tmp_path, "--schematic", str(CASES / case))
+    assert result.returncode != 0
+    assert not gds.exists()
+    assert not gds.with_suffix(".wells.json").exists()
+
+
+def test_a_missing_schematic_fails(tmp_path):
+    result, gds = run(tmp_path, "--schematic", str(tmp_path / "none.sp"))
+    assert result.returncode != 0
+    assert not gds.exists()
