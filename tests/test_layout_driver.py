@@ -155,3 +155,17 @@ def test_a_missing_schematic_fails(tmp_path):
     result, gds = run(tmp_path, "--schematic", str(tmp_path / "none.sp"))
     assert result.returncode != 0
     assert not gds.exists()
+
+
+def test_the_ring_is_tied_to_dnw():
+    # lvs cannot see this one: the ring holds no device, so a ring left floating extracts
+    # as a net of well capacitance alone and the netlists still match
+    top, _, _ = driver.driver()
+    dnw = [label for label in top.cell.labels if label.text == "dnw"][0]
+    m1 = gdstk.boolean(layer(top.cell, (68, 20)), [], "or")
+    piece = [p for p in m1 if p.contain(dnw.origin)]
+    assert len(piece) == 1
+    ring = gdstk.boolean(layer(top.cell, NWELL), [], "or")[0]
+    (x0, y0), (x1, y1) = ring.bounding_box()
+    # the ring's right tap strip, 1.025 um inside its outline
+    assert piece[0].contain((x1 - 1.025, (y0 + y1) / 2))
