@@ -9,13 +9,15 @@ BENCHES_OF = $(PYTHON) -c 'import sys, tomllib; print(" ".join(bench["name"] for
 JUNCTIONS = build/junctions.sp
 # the drawn blocks, each with layout/BLOCK.py, its configuration signoff/BLOCK.toml and its
 # schematic-only leaf of well junctions
-DRAWN = stack compensator
+DRAWN = stack compensator driver
 WELLS_stack = circuits/wells.sp
 WELLS_compensator = circuits/compensator_wells.sp
+WELLS_driver = circuits/driver_wells.sp
 # extract.py's options a block: the stack's p-well check against out; bypass MIMs keep
 # Magic's plate terms
 EXTRACT_stack = --reference out
 EXTRACT_compensator = --keep-plates xctap
+EXTRACT_driver = --keep-plates xcvcas
 NETLISTS = $(DRAWN:%=build/netlist/%.spice)
 # signoff extract runs on Magic's own extraction: every signed netlist key set empty
 UNSIGNED = $(DRAWN:%=-D %_signed=)
