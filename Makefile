@@ -92,9 +92,10 @@ reference-step: install $(JUNCTIONS) $(NETLISTS)
 # each run's printout is kept for its verdict line
 datasheet: install $(JUNCTIONS) $(NETLISTS)
 	mkdir -p build/datasheet
-	@for config in homstack stack; do \
-	  $(SIGNOFF) run signoff/$$config.toml > build/datasheet/$$config.log 2>&1; status=$$?; \
-	  cat build/datasheet/$$config.log; \
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/datasheet/$$name.log 2>&1; status=$$?; \
+	  cat build/datasheet/$$name.log; \
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 	env PYTHONPATH=. $(PYTHON) records/datasheet.py

@@ -25,7 +25,20 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CONFIGS = (("homstack", "signoff/homstack.toml"), ("stack", "signoff/stack.toml"))
+MAIN = "homstack"
+
+
+def configs(root):
+    """Every configuration under root/signoff, the main one first, each as (name, path)."""
+    folder = os.path.join(root, "signoff")
+    # NAME.toml; NAME.limits.toml and other dotted names are included files
+    names = sorted(name[:-len(".toml")] for name in os.listdir(folder)
+                   if name.endswith(".toml") and "." not in name[:-len(".toml")])
+    if MAIN not in names:
+        raise ValueError(f"{folder}: no {MAIN}.toml")
+    return [(name, f"signoff/{name}.toml") for name in [MAIN] + [name for name in names if name != MAIN]]
+
+
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_cold_hicap")
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green",
            "ff_cold_hicap": "tab:orange"}
@@ -639,7 +652,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     state = commit_state(options.root, options.out)
-    runs = [Run(name, config, options.runs, options.root, options.logs) for name, config in CONFIGS]
+    runs = [Run(name, config, options.runs, options.root, options.logs) for name, config in configs(options.root)]
     for run in runs:
         record.say(f"datasheet: {run_text(run, state)}")
     homstack = runs[0]

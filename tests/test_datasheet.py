@@ -18,7 +18,7 @@ datasheet = load("records/datasheet.py", "datasheet")
 
 def runs(case=CASE):
     return [datasheet.Run(name, config, os.path.join(case, "runs"), case, os.path.join(case, "logs"))
-            for name, config in datasheet.CONFIGS]
+            for name, config in datasheet.configs(case)]
 
 
 def table_rows(text):
@@ -223,3 +223,16 @@ def test_loop_figures_without_a_margin_fail(tmp_path):
     path.write_text(LOOP_LOG.replace("local_pm_deg = 55.2560\n", ""))
     with pytest.raises(datasheet.Missing):
         datasheet.bench_figures(str(path), datasheet.LOOP_FIGURES)
+
+
+def test_configs_main_first(tmp_path):
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    for name in ("bias", "stack", "homstack", "driver"):
+        (folder / f"{name}.toml").write_text("")
+        (folder / f"{name}.limits.toml").write_text("")
+    (folder / "homstack.rows.toml").write_text("")
+    assert [name for name, _ in datasheet.configs(tmp_path)] == ["homstack", "bias", "driver", "stack"]
+    (folder / "homstack.toml").unlink()
+    with pytest.raises(ValueError, match="no homstack.toml"):
+        datasheet.configs(tmp_path)
