@@ -377,3 +377,42 @@ Magic books as 160.4 and 320.8 um2 (481 um2 in all) against 156.75 and 164.0 um2
 (321 um2): with source and drain on one net Magic counts the shared diffusion of the row ends
 twice over. Both are on tap, which the 5 pF bypass holds, so about 0.1 pF more junction there
 moves no figure; the netlist keeps Magic's values.
+
+The drawn driver
+----------------
+
+``layout/driver.py`` draws the driver from the sizes in ``circuits/driver.sp``, 31.15 x
+60.16 um, 1,874 um2: the common source xm1 (50 fingers of 3 um, five rows) on the substrate and
+the cascode xm2 (120 fingers of 3 um, five rows of 24) in its own p-well, deep n-well and
+n-well ring, in one orientation; the ring and deep n-well on ``dnw``, which the res_high_po
+xrdnw beside the ring feeds from ``d``; x on a 2 um metal 3 strap between the two devices'
+exits, both drain collectors doubled up to metal 3; a ground tap row under both devices; the
+cascode gate's 24.5 x 24.5 um bypass xcvcas above them. Magic and KLayout DRC and lvs pass
+(``signoff run signoff/driver.toml``: 4 devices, 6 ports). The schematic's 30 fF route
+estimate on x is gone; the drawn route is in the extraction.
+
+.. image:: driver_layout.png
+
+The cascode's wells as drawn (``circuits/driver_wells.sp``): pw2dn 404.19 um2 and 83.94 um,
+ps2dn 532.40 um2 and 95.38 um, against 650 and 1500 um2 estimated in the schematic (the deep
+n-well at the device's own size). ``make netlist``, ``layout/extract.py ... --keep-plates
+xcvcas``:
+
+==========  ========  ========  =======  ==================================================
+net pair    Magic fF  wells fF  kept fF  what it is
+==========  ========  ========  =======  ==================================================
+d x         63.13     0         63.13    the cascode's drain to source straps
+gnd vcas    55.87     0         55.87    xcvcas's plate terms (48.86 + 2.56 fF), kept
+vcas x      26.20     0         26.20    the cascode's gate to its source
+gnd x       23.09     -5.37     28.46    the common source's drain straps; p-well term
+d vcas      18.56     0         18.56    the cascode's gate to its drain
+g gnd       15.33     0         15.33    the common source's gate route
+dnw gnd     68.35     63.89     4.46     deep n-well and the ring's overhang
+dnw x       56.16     48.50     7.66     p-well (x) to deep n-well
+g x         8.01      0         8.01     the common source's gate to its drain
+all         341.00    106.99    233.98   68.6% kept
+==========  ========  ========  =======  ==================================================
+
+The well terms came to 112 fF against 103 fF estimated (the ring's rows are five, not
+three), and the kept share to 68.6% against about 64%. The p-well term on x, -5.37 fF, is
+measured by the cut extraction as on the stack: x is the common source's drain.
