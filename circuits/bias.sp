@@ -11,6 +11,9 @@ xn1 p iref gnd gnd sky130_fd_pr__nfet_01v8 l=0.5 w=44 nf=22 ad=6.4 as=7.0 pd=29 
 xp0 p p vdrv vdrv sky130_fd_pr__pfet_01v8 l=0.5 w=480 nf=96 ad=70 as=75 pd=280 ps=300
 xp1 t p vdrv vdrv sky130_fd_pr__pfet_01v8 l=0.5 w=480 nf=96 ad=70 as=75 pd=280 ps=300
 * driver copy, 820/480 of the 1.07 mA: 1.83 mA, raised from 440 um with the driver's width
+* Kept on the drawn blocks: 680 um gives 0.12 dB more gate margin at ss_hot but raises pcomp's
+* phase excursion at ff_cold 0.15 degrees, 560 um gives less margin than 680, and 960 um
+* costs 0.27 dB at ss_hot (driver_stress and pcomp, drawn blocks).
 xp2 vbd p vdrv vdrv sky130_fd_pr__pfet_01v8 l=0.5 w=820 nf=164 ad=119 as=128 pd=479 ps=512
 
 * stack reference, 1/8.3 of a stack device: 8.5 mA, 14 uA/um at tt

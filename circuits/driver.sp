@@ -27,6 +27,9 @@ xrdnw d dnw gnd sky130_fd_pr__res_high_po w=0.69 l=10
 * the driver compresses sooner: 0.8 pF gives 1.81 V at ff_cold but leaves the driver's output
 * P1dB at the stack gate 3.01 dB above the stack's P1dB drive at ss_hot; 2.0 pF gives 3.36 dB
 * but 2.00 V. At 1.2 pF, 1.71-1.91 V at the five corners and 3.21 dB at ss_hot (driver_stress,
-* schematic blocks and the extracted stack).
+* schematic blocks and the extracted stack). Kept at 1.2 pF on the drawn blocks, where it
+* trades as little: 30 x 30 um (about 1.8 pF) gives 0.09 dB more margin at ss_hot but 1.916 V
+* at ff_cold against 1.843 V, and raises pcomp's phase excursion at ff_cold 0.09 degrees
+* (driver_stress and pcomp, drawn blocks, interstage coil at 1.06 nH).
 xcvcas vcas gnd sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 .ends driver

@@ -6,9 +6,10 @@
 * Lowered from 1.28 nH with the compensator's width; lower still, the driver's margin at the
 * gate rises and the early phase with it (1200 um at 0.94 nH: 2.9 dB, 8.0 degrees, ss_hot).
 * Lowered from 1.06 nH once the driver and the compensator were drawn: their wiring took
-* 0.5 dB of the margin, 2.73 dB at ss_hot. At 1.02 nH 3.05 dB at ss_hot, and pcomp's phase
-* excursion at ff_cold 7.96 degrees from 7.70; 0.98 nH gives 3.35 dB but 8.14 degrees
-* (driver_stress and pcomp, drawn blocks). The excursion at ff_cold bounds this coil.
+* 0.5 dB of the margin, 2.73 dB at ss_hot. At 1.02 nH (with 270 ohm below) 3.06 dB at ss_hot,
+* 4.16-6.55 dB at the other corners, and pcomp's phase excursion at ff_cold 7.92 degrees from
+* 7.70; 0.98 nH gives 3.35 dB but 8.14 degrees (driver_stress and pcomp, drawn blocks). The
+* excursion at ff_cold bounds this coil.
 xlis d vdrv coil l=1.02n
 * damping, 270 ohm: with the tank's loss, sets the driver's gain
 * Raised from 158 ohm with the driver's current, so that the driver's swing at the stack
