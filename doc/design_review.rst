@@ -64,7 +64,9 @@ the checks or costs margin; *low* costs time or clarity.
        retuned (doc/failures.rst, the driver's margin). The driver's output P1dB at the stack
        gate stands 4.31 dB above the stack's P1dB drive at tt, 3.47 dB at ss_hot, 4.35 dB at
        ss_cold and 5.41-6.50 dB at the fast corners (model bench in ``signoff run`` at cb713e4),
-       against the plan's 3 dB; before, 1.67-2.50 dB at tt and the ss corners
+       against the plan's 3 dB; before, 1.67-2.50 dB at tt and the ss corners. Now a project
+       row, gate_margin, in driver_stress (R48): 3.06 dB at ss_hot to 6.55 dB at ff_cold with
+       the driver and the compensator drawn (``make datasheet`` at b0400a2)
    * - R5
      - model_agreement: a Rapp AM-AM only compresses, so a class-AB stage that expands first is
        fitted 0.6-1.5 dB low
@@ -327,8 +329,8 @@ A review of the signed amplifier (both configurations SIGNOFF PASS at five corne
 circuits, benches, configurations and docs and ran the whole amplifier independently of the
 project's benches; a second reading checked the plan for linearity, the loop bench and the
 drawing of the driver and bias against the netlists and the rule decks. R32-R38 are handled
-here; R39-R41 concern the drawing of the driver and bias, which has not started, and stand in
-the plan. R42-R43 come from the change that added the compensator, and R44 from the runs
+here; R39-R41 concerned the drawing of the driver and bias, which had not started then, and
+stood in the plan (their state is in the last section). R42-R43 come from the change that added the compensator, and R44 from the runs
 that sized it. Figures in the state column come from ``signoff run`` on both configurations
 at commit 864ba72 (``make datasheet``) unless they say otherwise.
 
@@ -441,4 +443,118 @@ at commit 864ba72 (``make datasheet``) unless they say otherwise.
        dc sweeps are to become slow transient ramps of each supply with the other at zero and
        at its top
      - idle at every corner (vmax_ramp_v); signoff/pending lists the row
-     - open: vmax_ramp is met at 1.75-1.89 V, but its dc-sweep part reads that state
+     - fixed by R46: the dc sweeps are gone; edges ramps each supply over 2 us and starts one
+       run from that state, and every run ends at the operating point (startup)
+
+The core drawn, each block signed on its own
+--------------------------------------------
+
+R45-R50 come from a review of the linear and stable amplifier and of the plan for drawing the
+rest of the core; R39-R41 stood in the plan from the review before. The driver and the
+compensator are now drawn and extracted beside the stack, each with its own configuration of
+kind analog (signoff/driver.toml, compensator.toml) and the bias's configuration (bias.toml)
+stands with its row held to the schematic until the bias is drawn. Figures in the state
+column come from ``make datasheet`` at commit b0400a2 (every configuration's ``signoff run``,
+the stack, driver and compensator extracted, the other blocks from their schematics) unless
+they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 20 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering run or test
+     - state
+   * - R39
+     - a drawn block's signed netlist keeps under half of Magic's capacitance, and signoff
+       refuses it for every bench that simulates the block
+     - high
+     - each block's share worked out from its sizes before drawing (doc/extraction.rst): the
+       compensator about 47% with its bypass's plate terms taken out, about 73% with them kept;
+       the driver about 56% and 64%. ``layout/extract.py --keep-plates`` keeps the plate terms
+       of the bypass MIMs (xctap, xcvcas) and prints which it kept; the deep n-wells are drawn
+       at their own device's size; the stack's C2..C4 unchanged
+     - pex in ``signoff run`` of every configuration; ``tests/test_extract.py``
+     - fixed for the driver (68.6% kept) and the compensator (75.7%); the stack keeps 50.2%.
+       The bias is not drawn yet: it lost its largest bypass (xccv, 38 x 38 um) with R48's fix,
+       so its share is to be worked out again before it is drawn
+   * - R40
+     - a fault patched into a drawn block's layout script alone makes the signed netlist
+       differ from the schematic
+     - medium
+     - belongs to the bias's drawing, where the oscillation fault lives: one patch to
+       circuits/bias.sp and layout/bias.py alike
+     - the whole signoff run once the bias is drawn
+     - open: the bias is not drawn; the two new layout faults (the compensator's tap via, the
+       driver's cascode body strap) patch only their layout scripts and are caught by lvs,
+       which compares the patched GDS with the schematic, so they need no schematic change
+   * - R41
+     - a block configuration simulates another drawn block from its schematic
+     - medium
+     - every configuration lists every drawn cell its decks simulate, with its layout and its
+       signed netlist (stack.toml lists the compensator that stress simulates; driver,
+       compensator and bias list the driver, the compensator and the stack); blocks that stay
+       schematic (coil, inres, interstage, outnet, bias, the well leaves) are included by the
+       decks, and the command benches' deck writer drops exactly the cells that
+       $SIGNOFF_NETLIST defines
+     - ``signoff run`` of every configuration: the block configurations' benches run on
+       "Extracted netlists"; ``tests/test_bench.py``
+     - fixed
+   * - R45
+     - the driver past the amplifier's 3 dB compression: its cascode passed 1.98 V from drain
+       to source (2.04 V at tt, 2.20 V at ff_cold on the schematics)
+     - high
+     - the cascode's gate fed from vdrv through 5.2 kilohm with one 1.2 pF bypass to ground
+       (24.5 x 24.5 um in the driver); the bias's divider and its 2.9 pF to vdrv go
+       (doc/failures.rst gives the window)
+     - driver_stress at five corners (driver_vmax, locked)
+     - fixed: driver_vmax 1.70-1.89 V at the five corners, compensator_vmax
+       1.68-1.82 V on the drawn blocks
+   * - R46
+     - idle's dc sweeps ended in a state the amplifier does not stay in, and vmax_ramp read it
+     - medium
+     - the supply edges as transients in a bench of their own, edges: both supplies up and
+       down in either order, 2 us ramps of each supply with the other at zero and at its top,
+       the reference late and missing, a start from the high-current state; idle keeps pq, the
+       operating point, the settling figures and pq_mismatch's samples
+     - edges at five corners (vmax_ramp, bias_vmax, startup); ``tests/test_edges.py``
+     - fixed: vmax_ramp 1.77-1.91 V and bias_vmax the same on the bias's schematic; the project's pending row is gone
+   * - R47
+     - under a wideband signal the lower and upper distortion differ by up to 7 dB
+     - medium
+     - none in this step: it belongs to the next linearity work (the baseband impedance at
+       vbs, vg2-4, vbd and vdd from 10 to 300 MHz, and a two-tone bench with its spacing swept)
+     - not built
+     - open, for the next linearity work
+   * - R48
+     - the fix for R45 trades the driver's margin at the stack gate (R4) away, and the window
+       found on the schematics moves once the driver and the compensator are drawn
+     - high
+     - gate_margin, a project row at 3 dB in driver.toml, printed by driver_stress beside
+       vmax_v; on the drawn blocks the margin at ss_hot fell from 3.21 to 2.73 dB (their wiring
+       cost 0.5 dB of the driver's output P1dB at the gate); the interstage coil 1.02 nH (from
+       1.06) and its damping 270 ohm found the window again, the bypass, the driver copy and
+       the series block being weaker levers (doc/failures.rst)
+     - driver_stress at five corners (gate_margin); pcomp's ampm_excursion_deg
+     - fixed, thin: gate_margin 3.06 dB at ss_hot, 4.16-6.55 dB elsewhere; pcomp's phase excursion 7.92 degrees at ff_cold against
+       its 8
+   * - R49
+     - a bench that simulates a block that signoff extracts itself, one device a finger, runs
+       about 24 times slower
+     - high
+     - every drawn block goes through the project's folded extraction (``layout/extract.py``,
+       one script for the three blocks), listed as ``extracted`` in every configuration
+     - ``signoff run`` of every configuration; CI's time
+     - fixed: pex passes on every configuration and every bench runs on the folded netlists;
+       edges takes about 45 s a corner, driver_stress about 34 s
+   * - R50
+     - a supply edge or a late reference that ends in the second operating point passes
+     - high
+     - locked row startup: the supply power over a settled window at the end of every edges run
+       that ends with everything up, and of a run started from the high-current state, against
+       the operating point's; the bias nodes printed beside theirs
+     - edges at five corners (startup)
+     - fixed: startup 0.0000-0.0054% at the five corners

@@ -33,58 +33,68 @@ loses it, so that the interstage turns back the phase that the stack gains as it
 
 ## Results
 
-Every figure below was simulated in ngspice with the kit's models by `signoff run
-signoff/homstack.toml` and `signoff run signoff/stack.toml` at the five locked corners (`make
-datasheet` at commit 864ba72), with the stack drawn and extracted (its signed netlist, see
-Layout) and every other block from its schematic. The model rows come from the behavioural
-model, fitted at each corner to block simulations of the same netlists. The worst corner is
-the one nearest its limit. doc/datasheet.rst has every row at every corner, the ratings and
-the curves.
+Every figure below was simulated in ngspice with the kit's models by `signoff run` on each of
+the five configurations in signoff/ at the five locked corners (`make datasheet` at commit
+b0400a2), with the stack, the driver and the compensator drawn and extracted (their signed
+netlists, see Layout) and every other block (inres, interstage, outnet, bias and the coils)
+from its schematic. The model rows come from the behavioural model, fitted at each corner to
+block simulations of the same netlists. The worst corner is the one nearest its limit.
+doc/datasheet.rst has every row at every corner, the ratings and the curves.
 
 | row | limit | tt | worst corner | bench | state |
 |---|---|---|---|---|---|
-| main_tt: tone gain at 3.5 GHz, -25 dBm | >= 15 dB | 24.74 dB | tt only | tone | met |
-| main: tone gain at every corner | >= 15 dB | 24.74 dB | 23.43 dB (ss_hot) | tone | met |
-| s21 at 3.5 GHz | >= 15 dB | 24.85 dB | 23.48 dB (ss_hot) | sp | met |
-| op1db | >= 13 dBm | 16.09 dBm | 14.32 dBm (ss_hot) | pcomp | met |
-| pae at P1dB, both supplies | >= 15% | 23.5% | 18.9% (ss_hot) | pcomp | met |
-| vmax, any MOS terminal pair up to 3 dB compression | <= 1.98 V | 1.899 V | 1.899 V (tt, the driver's cascode) | pcomp | met |
-| s11, 3.3-3.8 GHz | <= -8 dB | -16.6 dB | -12.8 dB (ss_hot) | sp | met |
-| Rollett K, 0.1-12 GHz | > 1 | 134 | 87 (ss_cold) | sp | met |
+| main_tt: tone gain at 3.5 GHz, -25 dBm | >= 15 dB | 24.75 dB | tt only | tone | met |
+| main: tone gain at every corner | >= 15 dB | 24.75 dB | 23.52 dB (ss_hot) | tone | met |
+| s21 at 3.5 GHz | >= 15 dB | 24.85 dB | 23.56 dB (ss_hot) | sp | met |
+| op1db | >= 13 dBm | 16.01 dBm | 14.26 dBm (ss_hot) | pcomp | met |
+| pae at P1dB, both supplies | >= 15% | 23.2% | 18.7% (ss_hot) | pcomp | met |
+| vmax, any MOS terminal pair up to 3 dB compression | <= 1.98 V | 1.683 V | 1.802 V (ff_cold_hicap) | pcomp | met |
+| s11, 3.3-3.8 GHz | <= -8 dB | -15.7 dB | -12.7 dB (ss_hot) | sp | met |
+| Rollett K, 0.1-12 GHz | > 1 | 68 | 45 (ss_cold) | sp | met |
 | determinant magnitude, 0.1-12 GHz | < 1 | 0.979 | 0.980 (ff_cold, at 0.1 GHz) | sp | met |
-| pq, quiescent power | <= 180 mW | 74.7 mW | tt only | idle | met |
-| pq_mismatch, 16 samples at tt | <= 180 mW | 71.5-76.7 mW | tt only | idle | met |
-| stack_vmax, stack alone to 3 dB compression | <= 1.98 V | 1.643 V | 1.828 V (ff_cold_hicap) | stress | met |
-| vmax_ramp (the project's own row), supply ramps, late and missing reference, dc sweeps | <= 1.98 V | 1.820 V | 1.893 V (ff_cold) | idle | met |
-| model_agreement: model's op1db against the transistors' | <= 0.5 dB | 0.25 dB | 0.30 dB (ff_cold_hicap) | model | met |
-| model_op1db: op1db as the model gives it | >= 13 dBm | 15.84 dBm | 14.24 dBm (ss_hot) | model | met |
-| bias_loop_pm: the bias reference loop's smallest phase margin | >= 45 deg | 51.5 deg | 50.0 deg (ss_cold) | loop | met |
-| ampm at P1dB (stretch) | <= 8 deg | 1.0 deg | 4.4 deg (ss_hot) | pcomp | met, gates nothing |
-| aclr, model, 100 MHz OFDM at 6 dB back-off (stretch) | <= -30 dBc | -31.9 dBc | -31.0 dBc (ss_cold) | model | met, gates nothing |
+| pq, quiescent power | <= 180 mW | 75.8 mW | tt only | idle | met |
+| pq_mismatch, 16 samples at tt | <= 180 mW | 72.6-77.8 mW | tt only | idle | met |
+| model_agreement: model's op1db against the transistors' | <= 0.5 dB | 0.24 dB | 0.34 dB (ff_cold_hicap) | model | met |
+| model_op1db: op1db as the model gives it | >= 13 dBm | 15.77 dBm | 14.22 dBm (ss_hot) | model | met |
+| bias_loop_pm: the bias reference loop's smallest phase margin | >= 45 deg | 51.4 deg | 50.0 deg (ss_cold) | loop | met |
+| startup: supply power at the end of every supply edge and of a start from the high-current state, against the operating point's | <= 2% | 0.0003% | 0.0054% (ff_cold_hicap) | edges | met |
+| vmax_ramp (the project's own row): supply edges in either order, 2 us ramps, late and missing reference | <= 1.98 V | 1.835 V | 1.914 V (ff_cold) | edges | met |
+| ampm at P1dB (stretch) | <= 8 deg | 1.5 deg | 4.7 deg (ss_hot) | pcomp | met, gates nothing |
+| aclr, model, 100 MHz OFDM at 6 dB back-off (stretch) | <= -30 dBc | -32.1 dBc | -31.1 dBc (ss_cold) | model | met, gates nothing |
+| stack_vmax (stack.toml), stack alone to 3 dB compression | <= 1.98 V | 1.628 V | 1.824 V (ff_cold_hicap) | stress | met |
+| driver_vmax (driver.toml), the driver block to its own 3 dB compression at the stack gate | <= 1.98 V | 1.778 V | 1.893 V (ff_cold_hicap) | driver_stress | met |
+| gate_margin (driver.toml, the project's own row): the driver's output P1dB at the stack gate above the stack's P1dB drive | >= 3 dB | 4.16 dB | 3.06 dB (ss_hot) | driver_stress | met |
+| compensator_vmax (compensator.toml), the same deck, the compensator's devices | <= 1.98 V | 1.762 V | 1.821 V (ff_cold_hicap) | driver_stress | met |
+| bias_vmax (bias.toml), the bias's devices over every supply edge | <= 1.98 V | 1.835 V | 1.914 V (ff_cold) | edges | met on the schematic; pending: the bias is not drawn |
+
+Drawn and extracted: the stack, the driver and the compensator. The bias is not drawn yet, so
+its row is held to its schematic and stands in signoff/pending.
 
 The output phase stays within 8 degrees of the lowest step's at every step up to P1dB at every
-corner: pcomp's ampm_excursion_deg is 6.8 degrees at tt and 5.4-7.7 degrees over the five
-corners, so the AM-PM that an OFDM signal meets below P1dB is held too, not only the figure at
+corner: pcomp's ampm_excursion_deg is 7.0 degrees at tt and 5.4-7.9 degrees over the five
+corners (7.92 at ff_cold, the thinnest figure), so the AM-PM that an OFDM signal meets below P1dB is held too, not only the figure at
 P1dB. The compensator (circuits/compensator.sp) makes this: doc/failures.rst gives the
 mechanism that the waveforms showed and the attempts that led to its sizes.
 
-Unjudged figures at tt: Psat 17.6 dBm, Vds amplitudes at P1dB of 0.64, 0.61, 0.49 and 0.41 V
-for M1-M4, deep n-well at most 5.7 V (6.7 V at ff_cold_hicap), pcomp's largest drift between a
-step's last two windows 0.035 dB (at most 0.040 dB at the five corners), every bias node within
-0.31 mV of its operating point 60 ns after the supplies are up (settle_mv, at most 1.47 mV at
-ff_cold_hicap), and the quiet window before the tone at -118 dBm (at most -110 dBm). With the
-reference missing for a microsecond the amplifier draws 3.5 mW (p_noref_mw, 2.7-4.6 mW). The
-design budgets of 14.5 dBm and 18% are met at every corner but ss_hot, where op1db is
-14.32 dBm (doc/design_review.rst, R1). From the model bench at tt: an output noise density of
--143.8 dBm/Hz (-140.6 to -144.4 at the five corners), the model's AM-PM at P1dB 0.9 degrees
-against the transistors' 1.0, and the driver's output P1dB at the stack gate 4.42 dB above
-what the stack needs at its P1dB (3.27 dB at ss_hot, 4.48 dB at ss_cold and 5.9-6.8 dB at the
-fast corners, against the plan's 3 dB: R4).
+Unjudged figures at tt: Psat 17.6 dBm, Vds amplitudes at P1dB of 0.64, 0.60, 0.49 and 0.40 V
+for M1-M4, deep n-well at most 5.6 V (6.7 V at ff_cold_hicap), pcomp's largest drift between a
+step's last two windows 0.032 dB (at most 0.035 dB at the five corners), every bias node within
+0.37 mV of its operating point 60 ns after the supplies are up (settle_mv, at most 2.16 mV at
+ss_hot), and the quiet window before the tone at -118 dBm (at most -110 dBm). With the
+reference missing for a microsecond the amplifier draws 3.3 mW (p_noref_mw). The design
+budgets of 14.5 dBm and 18% are met at every corner but ss_hot, where op1db is 14.26 dBm
+(doc/design_review.rst, R1). From the model bench at tt: an output noise density of
+-143.9 dBm/Hz (-140.7 to -144.4 at the five corners) and the model's AM-PM at P1dB 1.3 degrees
+against the transistors' 1.5. driver_stress (the model's driver block stepped to its own 3 dB
+compression at the stack gate) puts the driver's output P1dB at the stack gate 4.16 dB above
+what the stack needs at its P1dB at tt, 3.06 dB at ss_hot, 4.22 dB at ss_cold and 5.5-6.6 dB at
+the fast corners, against the project's 3 dB (R4, the gate_margin row); the driver's cascode
+reaches 1.70-1.89 V there.
 
 The loop bench cuts the bias reference loop with a Tian probe at three gates, each in its own
 copy of the netlist with the whole amplifier at its operating point around it: xnr's gate (the
-main loop, 57.4-62.5 degrees, unity gain at 0.74-1.23 GHz), the follower's gate (the local
-loop, 50.0-53.1 degrees at 0.35-0.59 GHz, gain margin 8.3-10.1 dB) and xnc's gate (the weak
+main loop, 57.9-62.7 degrees, unity gain at 0.74-1.22 GHz), the follower's gate (the local
+loop, 50.0-53.0 degrees at 0.34-0.59 GHz, gain margin 8.3-10.2 dB) and xnc's gate (the weak
 loop through the stack, whose \|T\| peaks at -50 to -54 dB and never reaches 1, so it has no
 margin and stays out of pm_deg). At tt the low-frequency loop gain is +36.3 dB through xnr's
 cut and +34.3 dB through the follower's, at 0 degrees (negative feedback), which matches the
@@ -131,55 +141,67 @@ block in inres written 3.0 um wide instead of 30 (caught by s11: -0.46 to -0.94 
 corners in sp on the patched copy), the reference loop's capacitor wired to the reference
 device's drain, which makes the amplifier oscillate near 0.5 GHz before the tone (caught by
 main, through the quiet window, and by bias_loop_pm: the follower's cut reads -12 to -29
-degrees on the patched schematic), M4's body strap left out of the layout (caught by lvs), and
-the drain choke at a quarter of its inductance (caught by model_op1db). The figures on the
-patched copies were read before the compensator; the whole `signoff run` at 864ba72 catches
-all four.
+degrees on the patched schematic), the drain choke at a quarter of its inductance (caught by
+model_op1db), and one layout slip for each drawn block, each caught by lvs: M4's body strap
+left out of the stack, the compensator's via stack from its tap to the bypass MIM's top plate
+left out (the plate on a net of its own), and the driver cascode's p-well to source strap left
+out. The figures on the patched copies of the first two were read before the compensator; the
+whole `signoff run` of every configuration at b0400a2 catches all six, none as an error.
 
-signoff/pending lists what is not yet met or built, with its reason. It holds one project row:
-idle's dc supply sweeps with the other supply at its top follow, at their last points, a state
-that the amplifier does not stay in (vbs near vdrv, 0.25-0.37 A in the stack), so the dc-sweep
-part of vmax_ramp reads that state (doc/design_review.rst, R44). Every row of the
+signoff/pending lists what is not yet met or built, with its reason. It holds the bias's row
+and the bias's drawing: bias_vmax (bias.toml) is measured on the bias's schematic, 1.77-1.91 V
+at the five corners, and signoff holds the row open until the bias is drawn. Every row of the
 specification is met at every corner, and what it asks for is built, apart from the band
 tuning bank and the driver gain step, which it leaves for later. doc/failures.rst records each
 design failure and doc/design_review.rst the review findings and their state.
 
 ## Release state
 
-`signoff run --release` was run on each configuration at commit 414a8c7 (the circuits, benches
-and model as committed here): both end in SIGNOFF PASS. `signoff/homstack.toml` passes lock,
-spec (15 rows at five corners and the 16 mismatch samples) and faults (4 planted faults each
-caught, the oscillation fault by main and by bias_loop_pm); logic, liberty, arcs and reference
-are not applicable, since the amplifier has no logic and no Liberty. `signoff/stack.toml`
-passes DRC, LVS, extraction, spec (stack_vmax), lock and its layout fault. No row of the
-specification holds the release open; the project's own pending row on idle's dc sweeps
-(R44) is not one of signoff's items, so signoff does not judge it. The two stretch rows are
-printed and gate nothing, and both are met at every corner: ampm 1.0-4.4 degrees against 8,
-and aclr -31.0 to -33.6 dBc against -30.
+`signoff run --release` was last run at commit 414a8c7, before the driver and the compensator
+were drawn, on the two configurations there were then; both ended in SIGNOFF PASS. It was not
+run again on this tree. `make datasheet` at b0400a2 ran `signoff run` (without --release) on
+all five configurations: homstack, stack, driver and compensator end in SIGNOFF PASS; bias ends
+in SIGNOFF OPEN, its one open item the bias_vmax row, which signoff/pending lists, since the
+bias is not drawn. The two stretch rows are printed and gate nothing, and both are met at every
+corner: ampm 1.5-4.7 degrees against 8, and aclr -31.1 to -33.9 dBc against -30.
 
 ## Layout
 
-`layout/stack.py` draws the stack with gdstk from the sizes in `circuits/stack.sp`: four equal
-nfet_01v8 of 600 um in 150 fingers, each in its own p-well inside its own deep n-well and n-well
-ring, body strapped to source and ring to drain on metal 1, C2..C4 and the gate-to-drain MIMs
-each as one plate, and the four res_high_po gate feeds. The block is 9,974 um2 and passes
-Magic's and KLayout's DRC, netgen's LVS and the extraction check under signoff.
+Three blocks of the core are drawn, each by a short gdstk script that reads its sizes from
+the block's schematic, with the drawing primitives in `layout/draw.py`:
+
+| block | script | area | content |
+|---|---|---|---|
+| stack | layout/stack.py | 9,974 um2 | four equal nfet_01v8 of 600 um in 150 fingers, each in its own p-well inside its own deep n-well and n-well ring, body strapped to source and ring to drain on metal 1; C2..C4 and the gate-to-drain MIMs each as one plate; the four res_high_po gate feeds |
+| compensator | layout/compensator.py | 5,935 um2 | the 950 um capacitor device on the substrate, the 1000 um lvt follower in its own wells on vdrv, in one orientation and row pitch; the tap's three res_high_po; the 50 x 50 um bypass MIM |
+| driver | layout/driver.py | 1,874 um2 | the 150 um common source on the substrate and the 360 um cascode in its own wells, whose ring is fed from the drain through its res_high_po; the cascode gate's 24.5 x 24.5 um bypass |
+
+Each passes Magic's and KLayout's DRC, netgen's LVS and the extraction check under signoff, in
+its own configuration of kind analog (signoff/stack.toml, compensator.toml, driver.toml) and in
+every configuration whose benches simulate it. The bias (about 540 fingers) is not drawn yet.
 
 Magic extracts the wells as plain capacitors and knows no pw2dn device, and lvs refuses junction
-diodes in the schematic, so the eight junctions stand in a schematic-only leaf,
-`circuits/wells.sp`, beside the stack, at the areas and perimeters that the layout script
-prints. `layout/extract.py` makes the signed netlist that every bench simulates
-(`build/netlist/stack.spice`) from Magic's C-only extraction: it subtracts Magic's own well
-capacitances, so that no well is counted twice, and folds each device's fingers into one
-instance. doc/extraction.rst gives the per-net tables, each inner node's capacitance against
-the estimate the schematic carried, and folded against per-finger figures.
+diodes in the schematic, so each drawn block's well junctions stand in a schematic-only leaf
+beside it (`circuits/wells.sp`, `driver_wells.sp`, `compensator_wells.sp`), at the areas and
+perimeters that the layout script prints; the nets that hold them (the stack's n1-n3, the
+driver's x and dnw, the compensator's shift) are ports labelled on metal. `layout/extract.py`
+makes the signed netlist that every bench simulates (`build/netlist/BLOCK.spice`) from
+Magic's C-only extraction: it subtracts Magic's own well capacitances, so that no well is
+counted twice, measures the p-well term on a copy with the p-wells cut from their nets, takes
+out the plate terms of the signal MIMs that Magic books beside the MIM device (the bypass
+MIMs' are kept), and folds each device's fingers into one instance. Each signed netlist keeps
+over half of Magic's capacitance, which signoff asks: the stack 50.2%, the compensator 75.7%,
+the driver 68.6%. doc/extraction.rst gives the share worked out before drawing, the per-net
+tables, and folded against per-finger figures.
 
 ![stack layout](doc/stack_layout.png)
+![compensator layout](doc/compensator_layout.png)
+![driver layout](doc/driver_layout.png)
 
 ## Well junctions
 
-The stack's and the driver cascode's p-well to deep n-well (pw2dn) and deep n-well to substrate
-(ps2dn) junctions are simulated with the kit's own models, with one change. The kit's combined
+The p-well to deep n-well (pw2dn) and deep n-well to substrate (ps2dn) junctions of the stack,
+the driver's cascode and the compensator's follower are simulated with the kit's own models, with one change. The kit's combined
 models give both a series resistance of 900e-12 ohm over the area in um2, a conductance near
 1.5e12 S to an internal node, so the solver can resolve a junction's current only in steps of
 about 0.24 mA. That threw 10-30 mV bursts into every transient, withheld the tone's gain at one
@@ -190,8 +212,8 @@ moves each junction's sidewall charge into a second, charge-only diode with the 
 terms, because ngspice takes the sidewall charge above fcs times php with the bottom's
 coefficient and a transient stops on the step at about 0.27 V forward. Below that voltage the
 capacitance is the kit's to six digits. Every other parameter, and its dependence on the
-corner, is the kit's. No copy of the kit's text is kept in the tree. signoff reads a cell's subcircuits only from its schematic files, so both
-configurations list the generated file beside each schematic. doc/failures.rst gives the
+corner, is the kit's. No copy of the kit's text is kept in the tree. signoff reads a cell's subcircuits only from its schematic files, so the
+configurations list the generated file beside each schematic or include it. doc/failures.rst gives the
 figures before and after.
 
 ## Running it
@@ -202,18 +224,18 @@ pip, and `signoff`, the sign-off command installed on this machine. Two commands
     make tt      # every bench of every configuration at typical, its figures printed
     make test    # the measurement and model tests, then signoff run on each configuration
 
-`make tt` takes the benches from the configurations in signoff/ themselves (tone, sp, pcomp,
-idle, model and loop from homstack.toml, stress from stack.toml, and any bench added to either),
+`make tt` takes the benches from the configurations in signoff/ themselves (edges from
+bias.toml; driver_stress from compensator.toml and driver.toml; tone, sp, pcomp, idle, model,
+loop and edges from homstack.toml; stress from stack.toml; and any bench added to any of them),
 runs each with `signoff sim` at the corner (`make tt CORNER=ss_hot` for another), and stops
-with a non-zero exit at the first bench that fails. At tt it ran seven benches and printed 17
-row lines, every one met, in 1 min 22 s at commit 414a8c7.
+with a non-zero exit at the first bench that fails. MAKETT
 
 `make test` is what CI runs. The last line of each `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, with its reason; those rows are not met. Both targets first build the well
-junctions, the stack's GDS and its signed netlist under build/ (`make netlist`). `make picture`
-redraws doc/stack_layout.png from the GDS, and `make datasheet` runs `signoff run` on both
-configurations and writes the datasheet's generated tables and plots in doc/datasheet/ from
+junctions, each drawn block's GDS and its signed netlist under build/ (`make netlist`). `make
+picture` redraws each block's picture in doc/ from its GDS, and `make datasheet` runs `signoff
+run` on every configuration and writes the datasheet's generated tables and plots in doc/datasheet/ from
 that run, each naming its commit. The project is never installed: the bench posts and
 the tests import the tree they run in.
 
@@ -221,10 +243,10 @@ the tests import the tree they run in.
 
 | folder | content |
 |---|---|
-| circuits/ | one hand-written subcircuit a block: coil, inres, driver, interstage, compensator, stack, wells, outnet, bias; pa.sp wires them |
-| benches/ | ngspice decks, each with a Python post script where a figure needs one; the command benches: model (model.py) with its block and noise decks, and loop (loop.py, loop.sp) |
+| circuits/ | one hand-written subcircuit a block: coil, inres, driver, interstage, compensator, stack, outnet, bias, and the well junctions of each drawn block (wells, driver_wells, compensator_wells); pa.sp wires them |
+| benches/ | ngspice decks, each with a Python post script where a figure needs one; the command benches: model (model.py) with its block and noise decks, driver_stress (driver_stress.py, on the model's driver deck) and loop (loop.py, loop.sp) |
 | homstack/ | measurements (DFT, P1dB, PAE, vmax, S-parameter figures, the quiet check), loop gain from Tian probes and its margins, the behavioural model (AM-AM, AM-PM, OFDM, ACLR), netlist reading and the command benches' helpers |
-| layout/ | the stack's gdstk script, the signed netlist from its extraction, the layout picture |
+| layout/ | the gdstk scripts of the drawn blocks (stack, compensator, driver) and their primitives (draw.py), the signed netlists from their extractions, the layout picture |
 | design/ | the gm/ID table of nfet_01v8 and its generator, and the generator of the well junctions |
 | records/ | the make targets outside CI (crossings, mismatch, vswr, reference-step) and the datasheet's generator |
 | signoff/ | configurations, locked limits and the pending list |
