@@ -12,10 +12,11 @@ so that the interstage turns back the phase that the stack gains as it compresse
 block makes every bias from one 100 uA reference.
 
 Every figure here comes from ngspice with the kit's models, at the five locked corners, with
-the stack drawn and extracted (the project's signed netlist of its layout) and every other
-block from its hand-written schematic, unless it says that it comes from the model. The
-tables and plots marked *generated* are made by ``make datasheet`` (``records/datasheet.py``)
-from ``signoff run`` on both configurations, and each names the commit it was made at.
+the stack, the driver and the compensator drawn and extracted (the project's signed netlists
+of their layouts) and every other block (inres, interstage, outnet, bias, the coils) from its
+hand-written schematic, unless it says that it comes from the model. The tables and plots
+marked *generated* are made by ``make datasheet`` (``records/datasheet.py``) from ``signoff
+run`` on every configuration, and each names the commit it was made at.
 
 Pins
 ----
@@ -31,7 +32,7 @@ iref    in         bias reference, 100 uA into a diode-connected nfet_01v8
 gnd     supply     ground
 ======  =========  ====================================================================
 
-The coils (input shunt 3.5 nH, interstage 1.06 nH, drain choke 2 nH) are lumped models of Q 12 at
+The coils (input shunt 3.5 nH, interstage 1.02 nH, drain choke 2 nH) are lumped models of Q 12 at
 3.5 GHz outside the drawn core.
 
 Operating conditions
@@ -60,62 +61,71 @@ construction and is held to its own breakdown (about 16.4-17 V), printed as ``vw
 ========================================  ==============================================
 condition                                 what was run, and its largest device voltage
 ========================================  ==============================================
-every corner, up to 3 dB compression      pcomp: 1.899 V at tt (the driver's cascode,
-                                          drain to source), 1.76-1.87 V at the other
-                                          corners (vmax row); stress, the stack alone to
-                                          its own 3 dB compression: 1.828 V at
-                                          ff_cold_hicap
-supply edges: up or down in 20 ns,        idle at every corner: 1.893 V (ff_cold,
-either order, the reference late or       vmax_ramp row); a supply edge faster than 20 ns
-missing for 1 us, each supply swept dc    is outside the ratings. The dc sweeps' last
-with the other at zero or at its top      points read a state that the amplifier does not
-                                          stay in (design review R44)
+every corner, up to 3 dB compression      pcomp: 1.58-1.80 V at the five corners (vmax
+                                          row; 1.802 V at ff_cold_hicap); stress, the
+                                          stack alone to its own 3 dB compression:
+                                          1.824 V at ff_cold_hicap
+the driver block to its own 3 dB          driver_stress, past the amplifier's own
+compression at the stack gate             compression: the driver's cascode 1.70-1.89 V
+                                          (driver_vmax row), the compensator's devices
+                                          1.68-1.82 V (compensator_vmax row)
+supply edges: up or down in 20 ns,        edges at every corner: 1.914 V (ff_cold, the
+either order, each supply ramped over     bias's xnc as vdrv comes back up with vdd at
+2 us with the other at zero or at its     zero; vmax_ramp and bias_vmax rows); a supply
+top, the reference late or missing        edge faster than 20 ns is outside the ratings
 drive into 50 ohm                         make vswr (matched load), every MOS counted:
-                                          all hold to -5.5 dBm available at
-                                          ff_cold_hicap (1.980 V, the driver's cascode
-                                          drain to source) and to -4.0 dBm at ff_cold;
-                                          the driver's cascode passes 1.98 V from -4.0
-                                          dBm (ff_cold_hicap) and -2.5 dBm (ff_cold);
-                                          pcomp to +2 dBm at every corner is judged up
-                                          to 3 dB compression (vmax row)
+                                          all hold to -4.0 dBm available at
+                                          ff_cold_hicap (1.921 V) and to -2.5 dBm at
+                                          ff_cold (1.891 V); M1's drain to gate passes
+                                          1.98 V from -2.5 dBm (ff_cold_hicap) and
+                                          -1.0 dBm (ff_cold), past the amplifier's 3 dB
+                                          compression
 2:1 VSWR, any phase                       make vswr at ff_cold_hicap, every MOS counted:
                                           M4's drain to source passes 1.98 V from -14.5
                                           dBm available at the 0 and 45 degree phases
                                           (the sweep's lowest drive, -16.0 dBm, holds at
-                                          every phase, at most 1.917 V); ff_cold holds
-                                          every phase to -11.5 dBm (at most 1.918 V)
-deep n-well to substrate                  at most 6.71 V (vwell_v, pcomp at
-                                          ff_cold_hicap; 5.65 V at tt), against the
+                                          every phase, at most 1.926 V); ff_cold holds
+                                          every phase to -11.5 dBm (at most 1.915 V)
+deep n-well to substrate                  at most 6.67 V (vwell_v, pcomp at
+                                          ff_cold_hicap; 5.63 V at tt), against the
                                           junction's breakdown of about 16.4-17 V
 ========================================  ==============================================
 
 The IP is therefore rated, with every MOS of the stack, the driver, the compensator and the
-bias counted, for a matched 50 ohm port up to -5.5 dBm of available drive, and for a 2:1 VSWR
-at any phase up to -16.0 dBm at ff_cold_hicap and -11.5 dBm at ff_cold. The driver and
-interstage retuned around the compensator raised the gain by about 3 dB, and the drive that a
-given output needs fell with it, so these drive ratings are lower than before. Into 50 ohm the driver's cascode, not the stack, sets the drive limit.
-At full drive a 2:1 mismatch at the inductive phases puts M4 up to 3.18 V (+8 dBm, 45 degrees,
-ff_cold_hicap), and the driver's cascode is the worst device at the matched load from -7.0 dBm
-on, up to 2.29 V at +8 dBm: a bare antenna port needs its drive backed off, or a VSWR guard. No
-bias device is the worst at any drive or phase; the compensator's follower (1.56-1.58 V, drain
-to source) is the worst device at low drive into the matched load. These figures are from
-``make vswr`` at commit e41e037 (doc/records.rst), in drive steps of 1.5 dB, with the stack
-extracted and every other block from its schematic. Mismatch moves the figures by little: over
-32 fixed-seed samples at ff_cold_hicap pcomp's vmax spans 1.848-1.929 V and stress's
-1.788-1.835 V, and at ff_cold pcomp's reaches 1.932 V (make mismatch); the vswr runs have no
+bias counted, for a matched 50 ohm port up to -4.0 dBm of available drive, and for a 2:1 VSWR
+at any phase up to -16.0 dBm at ff_cold_hicap and -11.5 dBm at ff_cold. With the cascode's
+gate fed from vdrv and bypassed by 1.2 pF alone, the driver is no longer the device that
+limits the matched port: it holds to its own 3 dB compression (driver_stress), and into
+50 ohm it is the stack's M1, from drain to gate, that passes 1.98 V first, 1.5 dB higher in
+drive than the driver's cascode did before. At full drive a 2:1 mismatch at the inductive
+phases puts M4 up to 3.18 V (+8 dBm, 45 degrees, ff_cold_hicap): a bare antenna port needs
+its drive backed off, or a VSWR guard. No bias device is the worst at any drive or phase; the
+compensator's follower (1.56-1.59 V, drain to source) is the worst device at low drive into
+the matched load. These figures are from ``make vswr`` at commit 12d2845 (doc/records.rst),
+in drive steps of 1.5 dB, with the stack, the driver and the compensator extracted and every
+other block from its schematic. Mismatch moves the figures by little: over
+32 fixed-seed samples at ff_cold_hicap pcomp's vmax spans 1.794-1.809 V and stress's
+1.782-1.830 V, and at ff_cold pcomp's reaches 1.766 V (make mismatch); the vswr runs have no
 mismatch samples.
 
 Performance
 -----------
 
-The table below gives every row of both configurations at each locked corner, with its
+The table below gives every row of every configuration at each locked corner, with its
 limit, its status over all five corners as ``signoff run`` judged it, and its source: the
-amplifier's rows simulate the whole amplifier on transistors with the stack extracted and
-every other block from its schematic; the stack's row simulates the extracted stack alone;
-the model rows come from the behavioural model, fitted at that corner to block simulations
-with the stack extracted. ``main_tt``, ``pq`` and ``pq_mismatch`` are rows of typical only.
+amplifier's rows simulate the whole amplifier on transistors with the stack, the driver and
+the compensator extracted and every other block from its schematic; the stack's row
+simulates the stack with its interstage, compensator, outnet and bias; the driver's and the
+compensator's rows simulate the model's driver block (source and pad, inres, driver,
+interstage and compensator into the stack at its bias) stepped to its own 3 dB compression
+at the stack gate; the bias's row reads the edges bench over the bias's devices, on its
+schematic until it is drawn (signoff holds that row open: signoff/pending); the model rows
+come from the behavioural model, fitted at that corner to block simulations of the same
+netlists. ``main_tt``, ``pq`` and ``pq_mismatch`` are rows of typical only.
 ``ampm`` and ``aclr`` are the specification's stretch rows: printed, and gating nothing.
-``vmax_ramp`` is the project's own row (the architecture's budget for supply edges).
+``vmax_ramp`` (the architecture's budget for supply edges) and ``gate_margin`` (the driver's
+output P1dB at the stack gate at least 3 dB above the stack's P1dB drive) are the project's
+own rows.
 
 .. include:: datasheet/rows.rst
 
@@ -131,9 +141,9 @@ its own copy of the netlist, with the whole amplifier at its operating point aro
 gate (the main loop), the follower's gate (the local loop through the capacitor and resistor)
 and xnc's gate (the weak loop through the stack and the vg2 tap, whose loop gain stays far
 below 1). ``bias_loop_pm`` judges the smallest phase margin, which is the local loop's at every
-corner, 50.0-53.1 degrees against the limit of 45 (the plan's goal of 60 is not reached).
+corner, 50.0-53.0 degrees against the limit of 45 (the plan's goal of 60 is not reached).
 ``make reference-step`` checks it in time: a fast kick of current into the cascode top
-overshoots 18.4% at tt and 18.5% at ss_hot, as a two-pole loop with that margin does
+overshoots 18.2% at tt and 18.3% at ss_hot, as a two-pole loop with that margin does
 (doc/records.rst).
 
 .. include:: datasheet/loop.rst
@@ -147,18 +157,19 @@ the run that made it:
 - ``make crossings``: every row at the four crossings of the specification's ranges that the
   locked corners leave out (ss with R and C low at 85 C on the low supplies, ff at 85 C on the
   low supplies, tt at -40 and at 85 C). Every row is met at all four, the stretch rows too.
-  op1db is closest, at 13.58 dBm at ss_rclow_hot, where the model gives 13.51 dBm and pae is
-  16.6%; model_agreement is at most 0.35 dB and vmax at most 1.925 V (tt_cold).
+  op1db is closest, at 13.57 dBm at ss_rclow_hot, where the model gives 13.49 dBm and pae is
+  16.5%; model_agreement is at most 0.34 dB, vmax at most 1.709 V (tt_cold) and stack_vmax
+  at most 1.847 V (tt_hot).
 - ``make mismatch``: pcomp and stress over 32 fixed-seed mismatch samples at ff_cold_hicap and
-  ff_cold. op1db spans 17.57-18.27 dBm at ff_cold_hicap and 16.26-17.35 dBm at ff_cold;
-  vmax at most 1.932 V (pcomp, ff_cold) and 1.835 V (stress, ff_cold_hicap).
+  ff_cold. op1db spans 17.50-18.14 dBm at ff_cold_hicap and 16.28-17.30 dBm at ff_cold;
+  vmax at most 1.809 V (pcomp, ff_cold_hicap) and 1.830 V (stress, ff_cold_hicap).
 - ``make vswr``: the whole amplifier, driver and bias included, from its 50 ohm source into 8
   phases of a 2:1 VSWR and a matched load at both fast corners, -16 to +8 dBm available
   (see the ratings above).
 - ``make reference-step``: a 10% step of the bias reference and a kick into the cascode top
   in the whole amplifier at tt and ss_hot, beside the loop bench's margins.
 
-CI also runs a 16-sample mismatch of idle at typical: pq spans 71.5-76.7 mW (``pq_mismatch``
+CI also runs a 16-sample mismatch of idle at typical: pq spans 72.6-77.8 mW (``pq_mismatch``
 in the table).
 
 Curves
@@ -175,8 +186,8 @@ that made it.
 .. figure:: datasheet/ampm.png
 
    AM-PM against output power, five corners: pcomp, transistors. The specification's stretch
-   bound of 8 degrees at P1dB is met at every corner (1.0-4.4 degrees), and the phase stays
-   within 5.4-7.7 degrees of the lowest step's at every step up to P1dB.
+   bound of 8 degrees at P1dB is met at every corner (1.5-4.7 degrees), and the phase stays
+   within 5.4-7.9 degrees of the lowest step's at every step up to P1dB.
 
 .. figure:: datasheet/sparams.png
 
@@ -186,6 +197,16 @@ that made it.
 .. figure:: stack_layout.png
 
    The stack's layout (``make picture``, from the GDS that ``layout/stack.py`` draws).
+
+.. figure:: compensator_layout.png
+
+   The compensator's layout, 117 x 51 um: the bypass MIM, the capacitor device, the tap's
+   resistors and the follower in its wells (``layout/compensator.py``).
+
+.. figure:: driver_layout.png
+
+   The driver's layout, 31 x 60 um: the common source, the cascode in its wells, the deep
+   n-well feed and the cascode gate's bypass (``layout/driver.py``).
 
 The model
 ---------

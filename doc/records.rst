@@ -42,35 +42,36 @@ Every locked row runs at every crossing, with two exceptions: ``main_tt`` (``mai
 the same figure) and ``pq_mismatch`` (mismatch is the next record's). The model rows run the
 model bench, which fits the blocks and simulates the whole amplifier at each crossing. The
 specification states ``pq`` at typical only; it is shown everywhere.
-``vmax_ramp`` is the architecture's budget for idle's supply ramps, late and missing
-reference and dc supply sweeps, a row of ``signoff/homstack.toml`` and not of the
-specification. Each value is read from its run's own
+``vmax_ramp`` is the architecture's budget for the supply edges of the edges bench (either
+order, 2 us ramps of each supply, late and missing reference), a row of
+``signoff/homstack.toml`` and not of the specification; ``startup`` reads the same bench. Each value is read from its run's own
 printout; the last column is signoff's verdict on the row over all four crossings.
 
 .. crossings results begin
 
-Made by ``make crossings`` at commit e41e037, 2026-12-23 06:27 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with 0.
+Made by ``make crossings`` at commit 7ddf7fc, 2026-12-23 09:36 UTC, with the signed extracted netlist of compensator, driver, stack and the schematics of every other block; signoff exited with 0.
 
-===============  =====================  ==========  ============  ==========  ========  ========  =======
-row              figure                 limit       ss_rclow_hot  ff_hot_low  tt_cold   tt_hot    signoff
-===============  =====================  ==========  ============  ==========  ========  ========  =======
-main             ``tone.gain_db``       >= 15 dB    20.389        21.99       26.495    23.324    pass
-s21              ``sp.s21_db``          >= 15 dB    20.3914       22.049      26.7278   23.3399   pass
-op1db            ``pcomp.op1db_dbm``    >= 13 dBm   13.5849       14.5124     16.9016   15.5776   pass
-pae              ``pcomp.pae_pct``      >= 15 %     16.586        19.1431     26.8561   21.3966   pass
-vmax             ``pcomp.vmax_v``       <= 1.98 V   1.7889        1.7856      1.9251    1.891     pass
-s11              ``sp.s11_max_db``      <= -8 dB    -20.721       -20.1317    -16.861   -16.3467  pass
-rollett_k        ``sp.k_min``           >= 1        183.876       223.18      112.566   158.608   pass
-rollett_delta    ``sp.delta_max``       <= 1        0.9806        0.9806      0.9783    0.9788    pass
-pq               ``idle.pq_mw``         <= 180 mW   69.907        71.683      72.442    76.359    pass
-model_agreement  ``model.p1db_err_db``  <= 0.5 dB   0.071         0.1582      0.3454    0.2295    pass
-model_op1db      ``model.op1db_dbm``    >= 13 dBm   13.5139       14.3542     16.5562   15.3481   pass
-ampm             ``pcomp.ampm_deg``     <= 8 deg    7.4597        5.8483      1.6588    3.0891    stretch
-aclr             ``model.aclr_dbc``     <= -30 dBc  -31.9636      -32.3528    -31.2921  -31.9147  stretch
-bias_loop_pm     ``loop.pm_deg``        >= 45 deg   51.569        54.0787     49.7849   52.939    pass
-vmax_ramp        ``idle.vmax_ramp_v``   <= 1.98 V   1.7716        1.7259      1.8381    1.8078    pass
-stack_vmax       ``stress.vmax_v``      <= 1.98 V   1.5644        1.6143      1.6115    1.6691    pass
-===============  =====================  ==========  ============  ==========  ========  ========  =======
+===============  =========================  ==========  ============  ==========  ========  ========  =======
+row              figure                     limit       ss_rclow_hot  ff_hot_low  tt_cold   tt_hot    signoff
+===============  =========================  ==========  ============  ==========  ========  ========  =======
+main             ``tone.gain_db``           >= 15 dB    20.445        21.926      26.515    23.332    pass
+s21              ``sp.s21_db``              >= 15 dB    20.4405       21.9794     26.7364   23.3395   pass
+op1db            ``pcomp.op1db_dbm``        >= 13 dBm   13.5745       14.4713     16.8164   15.5144   pass
+pae              ``pcomp.pae_pct``          >= 15 %     16.4919       18.953      26.4987   21.1566   pass
+vmax             ``pcomp.vmax_v``           <= 1.98 V   1.5883        1.5693      1.7091    1.6733    pass
+s11              ``sp.s11_max_db``          <= -8 dB    -17.9023      -17.2803    -15.7036  -15.5541  pass
+rollett_k        ``sp.k_min``               >= 1        87.4548       111.659     57.2853   79.3906   pass
+rollett_delta    ``sp.delta_max``           <= 1        0.9807        0.9808      0.9784    0.9789    pass
+pq               ``idle.pq_mw``             <= 180 mW   70.789        72.71       73.613    77.377    pass
+model_agreement  ``model.p1db_err_db``      <= 0.5 dB   0.0796        0.153       0.335     0.2174    pass
+model_op1db      ``model.op1db_dbm``        >= 13 dBm   13.4949       14.3183     16.4814   15.297    pass
+ampm             ``pcomp.ampm_deg``         <= 8 deg    7.6712        6.0253      0.9284    3.3347    stretch
+aclr             ``model.aclr_dbc``         <= -30 dBc  -31.8463      -32.3644    -31.5155  -31.9444  stretch
+bias_loop_pm     ``loop.pm_deg``            >= 45 deg   51.5611       53.9137     49.7463   52.8573   pass
+startup          ``edges.startup_err_pct``  <= 2 %      0             0           0.0002    0.0004    pass
+vmax_ramp        ``edges.vmax_ramp_v``      <= 1.98 V   1.7787        1.734       1.8485    1.8256    pass
+stack_vmax       ``stress.vmax_v``          <= 1.98 V   1.5542        1.5993      1.5958    1.8469    pass
+===============  =========================  ==========  ============  ==========  ========  ========  =======
 
 .. crossings results end
 
@@ -85,25 +86,25 @@ the output 1 dB compression point.
 
 .. mismatch results begin
 
-Made by ``make mismatch`` at commit e41e037, 2026-12-23 06:28 UTC, 32 fixed-seed samples a corner, with the signed extracted netlist of stack and the schematics of every other block.
+Made by ``make mismatch`` at commit 7ddf7fc, 2026-12-23 09:38 UTC, 32 fixed-seed samples a corner, with the signed extracted netlist of compensator, driver, stack and the schematics of every other block.
 
 ======  =============  ==============  ================  ======  ======  =======  =======
 bench   corner         figure          without mismatch  min     max     sigma    samples
 ======  =============  ==============  ================  ======  ======  =======  =======
-pcomp   ff_cold_hicap  ``vmax_v``      1.8594            1.848   1.929   0.019    32
-pcomp   ff_cold_hicap  ``op1db_dbm``   17.9446           17.57   18.27   0.192    32
-pcomp   ff_cold_hicap  ``vds1_amp_v``  0.6428            0.6093  0.6725  0.0177   32
-pcomp   ff_cold_hicap  ``vds2_amp_v``  0.7227            0.6966  0.7437  0.0128   32
-pcomp   ff_cold_hicap  ``vds3_amp_v``  0.6756            0.6492  0.7002  0.0129   32
-pcomp   ff_cold_hicap  ``vds4_amp_v``  0.5792            0.5556  0.5978  0.0113   32
-pcomp   ff_cold        ``vmax_v``      1.8434            1.834   1.932   0.0293   32
-pcomp   ff_cold        ``op1db_dbm``   17.0312           16.26   17.35   0.262    32
-pcomp   ff_cold        ``vds1_amp_v``  0.6529            0.5873  0.6823  0.0236   32
-pcomp   ff_cold        ``vds2_amp_v``  0.733             0.6837  0.7536  0.0171   32
-pcomp   ff_cold        ``vds3_amp_v``  0.5948            0.5481  0.6179  0.0163   32
-pcomp   ff_cold        ``vds4_amp_v``  0.408             0.3742  0.4214  0.0109   32
-stress  ff_cold_hicap  ``vmax_v``      1.8278            1.788   1.835   0.00769  32
-stress  ff_cold        ``vmax_v``      1.7483            1.738   1.766   0.00698  32
+pcomp   ff_cold_hicap  ``vmax_v``      1.8019            1.794   1.809   0.00374  32
+pcomp   ff_cold_hicap  ``op1db_dbm``   17.8529           17.5    18.14   0.175    32
+pcomp   ff_cold_hicap  ``vds1_amp_v``  0.6369            0.6055  0.6642  0.0162   32
+pcomp   ff_cold_hicap  ``vds2_amp_v``  0.7155            0.6911  0.7343  0.0117   32
+pcomp   ff_cold_hicap  ``vds3_amp_v``  0.6682            0.6436  0.6903  0.0118   32
+pcomp   ff_cold_hicap  ``vds4_amp_v``  0.5747            0.5527  0.5908  0.0103   32
+pcomp   ff_cold        ``vmax_v``      1.6922            1.682   1.766   0.0241   32
+pcomp   ff_cold        ``op1db_dbm``   16.9856           16.28   17.3    0.248    32
+pcomp   ff_cold        ``vds1_amp_v``  0.6509            0.5904  0.6798  0.0224   32
+pcomp   ff_cold        ``vds2_amp_v``  0.729             0.6839  0.7496  0.0161   32
+pcomp   ff_cold        ``vds3_amp_v``  0.5911            0.5482  0.6142  0.0155   32
+pcomp   ff_cold        ``vds4_amp_v``  0.4074            0.3764  0.4207  0.0103   32
+stress  ff_cold_hicap  ``vmax_v``      1.8243            1.782   1.83    0.00804  32
+stress  ff_cold        ``vmax_v``      1.7311            1.72    1.749   0.00695  32
 ======  =============  ==============  ================  ======  ======  =======  =======
 
 .. mismatch results end
@@ -112,7 +113,7 @@ Into a 2:1 VSWR
 ---------------
 
 ``make vswr`` writes ``records/vswr.sp`` (the whole amplifier of ``circuits/pa.sp``: inres,
-driver, interstage, stack, output network and bias, with both pads, driven from a 50 ohm
+driver, interstage, compensator, stack, output network and bias, with both pads, driven from a 50 ohm
 source) into ``build/vswr/``, once into the matched 50 ohm load and once for each of 8 phases
 of the load 50 (1 + G) / (1 - G) with \|G\| = 1/3, and runs them with the cells, extracted
 stack and corners of ``signoff/homstack.toml`` at ``ff_cold`` and ``ff_cold_hicap``. The load
@@ -123,7 +124,7 @@ a real antenna would. The available drive rises from -16 dBm in 17 steps of 1.5 
 6 dB above pcomp's top step, each step 42 periods long and starting at a zero crossing.
 
 Every MOS of the deck, found by ``homstack/netlist.py`` (the four stack devices, the driver's
-two and the bias's eleven), is written out at every time point, and each step's worst
+two, the compensator's two and the bias's eleven), is written out at every time point, and each step's worst
 terminal pair over the whole step, with its device, is recorded. The first table gives, for
 each phase, the worst pair over the sweep and the first drive step at which any pair passes
 1.98 V, so that drive is good to 1.5 dB; the last column is the power into the load at that
@@ -230,18 +231,18 @@ current enters the loop, in a copy of the bias, stepped at 20 ns with a 20 ps ed
 way. Beside both, the target runs the loop bench (``signoff sim signoff/homstack.toml loop``) at
 the same corners. A two-pole loop with a 55 degree margin has a damping of 0.55 and overshoots
 13% (60 degrees: 0.61 and 9%; 51.5 degrees: about 0.5 and 16%). In the run below the local
-loop's margin is 51.5 and 52.3 degrees and the kick overshoots 18.4 and 18.5%, so the time
+loop's margin is 51.4 and 52.3 degrees and the kick overshoots 18.2 and 18.3%, so the time
 response agrees with the smallest margin, the one that bias_loop_pm judges.
 
 .. reference step results begin
 
-Made by ``make reference-step`` at commit e41e037, 2026-12-23 06:32 UTC, with the signed extracted netlist of stack and the schematics of every other block; signoff exited with tt: step 0, kick 0, loop 0; ss_hot: step 0, kick 0, loop 0.
+Made by ``make reference-step`` at commit 7ddf7fc, 2026-12-23 09:41 UTC, with the signed extracted netlist of compensator, driver, stack and the schematics of every other block; signoff exited with tt: step 0, kick 0, loop 0; ss_hot: step 0, kick 0, loop 0.
 
 ======  ===========  ==============  =============  ================  ===============  =============  ================  ===============  ===========  ============  ============  =============  ===========  ======
 corner  vbs step mV  overshoot up %  settles up ns  overshoot down %  settles down ns  stack gate ns  kick overshoot %  kick settles ns  main pm deg  main ugf MHz  local pm deg  local ugf MHz  local gm dB  pm_deg
 ======  ===========  ==============  =============  ================  ===============  =============  ================  ===============  ===========  ============  ============  =============  ===========  ======
-tt      +7.547       0.17            2.98           0.17              3.08             42.8           18.4              1.03             59.2         914           51.5          438            9.3          51.5
-ss_hot  +8.116       0.11            3.27           0.12              3.35             53.0           18.5              1.26             59.3         743           52.3          347            9.2          52.3
+tt      +7.547       0.17            2.98           0.17              3.06             43.3           18.2              1.05             59.7         904           51.4          435            9.4          51.4
+ss_hot  +8.116       0.11            3.25           0.11              3.33             53.6           18.3              1.29             59.9         738           52.3          345            9.3          52.3
 ======  ===========  ==============  =============  ================  ===============  =============  ================  ===============  ===========  ============  ============  =============  ===========  ======
 
 .. reference step results end

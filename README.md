@@ -101,9 +101,9 @@ cut and +34.3 dB through the follower's, at 0 degrees (negative feedback), which
 36.2 and 34.3 dB worked by hand from the devices' gm and gds at the same operating point
 (loop bench at commit 55e16ae, before the compensator). The local loop holds the smallest
 margin at every corner, under the plan's goal of 60 degrees. `make reference-step` checks it in
-time: a fast current kick into the cascode top overshoots 18.4% at tt and 18.5% at ss_hot, as a
+time: a fast current kick into the cascode top overshoots 18.2% at tt and 18.3% at ss_hot, as a
 two-pole loop with about 50 degrees does, and a 10% step of the reference settles within 2% in
-3.0-3.3 ns (doc/records.rst).
+3.0-3.3 ns (doc/records.rst, commit 7ddf7fc).
 
 Each bench's CPU time at tt, measured with `time` on `signoff sim ... --corner tt` (tone to
 model before the compensator; they have not been timed again):
@@ -127,14 +127,16 @@ benches at the corners that the specification's ranges allow but the locked corn
 over 32 mismatch samples at the two fast corners, with the whole amplifier, driver and bias
 included, into a 2:1 VSWR load from -16 to +8 dBm of available drive, and with the bias
 reference stepped in time; doc/records.rst holds their results with the run that made them.
-Every row is met at the four crossings, and both stretch rows too (ampm at most 7.5 degrees).
-op1db is closest, 13.58 dBm at ss with R and C low at 85 C on the low supplies, where pae is
-16.6%, and vmax reaches 1.925 V at tt and -40 C. Over the mismatch samples pcomp's vmax reaches
-1.932 V at ff_cold. Into a matched load the driver's cascode passes 1.98 V from -4.0 dBm of
-available drive at ff_cold_hicap (-2.5 dBm at ff_cold). Into a 2:1 VSWR at ff_cold_hicap, M4
-passes 1.98 V from -14.5 dBm at the 0 and 45 degree phases, and at ff_cold every phase holds to
--11.5 dBm. The antenna port must not see a 2:1 mismatch at full drive (doc/datasheet.rst,
-ratings).
+Every row is met at the four crossings, and both stretch rows too (ampm at most 7.7 degrees).
+op1db is closest, 13.57 dBm at ss with R and C low at 85 C on the low supplies, where pae is
+16.5%, and stack_vmax reaches 1.847 V at tt and 85 C. Over the mismatch samples pcomp's vmax
+reaches 1.809 V at ff_cold_hicap. Into a matched load every device holds to -4.0 dBm of
+available drive at ff_cold_hicap (-2.5 dBm at ff_cold); past the amplifier's compression the
+stack's M1, from drain to gate, passes 1.98 V first, no longer the driver's cascode. Into a
+2:1 VSWR at ff_cold_hicap, M4 passes 1.98 V from -14.5 dBm at the 0 and 45 degree phases, and
+at ff_cold every phase holds to -11.5 dBm. The antenna port must not see a 2:1 mismatch at
+full drive (doc/datasheet.rst, ratings). These records were made at commit 7ddf7fc (vswr at
+12d2845), with the stack, the driver and the compensator extracted.
 
 Planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy: the input dc
 block in inres written 3.0 um wide instead of 30 (caught by s11: -0.46 to -0.94 dB at the five
