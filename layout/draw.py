@@ -1,5 +1,8 @@
 """drawing primitives shared by the layout scripts (gdstk, SKY130)"""
 
+import json
+import os
+
 import gdstk
 
 # GDS layers (sky130A.lyp)
@@ -328,3 +331,19 @@ def well_ring(top, hole):
     wells["nwell_outside_area"] = wells["ps2dn_area"] - wells["dnwell_area"]
     return {"dnwell": dnwell, "ring": ring_out, "wells": wells,
             "right_strap": (cx - 0.145, y0 - b + 0.06, cx + 0.145, y1 + b - 0.06)}
+
+
+def write_block(top, gds, wells, drawn=None):
+    """Write a block's GDS and its well areas beside it (NAME.wells.json, read by
+    layout/extract.py), and print the well areas, the drawn junctions and the area."""
+    lib = gdstk.Library(unit=1e-6, precision=5e-9)
+    lib.add(top.cell)
+    os.makedirs(os.path.dirname(os.path.abspath(gds)), exist_ok=True)
+    lib.write_gds(gds)
+    with open(os.path.splitext(gds)[0] + ".wells.json", "w") as handle:
+        json.dump(wells, handle, indent=1)
+    for table in (wells, drawn or {}):
+        for name, figures in table.items():
+            print(name, " ".join(f"{key}={value:.2f}" for key, value in figures.items()))
+    (x0, y0), (x1, y1) = top.cell.bounding_box()
+    print(f"area {x1 - x0:.2f} x {y1 - y0:.2f} um = {(x1 - x0) * (y1 - y0):.1f} um2")

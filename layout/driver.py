@@ -1,13 +1,10 @@
 """driver layout"""
 
 import argparse
-import json
 import os
 
-import gdstk
-
 from draw import (M1, M2, M3, M4, PSDM, Cell, device, diffusion, mim, resistor,
-                  schematic_devices, snap, well_ring)
+                  schematic_devices, snap, well_ring, write_block)
 
 SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", "driver.sp")
 
@@ -132,18 +129,7 @@ def main():
     parser.add_argument("--schematic", default=SCHEMATIC)
     args = parser.parse_args()
     top, wells, drawn = driver(args.schematic)
-    lib = gdstk.Library(unit=1e-6, precision=5e-9)
-    lib.add(top.cell)
-    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
-    lib.write_gds(args.gds)
-    with open(os.path.splitext(args.gds)[0] + ".wells.json", "w") as handle:
-        json.dump(wells, handle, indent=1)
-    for name, figures in wells.items():
-        print(name, " ".join(f"{key}={value:.2f}" for key, value in figures.items()))
-    for name, figures in drawn.items():
-        print(name, " ".join(f"{key}={value:.2f}" for key, value in figures.items()))
-    (x0, y0), (x1, y1) = top.cell.bounding_box()
-    print(f"area {x1 - x0:.2f} x {y1 - y0:.2f} um = {(x1 - x0) * (y1 - y0):.1f} um2")
+    write_block(top, args.gds, wells, drawn)
 
 
 if __name__ == "__main__":

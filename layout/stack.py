@@ -1,13 +1,10 @@
 """stack layout"""
 
 import argparse
-import json
 import os
 
-import gdstk
-
 from draw import (CAPM, DNW_SPACE, M1, M2, M3, M4, PSDM, Cell, device, mim, resistor,
-                  schematic_sizes as read_sizes, snap)
+                  schematic_sizes as read_sizes, snap, write_block)
 
 ROWS = 3               # fingers of a stack device in three equal rows
 
@@ -123,14 +120,7 @@ def main():
     parser.add_argument("--one", action="store_true", help="the one-device cell")
     args = parser.parse_args()
     top, wells = one_device() if args.one else stack()
-    lib = gdstk.Library(unit=1e-6, precision=5e-9)
-    lib.add(top.cell)
-    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
-    lib.write_gds(args.gds)
-    with open(os.path.splitext(args.gds)[0] + ".wells.json", "w") as handle:
-        json.dump(wells, handle, indent=1)
-    for name, figures in wells.items():
-        print(name, " ".join(f"{key}={value:.2f}" for key, value in figures.items()))
+    write_block(top, args.gds, wells)
 
 
 if __name__ == "__main__":
