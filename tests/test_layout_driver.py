@@ -67,10 +67,11 @@ def test_the_drawn_driver():
     top, wells, drawn = driver.driver()
     found = gates(top.cell)
     assert [g[:2] for g in found] == [(0.15, 3.0)] * 170
-    assert boxes(layer(top.cell, CAPM)) == [(20.0, 20.0)]
+    # the bypass as the schematic sizes it
+    sizes = draw.schematic_sizes(ROOT / "circuits" / "driver.sp")
+    assert boxes(layer(top.cell, CAPM)) == [(sizes["xcvcas"]["w"], sizes["xcvcas"]["l"])]
     assert boxes(layer(top.cell, POLYRES)) == [(0.69, 10.0)]
     # the schematic's junction areas are the drawn ones
-    sizes = draw.schematic_sizes(ROOT / "circuits" / "driver.sp")
     for name in ("xm1", "xm2"):
         for key in ("ad", "as", "pd", "ps"):
             assert sizes[name][key] == pytest.approx(drawn[name][key], rel=1e-3), (name, key)
