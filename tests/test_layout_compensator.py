@@ -1,7 +1,6 @@
 """Tests of the compensator's layout script (layout/compensator.py) and its primitives."""
 
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,21 +14,14 @@ SCRIPT = ROOT / "layout" / "compensator.py"
 # the layout scripts import their primitives from layout/draw.py beside them
 sys.path.insert(0, str(ROOT / "layout"))
 from script import load  # noqa: E402
+import shapes  # noqa: E402
+from shapes import boxes, layer  # noqa: E402
 
 draw = load("layout/draw.py", "draw")
 compensator = load("layout/compensator.py", "compensator")
 
 DIFF, POLY, POLYRES, LVTN, CAPM = (65, 20), (66, 20), (66, 13), (125, 44), (89, 44)
 DNWELL, NWELL = (64, 18), (64, 20)
-
-
-def layer(cell, key):
-    return [p for p in cell.get_polygons() if (p.layer, p.datatype) == key]
-
-
-def boxes(polygons):
-    return sorted(tuple(round(v, 3) for v in (x1 - x0, y1 - y0))
-                  for (x0, y0), (x1, y1) in (p.bounding_box() for p in polygons))
 
 
 def gates(cell):
@@ -44,10 +36,7 @@ def gates(cell):
 
 
 def run(tmp_path, *extra):
-    gds = tmp_path / "compensator.gds"
-    result = subprocess.run([sys.executable, str(SCRIPT), str(gds), *extra],
-                            capture_output=True, text=True)
-    return result, gds
+    return shapes.run(SCRIPT, tmp_path / "compensator.gds", *extra)
 
 
 def test_diffusion_of_a_stack_device():

@@ -1,7 +1,6 @@
 """Tests of the driver's layout script (layout/driver.py) and draw.py's well_ring."""
 
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,21 +14,14 @@ SCRIPT = ROOT / "layout" / "driver.py"
 # the layout scripts import their primitives from layout/draw.py beside them
 sys.path.insert(0, str(ROOT / "layout"))
 from script import load  # noqa: E402
+import shapes  # noqa: E402
+from shapes import boxes, layer  # noqa: E402
 
 draw = load("layout/draw.py", "draw")
 driver = load("layout/driver.py", "driver")
 
 DIFF, POLY, POLYRES, CAPM = (65, 20), (66, 20), (66, 13), (89, 44)
 DNWELL, NWELL = (64, 18), (64, 20)
-
-
-def layer(cell, key):
-    return [p for p in cell.get_polygons() if (p.layer, p.datatype) == key]
-
-
-def boxes(polygons):
-    return sorted(tuple(round(v, 3) for v in (x1 - x0, y1 - y0))
-                  for (x0, y0), (x1, y1) in (p.bounding_box() for p in polygons))
 
 
 def gates(cell):
@@ -42,10 +34,7 @@ def gates(cell):
 
 
 def run(tmp_path, *extra):
-    gds = tmp_path / "driver.gds"
-    result = subprocess.run([sys.executable, str(SCRIPT), str(gds), *extra],
-                            capture_output=True, text=True)
-    return result, gds
+    return shapes.run(SCRIPT, tmp_path / "driver.gds", *extra)
 
 
 def test_sizes_come_from_the_schematic():
