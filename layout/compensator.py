@@ -3,8 +3,8 @@
 import argparse
 import os
 
-from draw import (M1, M2, M3, M4, PSDM, Cell, device, diffusion, mim, resistor,
-                  schematic_devices, snap, write_block)
+from draw import (M1, M2, M3, M4, PSDM, Cell, checked_devices, device, diffusion, mim, mos_shape, resistor,
+                  snap, write_block)
 
 SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", "compensator.sp")
 
@@ -29,22 +29,7 @@ GND_Y = (-6.38, -5.98)  # substrate tap strip under both devices: 2.2 um below t
 
 def schematic(path=SCHEMATIC):
     """The compensator's devices from its schematic, each checked against the nets drawn here."""
-    devices = schematic_devices(path)
-    missing = sorted(set(DRAWN) - set(devices))
-    extra = sorted(set(devices) - set(DRAWN))
-    if missing or extra:
-        raise ValueError(f"{path}: devices missing {missing}, not drawn here {extra}")
-    for name, (nets, model) in DRAWN.items():
-        if devices[name][:2] != (nets, model):
-            raise ValueError(f"{path}: {name} is {devices[name][:2]}, drawn as {(nets, model)}")
-    return {name: params for name, (nets, model, params) in devices.items()}
-
-
-def mos_shape(params):
-    fingers = int(params["nf"])
-    if fingers != params["nf"]:
-        raise ValueError(f"nf={params['nf']} is not a whole count")
-    return params["w"] / fingers, fingers
+    return checked_devices(path, DRAWN)
 
 
 def compensator(path=SCHEMATIC):

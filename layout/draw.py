@@ -347,3 +347,25 @@ def write_block(top, gds, wells, drawn=None):
             print(name, " ".join(f"{key}={value:.2f}" for key, value in figures.items()))
     (x0, y0), (x1, y1) = top.cell.bounding_box()
     print(f"area {x1 - x0:.2f} x {y1 - y0:.2f} um = {(x1 - x0) * (y1 - y0):.1f} um2")
+
+
+def checked_devices(path, drawn):
+    """A block's devices from its schematic, each checked against the nets and model that its
+    layout script draws it with (drawn: name -> (nets, model)); returns name -> sizes."""
+    devices = schematic_devices(path)
+    missing = sorted(set(drawn) - set(devices))
+    extra = sorted(set(devices) - set(drawn))
+    if missing or extra:
+        raise ValueError(f"{path}: devices missing {missing}, not drawn here {extra}")
+    for name, (nets, model) in drawn.items():
+        if devices[name][:2] != (nets, model):
+            raise ValueError(f"{path}: {name} is {devices[name][:2]}, drawn as {(nets, model)}")
+    return {name: params for name, (nets, model, params) in devices.items()}
+
+
+def mos_shape(params):
+    """A MOS's finger width and finger count from its w and nf."""
+    fingers = int(params["nf"])
+    if fingers != params["nf"]:
+        raise ValueError(f"nf={params['nf']} is not a whole count")
+    return params["w"] / fingers, fingers
