@@ -21,7 +21,6 @@ draw = load("layout/draw.py", "draw")
 compensator = load("layout/compensator.py", "compensator")
 
 DIFF, POLY, POLYRES, LVTN, CAPM = (65, 20), (66, 20), (66, 13), (125, 44), (89, 44)
-DNWELL, NWELL = (64, 18), (64, 20)
 
 
 def gates(cell):
@@ -94,22 +93,7 @@ def test_printed_wells_are_the_drawn_shapes(tmp_path):
     for key, value in wells.items():
         assert float(printed[key]) == pytest.approx(value, abs=0.006)
     cell = gdstk.read_gds(str(gds)).top_level()[0]
-    # one deep n-well, one n-well ring: its hole is the p-well, its outline the ps2dn junction
-    dnw = layer(cell, DNWELL)
-    ring = gdstk.boolean(layer(cell, NWELL), [], "or")
-    assert len(dnw) == 1 and len(ring) == 1
-    outline = gdstk.rectangle(*ring[0].bounding_box())
-    hole = gdstk.boolean([outline], ring, "not")
-    assert len(hole) == 1
-    assert wells["pw2dn_area"] == pytest.approx(hole[0].area(), rel=1e-6)
-    assert wells["pw2dn_perim"] == pytest.approx(hole[0].perimeter(), rel=1e-6)
-    assert wells["ps2dn_area"] == pytest.approx(outline.area(), rel=1e-6)
-    assert wells["ps2dn_perim"] == pytest.approx(outline.perimeter(), rel=1e-6)
-    assert wells["dnwell_area"] == pytest.approx(dnw[0].area(), rel=1e-6)
-    assert wells["nwell_outside_area"] == pytest.approx(outline.area() - dnw[0].area(), rel=1e-6)
-    # the deep n-well lies inside the ring's outline, the p-well inside the deep n-well
-    assert not gdstk.boolean(dnw, [outline], "not")
-    assert not gdstk.boolean(hole, dnw, "not")
+    shapes.drawn_wells(cell, wells)
 
 
 def test_the_well_leaf_carries_the_drawn_areas():

@@ -86,23 +86,8 @@ def test_printed_wells_are_the_drawn_shapes(tmp_path):
     for key, value in wells.items():
         assert float(printed[key]) == pytest.approx(value, abs=0.006)
     cell = gdstk.read_gds(str(gds)).top_level()[0]
-    # one deep n-well, one n-well ring: its hole is the p-well, its outline the ps2dn junction
-    dnw = layer(cell, DNWELL)
-    ring = gdstk.boolean(layer(cell, NWELL), [], "or")
-    assert len(dnw) == 1 and len(ring) == 1
-    outline = gdstk.rectangle(*ring[0].bounding_box())
-    hole = gdstk.boolean([outline], ring, "not")
-    assert len(hole) == 1
-    assert wells["pw2dn_area"] == pytest.approx(hole[0].area(), rel=1e-6)
-    assert wells["pw2dn_perim"] == pytest.approx(hole[0].perimeter(), rel=1e-6)
-    assert wells["ps2dn_area"] == pytest.approx(outline.area(), rel=1e-6)
-    assert wells["ps2dn_perim"] == pytest.approx(outline.perimeter(), rel=1e-6)
-    assert wells["dnwell_area"] == pytest.approx(dnw[0].area(), rel=1e-6)
-    assert wells["nwell_outside_area"] == pytest.approx(outline.area() - dnw[0].area(), rel=1e-6)
-    # the deep n-well lies inside the ring's outline, the p-well inside the deep n-well, and
+    dnw, outline, hole = shapes.drawn_wells(cell, wells)
     # the cascode's 120 gates inside the p-well, the common source's 50 outside the ring
-    assert not gdstk.boolean(dnw, [outline], "not")
-    assert not gdstk.boolean(hole, dnw, "not")
     inside = gdstk.boolean(gdstk.boolean(layer(cell, POLY), layer(cell, DIFF), "and"), hole, "and")
     assert len(inside) == 120
     assert len(gdstk.boolean(layer(cell, DIFF), hole, "and")) == 5
