@@ -495,3 +495,50 @@ against 108.2 fF without the plate: metal 3 over the poly gates and the metal 2 
 a linear capacitance on the stack gate, beside the device's own. Fix: no metal 3 over the
 gates; each row's drain bus is tied to the next source bus on metal 1, and a 1.7 um source
 collector carries a via stack to the bypass MIM's top plate.
+
+The driver's gate margin on the drawn blocks
+--------------------------------------------
+
+With the driver and the compensator drawn and extracted, driver_stress gave gate_margin
+2.73 dB at ss_hot against 3.21 dB on their schematics (3.53 dB with every block from its
+schematic): the driver's output P1dB at the stack gate fell from about 8.3 to 7.80 dBm. Their
+wiring loads the interstage's tank (the driver's drain to x 63 fF and to vcas 19 fF; the
+compensator's 42 fF from the stack gate to ground). At ss_hot's 3 dB step the waveforms show
+the driver running out of voltage at the bottom of its drain swing: x falls to 0.23 V and d to
+0.35 V, both devices in triode, and vcas dips to 1.56 V through its coupling. Each lever was
+judged by the margin it gives at ss_hot against pcomp's phase excursion at ff_cold (7.70
+degrees there, against 8), on the drawn blocks:
+
+======================================  ================  ==========================
+change                                  margin, ss_hot    excursion, ff_cold
+======================================  ================  ==========================
+interstage coil 0.98 nH                 3.35 dB           8.14 degrees (8.05 ss_hot)
+interstage coil 1.02 nH                 3.05 dB           7.96 degrees
+driver copy xp2 680 / 560 / 960 um      +0.12 / +0.06 /   +0.15 degrees at 680 um
+                                        -0.27 dB
+cascode gate bypass 30 x 30 um          +0.09 dB          +0.09 degrees; driver_vmax
+                                                          1.916 V at ff_cold
+series block plate 40 or 20 um          -0.09 / +0.04 dB  +0.21 degrees at 20 um
+damping 220 / 300 ohm (at 1.06 nH)      small             7.98 / 7.90 degrees
+======================================  ================  ==========================
+
+The coil is the strongest lever, about 1.4 dB of margin for each degree of excursion. Fix:
+the interstage coil 1.02 nH and its damping 270 ohm (7.92 degrees at ff_cold against 7.96 at
+254 ohm): gate_margin 3.06-6.55 dB at the five corners, the excursion at most 7.92 degrees,
+every row met. Both are thin; more room on both would need the compensator itself.
+
+Drawing slips
+-------------
+
+- The driver's drain collectors first started their full-height via stack 0.9 um above the
+  exit, to keep the via2 cuts clear of the exit's; that left a 0.1 um gap in metal 1 to 3 beside
+  the exit, and both DRC decks flagged m1.2, m2.2 and m3.2. Fix: the metals run on
+  continuously and only the cuts start higher.
+- A driver drawn with the metal 1 that joins the cascode's n-well ring to dnw taken out still
+  passed lvs: the ring holds no device, and the dnw label sits on the resistor's head, so the
+  netlists still match. So the driver's planted layout fault is the cascode's body strap, which
+  lvs does see, and ``tests/test_layout_driver.py`` checks the ring's tie to dnw on metal 1.
+- The compensator's MIM was first to sit over its devices, about 3,300 um2 in all; rule
+  capm.10 (no capm straddling diffusion, poly, li or metal 1) is in the kit's
+  ``sky130A.lydrc`` but checked neither by signoff's deck nor by Magic, so the MIM sits beside
+  the devices (5,935 um2).
