@@ -4,14 +4,13 @@ import os
 
 import numpy as np
 
-from benches.idle import BIAS, SUPPLIES
+from benches.idle import BIAS, CURRENTS, SUPPLIES, supply_power
 from homstack import measure, netlist, post
 
 # the bias's own devices, and the inner nodes that tell its two states apart
 BIAS_CELL = "xpa.xbias."
 INNER = ("xpa.xbias.t", "xpa.xbias.nr", "xpa.xbias.p")
 NODES = BIAS + INNER
-CURRENTS = ("vvdd#branch", "vvdrv#branch")
 REFERENCE = "vref#branch"
 
 # runs, each in its own file: (file, short name, description, how it ends, the supply ramped
@@ -40,10 +39,6 @@ SLOW_NS = 1000
 HIGH_START = 3.0
 TOLERANCE_V = 1e-4
 TOLERANCE_A = 1e-9
-
-
-def supply_power(data):
-    return -data["vdd"] * data["vvdd#branch"] - data["vdrv"] * data["vvdrv#branch"]
 
 
 def last_change(t, trace, final, tolerance):
