@@ -88,7 +88,7 @@ crossings mismatch vswr: install $(JUNCTIONS) $(NETLISTS)
 reference-step: install $(JUNCTIONS) $(NETLISTS)
 	SIGNOFF=$(SIGNOFF) $(PYTHON) records/reference_step.py
 
-# the datasheet's tables and plots in doc/datasheet/, from whole runs of both configurations;
+# the datasheet's tables and plots in doc/datasheet/, from whole runs of every configuration;
 # each run's printout is kept for its verdict line
 datasheet: install $(JUNCTIONS) $(NETLISTS)
 	mkdir -p build/datasheet
