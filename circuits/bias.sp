@@ -70,8 +70,9 @@ xcg2 vg2 gnd sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
 * cascode gate fed from vdrv; its one bypass, 1.2 pF to ground, is in the driver
 * The feed carries no dc, so vcas sits at vdrv, not at the former divider's 1.66 V: x sits
 * 0.14 V higher, so the cascode's drain-source starts lower under the same drain swing and
-* the common source keeps more of its knee. With the divider and 1.2 pF to ground alone, 2.04 V at ff_cold and a gate margin
-* of 2.82 dB at ss_hot; fed from vdrv, 1.91 V and 3.21 dB (driver_stress, schematic).
+* the common source keeps more of its knee. With the divider and 1.2 pF to ground alone,
+* 2.04 V at ff_cold and a gate margin of 2.82 dB at ss_hot; fed from vdrv, 1.91 V and 3.21 dB
+* (driver_stress, schematic).
 * 5.2 kilohm with the bypass: 6 ns, within the stack taps' 12 ns.
 xrc1 vdrv vcas gnd sky130_fd_pr__res_high_po w=0.69 l=10
 .ends bias
