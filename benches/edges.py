@@ -9,7 +9,7 @@ from homstack import measure, netlist, post
 
 # the bias's own devices, and the inner nodes that tell its two states apart
 BIAS_CELL = "xpa.xbias."
-INNER = ("xpa.xbias.t", "xpa.xbias.nr", "xpa.xbias.p")
+INNER = ("xpa.xbias.t", "xpa.nr", "xpa.xbias.p")
 NODES = BIAS + INNER
 REFERENCE = "vref#branch"
 

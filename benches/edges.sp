@@ -12,6 +12,7 @@
 .include ../circuits/wells.sp
 .include ../circuits/outnet.sp
 .include ../circuits/bias.sp
+.include ../circuits/bias_wells.sp
 .include ../circuits/pa.sp
 
 * Each supply: from s0 of its top at t = 0, an edge up at u (ue long), one down at d (de long)
@@ -53,7 +54,7 @@ lpado rfout pout 70p
 rload pout 0 50
 
 * the high-current state, held through the transient's operating point only when hc = 1
-.ic v(xpa.vbs)={hc*(vdrv-0.026)} v(xpa.in)={hc*(vdrv-0.026)} v(xpa.xbias.t)={hc*0.086} v(xpa.xbias.nr)={hc*0.073}
+.ic v(xpa.vbs)={hc*(vdrv-0.026)} v(xpa.in)={hc*(vdrv-0.026)} v(xpa.xbias.t)={hc*0.086} v(xpa.nr)={hc*0.073}
 + v(xpa.shift)={hc*(vdrv-0.048)} v(xpa.xcompensator.tap)={hc*(vdrv-0.045)}
 
 .control
@@ -64,7 +65,7 @@ option numdgt=8
 
 * every MOS terminal net, the bias nodes and the supply and reference currents
 save vdd vdrv iref vvdd#branch vvdrv#branch vref#branch xpa.d xpa.g xpa.in xpa.n1 xpa.n2 xpa.n3 xpa.out
-+ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.xbias.nr xpa.xbias.p xpa.xbias.rep
++ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.nr xpa.xbias.p xpa.xbias.rep
 + xpa.xbias.t xpa.xcompensator.tap xpa.xstack.g2 xpa.xstack.g3 xpa.xstack.g4
 
 * operating point: the supply power that every settled end is held against
@@ -94,7 +95,7 @@ alterparam wer=20n
 alterparam tend=800n
 reset
 save vdd vdrv iref vvdd#branch vvdrv#branch vref#branch xpa.d xpa.g xpa.in xpa.n1 xpa.n2 xpa.n3 xpa.out
-+ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.xbias.nr xpa.xbias.p xpa.xbias.rep
++ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.nr xpa.xbias.p xpa.xbias.rep
 + xpa.xbias.t xpa.xcompensator.tap xpa.xstack.g2 xpa.xstack.g3 xpa.xstack.g4
 tran 50p $&tstop 0 $&tmax uic
 wrdata edges_vdd_first.data all
@@ -108,7 +109,7 @@ alterparam dr=300n
 alterparam wr=540n
 reset
 save vdd vdrv iref vvdd#branch vvdrv#branch vref#branch xpa.d xpa.g xpa.in xpa.n1 xpa.n2 xpa.n3 xpa.out
-+ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.xbias.nr xpa.xbias.p xpa.xbias.rep
++ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.nr xpa.xbias.p xpa.xbias.rep
 + xpa.xbias.t xpa.xcompensator.tap xpa.xstack.g2 xpa.xstack.g3 xpa.xstack.g4
 tran 50p $&tstop 0 $&tmax uic
 wrdata edges_vdrv_first.data all
@@ -128,7 +129,7 @@ alterparam ra=30n
 alterparam tend=200n
 reset
 save vdd vdrv iref vvdd#branch vvdrv#branch vref#branch xpa.d xpa.g xpa.in xpa.n1 xpa.n2 xpa.n3 xpa.out
-+ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.xbias.nr xpa.xbias.p xpa.xbias.rep
++ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.nr xpa.xbias.p xpa.xbias.rep
 + xpa.xbias.t xpa.xcompensator.tap xpa.xstack.g2 xpa.xstack.g3 xpa.xstack.g4
 tran 50p $&tstop 0 $&tmax uic
 wrdata edges_late.data all
@@ -147,7 +148,7 @@ alterparam ra=1000n
 alterparam tend=1200n
 reset
 save vdd vdrv iref vvdd#branch vvdrv#branch vref#branch xpa.d xpa.g xpa.in xpa.n1 xpa.n2 xpa.n3 xpa.out
-+ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.xbias.nr xpa.xbias.p xpa.xbias.rep
++ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.nr xpa.xbias.p xpa.xbias.rep
 + xpa.xbias.t xpa.xcompensator.tap xpa.xstack.g2 xpa.xstack.g3 xpa.xstack.g4
 tran 50p $&tstop 0 $&tmax uic
 wrdata edges_missing.data all
@@ -170,7 +171,7 @@ alterparam tend=4.2u
 alterparam step=100p
 reset
 save vdd vdrv iref vvdd#branch vvdrv#branch vref#branch xpa.d xpa.g xpa.in xpa.n1 xpa.n2 xpa.n3 xpa.out
-+ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.xbias.nr xpa.xbias.p xpa.xbias.rep
++ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.nr xpa.xbias.p xpa.xbias.rep
 + xpa.xbias.t xpa.xcompensator.tap xpa.xstack.g2 xpa.xstack.g3 xpa.xstack.g4
 tran 100p $&tstop 0 $&tmax uic
 wrdata edges_vdd_slow_0.data all
@@ -187,7 +188,7 @@ alterparam uer=20n
 alterparam tend=4.52u
 reset
 save vdd vdrv iref vvdd#branch vvdrv#branch vref#branch xpa.d xpa.g xpa.in xpa.n1 xpa.n2 xpa.n3 xpa.out
-+ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.xbias.nr xpa.xbias.p xpa.xbias.rep
++ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.nr xpa.xbias.p xpa.xbias.rep
 + xpa.xbias.t xpa.xcompensator.tap xpa.xstack.g2 xpa.xstack.g3 xpa.xstack.g4
 tran 100p $&tstop 0 $&tmax uic
 wrdata edges_vdd_slow_top.data all
@@ -208,7 +209,7 @@ alterparam wer=1
 alterparam tend=4.2u
 reset
 save vdd vdrv iref vvdd#branch vvdrv#branch vref#branch xpa.d xpa.g xpa.in xpa.n1 xpa.n2 xpa.n3 xpa.out
-+ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.xbias.nr xpa.xbias.p xpa.xbias.rep
++ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.nr xpa.xbias.p xpa.xbias.rep
 + xpa.xbias.t xpa.xcompensator.tap xpa.xstack.g2 xpa.xstack.g3 xpa.xstack.g4
 tran 100p $&tstop 0 $&tmax uic
 wrdata edges_vdrv_slow_0.data all
@@ -224,7 +225,7 @@ alterparam wer=2u
 alterparam tend=4.52u
 reset
 save vdd vdrv iref vvdd#branch vvdrv#branch vref#branch xpa.d xpa.g xpa.in xpa.n1 xpa.n2 xpa.n3 xpa.out
-+ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.xbias.nr xpa.xbias.p xpa.xbias.rep
++ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.nr xpa.xbias.p xpa.xbias.rep
 + xpa.xbias.t xpa.xcompensator.tap xpa.xstack.g2 xpa.xstack.g3 xpa.xstack.g4
 tran 100p $&tstop 0 $&tmax uic
 wrdata edges_vdrv_slow_top.data all
@@ -243,7 +244,7 @@ alterparam tend=400n
 alterparam step=50p
 reset
 save vdd vdrv iref vvdd#branch vvdrv#branch vref#branch xpa.d xpa.g xpa.in xpa.n1 xpa.n2 xpa.n3 xpa.out
-+ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.xbias.nr xpa.xbias.p xpa.xbias.rep
++ xpa.shift xpa.vbd xpa.vbs xpa.vcas xpa.vg2 xpa.vg3 xpa.vg4 xpa.x xpa.nr xpa.xbias.p xpa.xbias.rep
 + xpa.xbias.t xpa.xcompensator.tap xpa.xstack.g2 xpa.xstack.g3 xpa.xstack.g4
 tran 50p $&tstop 0 $&tmax
 wrdata edges_high_current.data all

@@ -24,7 +24,7 @@ PROBES = (
     ("stack", "xnc's gate: vg2, t, vbs, M1, n1, M2's gate, back to the vg2 tap",
      {"gate": "vg2", "drain": "t", "source": "nr"}),
 )
-OP_NODES = ["v(xpa.vbs)", "v(xpa.xbias.t)", "v(xpa.xbias.nr)", "v(xpa.vg2)", "v(xpa.vg3)", "v(xpa.vg4)",
+OP_NODES = ["v(xpa.vbs)", "v(xpa.xbias.t)", "v(xpa.nr)", "v(xpa.vg2)", "v(xpa.vg3)", "v(xpa.vg4)",
             "v(xpa.xbias.p)", "v(xpa.xbias.rep)", "v(xpa.vbd)", "v(xpa.vcas)", "v(xpa.in)", "v(xpa.n1)",
             "v(xpa.xbias.loop_probe_gate)"]
 

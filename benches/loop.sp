@@ -30,7 +30,7 @@ option numdgt=8
 set strict_errorhandling
 optran 1 1 1 0 0 0
 op
-wrdata loop_op.data v(xpa.vbs) v(xpa.xbias.t) v(xpa.xbias.nr) v(xpa.vg2) v(xpa.vg3) v(xpa.vg4) v(xpa.xbias.p) v(xpa.xbias.rep) v(xpa.vbd) v(xpa.vcas) v(xpa.in) v(xpa.n1) v(xpa.xbias.loop_probe_gate) i(vvdd) i(vvdrv)
+wrdata loop_op.data v(xpa.vbs) v(xpa.xbias.t) v(xpa.nr) v(xpa.vg2) v(xpa.vg3) v(xpa.vg4) v(xpa.xbias.p) v(xpa.xbias.rep) v(xpa.vbd) v(xpa.vcas) v(xpa.in) v(xpa.n1) v(xpa.xbias.loop_probe_gate) i(vvdd) i(vvdrv)
 
 * voltage run, then current run; 50 points a decade from 1 kHz to 50 GHz
 save xpa.xbias.loop_probe_gate v.xpa.xbias.vloop_probe#branch

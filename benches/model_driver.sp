@@ -9,6 +9,7 @@
 .include ../circuits/stack.sp
 .include ../circuits/wells.sp
 .include ../circuits/bias.sp
+.include ../circuits/bias_wells.sp
 .param freq=3.5e9 nper=40 tstep={nper/freq} tedge=5p nstep=26
 * ten picoseconds past the last step, so that its last period is whole
 .csparam tstop={nstep*tstep+2*tedge}
@@ -45,7 +46,8 @@ xinterstage d in vdrv 0 interstage
 * the compensator on the stack gate, as in the amplifier
 xcompensator in vbs vdrv shift 0 compensator
 xcompensator_wells shift vdrv 0 compensator_wells
-xbias iref vbd vbs vg2 vg3 vg4 vcas vdd vdrv 0 bias
+xbias iref vbd vbs vg2 vg3 vg4 vcas vdd vdrv nr 0 bias
+xbias_wells nr vbs vdrv 0 bias_wells
 
 * load: the stack at its own bias, drain held at vdd
 * It draws its bias current and presents its drawn gate with M1's Miller capacitance,

@@ -4,6 +4,7 @@
 .include ../circuits/wells.sp
 .include ../circuits/outnet.sp
 .include ../circuits/bias.sp
+.include ../circuits/bias_wells.sp
 .param freq=3.5e9 nper=40 tstep={nper/freq} tedge=5p nstep=27
 * ten picoseconds past the last step, so that its last period is whole
 .csparam tstop={nstep*tstep+2*tedge}
@@ -37,7 +38,8 @@ cblk drv in 100p
 xstack in n1 n2 n3 out vbs vg2 vg3 vg4 0 stack
 xwells n1 n2 n3 out 0 wells
 xoutnet out rfout vdd 0 outnet
-xbias iref vbd vbs vg2 vg3 vg4 vcas vdd vdrv 0 bias
+xbias iref vbd vbs vg2 vg3 vg4 vcas vdd vdrv nr 0 bias
+xbias_wells nr vbs vdrv 0 bias_wells
 
 * pad and 50 ohm load
 cpado rfout 0 125f

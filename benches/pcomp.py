@@ -16,7 +16,7 @@ WELLS = ["xpa.n1", "xpa.n2", "xpa.n3", "xpa.out", "xpa.dnw"]
 NODES = ["vdd", "vdrv", "iref", "xpa.g", "xpa.d", "xpa.vcas", "xpa.x", "xpa.in",
          "xpa.n1", "xpa.n2", "xpa.n3", "xpa.out", "xpa.xstack.g2",
          "xpa.xstack.g3", "xpa.xstack.g4", "xpa.vbs", "xpa.vbd", "xpa.vg2", "xpa.vg3", "xpa.vg4",
-         "xpa.xbias.p", "xpa.xbias.rep", "xpa.xbias.t", "xpa.xbias.nr", "xpa.dnw",
+         "xpa.xbias.p", "xpa.xbias.rep", "xpa.xbias.t", "xpa.nr", "xpa.dnw",
          "xpa.xcompensator.tap", "xpa.shift"]
 
 

@@ -43,12 +43,12 @@ option numdgt=8
 set strict_errorhandling
 optran 1 1 1 0 0 0
 op
-wrdata pcomp_op.data v(vdd) v(vdrv) v(iref) v(xpa.g) v(xpa.d) v(xpa.vcas) v(xpa.x) v(xpa.in) v(xpa.n1) v(xpa.n2) v(xpa.n3) v(xpa.out) v(xpa.xstack.g2) v(xpa.xstack.g3) v(xpa.xstack.g4) v(xpa.vbs) v(xpa.vbd) v(xpa.vg2) v(xpa.vg3) v(xpa.vg4) v(xpa.xbias.p) v(xpa.xbias.rep) v(xpa.xbias.t) v(xpa.xbias.nr) v(xpa.dnw) v(xpa.xcompensator.tap) v(xpa.shift)
+wrdata pcomp_op.data v(vdd) v(vdrv) v(iref) v(xpa.g) v(xpa.d) v(xpa.vcas) v(xpa.x) v(xpa.in) v(xpa.n1) v(xpa.n2) v(xpa.n3) v(xpa.out) v(xpa.xstack.g2) v(xpa.xstack.g3) v(xpa.xstack.g4) v(xpa.vbs) v(xpa.vbd) v(xpa.vg2) v(xpa.vg3) v(xpa.vg4) v(xpa.xbias.p) v(xpa.xbias.rep) v(xpa.xbias.t) v(xpa.nr) v(xpa.dnw) v(xpa.xcompensator.tap) v(xpa.shift)
 
 * 19 steps from the operating point
-save pav pout vvdd#branch vvdrv#branch vdd vdrv iref xpa.g xpa.d xpa.vcas xpa.x xpa.in xpa.n1 xpa.n2 xpa.n3 xpa.out xpa.xstack.g2 xpa.xstack.g3 xpa.xstack.g4 xpa.vbs xpa.vbd xpa.vg2 xpa.vg3 xpa.vg4 xpa.xbias.p xpa.xbias.rep xpa.xbias.t xpa.xbias.nr xpa.dnw xpa.xcompensator.tap xpa.shift
+save pav pout vvdd#branch vvdrv#branch vdd vdrv iref xpa.g xpa.d xpa.vcas xpa.x xpa.in xpa.n1 xpa.n2 xpa.n3 xpa.out xpa.xstack.g2 xpa.xstack.g3 xpa.xstack.g4 xpa.vbs xpa.vbd xpa.vg2 xpa.vg3 xpa.vg4 xpa.xbias.p xpa.xbias.rep xpa.xbias.t xpa.nr xpa.dnw xpa.xcompensator.tap xpa.shift
 tran 5p $&tstop 0 5p
-wrdata pcomp.data v(pav) v(pout) i(vvdd) i(vvdrv) v(vdd) v(vdrv) v(iref) v(xpa.g) v(xpa.d) v(xpa.vcas) v(xpa.x) v(xpa.in) v(xpa.n1) v(xpa.n2) v(xpa.n3) v(xpa.out) v(xpa.xstack.g2) v(xpa.xstack.g3) v(xpa.xstack.g4) v(xpa.vbs) v(xpa.vbd) v(xpa.vg2) v(xpa.vg3) v(xpa.vg4) v(xpa.xbias.p) v(xpa.xbias.rep) v(xpa.xbias.t) v(xpa.xbias.nr) v(xpa.dnw) v(xpa.xcompensator.tap) v(xpa.shift)
+wrdata pcomp.data v(pav) v(pout) i(vvdd) i(vvdrv) v(vdd) v(vdrv) v(iref) v(xpa.g) v(xpa.d) v(xpa.vcas) v(xpa.x) v(xpa.in) v(xpa.n1) v(xpa.n2) v(xpa.n3) v(xpa.out) v(xpa.xstack.g2) v(xpa.xstack.g3) v(xpa.xstack.g4) v(xpa.vbs) v(xpa.vbd) v(xpa.vg2) v(xpa.vg3) v(xpa.vg4) v(xpa.xbias.p) v(xpa.xbias.rep) v(xpa.xbias.t) v(xpa.nr) v(xpa.dnw) v(xpa.xcompensator.tap) v(xpa.shift)
 rusage time
 .endc
 .end

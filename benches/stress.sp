@@ -7,6 +7,7 @@
 .include ../circuits/wells.sp
 .include ../circuits/outnet.sp
 .include ../circuits/bias.sp
+.include ../circuits/bias_wells.sp
 
 * steps of 42 periods, each starting at a zero crossing of the tone
 .param freq=3.5e9 tstep=12n nstep=16 pstart=-10 pstep=1.5
@@ -28,7 +29,8 @@ xcompensator_wells shift vdrv 0 compensator_wells
 xstack in n1 n2 n3 out vbs vg2 vg3 vg4 0 stack
 xwells n1 n2 n3 out 0 wells
 xoutnet out rfout vdd 0 outnet
-xbias iref vbd vbs vg2 vg3 vg4 vcas vdd vdrv 0 bias
+xbias iref vbd vbs vg2 vg3 vg4 vcas vdd vdrv nr 0 bias
+xbias_wells nr vbs vdrv 0 bias_wells
 
 * pad and 50 ohm load
 cpado rfout 0 125f

@@ -1,5 +1,5 @@
 * bias
-.subckt bias iref vbd vbs vg2 vg3 vg4 vcas vdd vdrv gnd
+.subckt bias iref vbd vbs vg2 vg3 vg4 vcas vdd vdrv nr gnd
 * reference diode, 100 uA from the bench
 xn0 iref iref gnd gnd sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
 
@@ -39,10 +39,7 @@ xcc t vbs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * schematic, the whole amplifier's dc operating point). Without it the follower lifts vbs
 * on power-up and leaves it stored there, and the stack idles at 4 to 7 times its current.
 xrtv t vbs gnd sky130_fd_pr__res_high_po w=0.69 l=100
-* replica and follower in their own p-wells, one deep n-well to vdrv (areas in um2)
-xdpwc nr vdrv junction_pw2dn area=160 perim=60
-xdpwf vbs vdrv junction_pw2dn area=1000 perim=200
-xdps gnd vdrv junction_ps2dn area=1600 perim=220
+* the replica's and the follower's well junctions are in bias_wells.sp
 
 * driver reference, 1/12.5 of the driver at its finger width
 xnd vbd vbd gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=4 ad=1.7 as=2.2 pd=6.4 ps=8.5

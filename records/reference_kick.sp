@@ -32,12 +32,12 @@ option numdgt=8
 set strict_errorhandling
 optran 1 1 1 0 0 0
 op
-wrdata kick_op.data v(xpa.vbs) v(xpa.xbias.t) v(xpa.xbias.nr) v(xpa.xbias.p) v(xpa.in) v(xpa.vg2) v(xpa.vbd) v(iref)
+wrdata kick_op.data v(xpa.vbs) v(xpa.xbias.t) v(xpa.nr) v(xpa.xbias.p) v(xpa.in) v(xpa.vg2) v(xpa.vbd) v(iref)
 
 * 2 ps steps at most, 500 a period at 1 GHz
-save xpa.vbs xpa.xbias.t xpa.xbias.nr xpa.xbias.p xpa.in xpa.vg2 xpa.vbd iref
+save xpa.vbs xpa.xbias.t xpa.nr xpa.xbias.p xpa.in xpa.vg2 xpa.vbd iref
 tran 2p $&tstop 0 2p
-wrdata kick.data v(xpa.vbs) v(xpa.xbias.t) v(xpa.xbias.nr) v(xpa.xbias.p) v(xpa.in) v(xpa.vg2) v(xpa.vbd) v(iref)
+wrdata kick.data v(xpa.vbs) v(xpa.xbias.t) v(xpa.nr) v(xpa.xbias.p) v(xpa.in) v(xpa.vg2) v(xpa.vbd) v(iref)
 rusage time
 .endc
 .end

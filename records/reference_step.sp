@@ -30,12 +30,12 @@ option numdgt=8
 set strict_errorhandling
 optran 1 1 1 0 0 0
 op
-wrdata step_op.data v(xpa.vbs) v(xpa.xbias.t) v(xpa.xbias.nr) v(xpa.xbias.p) v(xpa.in) v(xpa.vg2) v(xpa.vbd) v(iref)
+wrdata step_op.data v(xpa.vbs) v(xpa.xbias.t) v(xpa.nr) v(xpa.xbias.p) v(xpa.in) v(xpa.vg2) v(xpa.vbd) v(iref)
 
 * 10 ps steps at most: the loop crosses unity near 0.4-1.6 GHz
-save iref xpa.vbs xpa.xbias.t xpa.xbias.nr xpa.xbias.p xpa.in xpa.vg2 xpa.vbd vvdd#branch
+save iref xpa.vbs xpa.xbias.t xpa.nr xpa.xbias.p xpa.in xpa.vg2 xpa.vbd vvdd#branch
 tran 10p $&tstop 0 10p
-wrdata step.data v(iref) v(xpa.vbs) v(xpa.xbias.t) v(xpa.xbias.nr) v(xpa.xbias.p) v(xpa.in) v(xpa.vg2) v(xpa.vbd) i(vvdd)
+wrdata step.data v(iref) v(xpa.vbs) v(xpa.xbias.t) v(xpa.nr) v(xpa.xbias.p) v(xpa.in) v(xpa.vg2) v(xpa.vbd) i(vvdd)
 rusage time
 .endc
 .end

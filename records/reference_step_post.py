@@ -7,7 +7,7 @@ from homstack import loop, measure, post
 # the deck's edges and the windows read around them
 T_UP, T_DOWN, T_END = 20e-9, 220e-9, 420e-9
 WINDOW = 10e-9
-NODES = ["v(xpa.vbs)", "v(xpa.xbias.t)", "v(xpa.xbias.nr)", "v(xpa.xbias.p)", "v(xpa.in)", "v(xpa.vg2)",
+NODES = ["v(xpa.vbs)", "v(xpa.xbias.t)", "v(xpa.nr)", "v(xpa.xbias.p)", "v(xpa.in)", "v(xpa.vg2)",
          "v(xpa.vbd)", "v(iref)"]
 OP_TOLERANCE = 1e-4
 

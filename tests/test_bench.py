@@ -20,7 +20,7 @@ def includes(path):
 
 
 MAIN = ["coil", "inres", "driver", "driver_wells", "interstage", "compensator", "compensator_wells", "stack",
-        "wells", "outnet", "bias", "junction_pw2dn", "junction_ps2dn"]
+        "wells", "outnet", "bias", "bias_wells", "junction_pw2dn", "junction_ps2dn"]
 
 
 def test_write_deck_drops_every_cell_of_the_main_netlist_and_keeps_pa(tmp_path):
@@ -39,13 +39,14 @@ def test_write_deck_keeps_the_blocks_that_a_block_netlist_leaves_out(tmp_path):
     target = helpers.write_deck("benches/model_driver.sp", str(tmp_path / "driver.sp"), "/h.spice", cells)
     kept = [os.path.relpath(path, ROOT) for path in includes(target)[2:]]
     assert kept == ["circuits/coil.sp", "circuits/inres.sp", "circuits/driver_wells.sp", "circuits/interstage.sp",
-                    "circuits/compensator_wells.sp", "circuits/wells.sp", "circuits/bias.sp"]
+                    "circuits/compensator_wells.sp", "circuits/wells.sp", "circuits/bias.sp",
+                    "circuits/bias_wells.sp"]
 
 
 def test_write_deck_keeps_every_include_that_the_netlist_does_not_define(tmp_path):
     cells = netlist(tmp_path / "cells.spice", ["outnet"])
     target = helpers.write_deck("benches/model_driver.sp", str(tmp_path / "driver.sp"), "/h.spice", cells)
-    assert len(includes(target)) == 2 + 10
+    assert len(includes(target)) == 2 + 11
 
 
 def test_write_deck_refuses_an_include_defined_in_part(tmp_path):

@@ -14,7 +14,7 @@ TOPS = {"vdd": 3.3, "vdrv": 1.8, "vref#branch": 100e-6}
 IDD, IDRV = 0.020, 0.005
 P_OP = 3.3 * IDD + 1.8 * IDRV
 # one bias device and one stack device, on nets that the runs write
-DEVICES = [("xpa.xbias.xnc", "xpa.xbias.t", "xpa.vg2", "xpa.xbias.nr", "xpa.xbias.nr"),
+DEVICES = [("xpa.xbias.xnc", "xpa.xbias.t", "xpa.vg2", "xpa.nr", "xpa.nr"),
            ("xpa.xstack.xm2", "xpa.n2", "xpa.vg2", "xpa.n1", "xpa.n1")]
 LEVEL = 0.5
 
