@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from homstack import loop
+from script import load
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -231,6 +232,27 @@ def test_cut_gate_probes_the_device_found_by_its_nets():
     assert lines.index("vloop_probe vbs loop_probe_gate dc 0 ac 1") < lines.index(".ends bias")
     copy, device = loop.cut_gate(BIAS, "bias", gate="t", source="vbs")
     assert device == "xnf" and "xnf vdrv loop_probe_gate vbs vbs" in copy
+
+
+def test_cut_gate_finds_a_device_on_a_port_of_the_subcircuit():
+    # nr a port, as the bias has it once its well junctions stand in a leaf beside it
+    ported = BIAS.replace(".subckt bias vbs vg2 vdrv gnd", ".subckt bias vbs vg2 vdrv nr gnd")
+    copy, device = loop.cut_gate(ported, "bias", gate="vbs", drain="nr")
+    assert device == "xnr"
+    lines = copy.splitlines()
+    assert ".subckt bias vbs vg2 vdrv nr gnd" in lines
+    assert "xnr nr loop_probe_gate gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=72 nf=18 ad=10.4 as=11.6 pd=36 ps=40" in lines
+    copy, device = loop.cut_gate(ported, "bias", gate="vg2", drain="t", source="nr")
+    assert device == "xnc" and "xnc t loop_probe_gate nr nr" in copy
+
+
+def test_the_loop_bench_cuts_find_their_devices_in_the_bias():
+    # each cut of benches/loop.py on circuits/bias.sp as it stands: one device each, by its nets
+    bench = load("benches/loop.py", "loop_bench")
+    with open(os.path.join(ROOT, "circuits", "bias.sp")) as handle:
+        text = handle.read()
+    found = {name: loop.cut_gate(text, bench.SUBCIRCUIT, **nets)[1] for name, _, nets in bench.PROBES}
+    assert found == {"main": "xnr", "local": "xnf", "stack": "xnc"}
 
 
 def test_the_toy_deck_is_probed_as_cut_gate_probes():
