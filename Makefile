@@ -9,15 +9,17 @@ BENCHES_OF = $(PYTHON) -c 'import sys, tomllib; print(" ".join(bench["name"] for
 JUNCTIONS = build/junctions.sp
 # the drawn blocks, each with layout/BLOCK.py, its configuration signoff/BLOCK.toml and its
 # schematic-only leaf of well junctions
-DRAWN = stack compensator driver
+DRAWN = stack compensator driver bias
 WELLS_stack = circuits/wells.sp
 WELLS_compensator = circuits/compensator_wells.sp
 WELLS_driver = circuits/driver_wells.sp
+WELLS_bias = circuits/bias_wells.sp
 # extract.py's options a block: the stack's p-well check against out; bypass MIMs keep
 # Magic's plate terms
 EXTRACT_stack = --reference out
 EXTRACT_compensator = --keep-plates xctap
 EXTRACT_driver = --keep-plates xcvcas
+EXTRACT_bias = --keep-plates xcvbs xcvbd xcv4 xcg4 xcv3 xcg3 xcv2 xcg2
 NETLISTS = $(DRAWN:%=build/netlist/%.spice)
 # signoff extract runs on Magic's own extraction: every signed netlist key set empty
 UNSIGNED = $(DRAWN:%=-D %_signed=)
@@ -41,7 +43,7 @@ netlist: $(NETLISTS)
 .SECONDEXPANSION:
 # the extractions are kept for the tables in doc/extraction.rst
 .SECONDARY:
-build/gds/%.gds: layout/%.py $$(wildcard layout/draw.py) circuits/%.sp | install
+build/gds/%.gds: layout/%.py $$(wildcard layout/draw.py) circuits/%.sp $$(WELLS_$$*) | install
 	$(PYTHON) layout/$*.py $@
 
 build/extracted/%.spice: build/gds/%.gds circuits/%.sp $(JUNCTIONS)

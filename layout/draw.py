@@ -1,6 +1,7 @@
 """drawing primitives shared by the layout scripts (gdstk, SKY130)"""
 
 import json
+import math
 import os
 
 import gdstk
@@ -26,8 +27,9 @@ COLUMN = GATE_PITCH - 0.15   # contact column between two gates, at any gate len
 END = 0.31             # end contact column: diffusion edge to the first gate
 DNW_SPACE = 6.3        # dnwell.3
 
-# res_high_po heads drawn here: poly width and its licon slots (0.19 x 2.0 um, 0.71 um pitch)
-RES_SLOTS = {0.69: 1, 1.41: 2}
+# res_high_po heads: the kit's licon slots, 0.19 x 2.0 um at a 0.71 um pitch, as many as fit
+# across the width inside 0.08 um of poly (one at 0.69 um, two at 1.41, four at 2.85)
+RES_SLOT_PITCH = 0.71
 
 
 def snap(value):
@@ -239,6 +241,106 @@ def diffusion(fingers, rows, width):
             "ps": inner * 2 * (width + COLUMN) + 2 * rows * 2 * (width + END)}
 
 
+def interleave(counts):
+    """A row of drain columns shared out among devices (name -> columns) as evenly as they
+    go: at each place the device furthest behind its share of the places so far."""
+    total = sum(counts.values())
+    placed = {name: 0 for name in counts}
+    order = []
+    for i in range(total):
+        name = max(counts, key=lambda n: (counts[n] * (i + 1) / total - placed[n], counts[n], n))
+        placed[name] += 1
+        order.append(name)
+    return order
+
+
+def mirror_row(top, x0, y0, width, length, owners, pmos=False, line_pitch=0.9):
+    """A current mirror's devices interdigitated in one row with a dummy at each end: the
+    drain columns in the order `owners` gives (each column two fingers of its owner), every
+    source on one net, one gate bar over the active fingers, each dummy's gate tied to its
+    outer source column. pmos: p+ diffusion in an n-well tapped on the source bus.
+
+    Local frame: diffusion from (0, 0). The source bus and its tap strip run under the row,
+    the gate bar over it, and above the bar one metal 2 line per owner, which each of its
+    drain columns reaches on metal 1. Exits on metal 3: the source at the lower left, the
+    gate at the left of the bar, each owner's line at the right, lower lines nearer.
+    Returns the exits, the span and each owner's column positions."""
+    c = Cell("_")
+    p = GATE_PITCH + (length - 0.15)
+    drains = len(owners)
+    gates = 2 * drains + 2
+    span = gates * p
+    names = sorted(set(owners), key=owners.index)
+    line_y = {name: width + 0.95 + k * line_pitch for k, name in enumerate(names)}
+    implant, tap_implant = (PSDM, NSDM) if pmos else (NSDM, PSDM)
+    # source bus and the body's tap strip under it
+    c.tap_strip(tap_implant, -0.5, -0.8, span + 0.5, -0.45)
+    c.rect(M1, -1.2, -0.77, span + 0.44, -0.48)
+    c.rect(DIFF, -0.145, 0.0, span + 0.145, width)
+    c.rect(implant, -0.27, -0.325, span + 0.27, width + 0.125)
+    if pmos:
+        c.rect(NWELL, -1.0, -1.2, span + 1.0, width + 0.7)
+    for k in range(gates):
+        gx = (k + 0.5) * p
+        c.rect(POLY, gx - length / 2, -0.13, gx + length / 2, width + 0.55)
+        c.rect(LICON, gx - 0.085, width + 0.29, gx + 0.085, width + 0.46)
+    # gate bar over the active fingers, its li and the nitride cut over every gate contact
+    first, last = 1.5 * p, (gates - 1.5) * p
+    c.rect(POLY, first - length / 2, width + 0.2, last + length / 2, width + 0.55)
+    c.rect(LI, first - 0.165, width + 0.29, last + 0.165, width + 0.46)
+    c.rect(NPC, 0.5 * p - 0.35, width + 0.19, (gates - 0.5) * p + 0.35, width + 0.56)
+    # dummies: gate contact to the outer source column on metal 1
+    for gx, column in ((0.5 * p, 0.0), ((gates - 0.5) * p, span)):
+        c.rect(LI, gx - 0.085, width + 0.21, gx + 0.085, width + 0.54)
+        c.rect(MCON, gx - 0.085, width + 0.29, gx + 0.085, width + 0.46)
+        c.rect(M1, min(column - 0.115, gx - 0.145), width + 0.2, max(column + 0.115, gx + 0.145), width + 0.55)
+    # gate bus on metal 2 from the bar's contacts over the source columns to the left exit
+    c.rect(M2, -2.4, width + 0.2, (gates - 3) * p + 0.175, width + 0.55)
+    for j in range(3, gates - 2, 2):
+        x = j * p
+        c.rect(MCON, x - 0.085, width + 0.29, x + 0.085, width + 0.46)
+        c.rect(M1, x - 0.175, width + 0.2, x + 0.175, width + 0.54)
+        c.rect(VIA1, x - 0.075, width + 0.3, x + 0.075, width + 0.45)
+    gate = c.rect(M2, -2.4, width + 0.09, -1.8, width + 0.66)
+    c.via(M2, M3, *gate)
+    # contact columns: sources down to the bus, drains up to their owner's line
+    columns = {name: [] for name in names}
+    for j in range(gates + 1):
+        x = j * p
+        c.cuts(LICON, 0.17, 0.17, x - 0.085, 0.215, x + 0.085, width - 0.215)
+        c.rect(LI, x - 0.085, 0.135, x + 0.085, width - 0.135)
+        c.cuts(MCON, 0.17, 0.19, x - 0.085, 0.3, x + 0.085, width - 0.3)
+        if j % 2 or j in (0, gates):
+            c.rect(M1, x - 0.115, -0.77, x + 0.115, width + (0.55 if j in (0, gates) else -0.2))
+        else:
+            name = owners[j // 2 - 1]
+            columns[name].append(x0 + x)
+            y = line_y[name]
+            c.rect(M1, x - 0.115, 0.2, x + 0.115, y + 0.38)
+            c.rect(M1, x - 0.16, y + 0.12, x + 0.16, y + 0.38)
+            c.rect(VIA1, x - 0.075, y + 0.175, x + 0.075, y + 0.325)
+    # owners' lines, each out to its exit at the right
+    lines = {}
+    for k, name in enumerate(names):
+        y = line_y[name]
+        xe = span + 1.2 + 1.2 * k
+        c.rect(M2, min(columns[name]) - x0 - 0.2, y, xe + 0.6, y + 0.5)
+        box = (xe, y - 0.035, xe + 0.6, y + 0.535)
+        c.via(M2, M3, *box)
+        lines[name] = (x0 + box[0], y0 + box[1], x0 + box[2], y0 + box[3])
+    # source collector and exit
+    c.rect(M1, -1.2, -2.0, -0.7, -0.48)
+    c.via(M1, M3, -1.2, -2.0, -0.7, -1.2)
+    for poly in c.cell.polygons:
+        top.cell.add(poly.copy().translate(x0, y0))
+    centre = x0 + span / 2
+    return {"source": (x0 - 1.2, y0 - 2.0, x0 - 0.7, y0 - 1.2),
+            "gate": (x0 + gate[0], y0 + gate[1], x0 + gate[2], y0 + gate[3]),
+            "lines": lines, "span": span, "columns": columns,
+            "centroid_um": {name: sum(xs) / len(xs) - centre for name, xs in columns.items()},
+            "top": y0 + max(line_y.values()) + 0.5}
+
+
 def mim(top, x0, y0, w, l):
     """cap_mim_m3_1 with its capm at (x0, y0): metal 3 bottom plate, metal 4 top plate."""
     top.rect(CAPM, x0, y0, x0 + w, y0 + l)
@@ -247,14 +349,28 @@ def mim(top, x0, y0, w, l):
     return top.rect(M4, x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
 
 
-def resistor(top, xc, yc, w, l):
-    """res_high_po standing upright at (xc, yc); returns its lower and upper metal 1 heads.
+def res_slots(w):
+    """The licon slots across a res_high_po head of poly width w."""
+    if w < 0.35 - 1e-9:
+        raise ValueError(f"a res_high_po is at least 0.35 um wide, not {w}")
+    return int((w - 0.35) / RES_SLOT_PITCH + 1e-9) + 1
 
-    Each head holds the kit's 0.19 x 2.0 um licon slots across the width (one at 0.69 um,
-    two at 1.41), li over the whole width and two or four columns of mcon."""
-    slots = RES_SLOTS.get(round(w, 3))
-    if slots is None:
-        raise ValueError(f"the heads are drawn for the widths {sorted(RES_SLOTS)}, not {w}")
+
+def resistor(top, xc, yc, w, l, horizontal=False):
+    """res_high_po standing upright at (xc, yc), or lying with its heads left and right;
+    returns its lower and upper (left and right) metal 1 heads.
+
+    Each head holds the kit's 0.19 x 2.0 um licon slots across the width, li over the whole
+    width and columns of mcon 0.36 um apart."""
+    if horizontal:
+        # drawn upright at the origin, then turned a quarter left about it
+        part = Cell("_")
+        heads = resistor(part, 0.0, 0.0, w, l)
+        for poly in part.cell.polygons:
+            top.cell.add(poly.copy().rotate(math.pi / 2).translate(xc, yc))
+        turned = [(snap(xc - y1), snap(yc + x0), snap(xc - y0), snap(yc + x1)) for x0, y0, x1, y1 in heads]
+        return sorted(turned)
+    slots = res_slots(w)
     half = w / 2
     h = l / 2
     top.rect(POLY, xc - half, yc - h - 2.08, xc + half, yc + h + 2.08)
@@ -269,7 +385,7 @@ def resistor(top, xc, yc, w, l):
         def span(a, b):
             return sorted((yc + sign * a, yc + sign * b))
         for k in range(slots):
-            sx = xc + (k - (slots - 1) / 2) * 0.71
+            sx = xc + (k - (slots - 1) / 2) * RES_SLOT_PITCH
             top.rect(LICON, sx - 0.095, span(h, h + 2.0)[0], sx + 0.095, span(h, h + 2.0)[1])
         top.rect(LI, xc - half, span(h - 0.08, h + 2.08)[0], xc + half, span(h - 0.08, h + 2.08)[1])
         y0, y1 = span(h + 0.01, h + 1.98)

@@ -164,9 +164,13 @@ def check_junctions(path, named, wells):
         if len(found) != 1:
             raise ValueError(f"{path}: {len(found)} p-well junctions on {name}'s bulk {bulk}")
         pwell = found[0]
-        found = [j for j in ps if j[2] == pwell[2]]
+        # deep n-wells of several devices may share a net: the substrate junction of this one
+        # is the one at its drawn outline
+        found = [j for j in ps if j[2] == pwell[2]
+                 and abs(j[3] - area["ps2dn_area"]) <= 1e-3 * area["ps2dn_area"]]
         if len(found) != 1:
-            raise ValueError(f"{path}: {len(found)} substrate junctions on {name}'s deep n-well {pwell[2]}")
+            raise ValueError(f"{path}: {len(found)} substrate junctions on {name}'s deep n-well {pwell[2]} "
+                             f"at its drawn {area['ps2dn_area']:.1f} um2")
         for junction, kind in ((pwell, "pw2dn"), (found[0], "ps2dn")):
             for got, key in ((junction[3], f"{kind}_area"), (junction[4], f"{kind}_perim")):
                 if abs(got - area[key]) > 1e-3 * area[key]:
@@ -174,7 +178,7 @@ def check_junctions(path, named, wells):
         dnw[name] = pwell[2]
     if not dnw:
         raise ValueError("no device drawn in wells")
-    if len(dnw) != len(pw) or len(set(dnw.values())) != len(ps):
+    if len(dnw) != len(pw) or len(dnw) != len(ps):
         raise ValueError(f"{path}: {len(pw)} p-well and {len(ps)} substrate junctions for "
                          f"{len(dnw)} devices drawn in wells")
     return dnw
@@ -194,6 +198,9 @@ def fold(devices, named):
         if model(words) not in MOS:
             continue
         d, g, s, b = words[1:5]
+        if d == g == s:
+            # a dummy finger, drain, gate and source on one net: it carries nothing (lvs drops it)
+            continue
         p = {key: float(value) for key, value in params(words[6:]).items()}
         group = groups.setdefault((model(words), g, b, frozenset((d, s))),
                                   {"fingers": [], "w": [], "l": set()})
@@ -334,20 +341,26 @@ def pwell_bodies(devices, cut_devices, labels, wells):
     on_cut = sum(1 for words in cut_devices if model(words) in MOS and words[4] in labels)
     if in_wells != on_cut:
         raise ValueError(f"{on_cut} fingers on the cut p-wells, {in_wells} of the devices drawn in wells")
-    bulk = {}
-    for words in devices:
-        if model(words) in MOS:
-            bulk.setdefault(frozenset((words[1], words[3])), set()).add(words[4])
+    def named(net):
+        # Magic's own name for a net that no label names ("a_631_9100#"): the cut extraction
+        # has no schematic to match, so only labelled nets keep the signed extraction's names
+        return not net.endswith("#")
+
     bodies = {}
     for words in cut_devices:
         if model(words) not in MOS:
             continue
         if words[4] not in labels:
-            # a device on the substrate, outside every p-well that was cut; its inner nets may
-            # carry Magic's own names in the cut extraction, which has no schematic to match
+            # a device on the substrate, outside every p-well that was cut
             continue
-        found = bulk.get(frozenset((words[1], words[3])))
-        if not found or len(found) != 1:
+        # the signed fingers of the same model whose gate and source/drain pair agree with this
+        # finger's on every net that a label names
+        d, g, s = words[1:4]
+        found = {other[4] for other in devices if model(other) == model(words)
+                 and (not named(g) or other[2] == g)
+                 and {net for net in (d, s) if named(net)} <= {other[1], other[3]}
+                 and (named(d) or named(s) or named(g))}
+        if len(found) != 1:
             raise ValueError(f"the cut extraction's {words[0]} ({words[1]}, {words[3]}) matches no single device")
         bodies.setdefault(words[4], set()).update(found)
     for label in labels:

@@ -116,7 +116,7 @@ def test_ports_are_labelled_on_metal():
 @pytest.mark.parametrize("case, message", [
     ("compensator_missing.sp", "devices missing \\['xrb'\\]"),
     ("compensator_swapped.sp", "xf is"),
-    ("compensator_res_width.sp", "widths"),
+    ("compensator_res_width.sp", "at least 0.35 um wide"),
     ("compensator_garbled.sp", "nf=2x00, not a number"),
 ])
 def test_a_wrong_schematic_fails(tmp_path, case, message):
