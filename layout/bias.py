@@ -210,7 +210,7 @@ def bias(path=SCHEMATIC, leaf=LEAF):
 
     # the middle row: the nmos reference and its copies, then the single devices
     y_mid = snap(channel.y_top + ROW_ABOVE)
-    wells, drawn = {}, {}
+    wells, drawn, centres = {}, {}, {}
     x = 3.0
     width, _ = mos_shape(sizes(NMOS_ROW[0]))
     counts = {name: mos_shape(sizes(name))[1] // 2 for name in NMOS_ROW}
@@ -256,6 +256,7 @@ def bias(path=SCHEMATIC, leaf=LEAF):
             exit_drop(channel, rings[b], box)
             x_right = max(ring["ring"][2], box[2])
         drawn[name] = diffusion(fingers, rows, w)
+        centres[name] = (x0 + span / 2, y_mid + (rows * (w + 1.95) - 1.95) / 2)
         heights.append(dev["gate"][3])
         if ringed:
             heights.append(dev["dnwell"][3] if "dnwell" in dev else ring["dnwell"][3])
@@ -329,6 +330,7 @@ def bias(path=SCHEMATIC, leaf=LEAF):
     print("centroid of each copy's drain columns from its row's centre, um: " +
           ", ".join(f"{n} {pmos_centroids.get(nets(n)[0], 0):+.2f}" for n in PMOS_ROW) + "; " +
           ", ".join(f"{n} {nmos_centroids.get(nets(n)[0], 0):+.2f}" for n in NMOS_ROW))
+    print("device centres, um: " + ", ".join(f"{n} ({x:.1f}, {y:.1f})" for n, (x, y) in centres.items()))
     return top, wells, drawn
 
 
