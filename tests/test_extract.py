@@ -270,3 +270,117 @@ def test_magic_values_with_a_suffix():
     assert extract.params(words)["as"] == pytest.approx(320.75)
     with pytest.raises(ValueError, match="not a value"):
         extract.params(words[:-1] + ["l=0.5x"])
+
+
+# --- the bias: two deep n-wells on one net, dummy fingers, cut nets without a label -------
+
+NFET, LVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
+BIAS = {"xnc": ("t", "vg2", "nr", "nr", NFET), "xnf": ("vdrv", "t", "vbs", "vbs", LVT),
+        "xnr": ("nr", "vbs", "gnd", "gnd", NFET)}
+TWO_RINGS = {"xnc": {"pw2dn_area": 30.0, "pw2dn_perim": 22.0, "ps2dn_area": 50.0, "ps2dn_perim": 28.0,
+                     "dnwell_area": 45.0, "nwell_outside_area": 5.0},
+             "xnf": {"pw2dn_area": 120.0, "pw2dn_perim": 44.0, "ps2dn_area": 160.0, "ps2dn_perim": 52.0,
+                     "dnwell_area": 150.0, "nwell_outside_area": 10.0}}
+
+
+def two_rings(tmp_path, change=lambda line: line, reverse=False):
+    """tests/cases/extract_two_rings.sp with each device line changed, in reverse order or not."""
+    text = (CASES / "extract_two_rings.sp").read_text().splitlines()
+    devices = [change(line) for line in text if line.startswith("x")]
+    rest = [line for line in text if not line.startswith("x")]
+    path = tmp_path / "two_rings.sp"
+    path.write_text("\n".join(rest[:-1] + (devices[::-1] if reverse else devices) + rest[-1:]) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_two_deep_n_wells_on_one_net(tmp_path, reverse):
+    # each substrate junction is its device's by the drawn outline's area, in either order
+    assert extract.check_junctions(two_rings(tmp_path, reverse=reverse), BIAS, TWO_RINGS) == \
+        {"xnc": "vdrv", "xnf": "vdrv"}
+    caps_af = extract.tech_caps(pdk_root())
+    terms = extract.well_terms(BIAS, TWO_RINGS, {"xnc": "vdrv", "xnf": "vdrv"}, caps_af, "gnd")
+    # both deep n-wells' terms to the substrate on vdrv, each p-well's on its own bulk
+    assert terms[("gnd", "vdrv")] == pytest.approx(
+        ((45 + 150) * caps_af["dnwell_sub"] + (5 + 10) * caps_af["nwell_sub"]) * 1e-18)
+    assert terms[("nr", "vdrv")] == pytest.approx(30 * caps_af["pwell_dnwell"] * 1e-18)
+    assert terms[("vbs", "vdrv")] == pytest.approx(120 * caps_af["pwell_dnwell"] * 1e-18)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("old, new, message", [
+    # one outline off by 2%: that device has no substrate junction of its own
+    ("xdpsc gnd vdrv junction_ps2dn area=50 ", "xdpsc gnd vdrv junction_ps2dn area=51 ",
+     "0 substrate junctions on xnc's deep n-well vdrv at its drawn 50.0 um2"),
+    ("xdpsf gnd vdrv junction_ps2dn area=160 ", "xdpsf gnd vdrv junction_ps2dn area=156.8 ",
+     "0 substrate junctions on xnf's deep n-well vdrv at its drawn 160.0 um2"),
+    # the follower's outline at the replica's area: two junctions the replica's could be
+    ("xdpsf gnd vdrv junction_ps2dn area=160 ", "xdpsf gnd vdrv junction_ps2dn area=50 ",
+     "2 substrate junctions on xnc's deep n-well vdrv"),
+    # its area right, its perimeter not
+    ("xdpsf gnd vdrv junction_ps2dn area=160 perim=52", "xdpsf gnd vdrv junction_ps2dn area=160 perim=26",
+     "xdpsf has 26, the layout draws 52.0"),
+    # the replica's substrate junction on a deep n-well of another net
+    ("xdpsc gnd vdrv ", "xdpsc gnd vdd ", "0 substrate junctions on xnc's deep n-well vdrv"),
+])
+def test_two_deep_n_wells_one_junction_off(tmp_path, reverse, old, new, message):
+    leaf_ = two_rings(tmp_path, lambda line: line.replace(old, new), reverse)
+    assert old not in leaf_.read_text()
+    with pytest.raises(ValueError, match=message):
+        extract.check_junctions(leaf_, BIAS, TWO_RINGS)
+
+
+def test_fold_drops_dummy_fingers_and_keeps_a_capacitor():
+    _, devices, _ = extract.read_netlist(CASES / "extract_fingers.sp")
+    named = {"xn0": ("iref", "iref", "gnd", "gnd", NFET), "xn1": ("p", "iref", "gnd", "gnd", NFET),
+             "xmc": ("tap", "in", "tap", "gnd", NFET)}
+    lines = extract.fold(devices, named)
+    # the diode (drain on its gate) and the capacitor (drain on its source) are folded, the two
+    # dummies (drain, gate and source on gnd) left out with the source area booked on them, a
+    # junction from gnd to their body gnd
+    assert lines == [
+        f"xmc tap in tap gnd {NFET} l=0.5 w=10 nf=2 ad=1.65 as=2.375 pd=10.66 ps=15.95",
+        f"xn0 iref iref gnd gnd {NFET} l=0.5 w=2 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33",
+        f"xn1 p iref gnd gnd {NFET} l=0.5 w=4 nf=2 ad=0.66 as=0.66 pd=4.66 ps=4.66",
+    ]
+    # a finger with its gate on its source alone (an off finger, drain on p) is no dummy: no
+    # device of the schematic takes it, and it is left over
+    off = devices + [["X7", "p", "gnd", "gnd", "gnd", NFET, "ad=0.33", "pd=2.33", "as=0.33", "ps=2.33", "w=2", "l=0.5"]]
+    with pytest.raises(ValueError, match="left over"):
+        extract.fold(off, named)
+
+
+def bias_fingers():
+    signed = extract.read_netlist(CASES / "extract_bias_signed.sp")[1]
+    cut = extract.read_netlist(CASES / "extract_bias_cut.sp")[1]
+    return signed, cut, {(NFET, "nr"), (LVT, "vbs")}
+
+
+def test_cut_fingers_match_their_devices_by_labelled_nets():
+    # the replica's cut fingers by their gate vg2 and source nr (t is a_631_9100#), the
+    # follower's by its drain and source, whatever its gate is called; xnr on the substrate
+    # (nr on its drain too, gate vbs) is neither
+    signed, cut, wells = bias_fingers()
+    assert extract.pwell_bodies(signed, cut, ["pwell1", "pwell2"], wells) == {"pwell1": "nr", "pwell2": "vbs"}
+
+
+@pytest.mark.parametrize("first", [False, True])
+def test_a_cut_finger_that_two_devices_could_be_fails(first):
+    # a low-Vt finger on the substrate between vdrv and vbs with a gate of its own: the cut
+    # follower, its gate unnamed, could be either, before or after it in the extraction
+    signed, cut, wells = bias_fingers()
+    twin = ["X5", "vdrv", "vg3", "vbs", "gnd", LVT, "ad=0.825", "pd=5.33", "as=0.825", "ps=5.33", "w=5", "l=0.15"]
+    devices = [twin] + signed if first else signed + [twin]
+    with pytest.raises(ValueError, match="the cut extraction's X2 \\(vdrv, vbs\\) matches no single device"):
+        extract.pwell_bodies(devices, cut, ["pwell1", "pwell2"], wells)
+    # with the follower's gate labelled (t), its cut fingers are told from the twin
+    labelled = [words if words[0] not in ("X2", "X3") else [*words[:2], "t", *words[3:]] for words in cut]
+    assert extract.pwell_bodies(devices, labelled, ["pwell1", "pwell2"], wells) == {"pwell1": "nr", "pwell2": "vbs"}
+
+
+def test_a_cut_finger_with_no_labelled_net_fails():
+    signed, cut, wells = bias_fingers()
+    unnamed = [words if words[0] != "X3" else [words[0], "a_1_2#", "a_631_9100#", "a_3_4#", *words[4:]]
+               for words in cut]
+    with pytest.raises(ValueError, match="X3 .* matches no single device"):
+        extract.pwell_bodies(signed, unnamed, ["pwell1", "pwell2"], wells)
