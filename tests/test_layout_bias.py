@@ -88,6 +88,22 @@ def test_every_device_of_the_schematic_is_drawn():
     assert boxes(layer(top.cell, POLYRES)) == sorted(bodies)
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    "circuits/bias.sp keeps its junction estimates from before the layout: the drawn xnr and "
+    "xnc have ad 11.88 and pd 77.94 where it writes 10.4 and 36, xnf 79.2 and 511.68 where "
+    "it writes 70 and 280 (layout/bias.py's printed figures)"))
+def test_the_schematic_junction_areas_are_the_drawn_ones():
+    # as the compensator's and the driver's schematics carry theirs; the devices drawn one by
+    # one (the two rows' copies share their columns, and only Magic's extraction splits them)
+    _, _, drawn = bias.bias()
+    assert sorted(drawn) == sorted(bias.SINGLES)
+    sizes = draw.schematic_sizes(SCHEMATIC)
+    wrong = {(name, key): (sizes[name][key], round(drawn[name][key], 2))
+             for name in drawn for key in ("ad", "as", "pd", "ps")
+             if sizes[name][key] != pytest.approx(drawn[name][key], rel=1e-3)}
+    assert not wrong
+
+
 def test_ports_are_labelled_on_metal():
     top, _, _ = bias.bias()
     ports = subckt_ports(SCHEMATIC)
