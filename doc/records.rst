@@ -134,28 +134,28 @@ is passed at overdrive; the record is the drive at which that happens.
 
 .. vswr results begin
 
-Made by ``make vswr`` at commit 12d2845, 2026-12-23 09:33 UTC, with the signed extracted netlist of compensator, driver, stack and the schematics of every other block; signoff exited with 1. The drive steps from -16.0 to 8.0 dBm available in 17 levels.
+Made by ``make vswr`` at commit c3b2f5a, 2026-12-23 12:19 UTC, with the signed extracted netlist of bias, compensator, driver, stack and the schematics of every other block; signoff exited with 1. The drive steps from -16.0 to 8.0 dBm available in 17 levels.
 
 =============  ===========  ===========  ===============================  ==============================  =========================
 corner         phase (deg)  load (ohm)   worst over the sweep (V)         first drive past 1.98 V (dBm)   into the load there (dBm)
 =============  ===========  ===========  ===============================  ==============================  =========================
-ff_cold        matched      50.0 +0.0j   2.165 (xstack.xm1 dg, 8.0 dBm)   -1.0 (xstack.xm1 dg, 1.988 V)   19.1
-ff_cold        0            100.0 +0.0j  2.363 (xstack.xm4 ds, 8.0 dBm)   -10.0 (xstack.xm4 ds, 1.987 V)  16.0
-ff_cold        45           69.5 +36.8j  2.707 (xstack.xm3 ds, 8.0 dBm)   -10.0 (xstack.xm4 ds, 2.085 V)  14.8
-ff_cold        90           40.0 +30.0j  2.506 (xstack.xm3 ds, 8.0 dBm)   -7.0 (xstack.xm4 ds, 2.087 V)   16.1
-ff_cold        135          28.1 +14.9j  2.154 (xstack.xm1 dg, 8.0 dBm)   0.5 (xstack.xm1 dg, 1.991 V)    18.3
-ff_cold        180          25.0 +0.0j   2.077 (xstack.xm1 dg, 8.0 dBm)   2.0 (xstack.xm1 dg, 1.996 V)    19.3
-ff_cold        225          28.1 -14.9j  2.093 (xstack.xm1 dg, 8.0 dBm)   0.5 (xstack.xm1 dg, 2.000 V)    19.3
+ff_cold        matched      50.0 +0.0j   2.164 (xstack.xm1 dg, 8.0 dBm)   -1.0 (xstack.xm1 dg, 1.987 V)   19.1
+ff_cold        0            100.0 +0.0j  2.362 (xstack.xm4 ds, 6.5 dBm)   -10.0 (xstack.xm4 ds, 1.987 V)  16.1
+ff_cold        45           69.5 +36.8j  2.708 (xstack.xm3 ds, 8.0 dBm)   -10.0 (xstack.xm4 ds, 2.085 V)  14.8
+ff_cold        90           40.0 +30.0j  2.507 (xstack.xm3 ds, 8.0 dBm)   -7.0 (xstack.xm4 ds, 2.088 V)   16.1
+ff_cold        135          28.1 +14.9j  2.153 (xstack.xm1 dg, 8.0 dBm)   0.5 (xstack.xm1 dg, 1.990 V)    18.3
+ff_cold        180          25.0 +0.0j   2.076 (xstack.xm1 dg, 8.0 dBm)   2.0 (xstack.xm1 dg, 1.995 V)    19.3
+ff_cold        225          28.1 -14.9j  2.092 (xstack.xm1 dg, 8.0 dBm)   0.5 (xstack.xm1 dg, 2.000 V)    19.3
 ff_cold        270          40.0 -30.0j  2.137 (xstack.xm1 dg, 8.0 dBm)   -1.0 (xstack.xm1 dg, 2.002 V)   18.8
-ff_cold        315          69.5 -36.8j  2.194 (xstack.xm1 dg, 8.0 dBm)   -1.0 (xstack.xm1 dg, 2.054 V)   18.4
+ff_cold        315          69.5 -36.8j  2.193 (xstack.xm1 dg, 8.0 dBm)   -1.0 (xstack.xm1 dg, 2.053 V)   18.4
 ff_cold_hicap  matched      50.0 +0.0j   2.192 (xstack.xm1 dg, 8.0 dBm)   -2.5 (xstack.xm1 dg, 2.007 V)   19.8
-ff_cold_hicap  0            100.0 +0.0j  2.697 (xstack.xm4 ds, 8.0 dBm)   -14.5 (xstack.xm4 ds, 2.052 V)  15.3
-ff_cold_hicap  45           69.5 +36.8j  3.175 (xstack.xm4 ds, 8.0 dBm)   -14.5 (xstack.xm4 ds, 2.130 V)  13.8
+ff_cold_hicap  0            100.0 +0.0j  2.699 (xstack.xm4 ds, 8.0 dBm)   -14.5 (xstack.xm4 ds, 2.052 V)  15.3
+ff_cold_hicap  45           69.5 +36.8j  3.176 (xstack.xm4 ds, 8.0 dBm)   -14.5 (xstack.xm4 ds, 2.130 V)  13.8
 ff_cold_hicap  90           40.0 +30.0j  2.919 (xstack.xm4 ds, 8.0 dBm)   -13.0 (xstack.xm4 ds, 2.091 V)  14.1
 ff_cold_hicap  135          28.1 +14.9j  2.183 (xstack.xm1 dg, 8.0 dBm)   -5.5 (xstack.xm4 ds, 1.990 V)   18.4
 ff_cold_hicap  180          25.0 +0.0j   2.130 (xdriver.xm1 gs, 8.0 dBm)  0.5 (xstack.xm1 dg, 2.015 V)    20.0
-ff_cold_hicap  225          28.1 -14.9j  2.130 (xdriver.xm1 gs, 8.0 dBm)  -1.0 (xstack.xm1 dg, 2.019 V)   20.0
-ff_cold_hicap  270          40.0 -30.0j  2.161 (xstack.xm1 dg, 8.0 dBm)   -2.5 (xstack.xm1 dg, 2.018 V)   19.3
+ff_cold_hicap  225          28.1 -14.9j  2.130 (xdriver.xm1 gs, 8.0 dBm)  -1.0 (xstack.xm1 dg, 2.018 V)   20.0
+ff_cold_hicap  270          40.0 -30.0j  2.161 (xstack.xm1 dg, 8.0 dBm)   -2.5 (xstack.xm1 dg, 2.017 V)   19.3
 ff_cold_hicap  315          69.5 -36.8j  2.214 (xstack.xm1 dg, 8.0 dBm)   -10.0 (xstack.xm4 ds, 2.013 V)  17.9
 =============  ===========  ===========  ===============================  ==============================  =========================
 
@@ -164,23 +164,23 @@ Worst device at each drive, ff_cold (V, device, terminal pair; columns are the l
 ===========  ========================  ========================  ========================  ========================  ========================  ========================  ========================  ========================  ========================
 drive (dBm)  matched                   0                         45                        90                        135                       180                       225                       270                       315
 ===========  ========================  ========================  ========================  ========================  ========================  ========================  ========================  ========================  ========================
--16.0        1.570 xcompensator.xf ds  1.570 xcompensator.xf ds  1.570 xcompensator.xf ds  1.570 xcompensator.xf ds  1.570 xcompensator.xf ds  1.569 xcompensator.xf ds  1.569 xcompensator.xf ds  1.569 xcompensator.xf ds  1.570 xcompensator.xf ds
--14.5        1.571 xcompensator.xf ds  1.571 xcompensator.xf ds  1.598 xstack.xm4 ds       1.571 xcompensator.xf ds  1.571 xcompensator.xf ds  1.571 xcompensator.xf ds  1.571 xcompensator.xf ds  1.571 xcompensator.xf ds  1.571 xcompensator.xf ds
--13.0        1.573 xcompensator.xf ds  1.693 xstack.xm4 ds       1.752 xstack.xm4 ds       1.587 xstack.xm4 ds       1.573 xcompensator.xf ds  1.573 xcompensator.xf ds  1.573 xcompensator.xf ds  1.573 xcompensator.xf ds  1.573 xcompensator.xf ds
--11.5        1.575 xcompensator.xf ds  1.843 xstack.xm4 ds       1.915 xstack.xm4 ds       1.721 xstack.xm4 ds       1.575 xcompensator.xf ds  1.575 xcompensator.xf ds  1.575 xcompensator.xf ds  1.575 xcompensator.xf ds  1.622 xstack.xm4 ds
--10.0        1.578 xcompensator.xf ds  1.987 xstack.xm4 ds       2.085 xstack.xm4 ds       1.859 xstack.xm4 ds       1.578 xcompensator.xf ds  1.578 xcompensator.xf ds  1.577 xcompensator.xf ds  1.577 xcompensator.xf ds  1.706 xstack.xm4 ds
--8.5         1.581 xcompensator.xf ds  2.095 xstack.xm4 ds       2.235 xstack.xm4 ds       1.979 xstack.xm4 ds       1.581 xcompensator.xf ds  1.581 xcompensator.xf ds  1.581 xcompensator.xf ds  1.613 xstack.xm1 ds       1.764 xstack.xm4 ds
--7.0         1.617 xstack.xm2 ds       2.175 xstack.xm4 ds       2.362 xstack.xm4 ds       2.087 xstack.xm4 ds       1.586 xcompensator.xf ds  1.585 xcompensator.xf ds  1.600 xstack.xm1 ds       1.653 xstack.xm1 ds       1.818 xstack.xm3 ds
--5.5         1.675 xstack.xm2 ds       2.235 xstack.xm4 ds       2.469 xstack.xm4 ds       2.193 xstack.xm3 ds       1.657 xstack.xm2 ds       1.591 xcompensator.xf ds  1.641 xstack.xm1 ds       1.691 xstack.xm1 ds       1.863 xstack.xm3 ds
--4.0         1.758 xstack.xm1 dg       2.277 xstack.xm4 ds       2.551 xstack.xm4 ds       2.297 xstack.xm3 ds       1.730 xstack.xm3 ds       1.686 xdriver.xm2 ds      1.732 xstack.xm1 dg       1.790 xstack.xm1 dg       1.899 xstack.xm3 ds
--2.5         1.891 xstack.xm1 dg       2.309 xstack.xm4 ds       2.607 xstack.xm4 ds       2.372 xstack.xm3 ds       1.802 xstack.xm1 dg       1.802 xstack.xm1 dg       1.860 xstack.xm1 dg       1.915 xstack.xm1 dg       1.966 xstack.xm1 dg
--1.0         1.988 xstack.xm1 dg       2.330 xstack.xm4 ds       2.640 xstack.xm4 ds       2.419 xstack.xm3 ds       1.914 xstack.xm1 dg       1.897 xstack.xm1 dg       1.949 xstack.xm1 dg       2.002 xstack.xm1 dg       2.054 xstack.xm1 dg
-0.5          2.048 xstack.xm1 dg       2.341 xstack.xm4 ds       2.660 xstack.xm4 ds       2.447 xstack.xm3 ds       1.991 xstack.xm1 dg       1.956 xstack.xm1 dg       2.000 xstack.xm1 dg       2.050 xstack.xm1 dg       2.103 xstack.xm1 dg
-2.0          2.087 xstack.xm1 dg       2.347 xstack.xm4 ds       2.674 xstack.xm4 ds       2.465 xstack.xm3 ds       2.043 xstack.xm1 dg       1.996 xstack.xm1 dg       2.032 xstack.xm1 dg       2.080 xstack.xm1 dg       2.134 xstack.xm1 dg
-3.5          2.115 xstack.xm1 dg       2.352 xstack.xm4 ds       2.683 xstack.xm3 ds       2.477 xstack.xm3 ds       2.081 xstack.xm1 dg       2.024 xstack.xm1 dg       2.054 xstack.xm1 dg       2.101 xstack.xm1 dg       2.155 xstack.xm1 dg
-5.0          2.136 xstack.xm1 dg       2.358 xstack.xm4 ds       2.692 xstack.xm3 ds       2.488 xstack.xm3 ds       2.110 xstack.xm1 dg       2.045 xstack.xm1 dg       2.070 xstack.xm1 dg       2.115 xstack.xm1 dg       2.171 xstack.xm1 dg
-6.5          2.152 xstack.xm1 dg       2.362 xstack.xm4 ds       2.700 xstack.xm3 ds       2.497 xstack.xm3 ds       2.134 xstack.xm1 dg       2.063 xstack.xm1 dg       2.083 xstack.xm1 dg       2.128 xstack.xm1 dg       2.183 xstack.xm1 dg
-8.0          2.165 xstack.xm1 dg       2.363 xstack.xm4 ds       2.707 xstack.xm3 ds       2.506 xstack.xm3 ds       2.154 xstack.xm1 dg       2.077 xstack.xm1 dg       2.093 xstack.xm1 dg       2.137 xstack.xm1 dg       2.194 xstack.xm1 dg
+-16.0        1.569 xcompensator.xf ds  1.569 xcompensator.xf ds  1.569 xcompensator.xf ds  1.569 xcompensator.xf ds  1.569 xcompensator.xf ds  1.569 xcompensator.xf ds  1.569 xcompensator.xf ds  1.569 xcompensator.xf ds  1.569 xcompensator.xf ds
+-14.5        1.571 xcompensator.xf ds  1.571 xcompensator.xf ds  1.598 xstack.xm4 ds       1.571 xcompensator.xf ds  1.571 xcompensator.xf ds  1.571 xcompensator.xf ds  1.570 xcompensator.xf ds  1.570 xcompensator.xf ds  1.571 xcompensator.xf ds
+-13.0        1.572 xcompensator.xf ds  1.693 xstack.xm4 ds       1.752 xstack.xm4 ds       1.587 xstack.xm4 ds       1.572 xcompensator.xf ds  1.572 xcompensator.xf ds  1.572 xcompensator.xf ds  1.572 xcompensator.xf ds  1.572 xcompensator.xf ds
+-11.5        1.574 xcompensator.xf ds  1.843 xstack.xm4 ds       1.915 xstack.xm4 ds       1.721 xstack.xm4 ds       1.574 xcompensator.xf ds  1.574 xcompensator.xf ds  1.574 xcompensator.xf ds  1.574 xcompensator.xf ds  1.621 xstack.xm4 ds
+-10.0        1.577 xcompensator.xf ds  1.987 xstack.xm4 ds       2.085 xstack.xm4 ds       1.859 xstack.xm4 ds       1.577 xcompensator.xf ds  1.577 xcompensator.xf ds  1.577 xcompensator.xf ds  1.576 xcompensator.xf ds  1.706 xstack.xm4 ds
+-8.5         1.580 xcompensator.xf ds  2.095 xstack.xm4 ds       2.235 xstack.xm4 ds       1.979 xstack.xm4 ds       1.580 xcompensator.xf ds  1.580 xcompensator.xf ds  1.580 xcompensator.xf ds  1.613 xstack.xm1 ds       1.764 xstack.xm4 ds
+-7.0         1.617 xstack.xm2 ds       2.175 xstack.xm4 ds       2.362 xstack.xm4 ds       2.088 xstack.xm4 ds       1.585 xcompensator.xf ds  1.584 xcompensator.xf ds  1.600 xstack.xm1 ds       1.653 xstack.xm1 ds       1.818 xstack.xm3 ds
+-5.5         1.676 xstack.xm2 ds       2.235 xstack.xm4 ds       2.469 xstack.xm4 ds       2.194 xstack.xm3 ds       1.658 xstack.xm2 ds       1.589 xcompensator.xf ds  1.641 xstack.xm1 ds       1.691 xstack.xm1 ds       1.863 xstack.xm3 ds
+-4.0         1.758 xstack.xm1 dg       2.278 xstack.xm4 ds       2.551 xstack.xm4 ds       2.298 xstack.xm3 ds       1.730 xstack.xm3 ds       1.686 xdriver.xm2 ds      1.732 xstack.xm1 dg       1.790 xstack.xm1 dg       1.899 xstack.xm3 ds
+-2.5         1.891 xstack.xm1 dg       2.309 xstack.xm4 ds       2.607 xstack.xm4 ds       2.373 xstack.xm3 ds       1.802 xstack.xm1 dg       1.802 xstack.xm1 dg       1.860 xstack.xm1 dg       1.915 xstack.xm1 dg       1.966 xstack.xm1 dg
+-1.0         1.987 xstack.xm1 dg       2.330 xstack.xm4 ds       2.641 xstack.xm4 ds       2.419 xstack.xm3 ds       1.914 xstack.xm1 dg       1.897 xstack.xm1 dg       1.949 xstack.xm1 dg       2.002 xstack.xm1 dg       2.053 xstack.xm1 dg
+0.5          2.048 xstack.xm1 dg       2.340 xstack.xm4 ds       2.661 xstack.xm4 ds       2.447 xstack.xm3 ds       1.990 xstack.xm1 dg       1.956 xstack.xm1 dg       2.000 xstack.xm1 dg       2.050 xstack.xm1 dg       2.103 xstack.xm1 dg
+2.0          2.088 xstack.xm1 dg       2.349 xstack.xm4 ds       2.674 xstack.xm3 ds       2.465 xstack.xm3 ds       2.043 xstack.xm1 dg       1.995 xstack.xm1 dg       2.032 xstack.xm1 dg       2.079 xstack.xm1 dg       2.134 xstack.xm1 dg
+3.5          2.115 xstack.xm1 dg       2.353 xstack.xm4 ds       2.684 xstack.xm3 ds       2.478 xstack.xm3 ds       2.081 xstack.xm1 dg       2.023 xstack.xm1 dg       2.054 xstack.xm1 dg       2.100 xstack.xm1 dg       2.155 xstack.xm1 dg
+5.0          2.136 xstack.xm1 dg       2.358 xstack.xm4 ds       2.692 xstack.xm3 ds       2.489 xstack.xm3 ds       2.110 xstack.xm1 dg       2.045 xstack.xm1 dg       2.070 xstack.xm1 dg       2.115 xstack.xm1 dg       2.170 xstack.xm1 dg
+6.5          2.152 xstack.xm1 dg       2.362 xstack.xm4 ds       2.700 xstack.xm3 ds       2.498 xstack.xm3 ds       2.134 xstack.xm1 dg       2.062 xstack.xm1 dg       2.083 xstack.xm1 dg       2.127 xstack.xm1 dg       2.183 xstack.xm1 dg
+8.0          2.164 xstack.xm1 dg       2.360 xstack.xm4 ds       2.708 xstack.xm3 ds       2.507 xstack.xm3 ds       2.153 xstack.xm1 dg       2.076 xstack.xm1 dg       2.092 xstack.xm1 dg       2.137 xstack.xm1 dg       2.193 xstack.xm1 dg
 ===========  ========================  ========================  ========================  ========================  ========================  ========================  ========================  ========================  ========================
 
 Worst device at each drive, ff_cold_hicap (V, device, terminal pair; columns are the load's phase in degrees):
@@ -188,23 +188,23 @@ Worst device at each drive, ff_cold_hicap (V, device, terminal pair; columns are
 ===========  ========================  ===================  ===================  ===================  ========================  ========================  ========================  ========================  ===================
 drive (dBm)  matched                   0                    45                   90                   135                       180                       225                       270                       315
 ===========  ========================  ===================  ===================  ===================  ========================  ========================  ========================  ========================  ===================
--16.0        1.563 xcompensator.xf ds  1.867 xstack.xm4 ds  1.926 xstack.xm4 ds  1.752 xstack.xm4 ds  1.563 xcompensator.xf ds  1.563 xcompensator.xf ds  1.562 xcompensator.xf ds  1.562 xcompensator.xf ds  1.663 xstack.xm4 ds
--14.5        1.564 xcompensator.xf ds  2.052 xstack.xm4 ds  2.130 xstack.xm4 ds  1.920 xstack.xm4 ds  1.564 xcompensator.xf ds  1.564 xcompensator.xf ds  1.564 xcompensator.xf ds  1.564 xcompensator.xf ds  1.784 xstack.xm4 ds
--13.0        1.566 xcompensator.xf ds  2.230 xstack.xm4 ds  2.341 xstack.xm4 ds  2.091 xstack.xm4 ds  1.566 xcompensator.xf ds  1.566 xcompensator.xf ds  1.566 xcompensator.xf ds  1.566 xcompensator.xf ds  1.887 xstack.xm4 ds
--11.5        1.608 xstack.xm4 ds       2.358 xstack.xm4 ds  2.540 xstack.xm4 ds  2.253 xstack.xm4 ds  1.591 xstack.xm4 ds       1.568 xcompensator.xf ds  1.568 xcompensator.xf ds  1.568 xcompensator.xf ds  1.959 xstack.xm4 ds
--10.0        1.692 xstack.xm4 ds       2.451 xstack.xm4 ds  2.705 xstack.xm4 ds  2.393 xstack.xm4 ds  1.713 xstack.xm4 ds       1.571 xcompensator.xf ds  1.571 xcompensator.xf ds  1.593 xstack.xm1 ds       2.013 xstack.xm4 ds
--8.5         1.754 xstack.xm4 ds       2.520 xstack.xm4 ds  2.839 xstack.xm4 ds  2.519 xstack.xm4 ds  1.825 xstack.xm4 ds       1.574 xcompensator.xf ds  1.576 xstack.xm1 ds       1.632 xstack.xm4 ds       2.057 xstack.xm4 ds
+-16.0        1.562 xcompensator.xf ds  1.867 xstack.xm4 ds  1.926 xstack.xm4 ds  1.752 xstack.xm4 ds  1.562 xcompensator.xf ds  1.562 xcompensator.xf ds  1.562 xcompensator.xf ds  1.562 xcompensator.xf ds  1.663 xstack.xm4 ds
+-14.5        1.564 xcompensator.xf ds  2.052 xstack.xm4 ds  2.130 xstack.xm4 ds  1.920 xstack.xm4 ds  1.564 xcompensator.xf ds  1.564 xcompensator.xf ds  1.564 xcompensator.xf ds  1.563 xcompensator.xf ds  1.784 xstack.xm4 ds
+-13.0        1.566 xcompensator.xf ds  2.230 xstack.xm4 ds  2.341 xstack.xm4 ds  2.091 xstack.xm4 ds  1.566 xcompensator.xf ds  1.565 xcompensator.xf ds  1.565 xcompensator.xf ds  1.565 xcompensator.xf ds  1.887 xstack.xm4 ds
+-11.5        1.608 xstack.xm4 ds       2.358 xstack.xm4 ds  2.540 xstack.xm4 ds  2.253 xstack.xm4 ds  1.591 xstack.xm4 ds       1.567 xcompensator.xf ds  1.567 xcompensator.xf ds  1.567 xcompensator.xf ds  1.958 xstack.xm4 ds
+-10.0        1.692 xstack.xm4 ds       2.450 xstack.xm4 ds  2.705 xstack.xm4 ds  2.393 xstack.xm4 ds  1.713 xstack.xm4 ds       1.570 xcompensator.xf ds  1.570 xcompensator.xf ds  1.593 xstack.xm1 ds       2.013 xstack.xm4 ds
+-8.5         1.754 xstack.xm4 ds       2.519 xstack.xm4 ds  2.839 xstack.xm4 ds  2.519 xstack.xm4 ds  1.825 xstack.xm4 ds       1.573 xcompensator.xf ds  1.576 xstack.xm1 ds       1.632 xstack.xm4 ds       2.057 xstack.xm4 ds
 -7.0         1.802 xstack.xm4 ds       2.572 xstack.xm4 ds  2.939 xstack.xm4 ds  2.627 xstack.xm4 ds  1.918 xstack.xm4 ds       1.647 xdriver.xm2 ds      1.647 xstack.xm1 dg       1.698 xstack.xm1 dg       2.091 xstack.xm4 ds
--5.5         1.837 xstack.xm4 ds       2.612 xstack.xm4 ds  3.012 xstack.xm4 ds  2.712 xstack.xm4 ds  1.990 xstack.xm4 ds       1.752 xdriver.xm2 ds      1.776 xstack.xm1 dg       1.824 xstack.xm1 dg       2.120 xstack.xm4 ds
+-5.5         1.838 xstack.xm4 ds       2.612 xstack.xm4 ds  3.012 xstack.xm4 ds  2.712 xstack.xm4 ds  1.990 xstack.xm4 ds       1.752 xdriver.xm2 ds      1.776 xstack.xm1 dg       1.824 xstack.xm1 dg       2.120 xstack.xm4 ds
 -4.0         1.921 xstack.xm1 dg       2.641 xstack.xm4 ds  3.063 xstack.xm4 ds  2.775 xstack.xm4 ds  2.041 xstack.xm4 ds       1.843 xdriver.xm2 ds      1.891 xstack.xm1 dg       1.939 xstack.xm1 dg       2.142 xstack.xm4 ds
--2.5         2.007 xstack.xm1 dg       2.656 xstack.xm4 ds  3.098 xstack.xm4 ds  2.815 xstack.xm4 ds  2.074 xstack.xm4 ds       1.921 xstack.xm1 dg       1.970 xstack.xm1 dg       2.018 xstack.xm1 dg       2.154 xstack.xm4 ds
--1.0         2.062 xstack.xm1 dg       2.669 xstack.xm4 ds  3.114 xstack.xm4 ds  2.843 xstack.xm4 ds  2.097 xstack.xm4 ds       1.977 xstack.xm1 dg       2.019 xstack.xm1 dg       2.064 xstack.xm1 dg       2.160 xstack.xm4 ds
-0.5          2.100 xstack.xm1 dg       2.670 xstack.xm4 ds  3.132 xstack.xm4 ds  2.861 xstack.xm4 ds  2.113 xstack.xm4 ds       2.015 xstack.xm1 dg       2.050 xstack.xm1 dg       2.094 xstack.xm1 dg       2.168 xstack.xm4 ds
-2.0          2.127 xstack.xm1 dg       2.681 xstack.xm4 ds  3.142 xstack.xm4 ds  2.876 xstack.xm4 ds  2.124 xstack.xm4 ds       2.042 xstack.xm1 dg       2.072 xstack.xm1 dg       2.114 xstack.xm1 dg       2.176 xstack.xm4 ds
-3.5          2.149 xstack.xm1 dg       2.687 xstack.xm4 ds  3.150 xstack.xm4 ds  2.887 xstack.xm4 ds  2.133 xstack.xm4 ds       2.063 xstack.xm1 dg       2.089 xstack.xm1 dg       2.130 xstack.xm1 dg       2.181 xstack.xm1 dg
-5.0          2.166 xstack.xm1 dg       2.692 xstack.xm4 ds  3.159 xstack.xm4 ds  2.898 xstack.xm4 ds  2.147 xstack.xm1 dg       2.080 xstack.xm1 dg       2.102 xstack.xm1 dg       2.143 xstack.xm1 dg       2.195 xstack.xm1 dg
-6.5          2.180 xstack.xm1 dg       2.695 xstack.xm4 ds  3.170 xstack.xm4 ds  2.909 xstack.xm4 ds  2.167 xstack.xm1 dg       2.096 xstack.xm1 dg       2.112 xstack.xm1 dg       2.153 xstack.xm1 dg       2.205 xstack.xm1 dg
-8.0          2.192 xstack.xm1 dg       2.697 xstack.xm4 ds  3.175 xstack.xm4 ds  2.919 xstack.xm4 ds  2.183 xstack.xm1 dg       2.130 xdriver.xm1 gs      2.130 xdriver.xm1 gs      2.161 xstack.xm1 dg       2.214 xstack.xm1 dg
+-2.5         2.007 xstack.xm1 dg       2.659 xstack.xm4 ds  3.098 xstack.xm4 ds  2.815 xstack.xm4 ds  2.074 xstack.xm4 ds       1.921 xstack.xm1 dg       1.970 xstack.xm1 dg       2.017 xstack.xm1 dg       2.154 xstack.xm4 ds
+-1.0         2.062 xstack.xm1 dg       2.664 xstack.xm4 ds  3.114 xstack.xm4 ds  2.844 xstack.xm4 ds  2.097 xstack.xm4 ds       1.977 xstack.xm1 dg       2.018 xstack.xm1 dg       2.064 xstack.xm1 dg       2.160 xstack.xm4 ds
+0.5          2.100 xstack.xm1 dg       2.673 xstack.xm4 ds  3.133 xstack.xm4 ds  2.862 xstack.xm4 ds  2.113 xstack.xm4 ds       2.015 xstack.xm1 dg       2.050 xstack.xm1 dg       2.093 xstack.xm1 dg       2.168 xstack.xm4 ds
+2.0          2.127 xstack.xm1 dg       2.679 xstack.xm4 ds  3.142 xstack.xm4 ds  2.876 xstack.xm4 ds  2.124 xstack.xm4 ds       2.042 xstack.xm1 dg       2.072 xstack.xm1 dg       2.114 xstack.xm1 dg       2.176 xstack.xm4 ds
+3.5          2.148 xstack.xm1 dg       2.684 xstack.xm4 ds  3.151 xstack.xm4 ds  2.888 xstack.xm4 ds  2.133 xstack.xm4 ds       2.063 xstack.xm1 dg       2.088 xstack.xm1 dg       2.130 xstack.xm1 dg       2.181 xstack.xm1 dg
+5.0          2.166 xstack.xm1 dg       2.691 xstack.xm4 ds  3.159 xstack.xm4 ds  2.898 xstack.xm4 ds  2.146 xstack.xm1 dg       2.080 xstack.xm1 dg       2.102 xstack.xm1 dg       2.142 xstack.xm1 dg       2.194 xstack.xm1 dg
+6.5          2.180 xstack.xm1 dg       2.696 xstack.xm4 ds  3.170 xstack.xm4 ds  2.909 xstack.xm4 ds  2.167 xstack.xm1 dg       2.095 xstack.xm1 dg       2.112 xstack.xm1 dg       2.152 xstack.xm1 dg       2.205 xstack.xm1 dg
+8.0          2.192 xstack.xm1 dg       2.699 xstack.xm4 ds  3.176 xstack.xm4 ds  2.919 xstack.xm4 ds  2.183 xstack.xm1 dg       2.130 xdriver.xm1 gs      2.130 xdriver.xm1 gs      2.161 xstack.xm1 dg       2.214 xstack.xm1 dg
 ===========  ========================  ===================  ===================  ===================  ========================  ========================  ========================  ========================  ===================
 
 .. vswr results end
@@ -236,13 +236,13 @@ response agrees with the smallest margin, the one that bias_loop_pm judges.
 
 .. reference step results begin
 
-Made by ``make reference-step`` at commit 7ddf7fc, 2026-12-23 09:41 UTC, with the signed extracted netlist of compensator, driver, stack and the schematics of every other block; signoff exited with tt: step 0, kick 0, loop 0; ss_hot: step 0, kick 0, loop 0.
+Made by ``make reference-step`` at commit 6d6d90c with uncommitted changes, 2026-12-23 12:21 UTC, with the signed extracted netlist of bias, compensator, driver, stack and the schematics of every other block; signoff exited with tt: step 0, kick 0, loop 0; ss_hot: step 0, kick 0, loop 0.
 
 ======  ===========  ==============  =============  ================  ===============  =============  ================  ===============  ===========  ============  ============  =============  ===========  ======
 corner  vbs step mV  overshoot up %  settles up ns  overshoot down %  settles down ns  stack gate ns  kick overshoot %  kick settles ns  main pm deg  main ugf MHz  local pm deg  local ugf MHz  local gm dB  pm_deg
 ======  ===========  ==============  =============  ================  ===============  =============  ================  ===============  ===========  ============  ============  =============  ===========  ======
-tt      +7.547       0.17            2.98           0.17              3.06             43.3           18.2              1.05             59.7         904           51.4          435            9.4          51.4
-ss_hot  +8.116       0.11            3.25           0.11              3.33             53.6           18.3              1.29             59.9         738           52.3          345            9.3          52.3
+tt      +7.547       0.16            3.35           0.17              3.44             43.4           15.8              1.18             61.8         805           53.0          398            9.9          53.0
+ss_hot  +8.116       0.10            3.69           0.11              3.79             53.8           15.7              1.42             62.4         671           53.9          319            9.8          53.9
 ======  ===========  ==============  =============  ================  ===============  =============  ================  ===============  ===========  ============  ============  =============  ===========  ======
 
 .. reference step results end

@@ -242,13 +242,25 @@ def diffusion(fingers, rows, width):
 
 
 def interleave(counts):
-    """A row of drain columns shared out among devices (name -> columns) as evenly as they
-    go: at each place the device furthest behind its share of the places so far."""
+    """A row of drain columns shared out among devices (name -> columns), mirrored about its
+    middle so that each device's centroid sits at the row's centre: each half holds half of
+    every device's columns, spread as evenly as they go, and the odd columns left over stand
+    in the middle, the device with the fewest at the very centre."""
+    half = _spread({name: count // 2 for name, count in counts.items()})
+    middle = []
+    odd = sorted((name for name, count in counts.items() if count % 2), key=lambda n: (counts[n], n))
+    for k, name in enumerate(odd):
+        middle = [name] + middle if k % 2 else middle + [name]
+    return half[::-1] + middle + half
+
+
+def _spread(counts):
+    """At each place the device furthest behind its share at that place's middle."""
     total = sum(counts.values())
     placed = {name: 0 for name in counts}
     order = []
     for i in range(total):
-        name = max(counts, key=lambda n: (counts[n] * (i + 1) / total - placed[n], counts[n], n))
+        name = max(counts, key=lambda n: (counts[n] * (i + 0.5) / total - placed[n], counts[n], n))
         placed[name] += 1
         order.append(name)
     return order

@@ -198,8 +198,8 @@ def fold(devices, named):
         if model(words) not in MOS:
             continue
         d, g, s, b = words[1:5]
-        if d == g == s:
-            # a dummy finger, drain, gate and source on one net: it carries nothing (lvs drops it)
+        if d == g == s == b:
+            # a dummy finger, every terminal on one net: it carries nothing (lvs drops it)
             continue
         p = {key: float(value) for key, value in params(words[6:]).items()}
         group = groups.setdefault((model(words), g, b, frozenset((d, s))),

@@ -88,10 +88,6 @@ def test_every_device_of_the_schematic_is_drawn():
     assert boxes(layer(top.cell, POLYRES)) == sorted(bodies)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "circuits/bias.sp keeps its junction estimates from before the layout: the drawn xnr and "
-    "xnc have ad 11.88 and pd 77.94 where it writes 10.4 and 36, xnf 79.2 and 511.68 where "
-    "it writes 70 and 280 (layout/bias.py's printed figures)"))
 def test_the_schematic_junction_areas_are_the_drawn_ones():
     # as the compensator's and the driver's schematics carry theirs; the devices drawn one by
     # one (the two rows' copies share their columns, and only Magic's extraction splits them)
@@ -280,11 +276,6 @@ def test_centroids_within_one_column_of_the_centre(monkeypatch, group):
     assert all(abs(value) <= column_pitch + 1e-6 for value in got.values()), got
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "draw.interleave gives each place to the copy furthest behind its share, ties to the "
-    "later name, so equal copies alternate in one order: xp0 sits +1.04 um and xp1 -1.04 um "
-    "(1.25 gate pitches) from the pmos row's centre, and xn0's single column -1.66 um (two "
-    "gate pitches) off the middle column of the nmos row; the bound is 0.83 um at l = 0.5"))
 @pytest.mark.parametrize("group", [bias.PMOS_ROW, bias.NMOS_ROW])
 def test_centroids_within_one_gate_pitch_of_the_centre(monkeypatch, group):
     # The bound: an even spread puts a copy of n columns at n places symmetric about the
