@@ -81,6 +81,13 @@ LOOP_FIGURES = (("main_t0_db", "main loop (xnr's gate): low-frequency gain (dB)"
                 ("pm_deg", "smallest phase margin, bias_loop_pm (deg)"))
 
 
+# a loop's gain margin stands only where the phase crosses an odd multiple of 180 degrees
+# above its last unity crossing; the loop bench says so in that loop's lines where it does not
+NO_MARGIN = "no gain margin within the sweep"
+ABSENT = {"main_gm_db": ("main loop, cut", NO_MARGIN), "local_gm_db": ("local loop, cut", NO_MARGIN)}
+ABSENT_TEXT = "none in the sweep"
+
+
 class Missing(ValueError):
     """An input that a run did not leave, or left garbled."""
 
@@ -389,26 +396,42 @@ def spread_rst(run, state):
 
 # plot inputs
 
-def bench_figures(path, wanted):
-    """A command bench's 'name = number' lines, each of wanted (name, label) required."""
+def bench_figures(path, wanted, absent=None):
+    """A command bench's 'name = number' lines, each of wanted (name, label) required, unless
+    absent names it and the bench's own lines say why it has none: absent maps a figure to the
+    first words of its section and the words that say it (ABSENT_TEXT is then given)."""
     found = {}
     with open(need(path)) as handle:
-        for line in handle:
-            match = record.FIGURE.match(line)
-            if match:
-                found[match.group(1)] = match.group(2)
+        lines = handle.read().splitlines()
+    for line in lines:
+        match = record.FIGURE.match(line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    for name, (section, reason) in (absent or {}).items():
+        if name in found:
+            continue
+        starts = [k for k, line in enumerate(lines) if line.startswith(section)]
+        if len(starts) != 1:
+            continue
+        block = []
+        for line in lines[starts[0] + 1:]:
+            if not line.startswith(" "):
+                break
+            block.append(line)
+        if any(reason in line for line in block):
+            found[name] = ABSENT_TEXT
     missing = [name for name, _ in wanted if name not in found]
     if missing:
         raise Missing(f"{relative(path)}: no {', '.join(missing)}")
     for name, _ in wanted:
-        if not math.isfinite(float(found[name])):
+        if found[name] != ABSENT_TEXT and not math.isfinite(float(found[name])):
             raise Missing(f"{relative(path)}: {name} is not a number")
     return found
 
 
-def bench_rst(run, state, bench, wanted):
+def bench_rst(run, state, bench, wanted, absent=None):
     """A command bench's figures at each corner, as it printed them."""
-    found = {corner: bench_figures(os.path.join(run.bench(corner, bench), "command.log"), wanted)
+    found = {corner: bench_figures(os.path.join(run.bench(corner, bench), "command.log"), wanted, absent)
              for corner in CORNERS}
     body = [[label, *(found[corner][name] for corner in CORNERS)] for name, label in wanted]
     return "\n".join(generated(state, [run]) + [record.table(["figure", *CORNERS], body), ""])
@@ -661,7 +684,7 @@ def main(arguments=None):
     rows = rows_rst(runs, state)
     spread = spread_rst(homstack, state)
     data = gather(homstack, not options.without_model)
-    loop = bench_rst(homstack, state, LOOP_BENCH, LOOP_FIGURES)
+    loop = bench_rst(homstack, state, LOOP_BENCH, LOOP_FIGURES, ABSENT)
     model = None if options.without_model else bench_rst(homstack, state, MODEL_BENCH, MODEL_FIGURES)
     os.makedirs(options.out, exist_ok=True)
     write(os.path.join(options.out, "rows.rst"), rows)

@@ -236,3 +236,35 @@ def test_configs_main_first(tmp_path):
     (folder / "homstack.toml").unlink()
     with pytest.raises(ValueError, match="no homstack.toml"):
         datasheet.configs(tmp_path)
+
+
+MAIN_NO_MARGIN = """main loop, cut at xnr (xnr's gate):
+  T at 1 kHz +36.26 dB at +0.0 deg
+  |T| = 1 at 800.7 MHz, phase -118.1 deg, margin 61.9 deg
+  no phase crossing above the last unity crossing: no gain margin within the sweep
+local loop, cut at xnf (the follower's gate):
+  |T| = 1 at 396.5 MHz, phase -127.0 deg, margin 53.0 deg
+  phase at an odd multiple of 180 deg at 1210 MHz, |T| -9.96 dB
+"""
+
+
+def test_loop_gain_margin_absent_where_the_bench_says_why(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text(MAIN_NO_MARGIN + LOOP_LOG.replace("main_gm_db = 38.8670\n", ""))
+    found = datasheet.bench_figures(str(path), datasheet.LOOP_FIGURES, datasheet.ABSENT)
+    assert found["main_gm_db"] == datasheet.ABSENT_TEXT
+    assert found["local_gm_db"] == "9.1799"
+
+
+def test_loop_gain_margin_absent_without_its_reason_fails(tmp_path):
+    # the reason stands under the local loop, not the main one whose margin is missing
+    path = tmp_path / "command.log"
+    text = MAIN_NO_MARGIN.replace("  no phase crossing above the last unity crossing: no gain margin within the sweep\n", "")
+    text += "  no phase crossing above the last unity crossing: no gain margin within the sweep\n"
+    path.write_text(text + LOOP_LOG.replace("main_gm_db = 38.8670\n", ""))
+    with pytest.raises(datasheet.Missing, match="main_gm_db"):
+        datasheet.bench_figures(str(path), datasheet.LOOP_FIGURES, datasheet.ABSENT)
+    # and with no absent figures allowed, a missing margin fails as before
+    path.write_text(MAIN_NO_MARGIN + LOOP_LOG.replace("main_gm_db = 38.8670\n", ""))
+    with pytest.raises(datasheet.Missing, match="main_gm_db"):
+        datasheet.bench_figures(str(path), datasheet.LOOP_FIGURES)
