@@ -392,8 +392,12 @@ at commit 864ba72 (``make datasheet``) unless they say otherwise.
        instead of 30, caught by s11. The oscillation fault stays on the bias while it is
        schematic; once it is drawn it becomes one patch to the schematic and the layout script
        (R40)
-     - the whole ``signoff run``: faults 4 of 4 caught
-     - fixed: s11 -0.46 to -0.94 dB on the patched copy at the five corners
+     - the whole ``signoff run``: faults 4 of 4 caught in homstack.toml
+     - fixed: s11 -0.46 to -0.94 dB on the patched copy at the five corners. With the bias
+       drawn, the oscillation fault stays one patch to circuits/bias.sp: ``layout/bias.py``
+       reads its nets from the schematic, and the fault's build (``make
+       build/netlist/bias.spice``) redraws and extracts the bias; caught by main and by
+       bias_loop_pm (-4.0 to -19.2 degrees) on the patched drawn bias (R40)
    * - R37
      - a PMOS capacitor on the stack gate with source, drain and well on vdrv sees 1.91 V at
        tt and about 2 V at ff
@@ -450,13 +454,12 @@ The core drawn, each block signed on its own
 --------------------------------------------
 
 R45-R50 come from a review of the linear and stable amplifier and of the plan for drawing the
-rest of the core; R39-R41 stood in the plan from the review before. The driver and the
-compensator are now drawn and extracted beside the stack, each with its own configuration of
-kind analog (signoff/driver.toml, compensator.toml) and the bias's configuration (bias.toml)
-stands with its row held to the schematic until the bias is drawn. Figures in the state
-column come from ``make datasheet`` at commit b0400a2 (every configuration's ``signoff run``,
-the stack, driver and compensator extracted, the other blocks from their schematics) unless
-they say otherwise.
+rest of the core; R39-R41 stood in the plan from the review before. The driver, the
+compensator and the bias are now drawn and extracted beside the stack, each with its own
+configuration of kind analog (signoff/driver.toml, compensator.toml, bias.toml). Figures in
+the state column come from ``make datasheet`` at commit DSCOMMIT (every configuration's
+``signoff run``, the four core blocks extracted, the other blocks from their schematics)
+unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -478,27 +481,30 @@ they say otherwise.
        of the bypass MIMs (xctap, xcvcas) and prints which it kept; the deep n-wells are drawn
        at their own device's size; the stack's C2..C4 unchanged
      - pex in ``signoff run`` of every configuration; ``tests/test_extract.py``
-     - fixed for the driver (68.6% kept) and the compensator (75.7%); the stack keeps 50.2%.
-       The bias is not drawn yet: it lost its largest bypass (xccv, 38 x 38 um) with R48's fix,
-       so its share is to be worked out again before it is drawn
+     - fixed for the driver (68.6% kept), the compensator (75.7%) and the bias (87.5%, about
+       82% estimated before drawing; 72.4% even with the bypasses' plate terms taken out); the
+       stack keeps 50.2%
    * - R40
      - a fault patched into a drawn block's layout script alone makes the signed netlist
        differ from the schematic
      - medium
      - belongs to the bias's drawing, where the oscillation fault lives: one patch to
        circuits/bias.sp and layout/bias.py alike
-     - the whole signoff run once the bias is drawn
-     - open: the bias is not drawn; the two new layout faults (the compensator's tap via, the
-       driver's cascode body strap) patch only their layout scripts and are caught by lvs,
-       which compares the patched GDS with the schematic, so they need no schematic change
+     - the whole signoff run: homstack.toml's faults, 4 of 4 caught, none an error
+     - fixed: ``layout/bias.py`` reads every size and net from circuits/bias.sp (each
+       terminal reaches the channel track of its schematic net), so the oscillation fault is
+       one patch to the schematic and its build remakes the GDS and the signed netlist; it is
+       listed for main and for bias_loop_pm and caught by both. The layout faults (the stack's
+       and the driver's body straps, the compensator's tap via, the bias's mirror-row taps)
+       patch only their layout scripts and are caught by lvs, which compares the patched GDS
+       with the schematic
    * - R41
      - a block configuration simulates another drawn block from its schematic
      - medium
      - every configuration lists every drawn cell its decks simulate, with its layout and its
-       signed netlist (stack.toml lists the compensator that stress simulates; driver,
-       compensator and bias list the driver, the compensator and the stack); blocks that stay
-       schematic (coil, inres, interstage, outnet, bias, the well leaves) are included by the
-       decks, and the command benches' deck writer drops exactly the cells that
+       signed netlist (stack.toml lists the compensator and the bias that stress simulates;
+       driver, compensator and bias list all four blocks); blocks that stay schematic (coil,
+       inres, interstage, outnet, the well leaves) are included by the decks, and the command benches' deck writer drops exactly the cells that
        $SIGNOFF_NETLIST defines
      - ``signoff run`` of every configuration: the block configurations' benches run on
        "Extracted netlists"; ``tests/test_bench.py``
@@ -521,7 +527,7 @@ they say otherwise.
        the reference late and missing, a start from the high-current state; idle keeps pq, the
        operating point, the settling figures and pq_mismatch's samples
      - edges at five corners (vmax_ramp, bias_vmax, startup); ``tests/test_edges.py``
-     - fixed: vmax_ramp 1.77-1.91 V and bias_vmax the same on the bias's schematic; the project's pending row is gone
+     - fixed: vmax_ramp 1.77-1.91 V; bias_vmax 1.77-1.91 V on the drawn bias; the project's pending row is gone
    * - R47
      - under a wideband signal the lower and upper distortion differ by up to 7 dB
      - medium
@@ -546,7 +552,7 @@ they say otherwise.
        about 24 times slower
      - high
      - every drawn block goes through the project's folded extraction (``layout/extract.py``,
-       one script for the three blocks), listed as ``extracted`` in every configuration
+       one script for the four blocks), listed as ``extracted`` in every configuration
      - ``signoff run`` of every configuration; CI's time
      - fixed: pex passes on every configuration and every bench runs on the folded netlists;
        edges takes about 45 s a corner, driver_stress about 34 s

@@ -416,3 +416,130 @@ all         341.00    106.99    233.98   68.6% kept
 The well terms came to 112 fF against 103 fF estimated (the ring's rows are five, not
 three), and the kept share to 68.6% against about 64%. The p-well term on x, -5.37 fF, is
 measured by the cut extraction as on the stack: x is the common source's drain.
+
+The bias: the half rule before drawing
+--------------------------------------
+
+The bias lost its largest bypass (xccv, 38 x 38 um) with the fix for the driver's overdrive
+(design review R48), so the plan's estimate (about 475 fF of bypass plate terms beside about
+331 fF of well terms at the schematic's one deep n-well of 1600 um2) no longer held. The share
+was worked out again from the sizes in ``circuits/bias.sp`` before ``layout/bias.py`` was
+written, on the same scale as the driver's and the compensator's:
+
+=============================================  ==============================================
+estimate, fF                                   bias
+=============================================  ==============================================
+devices in wells, each in its own deep n-well  xnc 72 um (18 fingers of 4 um, one row);
+                                               xnf 480 um lvt (96 fingers of 5 um, two rows)
+their holes and deep n-wells (um2)             xnc 90 and 134; xnf 417 and 512
+well terms taken out                           about 29 + 116 = 145
+device wiring kept                             pmos copies 1780 um, about 320; nmos 752 um,
+                                               about 135
+pmos n-well to substrate, kept                 about 2,700 um2 in one row: about 320
+bypass MIM plate terms (eight, 3,042 um2)      about 270, kept
+xcc's plate terms (30 x 30 um, t to vbs)       about 80, taken out: the loop's compensation
+share, bypass plates kept                      about 82%
+share, every MIM's plates taken out            about 61%
+=============================================  ==============================================
+
+The bias clears half either way; the choice stays as for the driver and the compensator: the
+bypass MIMs (xcvbs, xcvbd, xcv2-4, xcg2-4) keep their plate terms (``--keep-plates``), and the
+one signal MIM, xcc, whose 1.8 pF sets the reference loop's margin, has them taken out. The
+pmos copies' n-well stays Magic's capacitor from vdrv to ground: the schematic has no junction
+for it.
+
+The drawn bias
+--------------
+
+``layout/bias.py`` draws the bias, 303.7 x 90.6 um, 27,525 um2, reading every size and every
+net from ``circuits/bias.sp`` and each deep n-well's net from ``circuits/bias_wells.sp``.
+Top to bottom:
+
+- the pmos copies xp0, xp1 and xp2 interdigitated in one row (``draw.mirror_row``): 178 drain
+  columns of two fingers each, 5 um wide and 0.5 um long, shared out 48 : 48 : 82 and mirrored
+  about the row's middle, half of each copy's columns a side, spread as evenly as they go
+  (``draw.interleave``); every source on vdrv, one dummy finger at each end with its gate on
+  its outer source column, the row's n-well tapped on the source bus. Each copy's drains
+  reach a metal 2 line of its own over the gate bar. The three copies' centroids sit at the
+  row's centre (297 um long);
+- the device row: the nmos reference xn0 and its copies xn1 and xns interdigitated in one row
+  the same way (17 drain columns, 2 um fingers, 0.5 um long, a dummy at each end; xn0's one
+  column in the middle, xn1's and xns's odd columns beside it, so their centroids sit 0.15
+  and 0.33 um from the row's centre), then xnd, xnrep and xnr on the substrate,
+  the cascode replica xnc in its own p-well, deep n-well and ring (the ring on vdrv, apart
+  from its drain), the follower xnf in its own (ring on its drain, vdrv), every device in one
+  orientation, and the upright resistors xr4, xr3, xr2, xr1 and xrc1;
+- the channel: one metal 2 track a net, each device's terminal taken down (or up) to its
+  net's track on metal 3, a MIM's top plate on metal 4; the script stops when two drops of
+  different nets come within 0.5 um;
+- under the channel the 100 um xrtv lying on its side, then the nine MIMs in a row.
+
+The script reads its nets from the schematic, so a change of a net there is drawn by the
+next build (the oscillation fault, doc/design_review.rst R40). Magic and KLayout DRC and lvs
+pass (``signoff run signoff/bias.toml``: 4 cells).
+
+.. image:: bias_layout.png
+
+The wells as drawn (``circuits/bias_wells.sp``), each device's deep n-well at its own size,
+against the schematic's one deep n-well:
+
+==================  =========  =========  ==================
+junction            area um2   perim um   schematic estimate
+==================  =========  =========  ==================
+xnc pw2dn (hole)    99.14      40.58      160 um2
+xnc ps2dn (ring)    165.35     52.02      1600 um2, both
+xnf pw2dn (hole)    410.05     83.08      1000 um2
+xnf ps2dn (ring)    537.03     94.52
+==================  =========  =========  ==================
+
+``layout/extract.py`` matches each substrate junction by its drawn outline, since both deep
+n-wells are on vdrv, and leaves out the dummy fingers (drain, gate and source on one net),
+as lvs does. ``make netlist`` (``layout/extract.py ... --keep-plates xcvbs xcvbd xcv4 xcg4
+xcv3 xcg3 xcv2 xcg2``):
+
+==========  ========  ========  =======  =================================================
+net pair    Magic fF  wells fF  kept fF  what it is
+==========  ========  ========  =======  =================================================
+gnd vdrv    320.51    84.29     236.22   the pmos row's n-well; both rings' deep n-wells out
+p vdrv      182.95    0         182.95   the pmos copies' gates to their sources
+vbs vdrv    135.34    49.21     86.13    the follower's straps; its p-well term out
+t vbs       100.65    0         23.83    xcc, its plate terms (76.82 fF) taken out
+p vbd       93.19     0         93.19    the gate bar and xp2's drain line over the row
+vbd vdrv    79.92     0         79.92    xp2's drain straps
+p t         71.11     0         71.11    the gate bar and xp1's drain line over the row
+gnd vbs     67.21     0         73.06    xcvbs's plate terms, kept; p-well term -5.85 fF
+t vdrv      66.33     0         66.33    xp1's drain straps
+vdd vg4     65.25     0         65.25    xcv4's plate terms, kept
+gnd vbd     61.77     0         61.77    xcvbd's plate terms, kept
+all         1726.84   145.39    1511.47  87.5% kept (p-well -6.84 fF, MIM 76.82 fF out)
+==========  ========  ========  =======  =================================================
+
+Pairs under 60 fF are left out (the script prints them all; ``make netlist`` at commit
+c8a0ab4). The well terms came to 145.4 fF against the 145 fF estimated, the share to 87.5%
+against about 82% (the pmos row's wiring and the channel came out above the estimate). The
+eight bypasses' plate terms are 261.5 fF; with them taken out as well the share would be
+72.4%. The drain lines run the length of the pmos row, so p couples 71-93 fF to t and vbd;
+t carries xcc's 1.8 pF and vbd the driver reference's 0.8 pF bypass, and the loop bench's
+margins rose on the drawn bias (53.0 against 51.4 degrees at tt).
+
+The stack reference and M1
+--------------------------
+
+xnr (in the bias) sets the stack's current through M1 (in the stack), 8.5 times its width, so
+any difference of threshold between the two cells goes straight into the stack's current.
+The mismatch record draws each device's own variation and cannot show a gradient across the
+die. In the drawn cells xnr's centre lies at (64.6, 25.5) um in the bias (28 um below its top
+edge) and M1's at (12.0, 8.9) um in the stack (15 um above its bottom edge). The tile that
+joins them is not drawn yet, so this sets its placement: the stack over the bias's pmos row,
+M1 above xnr, 5 um between the two cells (nwell.7's 4.5 um from the pmos row's n-well to the
+stack's rings). Their centres are then about 49 um apart.
+
+At the operating point (an ngspice op of the tone deck that ``signoff run`` wrote at commit
+7c46928, tt, the four blocks extracted) xnr carries 1.163 mA at gm 13.61 mS and M1 9.860 mA at
+gm 114.9 mS: gm/Id 11.7 /V for both. A threshold difference dVt moves M1's current by 11.7%
+per 10 mV. The loop holds the ratio within 4% over the locked corners (6% at ff, 85 C and
+3.465 V, ``circuits/bias.sp``); taking 2% more for the placement, dVt stays under 1.7 mV, so
+the gradient allowed across 49 um is 3.5 mV per 100 um (1.7 mV per 100 um for 1%). The
+placement is a constraint on the tile: every 10 um more between xnr and M1 lowers the gradient
+allowed by about a fifth. No run here measures a gradient; the figure is the budget that the
+placement leaves.

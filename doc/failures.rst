@@ -542,3 +542,29 @@ Drawing slips
   capm.10 (no capm straddling diffusion, poly, li or metal 1) is in the kit's
   ``sky130A.lydrc`` but checked neither by signoff's deck nor by Magic, so the MIM sits beside
   the devices (5,935 um2).
+
+The drawn bias
+--------------
+
+- Two drops of one net (ground, at x 59.2 um) landed side by side on the channel, each with its
+  own via stack onto the track, and their via2 cuts stood 0.1 um apart (KLayout via2.2). Fix: a
+  drop that lands within 1 um of another of its net joins that one's via stack on metal 3.
+- ``layout/extract.py`` matched the cut extraction's fingers to the signed ones by their drain
+  and source nets. The cut copy has no schematic to match, so only labelled nets keep their
+  names, and the replica xnc's drain t came out as Magic's own name (``a_631_9100#``): "the cut
+  extraction's X78 (nr, a_631_9100#) matches no single device". Fix: a cut finger is matched on
+  the nets a label names (gate and source/drain), and two signed devices that it could both be
+  still stop the script.
+- The same script took each deep n-well's net to hold one substrate junction; the bias has two
+  deep n-wells on vdrv (the replica's and the follower's), and it stopped with "2 substrate
+  junctions on xnc's deep n-well vdrv". Fix: each device's substrate junction is the one at its
+  drawn outline's area.
+- The first interdigitation gave each place to the copy furthest behind its share, ties to the
+  later name: xp0 and xp1 sat +1.04 and -1.04 um from the pmos row's centre and xn0's single
+  column 1.66 um off the middle of its row (``tests/test_layout_bias.py`` held them to one gate
+  pitch). Fix: each row is mirrored about its middle, half of every copy's columns a side,
+  the odd columns in the middle with xn0 at the centre: the pmos copies' centroids at 0, xn1's
+  and xns's 0.15 and 0.33 um off.
+- Resistor heads are now drawn at any width of 0.35 um or more (the bias uses 2.82 and
+  11.46 um); the compensator's test case of a width "no head is drawn for" (1.0 um) became
+  drawable, so the case now holds a 0.3 um resistor, under the kit's narrowest.
