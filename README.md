@@ -35,9 +35,9 @@ loses it, so that the interstage turns back the phase that the stack gains as it
 
 Every figure below was simulated in ngspice with the kit's models by `signoff run` on each of
 the five configurations in signoff/ at the five locked corners (`make datasheet` at commit
-b0400a2), with the stack, the driver and the compensator drawn and extracted (their signed
-netlists, see Layout) and every other block (inres, interstage, outnet, bias and the coils)
-from its schematic. The model rows come from the behavioural model, fitted at each corner to
+DSCOMMIT), with the four core blocks (the stack, the driver, the compensator and the bias) drawn
+and extracted (their signed netlists, see Layout) and every other block (inres, interstage,
+outnet and the coils) from its schematic. The model rows come from the behavioural model, fitted at each corner to
 block simulations of the same netlists. The worst corner is the one nearest its limit.
 doc/datasheet.rst has every row at every corner, the ratings and the curves.
 
@@ -53,22 +53,22 @@ doc/datasheet.rst has every row at every corner, the ratings and the curves.
 | Rollett K, 0.1-12 GHz | > 1 | 68 | 45 (ss_cold) | sp | met |
 | determinant magnitude, 0.1-12 GHz | < 1 | 0.979 | 0.980 (ff_cold, at 0.1 GHz) | sp | met |
 | pq, quiescent power | <= 180 mW | 75.8 mW | tt only | idle | met |
-| pq_mismatch, 16 samples at tt | <= 180 mW | 72.6-77.8 mW | tt only | idle | met |
+| pq_mismatch, 16 samples at tt | <= 180 mW | 72.8-77.9 mW | tt only | idle | met |
 | model_agreement: model's op1db against the transistors' | <= 0.5 dB | 0.24 dB | 0.34 dB (ff_cold_hicap) | model | met |
 | model_op1db: op1db as the model gives it | >= 13 dBm | 15.77 dBm | 14.22 dBm (ss_hot) | model | met |
-| bias_loop_pm: the bias reference loop's smallest phase margin | >= 45 deg | 51.4 deg | 50.0 deg (ss_cold) | loop | met |
+| bias_loop_pm: the bias reference loop's smallest phase margin | >= 45 deg | 53.0 deg | 51.8 deg (ss_cold) | loop | met |
 | startup: supply power at the end of every supply edge and of a start from the high-current state, against the operating point's | <= 2% | 0.0003% | 0.0054% (ff_cold_hicap) | edges | met |
-| vmax_ramp (the project's own row): supply edges in either order, 2 us ramps, late and missing reference | <= 1.98 V | 1.835 V | 1.914 V (ff_cold) | edges | met |
+| vmax_ramp (the project's own row): supply edges in either order, 2 us ramps, late and missing reference | <= 1.98 V | 1.837 V | 1.912 V (ff_cold) | edges | met |
 | ampm at P1dB (stretch) | <= 8 deg | 1.5 deg | 4.7 deg (ss_hot) | pcomp | met, gates nothing |
 | aclr, model, 100 MHz OFDM at 6 dB back-off (stretch) | <= -30 dBc | -32.1 dBc | -31.1 dBc (ss_cold) | model | met, gates nothing |
 | stack_vmax (stack.toml), stack alone to 3 dB compression | <= 1.98 V | 1.628 V | 1.824 V (ff_cold_hicap) | stress | met |
 | driver_vmax (driver.toml), the driver block to its own 3 dB compression at the stack gate | <= 1.98 V | 1.778 V | 1.893 V (ff_cold_hicap) | driver_stress | met |
 | gate_margin (driver.toml, the project's own row): the driver's output P1dB at the stack gate above the stack's P1dB drive | >= 3 dB | 4.16 dB | 3.06 dB (ss_hot) | driver_stress | met |
 | compensator_vmax (compensator.toml), the same deck, the compensator's devices | <= 1.98 V | 1.762 V | 1.821 V (ff_cold_hicap) | driver_stress | met |
-| bias_vmax (bias.toml), the bias's devices over every supply edge | <= 1.98 V | 1.835 V | 1.914 V (ff_cold) | edges | met on the schematic; pending: the bias is not drawn |
+| bias_vmax (bias.toml), the bias's devices over every supply edge | <= 1.98 V | 1.837 V | 1.912 V (ff_cold) | edges | met |
 
-Drawn and extracted: the stack, the driver and the compensator. The bias is not drawn yet, so
-its row is held to its schematic and stands in signoff/pending.
+Drawn and extracted: the stack, the driver, the compensator and the bias, the whole core.
+signoff/pending is empty.
 
 The output phase stays within 8 degrees of the lowest step's at every step up to P1dB at every
 corner: pcomp's ampm_excursion_deg is 7.0 degrees at tt and 5.4-7.9 degrees over the five
@@ -93,17 +93,18 @@ reaches 1.70-1.89 V there.
 
 The loop bench cuts the bias reference loop with a Tian probe at three gates, each in its own
 copy of the netlist with the whole amplifier at its operating point around it: xnr's gate (the
-main loop, 57.9-62.7 degrees, unity gain at 0.74-1.22 GHz), the follower's gate (the local
-loop, 50.0-53.0 degrees at 0.34-0.59 GHz, gain margin 8.3-10.2 dB) and xnc's gate (the weak
-loop through the stack, whose \|T\| peaks at -50 to -54 dB and never reaches 1, so it has no
-margin and stays out of pm_deg). At tt the low-frequency loop gain is +36.3 dB through xnr's
+main loop, 60.5-63.9 degrees, unity gain at 0.67-1.06 GHz, no phase crossing within the
+sweep above it), the follower's gate (the local loop, 51.8-54.0 degrees at 0.32-0.53 GHz,
+gain margin 8.8-10.7 dB) and xnc's gate (the weak loop through the stack, whose \|T\| peaks
+at -50 to -52 dB and never reaches 1, so it has no margin and stays out of pm_deg), on the
+drawn bias. At tt the low-frequency loop gain is +36.3 dB through xnr's
 cut and +34.3 dB through the follower's, at 0 degrees (negative feedback), which matches the
 36.2 and 34.3 dB worked by hand from the devices' gm and gds at the same operating point
 (loop bench at commit 55e16ae, before the compensator). The local loop holds the smallest
 margin at every corner, under the plan's goal of 60 degrees. `make reference-step` checks it in
-time: a fast current kick into the cascode top overshoots 18.2% at tt and 18.3% at ss_hot, as a
-two-pole loop with about 50 degrees does, and a 10% step of the reference settles within 2% in
-3.0-3.3 ns (doc/records.rst, commit 7ddf7fc).
+time: a fast current kick into the cascode top overshoots 15.8% at tt and 15.7% at ss_hot, as a
+two-pole loop with about 53 degrees does, and a 10% step of the reference settles within 2% in
+3.35-3.79 ns (doc/records.rst, commit c8a0ab4, the four blocks extracted).
 
 Each bench's CPU time at tt, measured with `time` on `signoff sim ... --corner tt --samples 0`
 one bench at a time (user time, the simulation and its post; commit 7ddf7fc plus documentation
@@ -132,32 +133,34 @@ over 32 mismatch samples at the two fast corners, with the whole amplifier, driv
 included, into a 2:1 VSWR load from -16 to +8 dBm of available drive, and with the bias
 reference stepped in time; doc/records.rst holds their results with the run that made them.
 Every row is met at the four crossings, and both stretch rows too (ampm at most 7.7 degrees).
-op1db is closest, 13.57 dBm at ss with R and C low at 85 C on the low supplies, where pae is
+op1db is closest, 13.58 dBm at ss with R and C low at 85 C on the low supplies, where pae is
 16.5%, and stack_vmax reaches 1.847 V at tt and 85 C. Over the mismatch samples pcomp's vmax
-reaches 1.809 V at ff_cold_hicap. Into a matched load every device holds to -4.0 dBm of
+reaches 1.822 V at ff_cold_hicap. Into a matched load every device holds to -4.0 dBm of
 available drive at ff_cold_hicap (-2.5 dBm at ff_cold); past the amplifier's compression the
 stack's M1, from drain to gate, passes 1.98 V first, no longer the driver's cascode. Into a
 2:1 VSWR at ff_cold_hicap, M4 passes 1.98 V from -14.5 dBm at the 0 and 45 degree phases, and
 at ff_cold every phase holds to -11.5 dBm. The antenna port must not see a 2:1 mismatch at
-full drive (doc/datasheet.rst, ratings). These records were made at commit 7ddf7fc (vswr at
-12d2845), with the stack, the driver and the compensator extracted.
+full drive (doc/datasheet.rst, ratings). These records were made at commit c8a0ab4 with all
+four core blocks extracted; against the runs with the bias from its schematic (7ddf7fc) they
+moved by at most a few millivolts and hundredths of a dB, apart from the loop's margins.
 
 Planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy: the input dc
 block in inres written 3.0 um wide instead of 30 (caught by s11: -0.46 to -0.94 dB at the five
 corners in sp on the patched copy), the reference loop's capacitor wired to the reference
 device's drain, which makes the amplifier oscillate near 0.5 GHz before the tone (caught by
-main, through the quiet window, and by bias_loop_pm: the follower's cut reads -12 to -29
-degrees on the patched schematic), the drain choke at a quarter of its inductance (caught by
-model_op1db), and one layout slip for each drawn block, each caught by lvs: M4's body strap
-left out of the stack, the compensator's via stack from its tap to the bypass MIM's top plate
-left out (the plate on a net of its own), and the driver cascode's p-well to source strap left
-out. The figures on the patched copies of the first two were read before the compensator; the
-whole `signoff run` of every configuration at b0400a2 catches all six, none as an error.
+main, through the quiet window at -40.7 to -49.6 dBm, and by bias_loop_pm: the follower's cut
+reads -4.0 to -19.2 degrees; the patch is to circuits/bias.sp, whose nets layout/bias.py reads,
+and the fault's build redraws and extracts the bias), the drain choke at a quarter of its
+inductance (caught by model_op1db), and one layout slip for each drawn block, each caught by
+lvs: M4's body strap left out of the stack, the compensator's via stack from its tap to the
+bypass MIM's top plate left out (the plate on a net of its own), the driver cascode's p-well to
+source strap left out, and the bias's mirror rows drawn with their body taps uncontacted (the
+pmos copies' n-well on no net). The figure on the patched copy of the first was read before the
+compensator; the whole `signoff run` of every configuration at DSCOMMIT catches all seven, none
+as an error.
 
-signoff/pending lists what is not yet met or built, with its reason. It holds the bias's row
-and the bias's drawing: bias_vmax (bias.toml) is measured on the bias's schematic, 1.77-1.91 V
-at the five corners, and signoff holds the row open until the bias is drawn. Every row of the
-specification is met at every corner, and what it asks for is built, apart from the band
+signoff/pending lists what is not yet met or built, with its reason; it is empty. Every row of
+the specification is met at every corner, on the drawn and extracted core, and what it asks for is built, apart from the band
 tuning bank and the driver gain step, which it leaves for later. doc/failures.rst records each
 design failure and doc/design_review.rst the review findings and their state.
 
@@ -165,49 +168,54 @@ design failure and doc/design_review.rst the review findings and their state.
 
 `signoff run --release` was last run at commit 414a8c7, before the driver and the compensator
 were drawn, on the two configurations there were then; both ended in SIGNOFF PASS. It was not
-run again on this tree. `make datasheet` at b0400a2 ran `signoff run` (without --release) on
-all five configurations: homstack, stack, driver and compensator end in SIGNOFF PASS; bias ends
-in SIGNOFF OPEN, its one open item the bias_vmax row, which signoff/pending lists, since the
-bias is not drawn. The two stretch rows are printed and gate nothing, and both are met at every
+run again on this tree. `make datasheet` at DSCOMMIT ran `signoff run` (without --release) on
+all five configurations, and each ends in SIGNOFF PASS. The two stretch rows are printed and gate nothing, and both are met at every
 corner: ampm 1.5-4.7 degrees against 8, and aclr -31.1 to -33.9 dBc against -30.
 
 ## Layout
 
-Three blocks of the core are drawn, each by a short gdstk script that reads its sizes from
-the block's schematic, with the drawing primitives in `layout/draw.py`:
+The four blocks of the core are drawn, each by a short gdstk script that reads its sizes from
+the block's schematic (the bias's script its nets too), with the drawing primitives in
+`layout/draw.py`:
 
 | block | script | area | content |
 |---|---|---|---|
 | stack | layout/stack.py | 9,974 um2 | four equal nfet_01v8 of 600 um in 150 fingers, each in its own p-well inside its own deep n-well and n-well ring, body strapped to source and ring to drain on metal 1; C2..C4 and the gate-to-drain MIMs each as one plate; the four res_high_po gate feeds |
 | compensator | layout/compensator.py | 5,935 um2 | the 950 um capacitor device on the substrate, the 1000 um lvt follower in its own wells on vdrv, in one orientation and row pitch; the tap's three res_high_po; the 50 x 50 um bypass MIM |
 | driver | layout/driver.py | 1,874 um2 | the 150 um common source on the substrate and the 360 um cascode in its own wells, whose ring is fed from the drain through its res_high_po; the cascode gate's 24.5 x 24.5 um bypass |
+| bias | layout/bias.py | 27,525 um2 | the pmos copies xp0-xp2 interdigitated in one 297 um row, and the nmos reference xn0 with its copies xn1 and xns in another, each row mirrored about its middle with a dummy at both ends; the replica and the follower each in its own wells on vdrv; the other references, the tap tree's resistors and the nine MIMs, every terminal on a metal 2 channel track of its schematic net |
 
 Each passes Magic's and KLayout's DRC, netgen's LVS and the extraction check under signoff, in
 its own configuration of kind analog (signoff/stack.toml, compensator.toml, driver.toml) and in
-every configuration whose benches simulate it. The bias (about 540 fingers) is not drawn yet.
+every configuration whose benches simulate it. The stack reference xnr (in the bias) and M1
+(in the stack) sit in different cells: doc/extraction.rst gives the distance that the tile's
+placement leaves between them, about 49 um, and the threshold gradient it allows, 3.5 mV per
+100 um for 2% of the stack's current.
 
 Magic extracts the wells as plain capacitors and knows no pw2dn device, and lvs refuses junction
 diodes in the schematic, so each drawn block's well junctions stand in a schematic-only leaf
-beside it (`circuits/wells.sp`, `driver_wells.sp`, `compensator_wells.sp`), at the areas and
-perimeters that the layout script prints; the nets that hold them (the stack's n1-n3, the
-driver's x and dnw, the compensator's shift) are ports labelled on metal. `layout/extract.py`
+beside it (`circuits/wells.sp`, `driver_wells.sp`, `compensator_wells.sp`, `bias_wells.sp`),
+at the areas and perimeters that the layout script prints; the nets that hold them (the
+stack's n1-n3, the driver's x and dnw, the compensator's shift, the bias's nr) are ports
+labelled on metal. `layout/extract.py`
 makes the signed netlist that every bench simulates (`build/netlist/BLOCK.spice`) from
 Magic's C-only extraction: it subtracts Magic's own well capacitances, so that no well is
 counted twice, measures the p-well term on a copy with the p-wells cut from their nets, takes
 out the plate terms of the signal MIMs that Magic books beside the MIM device (the bypass
 MIMs' are kept), and folds each device's fingers into one instance. Each signed netlist keeps
 over half of Magic's capacitance, which signoff asks: the stack 50.2%, the compensator 75.7%,
-the driver 68.6%. doc/extraction.rst gives the share worked out before drawing, the per-net
+the driver 68.6%, the bias 87.5%. doc/extraction.rst gives the share worked out before drawing, the per-net
 tables, and folded against per-finger figures.
 
 ![stack layout](doc/stack_layout.png)
 ![compensator layout](doc/compensator_layout.png)
 ![driver layout](doc/driver_layout.png)
+![bias layout](doc/bias_layout.png)
 
 ## Well junctions
 
 The p-well to deep n-well (pw2dn) and deep n-well to substrate (ps2dn) junctions of the stack,
-the driver's cascode and the compensator's follower are simulated with the kit's own models, with one change. The kit's combined
+the driver's cascode, the compensator's follower and the bias's replica and follower are simulated with the kit's own models, with one change. The kit's combined
 models give both a series resistance of 900e-12 ohm over the area in um2, a conductance near
 1.5e12 S to an internal node, so the solver can resolve a junction's current only in steps of
 about 0.24 mA. That threw 10-30 mV bursts into every transient, withheld the tone's gain at one
@@ -251,10 +259,10 @@ the tests import the tree they run in.
 
 | folder | content |
 |---|---|
-| circuits/ | one hand-written subcircuit a block: coil, inres, driver, interstage, compensator, stack, outnet, bias, and the well junctions of each drawn block (wells, driver_wells, compensator_wells); pa.sp wires them |
+| circuits/ | one hand-written subcircuit a block: coil, inres, driver, interstage, compensator, stack, outnet, bias, and the well junctions of each drawn block (wells, driver_wells, compensator_wells, bias_wells); pa.sp wires them |
 | benches/ | ngspice decks, each with a Python post script where a figure needs one; the command benches: model (model.py) with its block and noise decks, driver_stress (driver_stress.py, on the model's driver deck) and loop (loop.py, loop.sp) |
 | homstack/ | measurements (DFT, P1dB, PAE, vmax, S-parameter figures, the quiet check), loop gain from Tian probes and its margins, the behavioural model (AM-AM, AM-PM, OFDM, ACLR), netlist reading and the command benches' helpers |
-| layout/ | the gdstk scripts of the drawn blocks (stack, compensator, driver) and their primitives (draw.py), the signed netlists from their extractions, the layout picture |
+| layout/ | the gdstk scripts of the drawn blocks (stack, compensator, driver, bias) and their primitives (draw.py), the signed netlists from their extractions, the layout picture |
 | design/ | the gm/ID table of nfet_01v8 and its generator, and the generator of the well junctions |
 | records/ | the make targets outside CI (crossings, mismatch, vswr, reference-step) and the datasheet's generator |
 | signoff/ | configurations, locked limits and the pending list |
