@@ -12,9 +12,9 @@ so that the interstage turns back the phase that the stack gains as it compresse
 block makes every bias from one 100 uA reference.
 
 Every figure here comes from ngspice with the kit's models, at the five locked corners, with
-the stack, the driver and the compensator drawn and extracted (the project's signed netlists
-of their layouts) and every other block (inres, interstage, outnet, bias, the coils) from its
-hand-written schematic, unless it says that it comes from the model. The tables and plots
+the four core blocks (the stack, the driver, the compensator and the bias) drawn and extracted
+(the project's signed netlists of their layouts) and every other block (inres, interstage,
+outnet, the coils) from its hand-written schematic, unless it says that it comes from the model. The tables and plots
 marked *generated* are made by ``make datasheet`` (``records/datasheet.py``) from ``signoff
 run`` on every configuration, and each names the commit it was made at.
 
@@ -113,13 +113,13 @@ Performance
 
 The table below gives every row of every configuration at each locked corner, with its
 limit, its status over all five corners as ``signoff run`` judged it, and its source: the
-amplifier's rows simulate the whole amplifier on transistors with the stack, the driver and
-the compensator extracted and every other block from its schematic; the stack's row
+amplifier's rows simulate the whole amplifier on transistors with the four core blocks
+extracted and every other block from its schematic; the stack's row
 simulates the stack with its interstage, compensator, outnet and bias; the driver's and the
 compensator's rows simulate the model's driver block (source and pad, inres, driver,
 interstage and compensator into the stack at its bias) stepped to its own 3 dB compression
-at the stack gate; the bias's row reads the edges bench over the bias's devices, on its
-schematic until it is drawn (signoff holds that row open: signoff/pending); the model rows
+at the stack gate; the bias's row reads the edges bench over the drawn bias's devices; the
+model rows
 come from the behavioural model, fitted at that corner to block simulations of the same
 netlists. ``main_tt``, ``pq`` and ``pq_mismatch`` are rows of typical only.
 ``ampm`` and ``aclr`` are the specification's stretch rows: printed, and gating nothing.
@@ -207,6 +207,13 @@ that made it.
 
    The driver's layout, 31 x 60 um: the common source, the cascode in its wells, the deep
    n-well feed and the cascode gate's bypass (``layout/driver.py``).
+
+.. figure:: bias_layout.png
+
+   The bias's layout, 304 x 91 um: top to bottom, the pmos copies interdigitated in one row,
+   the device row (the nmos reference and its copies interdigitated, the other references,
+   the replica and the follower in their wells, the tap tree's resistors), the channel of one
+   track a net, the long top-to-gate resistor and the nine MIMs (``layout/bias.py``).
 
 The model
 ---------

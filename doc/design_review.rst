@@ -457,7 +457,7 @@ R45-R50 come from a review of the linear and stable amplifier and of the plan fo
 rest of the core; R39-R41 stood in the plan from the review before. The driver, the
 compensator and the bias are now drawn and extracted beside the stack, each with its own
 configuration of kind analog (signoff/driver.toml, compensator.toml, bias.toml). Figures in
-the state column come from ``make datasheet`` at commit 210946d (every configuration's
+the state column come from ``make datasheet`` at commit db1056a (every configuration's
 ``signoff run``, the four core blocks extracted, the other blocks from their schematics)
 unless they say otherwise.
 

@@ -35,7 +35,7 @@ loses it, so that the interstage turns back the phase that the stack gains as it
 
 Every figure below was simulated in ngspice with the kit's models by `signoff run` on each of
 the five configurations in signoff/ at the five locked corners (`make datasheet` at commit
-DSCOMMIT), with the four core blocks (the stack, the driver, the compensator and the bias) drawn
+db1056a), with the four core blocks (the stack, the driver, the compensator and the bias) drawn
 and extracted (their signed netlists, see Layout) and every other block (inres, interstage,
 outnet and the coils) from its schematic. The model rows come from the behavioural model, fitted at each corner to
 block simulations of the same netlists. The worst corner is the one nearest its limit.
@@ -156,7 +156,7 @@ lvs: M4's body strap left out of the stack, the compensator's via stack from its
 bypass MIM's top plate left out (the plate on a net of its own), the driver cascode's p-well to
 source strap left out, and the bias's mirror rows drawn with their body taps uncontacted (the
 pmos copies' n-well on no net). The figure on the patched copy of the first was read before the
-compensator; the whole `signoff run` of every configuration at DSCOMMIT catches all seven, none
+compensator; the whole `signoff run` of every configuration at db1056a catches all seven, none
 as an error.
 
 signoff/pending lists what is not yet met or built, with its reason; it is empty. Every row of
@@ -168,7 +168,7 @@ design failure and doc/design_review.rst the review findings and their state.
 
 `signoff run --release` was last run at commit 414a8c7, before the driver and the compensator
 were drawn, on the two configurations there were then; both ended in SIGNOFF PASS. It was not
-run again on this tree. `make datasheet` at DSCOMMIT ran `signoff run` (without --release) on
+run again on this tree. `make datasheet` at db1056a ran `signoff run` (without --release) on
 all five configurations, and each ends in SIGNOFF PASS. The two stretch rows are printed and gate nothing, and both are met at every
 corner: ampm 1.5-4.7 degrees against 8, and aclr -31.1 to -33.9 dBc against -30.
 
