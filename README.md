@@ -107,19 +107,19 @@ two-pole loop with about 53 degrees does, and a 10% step of the reference settle
 3.35-3.79 ns (doc/records.rst, commit c8a0ab4, the four blocks extracted).
 
 Each bench's CPU time at tt, measured with `time` on `signoff sim ... --corner tt --samples 0`
-one bench at a time (user time, the simulation and its post; commit 7ddf7fc plus documentation
-commits, the stack, driver and compensator extracted):
+one bench at a time (user time, the simulation and its post; commit e662bda and the
+documentation commits before it, the four core blocks extracted):
 
 | bench | simulated | CPU |
 |---|---|---|
-| tone | 118 ns at 5 ps, power-up from zero | 11 s |
-| sp | op, .sp 0.1-12 GHz in 5 MHz steps, .ac | 7 s |
-| pcomp | 217 ns at 5 ps, 19 steps | 17 s |
-| idle | op, power-up to a settled window, a microsecond with no reference | 11 s |
-| edges | op and ten transients at 50 ps: both supply orders, 2 us ramps of each supply, late and missing reference, the high-current start | 48 s |
-| model | driver and stack blocks (26 and 27 steps), pcomp's transient, .noise, the fits and the OFDM record | 46 s |
-| loop | three copies of the amplifier, each an op and two .ac runs of 385 points | 8 s |
-| stress | 192 ns at 5 ps, 16 steps | 14 s |
+| tone | 118 ns at 5 ps, power-up from zero | 16 s |
+| sp | op, .sp 0.1-12 GHz in 5 MHz steps, .ac | 11 s |
+| pcomp | 217 ns at 5 ps, 19 steps | 22 s |
+| idle | op, power-up to a settled window, a microsecond with no reference | 14 s |
+| edges | op and ten transients at 50 ps: both supply orders, 2 us ramps of each supply, late and missing reference, the high-current start | 52 s |
+| model | driver and stack blocks (26 and 27 steps), pcomp's transient, .noise, the fits and the OFDM record | 53 s |
+| loop | three copies of the amplifier, each an op and two .ac runs of 385 points | 12 s |
+| stress | 192 ns at 5 ps, 16 steps | 17 s |
 | driver_stress | the driver block to +14 dBm in 1 dB steps past +8 dBm, and the stack block | 37 s |
 
 signoff runs the corners and samples in parallel. The whole of `.ci/run` on a clean clone with
