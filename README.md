@@ -243,8 +243,8 @@ bias.toml; driver_stress from compensator.toml and driver.toml; tone, sp, pcomp,
 loop and edges from homstack.toml; stress from stack.toml; and any bench added to any of them),
 runs each with `signoff sim` at the corner (`make tt CORNER=ss_hot` for another), and stops
 with a non-zero exit at the first bench that fails. At tt it ran eleven benches and printed 22
-row lines, every one met, in 4 min 34 s at commit b0400a2 plus the documentation commits
-after it (one bench at a time, with other runs sharing the machine).
+row lines, every one met, in 5 min 19 s at commit 337335a, the four core blocks extracted
+(one bench at a time).
 
 `make test` is what CI runs. The last line of each `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
