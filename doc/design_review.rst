@@ -555,7 +555,7 @@ unless they say otherwise.
        one script for the four blocks), listed as ``extracted`` in every configuration
      - ``signoff run`` of every configuration; CI's time
      - fixed: pex passes on every configuration and every bench runs on the folded netlists;
-       edges takes about 45 s a corner, driver_stress about 34 s
+       edges takes about 52 s of CPU at tt, driver_stress about 37 s (README's table)
    * - R50
      - a supply edge or a late reference that ends in the second operating point passes
      - high

@@ -231,7 +231,7 @@ current enters the loop, in a copy of the bias, stepped at 20 ns with a 20 ps ed
 way. Beside both, the target runs the loop bench (``signoff sim signoff/homstack.toml loop``) at
 the same corners. A two-pole loop with a 55 degree margin has a damping of 0.55 and overshoots
 13% (60 degrees: 0.61 and 9%; 51.5 degrees: about 0.5 and 16%). In the run below the local
-loop's margin is 51.4 and 52.3 degrees and the kick overshoots 18.2 and 18.3%, so the time
+loop's margin is 53.0 and 53.9 degrees and the kick overshoots 15.8 and 15.7%, so the time
 response agrees with the smallest margin, the one that bias_loop_pm judges.
 
 .. reference step results begin
@@ -247,12 +247,14 @@ ss_hot  +8.116       0.10            3.69           0.11              3.79      
 
 .. reference step results end
 
-In that run (commit 2854971, the bias from its schematic), the 10% reference step moves vbs by
-7.5-8.1 mV and settles within 2% in 2.7-3.0 ns with 0.2-0.3% overshoot: the mirror's edge is
-slower than the loop, so this step shows that the reference settles, but not the loop's
-damping. The kick into t does: vbs overshoots 12.9% at tt and 13.3% at ss_hot, where a
-two-pole loop with the local loop's margin (55.3 and 55.8 degrees) overshoots 13.0% and 12.5%,
-and with the main loop's 66 degrees about 4%. The time response agrees with the smallest of the
-three margins, the one that the bench judges, within a percent of overshoot. The stack gate
-follows vbs through its feed within 2% in 31-38 ns.
+In the run above (commit c8a0ab4, the four core blocks extracted), the 10% reference step
+moves vbs by 7.5-8.1 mV and settles within 2% in 3.35-3.79 ns with 0.1-0.2% overshoot: the
+mirror's edge is slower than the loop, so this step shows that the reference settles, but not
+the loop's damping. The kick into t does: vbs overshoots 15.8% at tt and 15.7% at ss_hot,
+where a two-pole loop with the local loop's margin (53.0 and 53.9 degrees) overshoots 15.2%
+and 14.3%, and with the main loop's 62 degrees about 7%. The time response agrees with the
+smallest of the three margins, the one that the bench judges, within one and a half percent
+of overshoot. The stack gate follows vbs through its feed within 2% in 43-54 ns. (With the
+bias from its schematic, at commit 2854971: 12.9% and 13.3% of overshoot against 13.0% and
+12.5% for the local loop's 55.3 and 55.8 degrees, and 31-38 ns at the stack gate.)
 
