@@ -211,16 +211,20 @@ def bias(path=SCHEMATIC, leaf=LEAF):
     # the middle row: the nmos reference and its copies, then the single devices
     y_mid = snap(channel.y_top + ROW_ABOVE)
     wells, drawn, centres = {}, {}, {}
-    x = 3.0
-    width, _ = mos_shape(sizes(NMOS_ROW[0]))
-    counts = {name: mos_shape(sizes(name))[1] // 2 for name in NMOS_ROW}
-    owners = [nets(name)[0] for name in interleave(counts)]
-    row = mirror_row(top, x, y_mid, width, sizes(NMOS_ROW[0])["l"], owners)
-    d, g, s, b = nets(NMOS_ROW[0])
-    exit_drop(channel, s, row["source"])
-    exit_drop(channel, g, row["gate"])
-    for net, box in row["lines"].items():
-        exit_drop(channel, net, box)
+    def matched_row(group, x0, y0, pmos):
+        """A group of copies interdigitated in one row, each exit taken to its track."""
+        width, _ = mos_shape(sizes(group[0]))
+        counts = {name: mos_shape(sizes(name))[1] // 2 for name in group}
+        owners = [nets(name)[0] for name in interleave(counts)]
+        row = mirror_row(top, x0, y0, width, sizes(group[0])["l"], owners, pmos=pmos)
+        d, g, s, b = nets(group[0])
+        exit_drop(channel, s, row["source"])
+        exit_drop(channel, g, row["gate"])
+        for net, box in row["lines"].items():
+            exit_drop(channel, net, box)
+        return row
+
+    row = matched_row(NMOS_ROW, 3.0, y_mid, pmos=False)
     nmos_centroids = row["centroid_um"]
     heights = [row["top"]]
     x_right = max(box[2] for box in row["lines"].values())
@@ -281,16 +285,7 @@ def bias(path=SCHEMATIC, leaf=LEAF):
 
     # the pmos copies over the whole row, interdigitated
     y_pmos = snap(max(heights) + PMOS_ABOVE + 1.2)
-    width, _ = mos_shape(sizes(PMOS_ROW[0]))
-    counts = {name: mos_shape(sizes(name))[1] // 2 for name in PMOS_ROW}
-    order = interleave(counts)
-    owners = [nets(name)[0] for name in order]
-    row = mirror_row(top, 0.0, y_pmos, width, sizes(PMOS_ROW[0])["l"], owners, pmos=True)
-    d, g, s, b = nets(PMOS_ROW[0])
-    exit_drop(channel, s, row["source"])
-    exit_drop(channel, g, row["gate"])
-    for net, box in row["lines"].items():
-        exit_drop(channel, net, box)
+    row = matched_row(PMOS_ROW, 0.0, y_pmos, pmos=True)
     pmos_centroids = row["centroid_um"]
     if x > row["span"]:
         raise ValueError(f"the middle row ({x:.1f} um) is wider than the pmos row ({row['span']:.1f} um)")
