@@ -123,9 +123,9 @@ documentation commits before it, the four core blocks extracted):
 | driver_stress | the driver block to +14 dBm in 1 dB steps past +8 dBm, and the stack block | 37 s |
 
 signoff runs the corners and samples in parallel. The whole of `.ci/run` on a clean clone with
-an empty HOME and a read-only copy of the shared lock beside it took 6 min 52 s of wall time on
-8 cores at commit c4b33e5 (334 tests passed; homstack, stack, driver and compensator SIGNOFF PASS,
-bias SIGNOFF OPEN with bias_vmax pending; every fault caught; lock PASS in each).
+an empty HOME and a read-only copy of the shared lock beside it took 7 min 42 s of wall time on
+8 cores at commit b84a698 (393 tests passed; all five configurations SIGNOFF PASS with the four
+core blocks drawn and extracted; every fault caught; lock PASS in each).
 
 Outside CI, `make crossings`, `make mismatch`, `make vswr` and `make reference-step` run the
 benches at the corners that the specification's ranges allow but the locked corners leave out,
