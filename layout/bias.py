@@ -140,12 +140,10 @@ class Channel:
             xc = (x0 + x1) / 2
             x0, x1 = xc - DROP_W / 2, xc + DROP_W / 2
         box = (x0, min(y, t0), x1, max(y, t1))
-        for other, obox, olayer in self.drops:
-            if other == net:
-                continue
-            if (obox[0] < box[2] + DROP_SPACE and box[0] < obox[2] + DROP_SPACE
-                    and obox[1] < box[3] + DROP_SPACE and box[1] < obox[3] + DROP_SPACE):
-                raise ValueError(f"the drop of {net} at x {x0:.2f} meets the drop of {other} at x {obox[0]:.2f}")
+        met = self.clash(net, box)
+        if met:
+            other, obox = met
+            raise ValueError(f"the drop of {net} at x {x0:.2f} meets the drop of {other} at x {obox[0]:.2f}")
         self.drops.append((net, box, layer))
         self.top.rect(layer, *box)
         # a drop beside another of its net joins that one's via stack on metal 3
@@ -158,15 +156,20 @@ class Channel:
         self.vias.append((net, x0, x1))
         self.top.via(M2, layer, x0, t0, x1, t1)
 
+    def clash(self, net, box):
+        """The first drop of another net within DROP_SPACE of box, as (net, box), or None."""
+        for other, obox, olayer in self.drops:
+            if (other != net and obox[0] < box[2] + DROP_SPACE and box[0] < obox[2] + DROP_SPACE
+                    and obox[1] < box[3] + DROP_SPACE and box[1] < obox[3] + DROP_SPACE):
+                return other, obox
+        return None
+
     def free(self, net, x, y, width=DROP_W, step=0.5, tries=200):
         """The first x from x rightward where a drop of net from y clears every other drop."""
         t0, t1 = self.track[net]
         for k in range(tries):
             x0 = x + k * step
-            box = (x0, min(y, t0), x0 + width, max(y, t1))
-            if all(other == net or not (obox[0] < box[2] + DROP_SPACE and box[0] < obox[2] + DROP_SPACE
-                                        and obox[1] < box[3] + DROP_SPACE and box[1] < obox[3] + DROP_SPACE)
-                   for other, obox, olayer in self.drops):
+            if not self.clash(net, (x0, min(y, t0), x0 + width, max(y, t1))):
                 return x0
         raise ValueError(f"no room for a drop of {net} right of x {x:.2f}")
 
