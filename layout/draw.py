@@ -103,6 +103,21 @@ def area_perim(polygons):
     return area, perim
 
 
+def contact_column(c, x, y, width):
+    """A contact column across a diffusion of `width` from y: licon, li and mcon."""
+    c.cuts(LICON, 0.17, 0.17, x - 0.085, y + 0.215, x + 0.085, y + width - 0.215)
+    c.rect(LI, x - 0.085, y + 0.135, x + 0.085, y + width - 0.135)
+    c.cuts(MCON, 0.17, 0.19, x - 0.085, y + 0.3, x + 0.085, y + width - 0.3)
+
+
+def gate_contact(c, x, bar):
+    """A gate bar's contact up to the metal 2 gate bus over a source column at x; bar is the
+    diffusion's top edge, under the bar."""
+    c.rect(MCON, x - 0.085, bar + 0.29, x + 0.085, bar + 0.46)
+    c.rect(M1, x - 0.175, bar + 0.2, x + 0.175, bar + 0.54)
+    c.rect(VIA1, x - 0.075, bar + 0.3, x + 0.075, bar + 0.45)
+
+
 def device(top, x0, y0, width, fingers, rows, body_strap=True, gate_top=None,
            length=0.15, wells=True, lvt=False, shorted=False):
     """One nfet_01v8 (lvt: _lvt) of `fingers` fingers `width` wide and `length` long, in
@@ -124,7 +139,6 @@ def device(top, x0, y0, width, fingers, rows, body_strap=True, gate_top=None,
     span = per_row * p
     pitch = width + 1.95
     top_tap = rows * pitch
-    licon_y = (0.215, width - 0.215)
     for row in range(rows + 1):
         y = row * pitch
         # p-well tap and source bus
@@ -148,10 +162,7 @@ def device(top, x0, y0, width, fingers, rows, body_strap=True, gate_top=None,
         # gate bus on metal 2
         c.rect(M2, -1.2, y + width + 0.2, (per_row - 2) * p + 0.175, y + width + 0.55)
         for j in range(2, per_row - 1, 2):
-            x = j * p
-            c.rect(MCON, x - 0.085, y + width + 0.29, x + 0.085, y + width + 0.46)
-            c.rect(M1, x - 0.175, y + width + 0.2, x + 0.175, y + width + 0.54)
-            c.rect(VIA1, x - 0.075, y + width + 0.3, x + 0.075, y + width + 0.45)
+            gate_contact(c, j * p, y + width)
         # drain bus to the ring (or to the drain collector)
         c.rect(M1, p - 0.115, y + width + 0.68, span + 1.3, y + width + 0.95)
         if shorted:
@@ -159,9 +170,7 @@ def device(top, x0, y0, width, fingers, rows, body_strap=True, gate_top=None,
             c.rect(M1, p - 0.115, y + width + 0.95, span + 0.44, y + pitch - 0.77)
         for j in range(per_row + 1):
             x = j * p
-            c.cuts(LICON, 0.17, 0.17, x - 0.085, y + licon_y[0], x + 0.085, y + licon_y[1])
-            c.rect(LI, x - 0.085, y + 0.135, x + 0.085, y + width - 0.135)
-            c.cuts(MCON, 0.17, 0.19, x - 0.085, y + 0.3, x + 0.085, y + width - 0.3)
+            contact_column(c, x, y, width)
             if j % 2 == 0:
                 c.rect(M1, x - 0.115, y - 0.77, x + 0.115, y + width - 0.2)
             else:
@@ -309,19 +318,14 @@ def mirror_row(top, x0, y0, width, length, owners, pmos=False, line_pitch=0.9):
     # gate bus on metal 2 from the bar's contacts over the source columns to the left exit
     c.rect(M2, -2.4, width + 0.2, (gates - 3) * p + 0.175, width + 0.55)
     for j in range(3, gates - 2, 2):
-        x = j * p
-        c.rect(MCON, x - 0.085, width + 0.29, x + 0.085, width + 0.46)
-        c.rect(M1, x - 0.175, width + 0.2, x + 0.175, width + 0.54)
-        c.rect(VIA1, x - 0.075, width + 0.3, x + 0.075, width + 0.45)
+        gate_contact(c, j * p, width)
     gate = c.rect(M2, -2.4, width + 0.09, -1.8, width + 0.66)
     c.via(M2, M3, *gate)
     # contact columns: sources down to the bus, drains up to their owner's line
     columns = {name: [] for name in names}
     for j in range(gates + 1):
         x = j * p
-        c.cuts(LICON, 0.17, 0.17, x - 0.085, 0.215, x + 0.085, width - 0.215)
-        c.rect(LI, x - 0.085, 0.135, x + 0.085, width - 0.135)
-        c.cuts(MCON, 0.17, 0.19, x - 0.085, 0.3, x + 0.085, width - 0.3)
+        contact_column(c, x, 0.0, width)
         if j % 2 or j in (0, gates):
             c.rect(M1, x - 0.115, -0.77, x + 0.115, width + (0.55 if j in (0, gates) else -0.2))
         else:
