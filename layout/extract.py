@@ -356,10 +356,11 @@ def pwell_bodies(devices, cut_devices, labels, wells):
         # the signed fingers of the same model whose gate and source/drain pair agree with this
         # finger's on every net that a label names
         d, g, s = words[1:4]
-        found = {other[4] for other in devices if model(other) == model(words)
-                 and (not named(g) or other[2] == g)
-                 and {net for net in (d, s) if named(net)} <= {other[1], other[3]}
-                 and (named(d) or named(s) or named(g))}
+        labelled = {net for net in (d, s) if named(net)}
+        found = set()
+        if labelled or named(g):
+            found = {other[4] for other in devices if model(other) == model(words)
+                     and (not named(g) or other[2] == g) and labelled <= {other[1], other[3]}}
         if len(found) != 1:
             raise ValueError(f"the cut extraction's {words[0]} ({words[1]}, {words[3]}) matches no single device")
         bodies.setdefault(words[4], set()).update(found)
