@@ -127,6 +127,11 @@ netlists. ``main_tt``, ``pq`` and ``pq_mismatch`` are rows of typical only.
 output P1dB at the stack gate at least 3 dB above the stack's P1dB drive) are the project's
 own rows.
 
+op1db, pae, ampm and ampm_excursion_deg, and the model's op1db, are read against the gain and
+phase of pcomp's first step, -25 dBm of available drive. That step is already compressed at the
+fast corners (main lies 0.33 dB under s21 at ff_cold and 0.46 dB at ff_cold_hicap), so the
+compression point against the small-signal gain lies lower there.
+
 .. include:: datasheet/rows.rst
 
 .. include:: datasheet/s21_spread.rst
@@ -187,7 +192,7 @@ that made it.
 
    AM-PM against output power, five corners: pcomp, transistors. The specification's stretch
    bound of 8 degrees at P1dB is met at every corner (1.5-4.7 degrees), and the phase stays
-   within 5.4-7.9 degrees of the lowest step's at every step up to P1dB.
+   within 5.4-7.9 degrees of the -25 dBm step's at every step up to P1dB.
 
 .. figure:: datasheet/sparams.png
 

@@ -564,3 +564,10 @@ unless they say otherwise.
        the operating point's; the bias nodes printed beside theirs
      - edges at five corners (startup)
      - fixed: startup 0.0000-0.0054% at the five corners
+   * - R51
+     - op1db, pae and AM-PM, read against pcomp's -25 dBm step, compressed at the fast corners,
+       pass as small-signal figures
+     - low
+     - README and datasheet name the -25 dBm reference and main's offset from s21
+     - datasheet rows main, s21
+     - fixed

@@ -222,7 +222,7 @@ def p1db(stages, pin_low, pin_high, points):
     pin = np.linspace(pin_low, pin_high, int(points))
     pout, phase = compression(stages, pin)
 
-    # the lowest point is the small-signal reference, as in pcomp
+    # the lowest point, -25 dBm, is the compression reference, as in pcomp
     pin_at, pout_at = measure.p1db(pin, pout)
     return pout_at, measure.ampm_deg(phase, pin, pin_at), pin_at
 

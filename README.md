@@ -67,14 +67,19 @@ doc/datasheet.rst has every row at every corner, the ratings and the curves.
 | compensator_vmax (compensator.toml), the same deck, the compensator's devices | <= 1.98 V | 1.762 V | 1.821 V (ff_cold_hicap) | driver_stress | met |
 | bias_vmax (bias.toml), the bias's devices over every supply edge | <= 1.98 V | 1.837 V | 1.912 V (ff_cold) | edges | met |
 
+op1db, pae, ampm and ampm_excursion_deg, and the model's op1db, are read against the gain and
+phase of pcomp's first step, -25 dBm of available drive. That step is already compressed at the
+fast corners (main lies 0.33 dB under s21 at ff_cold and 0.46 dB at ff_cold_hicap), so the
+compression point against the small-signal gain lies lower there.
 Drawn and extracted: the stack, the driver, the compensator and the bias, the whole core.
 signoff/pending is empty.
 
-The output phase stays within 8 degrees of the lowest step's at every step up to P1dB at every
+The output phase stays within 8 degrees of the -25 dBm step's at every step up to P1dB at every
 corner: pcomp's ampm_excursion_deg is 7.0 degrees at tt and 5.4-7.9 degrees over the five
-corners (7.92 at ff_cold, the thinnest figure), so the AM-PM that an OFDM signal meets below P1dB is held too, not only the figure at
-P1dB. The compensator (circuits/compensator.sp) makes this: doc/failures.rst gives the
-mechanism that the waveforms showed and the attempts that led to its sizes.
+corners (7.92 at ff_cold, the thinnest figure). Against the small-signal phase, the output phase
+moves more than 8 degrees below P1dB at every corner. The compensator (circuits/compensator.sp)
+makes this: doc/failures.rst gives the mechanism that the waveforms showed and the attempts that
+led to its sizes.
 
 Unjudged figures at tt: Psat 17.6 dBm, Vds amplitudes at P1dB of 0.64, 0.60, 0.49 and 0.40 V
 for M1-M4, deep n-well at most 5.6 V (6.7 V at ff_cold_hicap), pcomp's largest drift between a
